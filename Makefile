@@ -1,0 +1,65 @@
+# Culm: make builds the default library (sg13g2_dfrbp_1 at typ_1p20V_25C) into build/lib/;
+# make test runs the unit tests. Both create .venv first.
+#   make            venv, reference runs, per-cell Liberty, merged library per corner
+#   make test       pytest
+#   make qa         library against direct runs (culm qa)
+#   make pending-check  signoff/pending parses and holds no accuracy gate
+#   make lib        rewrite Liberty from the existing reference results (no ngspice)
+#   make report     reports/<run>.md from build/
+
+PYTHON  ?= python3.11
+VENV    := .venv
+PY      := $(VENV)/bin/python
+CULM    := PYTHONPATH=$(CURDIR) PDK=ihp-sg13g2 OMP_NUM_THREADS=1 $(PY) -m culm
+CELLS   := sg13g2_dfrbp_1
+CORNERS := typ_1p20V_25C
+PROCESS_typ_1p20V_25C := tt
+PROCESSES := $(sort $(foreach k,$(CORNERS),$(PROCESS_$(k))))
+
+REFS    := $(foreach c,$(CELLS),$(foreach p,$(PROCESSES),build/ref/$(c)/$(p).json))
+MERGED  := $(foreach k,$(CORNERS),build/lib/culm_$(k).lib)
+SRC     := $(wildcard culm/*.py) $(wildcard cells/*.toml)
+
+.PHONY: all venv lib test qa pending-check report clean
+# keep the reference results: make would delete them as intermediates
+.SECONDARY:
+all: $(MERGED)
+	@for f in $(MERGED); do echo "library: $$f"; done
+
+venv: $(VENV)/.stamp
+$(VENV)/.stamp: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e .
+	touch $@
+
+build/ref/%.json: decks/cell_states.sp $(SRC) | $(VENV)/.stamp
+	$(CULM) reference --cell $(word 1,$(subst /, ,$*)) --process $(word 2,$(subst /, ,$*)) --corners $(CORNERS)
+
+# one per-cell file per (corner, cell); the merge leaves out cells listed in signoff/pending
+define corner_rules
+build/lib/$(1)/%.lib: build/ref/%/$(PROCESS_$(1)).json $(SRC) | $(VENV)/.stamp
+	$(CULM) write --cell $$* --corner $(1)
+build/lib/culm_$(1).lib: $(foreach c,$(CELLS),build/lib/$(1)/$(c).lib) signoff/pending
+	$(CULM) merge --corner $(1) --cells $(CELLS)
+endef
+$(foreach k,$(CORNERS),$(eval $(call corner_rules,$(k))))
+
+lib: | $(VENV)/.stamp
+	for k in $(CORNERS); do for c in $(CELLS); do $(CULM) write --cell $$c --corner $$k || exit 1; done; \
+	  $(CULM) merge --corner $$k --cells $(CELLS) || exit 1; done
+
+test: $(VENV)/.stamp
+	PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY) -m pytest -q
+
+qa: $(VENV)/.stamp
+	$(CULM) qa --corners $(CORNERS) --cells $(CELLS)
+
+pending-check: $(VENV)/.stamp
+	$(CULM) pending
+
+report: $(VENV)/.stamp
+	$(CULM) report --corners $(CORNERS) --cells $(CELLS) --out-dir reports
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Part 5: QA of the written libraries against the project's own ngspice runs."""

@@ -1,0 +1,131 @@
+"""Library against direct runs (findings R1, R4): each written leakage_power value, read back
+with liberty-parser, against the direct ngspice run of its state at the corner's own V and T.
+
+Inputs:   the merged library build/lib/culm_<corner>.lib (cells it holds) and the per-cell files
+          build/lib/<corner>/<cell>.lib (cells that committed rows leave out); the reference
+          results build/ref/<cell>/<process>.json; the rows of signoff/pending.
+Outputs:  one item per (cell, corner, state): Liberty value, direct value, error; the worst state
+          per cell; a printed row for each new miss; exit status.
+Invariants:
+  - Bound: |P_lib - P_ref| <= max(5 % of P_ref, 5 pW).
+  - A Liberty `when` is mapped to a state by evaluating it on the state's pin levels (outputs by
+    their functions of IQ), never through the writer's own state-to-when mapping; each state
+    must match exactly one leakage_power group and each group exactly one state (a group that
+    covers two states gives one value for two direct runs: the writer writes one per state).
+  - Which cells are left out is decided by committed rows, never by the run: a miss that no row
+    lists fails, a listed cell that now passes (a stale row) fails, any error fails. A listed
+    cell must be absent from the merged library and an unlisted one present.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import logic
+from ..cells import Cell
+from ..header import leakage_unit_watts
+from ..liberty import read_leakage, read_unit
+from ..states import State, pin_values
+
+BOUND_REL = 0.05       # of P_ref
+BOUND_ABS = 5e-12      # W
+
+
+class QAError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Item:
+    cell: str
+    corner: str
+    state: int
+    when: str          # the Liberty group's when string that matched the state
+    label: str         # the state's internal meaning (IQ)
+    p_lib: float       # W
+    p_ref: float       # W
+
+    @property
+    def error(self) -> float:
+        return abs(self.p_lib - self.p_ref)
+
+    @property
+    def bound(self) -> float:
+        return bound(self.p_ref)
+
+    @property
+    def ok(self) -> bool:
+        return within(self.p_lib, self.p_ref)
+
+    @property
+    def name(self) -> str:
+        return f"{self.cell}/{self.corner}/{self.when}"
+
+    @property
+    def rel(self) -> float:
+        """Error in % of |P_ref|; inf when P_ref is 0."""
+        return self.error / abs(self.p_ref) * 100 if self.p_ref else math.inf
+
+    def text(self) -> str:
+        return (f"{'pass' if self.ok else 'miss'} {self.name}: Liberty {self.p_lib * 1e12:.4f} pW, "
+                f"direct {self.p_ref * 1e12:.4f} pW, error {self.error * 1e12:.4f} pW ({self.rel:.2f} %), "
+                f"bound {self.bound * 1e12:.4f} pW")
+
+
+def bound(p_ref: float) -> float:
+    return max(BOUND_REL * abs(p_ref), BOUND_ABS)
+
+
+def within(p_lib: float, p_ref: float) -> bool:
+    if not (math.isfinite(p_lib) and math.isfinite(p_ref)):
+        raise QAError(f"non-finite value: Liberty {p_lib!r} W, direct {p_ref!r} W")
+    return abs(p_lib - p_ref) <= bound(p_ref)
+
+
+def worst(items: list[Item]) -> Item:
+    """The item furthest past (or least inside) its bound; on a tie the first in state order."""
+    if not items:
+        raise QAError("no items to pick a worst from")
+    best = None
+    for it in sorted(items, key=lambda i: i.state):
+        if best is None or it.error / it.bound > best.error / best.bound:
+            best = it
+    return best
+
+
+def match_states(cell: Cell, states: list[State], whens: list[str], where: str) -> dict[int, str]:
+    """State index -> the one when string that is true on the state's pin levels."""
+    out, used = {}, {}
+    for s in states:
+        values = pin_values(cell, s)
+        try:
+            hits = [w for w in whens if logic.evaluate(w, values)]
+        except logic.LogicError as exc:
+            raise QAError(f"{where}: {exc}") from None
+        if len(hits) != 1:
+            raise QAError(f"{where}: state {s.label} matches {len(hits)} leakage_power groups"
+                          + (f" ({'; '.join(hits)})" if hits else ""))
+        out[s.index] = hits[0]
+        used.setdefault(hits[0], []).append(s.label)
+    for w in whens:
+        if len(used.get(w, [])) != 1:
+            raise QAError(f"{where}: leakage_power when {w!r} matches {len(used.get(w, []))} states"
+                          + (f" ({'; '.join(used[w])})" if w in used else ""))
+    return out
+
+
+def check_cell(cell: Cell, states: list[State], corner: str, lib: Path,
+               p_ref: dict[int, float]) -> list[Item]:
+    """Items for one cell at one corner; p_ref maps state index -> W at the corner's V and T."""
+    where = f"{lib} cell {cell.name}"
+    values = read_leakage(lib, cell.name)
+    scale = leakage_unit_watts(read_unit(lib))
+    mapping = match_states(cell, states, list(values), where)
+    items = []
+    for s in states:
+        if s.index not in p_ref:
+            raise QAError(f"{where}: no direct run for state {s.label}")
+        when = mapping[s.index]
+        items.append(Item(cell.name, corner, s.index, when, s.label, values[when] * scale, p_ref[s.index]))
+    return items

@@ -1,0 +1,252 @@
+"""Part 1: reference runs. Static power of every state of a cell from full ngspice transients.
+
+Inputs:   a cell (cells/<cell>.toml and the kit's .subckt), a process corner (tt ss ff sf fs),
+          supplies (V) and temperatures (degC); decks/cell_states.sp.
+Outputs:  one Point per (state, V, T): the static power delivered by all sources at t_end and at
+          t_end/2 (W), the outputs' voltages; saved as JSON (build/ref/<cell>/<process>.json)
+          with the run identifier, the run folder and the session's wall time.
+Invariants:
+  - One ngspice session per (cell, process corner): the deck loops over temperatures
+    (option temp), supplies (alter VVDD, PWL levels scaled to the supply) and states.
+  - Leakage power is VDD times its current plus each input pin's voltage times its current
+    (invariant 3).
+  - Settle check (invariant 2): |P(t_end) - P(t_end/2)| <= max(0.1 % of P(t_end), 0.01 pW). A
+    point that fails is run again with a transient ten times longer, at most twice; one that
+    still fails raises ReferenceError naming cell, state, corner, V, T and the run folder.
+  - State check: each output ends within 10 % of the supply of the level its function gives
+    for the state's IQ; a miss raises ReferenceError (the write did not store the bit).
+  - A limit on the number of points per session, never on seconds.
+"""
+from __future__ import annotations
+
+import json
+import math
+import re
+import time
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from . import kit
+from .cells import Cell, load_cell
+from .ngspice import run_deck
+from .states import State, enumerate_states, pin_values, when_string, write_sequence
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
+TSTOP = 10e-3      # s, transient per point (architecture, Part 1)
+TMAX = 0.1e-3      # s, explicit maximum step
+TSTEP = 10e-12     # s
+EDGE = 20e-12      # s, input rise and fall time
+GMIN = 1e-15       # S
+ABSTOL = 1e-16     # A
+SETTLE_REL = 1e-3  # 0.1 %
+SETTLE_ABS = 0.01e-12  # 0.01 pW
+SETTLE_RETRIES = 2
+SETTLE_FACTOR = 10
+STATE_TOL = 0.10   # of the supply
+MAX_POINTS = 2000  # per session
+
+
+class ReferenceError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    state: int
+    vdd: float
+    temp: float
+    p: float         # W at t_end
+    p_half: float    # W at t_end / 2
+    tstop: float     # s
+    outputs: dict    # pin -> V at t_end
+
+
+def settled(p_end: float, p_half: float) -> bool:
+    if not (math.isfinite(p_end) and math.isfinite(p_half)):
+        return False   # inf - 1 <= inf would pass
+    return abs(p_end - p_half) <= max(SETTLE_REL * abs(p_end), SETTLE_ABS)
+
+
+def state_problems(cell: Cell, state: State, vdd: float, outputs: dict[str, float]) -> list[str]:
+    want = pin_values(cell, state)
+    bad = []
+    for pin in cell.outputs:
+        v = outputs[pin.name]
+        if not abs(v - want[pin.name] * vdd) <= STATE_TOL * vdd:   # NaN is a miss
+            bad.append(f"{pin.name} = {v:.4g} V, expected {want[pin.name] * vdd:.4g} V")
+    return bad
+
+
+def _vec(values) -> str:
+    return " ".join(repr(float(v)) for v in values)
+
+
+def pwl_vectors(cell: Cell, state: State) -> dict[str, tuple[list[float], list[float]]]:
+    """Per input pin: the PWL times (levels zeroed) and 0/1 levels (times zeroed), interleaved,
+    so that times + V * levels is the PWL at supply V."""
+    seq = write_sequence(cell, state)
+    out = {}
+    for pin in cell.inputs:
+        times, levels = [0.0, 0.0], [0.0, float(seq.start[pin])]
+        level = seq.start[pin]
+        for t, p, v in seq.events:
+            if p != pin:
+                continue
+            times += [t, 0.0, t + EDGE, 0.0]
+            levels += [0.0, float(level), 0.0, float(v)]
+            level = v
+        out[pin] = (times, levels)
+    return out
+
+
+def point_names(cell: Cell, si: int, vi: int, ti: int) -> list[str]:
+    """Result names as ngspice prints them (it lowers the case of vector names)."""
+    tag = f"s{si}_v{vi}_t{ti}"
+    return [f"p_{tag}", f"ph_{tag}"] + [f"vo_{p.name.lower()}_{tag}" for p in cell.outputs]
+
+
+def render_deck(cell: Cell, subckt: kit.Subckt, states: list[State], process: str,
+                supplies: list[float], temps: list[float], tstop: float = TSTOP,
+                gmin: float = GMIN, template: Path = DECKS / "cell_states.sp") -> tuple[str, set[str]]:
+    if process not in PROCESS_CORNERS:
+        raise ReferenceError(f"process corner {process!r} is not one of {', '.join(PROCESS_CORNERS)}")
+    ports = [p for p in subckt.ports]
+    known = set(cell.inputs) | {p.name for p in cell.outputs} | {"VDD", "VSS"}
+    if set(ports) != known:
+        raise ReferenceError(f"{cell.name}: .subckt ports {ports} differ from the cell's pins and rails")
+    # ngspice makes a one-value compose a scalar, which it does not index: a lone value goes twice
+    vectors = [f"compose supplies values {_vec(list(supplies) * (2 if len(supplies) == 1 else 1))}",
+               f"compose temps values {_vec(list(temps) * (2 if len(temps) == 1 else 1))}"]
+    for k, state in enumerate(states):
+        for pin, (times, levels) in pwl_vectors(cell, state).items():
+            vectors.append(f"compose t_{pin}_s{k} values {_vec(times)}")
+            vectors.append(f"compose l_{pin}_s{k} values {_vec(levels)}")
+    alters = []
+    for pin in cell.inputs:
+        alters.append(f"      let pw = t_{pin}_s{{$si}} + vc * l_{pin}_s{{$si}}")
+        alters.append(f"      alter @V{pin}[pwl] = [ $&pw ]")
+    outputs = []
+    for p in cell.outputs:
+        outputs.append(f"      meas tran m_o find v({p.name}) at={tstop!r}")
+        outputs.append(f"      let vo_{p.name}_s{{$si}}_v{{$vi}}_t{{$ti}} = m_o")
+        outputs.append(f"      print vo_{p.name}_s{{$si}}_v{{$vi}}_t{{$ti}}")
+    power = " + ".join(["v(VDD)*i(VVDD)", "v(VSS)*i(VVSS)"] + [f"v({p})*i(V{p})" for p in cell.inputs])
+    saves = ["v(VDD)", "i(VVDD)", "v(VSS)", "i(VVSS)"] + [x for p in cell.inputs for x in (f"v({p})", f"i(V{p})")]
+    saves += [f"v({p.name})" for p in cell.outputs]
+    fields = {
+        "CELL": cell.name, "PROCESS": process, "PORTS": " ".join(ports),
+        "SOURCES": "\n".join(f"V{p} {p} 0 pwl(0 0 1 0)" for p in cell.inputs),
+        "GMIN": repr(gmin), "ABSTOL": repr(ABSTOL), "VECTORS": "\n".join(vectors),
+        "SAVES": " ".join(saves),
+        "TEMP_INDEXES": " ".join(str(i) for i in range(len(temps))),
+        "SUPPLY_INDEXES": " ".join(str(i) for i in range(len(supplies))),
+        "STATE_INDEXES": " ".join(str(i) for i in range(len(states))),
+        "ALTERS": "\n".join(alters), "OUTPUTS": "\n".join(outputs), "POWER": power,
+        "TSTEP": repr(TSTEP), "TSTOP": repr(tstop), "THALF": repr(tstop / 2), "TMAX": repr(min(TMAX, tstop / 50)),
+    }
+    text = template.read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", value)
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise ReferenceError(f"{template}: field {left[0]} is left unfilled")
+    expected = {n for si in range(len(states)) for vi in range(len(supplies))
+                for ti in range(len(temps)) for n in point_names(cell, si, vi, ti)}
+    return text, expected
+
+
+def _session(cell, subckt, states, process, supplies, temps, run_dir, tstop, gmin, root):
+    text, expected = render_deck(cell, subckt, states, process, supplies, temps, tstop, gmin)
+    values = run_deck(text, run_dir, ("p_", "ph_", "vo_"), expected, root)
+    points = []
+    for ti, t in enumerate(temps):
+        for vi, v in enumerate(supplies):
+            for si, state in enumerate(states):
+                tag = f"s{si}_v{vi}_t{ti}"
+                outs = {p.name: values[f"vo_{p.name.lower()}_{tag}"] for p in cell.outputs}
+                points.append(Point(state.index, v, t, values[f"p_{tag}"], values[f"ph_{tag}"], tstop, outs))
+    return points
+
+
+def run_reference(cell_name: str, process: str, supplies: list[float], temps: list[float],
+                  run_dir: Path, max_points: int = MAX_POINTS, gmin: float = GMIN,
+                  state_indexes: list[int] | None = None, root: Path | None = None) -> dict:
+    root = kit.kit_root() if root is None else root
+    kit.confirm_cells([cell_name], root)
+    cell = load_cell(cell_name)
+    subckt = kit.read_subckt(cell_name, kit.netlist_path(root))
+    states = enumerate_states(cell)
+    if state_indexes is not None:
+        bad = [i for i in state_indexes if not 0 <= i < len(states)]
+        if bad:
+            raise ReferenceError(f"{cell_name}: no state {bad[0]} (states 0 to {len(states) - 1})")
+        states = [states[i] for i in state_indexes]
+    count = len(states) * len(supplies) * len(temps)
+    if count > max_points:
+        raise ReferenceError(f"{cell_name} at {process}: {count} points exceed the limit of {max_points}")
+    start = time.perf_counter()
+    points = _session(cell, subckt, states, process, supplies, temps, run_dir, TSTOP, gmin, root)
+    session_s = time.perf_counter() - start
+    by_index = {s.index: s for s in states}
+    final = []
+    for pt in points:
+        tries = 0
+        while not settled(pt.p, pt.p_half):
+            if tries == SETTLE_RETRIES:
+                raise ReferenceError(
+                    f"{cell_name} state {when_string(cell, by_index[pt.state])} at {process}, {pt.vdd} V, "
+                    f"{pt.temp} degC: not settled after {pt.tstop} s ({pt.p!r} W against {pt.p_half!r} W "
+                    f"at half time); run folder {run_dir}")
+            tries += 1
+            sub = run_dir / f"settle{tries}_s{pt.state}_v{pt.vdd}_t{pt.temp}"
+            pt = _session(cell, subckt, [by_index[pt.state]], process, [pt.vdd], [pt.temp], sub,
+                          pt.tstop * SETTLE_FACTOR, gmin, root)[0]
+        bad = state_problems(cell, by_index[pt.state], pt.vdd, pt.outputs)
+        if bad:
+            raise ReferenceError(
+                f"{cell_name} state {when_string(cell, by_index[pt.state])} at {process}, {pt.vdd} V, "
+                f"{pt.temp} degC: state not reached ({'; '.join(bad)}); run folder {run_dir}")
+        final.append(pt)
+    return {
+        "cell": cell_name, "process": process, "run_dir": str(run_dir),
+        "supplies": list(supplies), "temps": list(temps),
+        "session_s": session_s, "points_run": count,
+        "states": [{"index": s.index, "when": when_string(cell, s), "label": s.label} for s in states],
+        "points": [asdict(p) for p in final],
+    }
+
+
+def save_results(results: dict, path: Path, run: str) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"run": run, **results}, indent=1) + "\n")
+
+
+class Results:
+    """Reference results read back: P (W) of a state at one (V, T) of the run's own grid."""
+
+    def __init__(self, path: Path, cell: str | None = None, process: str | None = None):
+        """Read `path`; when `cell` or `process` is given, the file must be that run's."""
+        if not path.is_file():
+            raise ReferenceError(f"no reference results {path}")
+        try:
+            raw = json.loads(path.read_text())
+            self.run = raw["run"]
+            self.cell = raw["cell"]
+            self.process = raw["process"]
+            self.states = raw["states"]
+            self.points = {(p["state"], float(p["vdd"]), float(p["temp"])): float(p["p"]) for p in raw["points"]}
+            self.raw = raw
+        except (KeyError, TypeError, ValueError) as exc:
+            raise ReferenceError(f"{path}: garbled reference results ({exc!r})") from None
+        self.path = path
+        for what, want, got in (("cell", cell, self.cell), ("process", process, self.process)):
+            if want is not None and want != got:
+                raise ReferenceError(f"{path}: results of {what} {got!r}, expected {want!r}")
+
+    def power(self, state: int, vdd: float, temp: float) -> float:
+        key = (state, float(vdd), float(temp))
+        if key not in self.points:
+            raise ReferenceError(f"{self.path}: no point for state {state} at {vdd} V, {temp} degC")
+        return self.points[key]

@@ -1,0 +1,124 @@
+"""Leakage states of a cell, their when strings and their write sequences.
+
+Inputs:   a Cell (cells/<cell>.toml).
+Outputs:  the states in a fixed order; for each, its when string and the write sequence that
+          brings the cell's transistors into it (the same sequence drives the transistor deck).
+Invariants:
+  - A state assigns every input pin and the stored bit IQ. Flip-flop: IQ in {0, 1} while clear
+    is inactive; IQ as forced (and dropped from the state) while clear is active.
+    sg13g2_dfrbp_1: 4 cleared states + 8 = 12.
+  - A when string names the stored bit through the output that carries it (Q, function IQ), not
+    IQ: OpenSTA 3.1 counts both IQ states when the bit is 0 (design review, finding R6).
+  - The when strings of a cell form a complete, disjoint partition of the space of its input
+    pins and the stored-bit pin (tests/test_states.py checks it by enumeration).
+  - Write sequence: inputs start at a known level with clear active; clear is released; the
+    data pins are set to the bit; the clock is pulsed; then the remaining inputs go to the
+    state's values one at a time, the clock first, data last, 100 ps apart; then hold.
+"""
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass
+
+from .cells import Cell
+
+WRITE_STEP = 1e-9     # s between events of the write itself
+FINAL_STEP = 100e-12  # s between the last input changes (architecture, States)
+
+
+@dataclass(frozen=True)
+class State:
+    index: int
+    inputs: tuple[tuple[str, int], ...]   # (pin, level) in the cell's input order
+    iq: int                                # stored bit in the state (forced value if dropped)
+    iq_free: bool                          # False: forced by clear, dropped from the when string
+
+    def level(self, pin: str) -> int:
+        return dict(self.inputs)[pin]
+
+    @property
+    def label(self) -> str:
+        """The state's internal meaning, for reports."""
+        terms = [p if v else "!" + p for p, v in self.inputs]
+        terms.append(("IQ" if self.iq else "!IQ") if self.iq_free else f"IQ={self.iq} forced")
+        return " & ".join(terms)
+
+
+def enumerate_states(cell: Cell) -> list[State]:
+    clear = cell.clear
+    states = []
+    for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
+        inputs = tuple(zip(cell.inputs, levels))
+        if clear and dict(inputs)[clear[0]] == clear[1]:
+            states.append(State(len(states), inputs, 0, False))
+        else:
+            for iq in (0, 1):
+                states.append(State(len(states), inputs, iq, True))
+    return states
+
+
+def when_string(cell: Cell, state: State) -> str:
+    terms = [p if v else "!" + p for p, v in state.inputs]
+    if state.iq_free:
+        terms.append(cell.stored_pin if state.iq else "!" + cell.stored_pin)
+    return " & ".join(terms)
+
+
+def pin_values(cell: Cell, state: State) -> dict[str, int]:
+    """Every pin's level in the state: inputs as assigned, outputs by their functions of IQ."""
+    values = dict(state.inputs)
+    for pin in cell.outputs:
+        if pin.function == cell.ff.variables[0]:
+            values[pin.name] = state.iq
+        elif pin.function == cell.ff.variables[1]:
+            values[pin.name] = 1 - state.iq
+        else:
+            raise ValueError(f"{cell.name}: output {pin.name} function {pin.function!r} is not IQ or IQN")
+    return values
+
+
+@dataclass(frozen=True)
+class Sequence:
+    start: dict[str, int]                       # level of every input at t = 0
+    events: tuple[tuple[float, str, int], ...]  # (time s, pin, new level), in time order
+    end: float                                  # s; from here on the inputs hold (the last
+                                                # event's time, or its slot when the state's
+                                                # levels needed no final change)
+
+    def level_at_end(self, pin: str) -> int:
+        level = self.start[pin]
+        for _, p, v in self.events:
+            if p == pin:
+                level = v
+        return level
+
+
+def write_sequence(cell: Cell, state: State) -> Sequence:
+    clock, clock_on = cell.clock
+    clear = cell.clear
+    start = {p: 0 for p in cell.inputs}
+    start[clock] = 1 - clock_on
+    if clear:
+        start[clear[0]] = clear[1]
+    now = dict(start)
+    events = []
+    t = 0.0
+
+    def change(pin, level, step):
+        nonlocal t
+        if now[pin] != level:
+            t += step
+            events.append((t, pin, level))
+            now[pin] = level
+
+    if clear:
+        change(clear[0], 1 - clear[1], WRITE_STEP)
+    for pin in cell.data:
+        change(pin, state.iq, WRITE_STEP)
+    change(clock, clock_on, WRITE_STEP)
+    change(clock, 1 - clock_on, WRITE_STEP)
+    t += WRITE_STEP - FINAL_STEP
+    others = [p for p in cell.inputs if p != clock and p not in cell.data]
+    for pin in [clock, *others, *cell.data]:
+        change(pin, state.level(pin), FINAL_STEP)
+    return Sequence(start, tuple(events), t)

@@ -1,0 +1,38 @@
+/* Test case for culm/header.py, written for the test (not from the kit).
+   One cell whose cell_leakage_power (20.02) is two units in its last printed place (0.01 pW)
+   off the mean of its states (20.00 pW) and equal to neither max (30.00) nor min (10.00). */
+library (culm_case_two_units_off) {
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  operating_conditions (culm_case_typ) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.2;
+  }
+  default_operating_conditions : culm_case_typ;
+  cell (case_inv) {
+    cell_leakage_power : 20.02;
+    leakage_power () {
+      value : 10.00;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 30.00;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+    }
+  }
+}

@@ -1,0 +1,11 @@
+/* Test case for culm/liberty.py, written for the test (not from the kit).
+   A garbled library: a leakage_power group whose value has no ':' and the cell group not closed. */
+library (culm_case_garbled) {
+  leakage_power_unit : "1pW";
+  cell (sg13g2_dfrbp_1) {
+    cell_leakage_power : 20.0000;
+    leakage_power () {
+      when : "!CLK & !D & !RESET_B";
+      value 10.0000;
+    }
+}
