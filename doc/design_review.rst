@@ -33,7 +33,8 @@ Case 3: OpenSTA on a tied control pin
 -------------------------------------
 
 OpenSTA 3.1 takes a pin tied to a constant as an unannotated input at duty 0.5. Probe
-``sta/tied_reset_probe.tcl`` on this repository's library (dfrbp_1, typ_1p20V_25C): 519.7122 pW
+``sta/tied_reset_probe.tcl`` on this repository's library (dfrbp_1, typ_1p20V_25C, reference run
+20261222T1537Z-d146e78): 519.7122 pW
 with RESET_B tied 1'b1 against 586.1048 pW with RESET_B from a port at duty 1 (-11.3 %);
 ``set_case_analysis 1`` leaves 519.7122 pW; ``set_power_activity -pins u0/RESET_B -duty 1``
 gives 586.1048 pW. The design check is not built yet (issue order 7); its rule (a design case with

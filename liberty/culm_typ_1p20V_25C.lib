@@ -1,7 +1,7 @@
 /* Generated file, not to be edited: written by `culm merge --corner typ_1p20V_25C --cells sg13g2_dfrbp_1` (culm.liberty.merge)
    from 1 per-cell file(s); 1 cell(s) written. */
 library (culm_typ_1p20V_25C) {
-  /* leakage_power values: direct ngspice results (culm reference, mos_tt, 1.2 V, 25 degC), run 20261222T1520Z-nocommit; not the surrogate. */
+  /* leakage_power values: direct ngspice results (culm reference, mos_tt, 1.2 V, 25 degC), run 20261222T1537Z-d146e78; not the surrogate. */
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
