@@ -15,7 +15,7 @@ from dataclasses import dataclass
 KIT_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C",
                "typ_1p50V_25C", "slow_1p35V_125C", "fast_1p65V_m40C")
 PROCESS_OF = {"typ": "tt", "slow": "ss", "fast": "ff"}
-PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")   # as culm.reference.PROCESS_CORNERS
+PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")   # cornerMOSlv.lib sections mos_<corner>
 _NAME = re.compile(r"^(typ|slow|fast)_(\d+)p(\d+)V_(m?)(\d+)C$")
 
 

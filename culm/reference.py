@@ -28,11 +28,11 @@ from pathlib import Path
 
 from . import kit
 from .cells import Cell, load_cell
+from .corners import PROCESS_CORNERS
 from .ngspice import run_deck
 from .states import State, enumerate_states, pin_values, when_string, write_sequence
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
-PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 TSTOP = 10e-3      # s, transient per point (architecture, Part 1)
 TMAX = 0.1e-3      # s, explicit maximum step

@@ -3,7 +3,7 @@ from types import SimpleNamespace as NS
 
 import pytest
 
-from culm import corners, kit, reference
+from culm import kit
 from culm.corners import Corner, CornerError, corner_from_header, parse_corner
 
 SIX = [("typ_1p20V_25C", "tt", 1.2, 25.0), ("slow_1p08V_125C", "ss", 1.08, 125.0),
@@ -23,7 +23,6 @@ def test_parse_kit_corner(name, process, vdd, temp):
 def test_six_corners_are_the_kits():
     shipped = sorted(p.name for p in (kit.kit_root() / "libs.ref/sg13g2_stdcell/lib").glob("*.lib"))
     assert shipped == sorted(f"sg13g2_stdcell_{n}.lib" for n, *_ in SIX)
-    assert corners.PROCESS_CORNERS == reference.PROCESS_CORNERS
 
 
 @pytest.mark.parametrize("name", ["nokit_1p20V_25C", "typ_1p21V_25C", "typ_1p20V_m25C", "tt", ""])

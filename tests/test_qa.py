@@ -201,7 +201,7 @@ def test_run_qa(tmp_path, header, monkeypatch, capsys, listed, left, miss, rc, s
 
 @pytest.mark.parametrize("damage, says", [
     (lambda p: p.unlink(), "no reference results"),
-    (lambda p: save_results(results(direct(), "sg13g2_dfrbp_2"), p, "case-ref-run"), "results of sg13g2_dfrbp_2"),
+    (lambda p: save_results(results(direct(), "sg13g2_dfrbp_2"), p, "case-ref-run"), "results of cell 'sg13g2_dfrbp_2', expected 'sg13g2_dfrbp_1'"),
 ])
 def test_run_qa_reference_refused(tmp_path, header, monkeypatch, capsys, damage, says):
     monkeypatch.setattr("culm.qa.run.read_header", lambda path: header)

@@ -21,7 +21,7 @@ from ..liberty import read_cells
 from ..pending import PENDING, left_out, miss_row, read_rows
 from ..reference import Results
 from ..states import enumerate_states
-from .direct import Item, QAError, check_cell, worst
+from .direct import Item, check_cell, worst
 
 
 def judge_cell(items: list[Item], listed: bool, run: str, vdd: float, temp: float) -> tuple[list[str], list[str]]:
@@ -62,10 +62,7 @@ def run_qa(corners: list[str], cells: list[str], build: Path, run: str,
                 lib = merged if name in in_merged else build / "lib" / corner_name / f"{name}.lib"
                 cell = load_cell(name)
                 states = enumerate_states(cell)
-                res = Results(build / "ref" / name / f"{corner.process}.json")
-                if (res.cell, res.process) != (name, corner.process):
-                    raise QAError(f"{res.path}: results of {res.cell} at {res.process}, "
-                                  f"not of {name} at {corner.process}")
+                res = Results(build / "ref" / name / f"{corner.process}.json", name, corner.process)
                 p_ref = {s.index: res.power(s.index, corner.vdd, corner.temp) for s in states}
                 items = check_cell(cell, states, corner_name, lib, p_ref)
                 f, l = judge_cell(items, is_listed, run, corner.vdd, corner.temp)

@@ -54,8 +54,9 @@ OpenSTA 3.1 gives a control pin tied to a constant in the netlist (RESET_B tied 
 0 as Yosys's `clockgate` leaves it) the weight of duty 0.5 in report_power. `sta/tied_reset_probe.tcl`
 on the library of reference run 20261222T1537Z-d146e78: one dfrbp_1 holding Q = 1 reads 519.7122 pW
 with RESET_B tied 1'b1 against 586.1048 pW with RESET_B from a port (-11.3 %); `set_case_analysis`
-does not change it. The leakage total of such a design is wrong, with no warning from the tool. Bring each control pin to a port, or set its level with `set_power_activity -pins`, until
-the design check (Part 6) handles tied pins; the case stands in `signoff/pending`
+does not change it. The leakage total of such a design is wrong, with no warning from the tool.
+Bring each control pin to a port, or set its level with `set_power_activity -pins`, until the
+design check (Part 6) handles tied pins; the case stands in `signoff/pending`
 (`culm-plan:part6:tied-pins`).
 
 ## Invariants
