@@ -1,11 +1,4 @@
-# Culm: make builds the default library (sg13g2_dfrbp_1 at typ_1p20V_25C) into build/lib/;
-# make test runs the unit tests. Both create .venv first.
-#   make            venv, reference runs, per-cell Liberty, merged library per corner
-#   make test       pytest
-#   make qa         library against direct runs (culm qa)
-#   make pending-check  signoff/pending parses and holds no accuracy gate
-#   make lib        rewrite Liberty from the existing reference results (no ngspice)
-#   make report     reports/<run>.md from build/
+# Culm build
 
 PYTHON  ?= python3.11
 VENV    := .venv
@@ -21,7 +14,7 @@ MERGED  := $(foreach k,$(CORNERS),build/lib/culm_$(k).lib)
 SRC     := $(wildcard culm/*.py) $(wildcard cells/*.toml)
 
 .PHONY: all venv lib test qa pending-check report clean
-# keep the reference results: make would delete them as intermediates
+# keep reference results, which make takes for intermediates
 .SECONDARY:
 all: $(MERGED)
 	@for f in $(MERGED); do echo "library: $$f"; done
@@ -36,7 +29,7 @@ $(VENV)/.stamp: pyproject.toml
 build/ref/%.json: decks/cell_states.sp $(SRC) | $(VENV)/.stamp
 	$(CULM) reference --cell $(word 1,$(subst /, ,$*)) --process $(word 2,$(subst /, ,$*)) --corners $(CORNERS)
 
-# one per-cell file per (corner, cell); the merge leaves out cells listed in signoff/pending
+# write one file per corner and cell, then merge
 define corner_rules
 build/lib/$(1)/%.lib: build/ref/%/$(PROCESS_$(1)).json $(SRC) | $(VENV)/.stamp
 	$(CULM) write --cell $$* --corner $(1)
@@ -50,7 +43,7 @@ lib: | $(VENV)/.stamp
 	  $(CULM) merge --corner $$k --cells $(CELLS) || exit 1; done
 
 test: $(VENV)/.stamp
-	PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY) -m pytest -q
+	PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY) -m pytest -v
 
 qa: $(VENV)/.stamp
 	$(CULM) qa --corners $(CORNERS) --cells $(CELLS)

@@ -1,3 +1,4 @@
+"""Culm command entry point."""
 import sys
 
 from .cli import main

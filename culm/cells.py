@@ -1,12 +1,4 @@
-"""Cell descriptions: cells/<cell>.toml, written by the project from the kit's Verilog models.
-
-Inputs:   cells/<cell>.toml: name, kind (ff), stored_pin, [[pin]] (name, direction, clock,
-          function), [ff] (variables, clocked_on, next_state, clear).
-Outputs:  a Cell with its pins in file order and the roles the write sequence needs: the clock
-          pin and its active edge, the clear pin and its active level, the data pins.
-Invariants: a missing key, an unknown kind, a pin named twice, or an ff expression of a form the
-          write sequence does not know is a CellError naming the file; nothing is guessed.
-"""
+"""Cell descriptions."""
 from __future__ import annotations
 
 import tomllib
@@ -80,9 +72,12 @@ class Cell:
 
 
 def load_cell(name: str, cells_dir: Path = CELLS_DIR) -> Cell:
+    """Read cells/<name>.toml. Any flaw is a CellError naming the file, and nothing is guessed."""
     path = cells_dir / f"{name}.toml"
     if not path.is_file():
         raise CellError(f"no cell description {path}")
+
+    # read the file
     try:
         raw = tomllib.loads(path.read_text())
         if raw["name"] != name:
@@ -96,6 +91,8 @@ def load_cell(name: str, cells_dir: Path = CELLS_DIR) -> Cell:
         cell = Cell(name, raw["kind"], raw["stored_pin"], pins, ff, path)
     except (KeyError, TypeError, tomllib.TOMLDecodeError, logic.LogicError) as exc:
         raise CellError(f"{path}: {exc!r}") from None
+
+    # check pins
     seen = [p.name for p in pins]
     if len(set(seen)) != len(seen):
         raise CellError(f"{path}: a pin is named twice")
@@ -104,6 +101,8 @@ def load_cell(name: str, cells_dir: Path = CELLS_DIR) -> Cell:
             raise CellError(f"{path}: pin {p.name} has direction {p.direction!r}")
     if cell.stored_pin not in [p.name for p in cell.outputs]:
         raise CellError(f"{path}: stored_pin {cell.stored_pin} is no output")
+
+    # Check clock and clear as one pin each, the only form the write sequence knows.
     for expr in filter(None, (ff.clocked_on, ff.clear)):
         pin, _ = cell.literal(expr)
         if pin not in cell.inputs:

@@ -1,9 +1,4 @@
-"""The culm command: cells, reference, write, merge, qa, pending, report.
-
-Each subcommand does one step of the flow that make drives; paths are the project's layout:
-build/ref/<cell>/<process>.json, build/lib/<corner>/<cell>.lib, build/lib/culm_<corner>.lib,
-build/qa/<run>/report.md, build/runs/<cell>-<process>/.
-"""
+"""The culm command."""
 from __future__ import annotations
 
 import argparse
@@ -103,14 +98,26 @@ def cmd_qa(args) -> int:
 
 
 def cmd_pending(args) -> int:
-    """Read signoff/pending; fail on a row that would put an accuracy gate on the list."""
-    from .pending import PENDING, accuracy_rows, read_rows
+    from .pending import PENDING, PendingError, check_key, read_rows, release_cells
     rows = read_rows(PENDING)
-    bad = accuracy_rows(rows)
-    for r in bad:
-        print(f"FAIL {PENDING.name}:{r.line}: {r.key}: an accuracy gate never stands on the pending list")
-    print(f"{PENDING.name}: {len(rows)} row(s); " + ("FAIL" if bad else "no accuracy gate listed"))
-    return 1 if bad else 0
+    cells = release_cells()
+    failed = 0
+
+    # classify every row; an unknown key or a gate fails
+    for row in rows:
+        try:
+            kind = check_key(row, cells)
+        except PendingError as exc:
+            print(f"FAIL {PENDING.name} {exc}")
+            failed += 1
+            continue
+        if kind == "gate":
+            print(f"FAIL {PENDING.name}:{row.line}: {row.key}: an accuracy gate never stands on the pending list")
+            failed += 1
+        else:
+            print(f"{kind:6} {row.key}")
+    print(f"{PENDING.name}: {len(rows)} row(s), {failed} failed: " + ("FAIL" if failed else "PASS"))
+    return 1 if failed else 0
 
 
 def cmd_report(args) -> int:
@@ -121,7 +128,7 @@ def cmd_report(args) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="culm", description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(prog="culm", description="Leakage models for SG13G2 sequential cells")
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("cells", help="confirm cell names against the kit's cell list")
     p.add_argument("cells", nargs="+")
@@ -144,7 +151,7 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--corners", nargs="+", default=list(grids.CORNERS))
     p.add_argument("--cells", nargs="+", default=list(grids.CELLS))
     p.set_defaults(fn=cmd_qa)
-    p = sub.add_parser("pending", help="read signoff/pending; fail if an accuracy gate stands on it")
+    p = sub.add_parser("pending", help="read signoff/pending; fail on an unknown key or an accuracy gate")
     p.set_defaults(fn=cmd_pending)
     p = sub.add_parser("report", help="short report of the reference runs and the QA")
     p.add_argument("--corners", nargs="+", default=list(grids.CORNERS))
@@ -152,9 +159,11 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--out-dir", type=Path, default=ROOT / "reports")
     p.set_defaults(fn=cmd_report)
     args = ap.parse_args(argv)
+
+    # turn every failure into exit 2 with its message
     try:
         return args.fn(args)
-    except Exception as exc:  # every failure is a non-zero exit with its message
+    except Exception as exc:
         print(f"culm {args.cmd}: error: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 2
 

@@ -1,12 +1,4 @@
-"""Kit corners (the Liberty corners the kit ships) and the process corner each is written from.
-
-Inputs:   a kit corner name, e.g. typ_1p20V_25C; the shipped Liberty header's
-          operating_conditions (culm.header).
-Outputs:  Corner(name, process, vdd V, temp degC).
-Invariants: V and T are read from the shipped header and must equal the name's; a name that is
-          not a kit corner is an error. Part 1 of this release builds typ_1p20V_25C only;
-          the rest stand in signoff/pending.
-"""
+"""Kit corners and their process corners."""
 from __future__ import annotations
 
 import re
@@ -14,7 +6,7 @@ from dataclasses import dataclass
 
 KIT_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C",
                "typ_1p50V_25C", "slow_1p35V_125C", "fast_1p65V_m40C")
-PROCESS_OF = {"typ": "tt", "slow": "ss", "fast": "ff"}
+PROCESS_OF = {"typ": "tt", "slow": "ss", "fast": "ff"}   # kit corner prefix -> process corner
 PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")   # cornerMOSlv.lib sections mos_<corner>
 _NAME = re.compile(r"^(typ|slow|fast)_(\d+)p(\d+)V_(m?)(\d+)C$")
 
@@ -32,6 +24,7 @@ class Corner:
 
 
 def parse_corner(name: str) -> Corner:
+    """A kit corner from its name; a name that is not a kit corner raises."""
     m = _NAME.match(name)
     if name not in KIT_CORNERS or not m:
         raise CornerError(f"{name!r} is not a kit corner ({', '.join(KIT_CORNERS)})")
@@ -43,6 +36,8 @@ def parse_corner(name: str) -> Corner:
 def corner_from_header(name: str, header) -> Corner:
     """The corner's V and T as the shipped header states them, matched with its name."""
     c = parse_corner(name)
+
+    # check the header's one operating_conditions group against the name
     ops = header.operating_conditions
     if len(ops) != 1:
         raise CornerError(f"{header.path}: {len(ops)} operating_conditions groups, expected 1")
@@ -54,9 +49,11 @@ def corner_from_header(name: str, header) -> Corner:
 
 
 def libraries_of_process(process: str, written: list[str]) -> list[str]:
-    """The written libraries made from one process corner (a miss at the process corner stands
-    against each of them: second review, case 2). A process that is not one of the reference
-    runs' (e.g. a kit corner's prefix, typ) is an error, not an empty list."""
+    """The written libraries made from one process corner.
+
+    A miss at that process corner stands against each of them. A process that no reference run
+    uses (e.g. typ, a kit corner's prefix) raises rather than giving an empty list.
+    """
     if process not in PROCESS_CORNERS:
         raise CornerError(f"{process!r} is not a process corner ({', '.join(PROCESS_CORNERS)})")
     return [k for k in written if parse_corner(k).process == process]

@@ -1,19 +1,4 @@
-"""The shipped SG13G2 Liberty header: units, operating conditions, cell_leakage_power rule.
-
-Inputs:   one Liberty file, read in place, e.g. $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/
-          sg13g2_stdcell_<corner>.lib.
-Outputs:  Header: the library name; leakage_power_unit, time_unit, voltage_unit, current_unit,
-          capacitive_load_unit, pulling_resistance_unit as printed; nom_process, nom_temperature
-          (degC), nom_voltage (V); the operating_conditions groups; default_operating_conditions;
-          the cell_leakage_power rule ('mean', 'max' or 'min' of the leakage_power values).
-Invariants: nothing is assumed. A missing or malformed unit, nom_* or operating_conditions
-          attribute, or a file liberty-parser cannot parse, is a HeaderError that names it.
-          The rule is inferred from the file's own cells with two or more leakage_power groups
-          (cells with none or one are not used); a rule holds for a cell when cell_leakage_power
-          agrees with the mean, max or min of the printed state values within one unit in the
-          last printed place of cell_leakage_power. Exactly one rule must hold for every such
-          cell; none or more than one is a HeaderError that says which.
-"""
+"""Shipped SG13G2 Liberty header."""
 from __future__ import annotations
 
 import re
@@ -26,7 +11,7 @@ from liberty.parser import parse_liberty
 RULES = ("mean", "max", "min")
 LIB_DIR = "libs.ref/sg13g2_stdcell/lib"
 
-# Liberty's unit forms: 1, 10 or 100 times an SI-prefixed base unit.
+# accept 1, 10 or 100 times an SI-prefixed unit
 _UNIT_FORM = {
     "leakage_power_unit": r"(1|10|100)(p|n|u|m|)W",
     "time_unit": r"(1|10|100)(f|p|n|u|m|)s",
@@ -79,6 +64,7 @@ def leakage_unit_watts(unit: str) -> float:
 
 
 def shipped_liberty(corner: str, kit_root: Path) -> Path:
+    """The kit's Liberty file of one corner, lib/sg13g2_stdcell_<corner>.lib."""
     path = Path(kit_root) / LIB_DIR / f"sg13g2_stdcell_{corner}.lib"
     if not path.is_file():
         raise HeaderError(f"shipped Liberty file absent: {path}")
@@ -93,8 +79,8 @@ def last_place(token: str) -> float:
     return 10.0 ** (int(m.group(3) or 0) - len(m.group(2) or ""))
 
 
-# Comparison is in decimal on the printed text (repr of a float read from text gives that text
-# back), so a cell exactly one unit off holds and one 1.01 units off does not.
+# Compare in decimal on the printed text, so that a cell exactly one unit off holds and one
+# 1.01 units off does not. The repr of a float read from text gives that text back.
 def _dec(x: float) -> Decimal:
     return Decimal(repr(float(x)))
 
@@ -123,13 +109,19 @@ def rules_holding(cell: CellLeakage) -> set[str]:
 
 
 def infer_leakage_rule(cells: list[CellLeakage]) -> str:
+    """The one rule (mean, max or min) that holds for every cell, within one unit in the last
+    printed place of its cell_leakage_power. None or more than one raises."""
     if not cells:
         raise HeaderError("no cell with two or more leakage_power groups to infer the rule from")
+
+    # keep the rules every cell holds
     holding = set(RULES)
     for c in cells:
         holding &= rules_holding(c)
     if len(holding) == 1:
         return holding.pop()
+
+    # name the cells each rule fails for
     if not holding:
         broken = {r: [c.name for c in cells if r not in rules_holding(c)] for r in RULES}
         raise HeaderError("no cell_leakage_power rule holds for every cell: "
@@ -171,9 +163,13 @@ def cell_leakage(name: str, group, text: str) -> CellLeakage | None:
     groups = group.get_groups("leakage_power")
     if len(groups) < 2:
         return None
+
+    # require one rail
     rails = {str(g["related_pg_pin"]) for g in groups if g["related_pg_pin"] is not None}
     if len(rails) > 1:
         raise HeaderError(f"cell {name}: leakage_power on more than one related_pg_pin {sorted(rails)}")
+
+    # read the printed numbers
     clp = _printed(r"\bcell_leakage_power\s*:\s*([^;\s]+)\s*;", text)
     bodies = re.findall(r"\bleakage_power\s*\([^)]*\)\s*\{([^{}]*)\}", text)
     values = [_printed(r"\bvalue\s*:\s*([^;\s]+)\s*;", b) for b in bodies]
@@ -181,6 +177,8 @@ def cell_leakage(name: str, group, text: str) -> CellLeakage | None:
         raise HeaderError(f"cell {name}: {len(clp)} cell_leakage_power attributes, expected 1")
     if len(bodies) != len(groups) or any(len(v) != 1 for v in values):
         raise HeaderError(f"cell {name}: leakage_power groups in the text do not match the parse")
+
+    # check the text against the parse
     for t in [clp[0]] + [v[0] for v in values]:   # each token must be a printed number
         last_place(t)
     states = tuple(float(v[0]) for v in values)
@@ -199,6 +197,7 @@ def _number(group, attr: str, where: str) -> float:
 
 
 def _units(lib, text: str, where: str) -> dict[str, str]:
+    # check each unit's form
     units = {}
     for attr, form in _UNIT_FORM.items():
         v = lib[attr]
@@ -208,6 +207,8 @@ def _units(lib, text: str, where: str) -> dict[str, str]:
         if not isinstance(s, str) or not re.fullmatch(form, s):
             raise HeaderError(f"{where}: {attr} {s!r} is malformed")
         units[attr] = s
+
+    # read capacitive_load_unit from the text, before the first cell
     if lib["capacitive_load_unit"] is None:
         raise HeaderError(f"{where}: capacitive_load_unit missing")
     head = text[:m.start()] if (m := re.search(r"\bcell\s*\(", text)) else text
@@ -231,10 +232,13 @@ def _operating_conditions(lib, where: str) -> tuple[OperatingConditions, ...]:
 
 
 def _parse(path: Path):
+    # read the text without comments
     try:
         text = _strip_comments(path.read_text())
     except OSError as e:
         raise HeaderError(f"{path}: cannot be read ({e})") from e
+
+    # parse it
     try:
         lib = parse_liberty(text)
     except Exception as e:   # liberty-parser raises several types on bad input
@@ -263,9 +267,17 @@ def leakage_cells(path: Path) -> list[CellLeakage]:
 
 
 def read_header(path: Path) -> Header:
+    """Read a shipped Liberty file's header, assuming nothing.
+
+    A missing or malformed unit, nom_* or operating_conditions attribute, or a file that
+    liberty-parser cannot parse, is a HeaderError that names it. The cell_leakage_power rule is
+    inferred from the file's own cells with two or more leakage_power groups.
+    """
     path = Path(path)
     where = str(path)
     lib, text = _parse(path)
+
+    # read units, nom_* and operating conditions
     units = _units(lib, text, where)
     nom = {a: _number(lib, a, where) for a in ("nom_process", "nom_temperature", "nom_voltage")}
     conditions = _operating_conditions(lib, where)
@@ -274,6 +286,8 @@ def read_header(path: Path) -> Header:
     if default is not None and default not in {c.name for c in conditions}:
         raise HeaderError(f"{where}: default_operating_conditions {default} names no "
                           "operating_conditions group")
+
+    # infer the cell_leakage_power rule
     try:
         rule = infer_leakage_rule(_leakage_cells(lib, text, where))
     except HeaderError as e:

@@ -1,13 +1,4 @@
-"""The kit's inputs: cell list, cell netlists, cell areas, model and set-up files.
-
-Inputs:   $PDK_ROOT/ihp-sg13g2 (libs.ref/sg13g2_stdcell: doc/*.celllist, spice/*.spice, lef/*.lef;
-          libs.tech/ngspice: .spiceinit, models/cornerMOSlv.lib).
-Outputs:  cell names confirmed against the cell list; each cell's .subckt (ports, and type, W, L,
-          ng, AD, AS, PD, PS, m of every device); each cell's area in um^2 from the LEF SIZE.
-Invariants: nothing of the kit is copied into the repository; a missing $PDK_ROOT, kit, file,
-          cell or a netlist line that does not parse is a KitError that names it (and the line
-          number); nothing is guessed.
-"""
+"""Kit files and cell data."""
 from __future__ import annotations
 
 import os
@@ -49,6 +40,7 @@ class Subckt:
 
 
 def kit_root(kit: str = KIT, env: dict | None = None) -> Path:
+    """$PDK_ROOT/<kit>, read in place. Nothing of the kit is copied into the repository."""
     env = os.environ if env is None else env
     pdk_root = env.get("PDK_ROOT")
     if not pdk_root:
@@ -87,6 +79,7 @@ def corner_lib_path(root: Path) -> Path:
 
 
 def cell_list(root: Path) -> list[str]:
+    # skip blank and comment lines
     names = []
     for line in cell_list_path(root).read_text().splitlines():
         line = line.strip()
@@ -119,9 +112,12 @@ _DEVICE_PARAMS = ("w", "l", "ng", "ad", "as", "pd", "ps", "m")
 
 
 def _parse_device(fields: list[str], where: str) -> Device:
+    # read nodes and model
     if len(fields) < 6:
         raise KitError(f"{where}: a device needs 4 nodes and a model: {' '.join(fields)}")
     name, d, g, s, b, model = fields[:6]
+
+    # read every parameter
     params = {}
     for item in fields[6:]:
         key, eq, val = item.partition("=")
@@ -131,6 +127,8 @@ def _parse_device(fields: list[str], where: str) -> Device:
             params[key.lower()] = spice_number(val)
         except ValueError as exc:
             raise KitError(f"{where}: {exc}") from None
+
+    # require all of them
     missing = [p for p in _DEVICE_PARAMS if p not in params]
     if missing:
         raise KitError(f"{where}: device {name} lacks {', '.join(missing)}")
@@ -139,8 +137,11 @@ def _parse_device(fields: list[str], where: str) -> Device:
 
 
 def read_subckt(cell: str, netlist: Path) -> Subckt:
-    """The cell's .subckt from the kit's SPICE netlist; every line must parse."""
+    """The cell's .subckt from the kit's SPICE netlist. A line that does not parse raises,
+    naming the file and line."""
     lines = netlist.read_text().splitlines()
+
+    # find the .subckt line
     start = None
     for i, line in enumerate(lines):
         f = line.split()
@@ -149,6 +150,8 @@ def read_subckt(cell: str, netlist: Path) -> Subckt:
             break
     if start is None:
         raise KitError(f"no .subckt {cell} in {netlist}")
+
+    # read devices up to .ends
     ports = tuple(lines[start].split()[2:])
     devices = []
     for i in range(start + 1, len(lines)):
@@ -166,6 +169,7 @@ def read_subckt(cell: str, netlist: Path) -> Subckt:
 
 def cell_area(cell: str, lef: Path) -> float:
     """Area in um^2 from the LEF macro's SIZE w BY h."""
+    # find SIZE inside the macro
     in_macro = False
     for i, line in enumerate(lef.read_text().splitlines()):
         f = line.split()

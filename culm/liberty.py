@@ -1,35 +1,4 @@
-"""Liberty leakage models: one cell's group, one corner's per-cell file, the merged corner file.
-
-Inputs:   a Cell (cells/<cell>.toml) and its states (culm.states); a Header read from the kit's
-          shipped Liberty file of the corner (culm.header: units, nom_*, operating_conditions,
-          cell_leakage_power rule); the static power of every state in W (values_w, keyed by
-          State.index, from the project's ngspice runs); the cell area in um^2 (LEF SIZE); a
-          comment that names the run that made the values.
-Outputs:  build/lib/<corner>/<cell>.lib: library (culm_<corner>) holding one cell group;
-          build/lib/culm_<corner>.lib: the per-cell files of the corner merged in cell-list order;
-          read-back of leakage_power (when -> value), cell_leakage_power and leakage_power_unit.
-Invariants:
-  - to_leakage_unit is the one conversion from W to the header's leakage_power_unit; every
-    leakage number written goes through it.
-  - Each leakage_power value is printed with DECIMALS decimals in that unit; cell_leakage_power
-    is the header's rule (mean, max or min) over the printed values, printed the same way.
-  - One leakage_power group per state, in state order, its when from states.when_string (the
-    stored bit named through the output that carries it, never IQ or IQN), related_pg_pin VDD.
-  - A missing or extra state, a value that is not a finite number >= 0 W, or a positive value
-    that prints as zero, is a LibertyError naming the cell and the state; nothing defaults.
-  - The library header takes units, nom_* and the one operating_conditions group from the
-    Header; no default_* attribute, wire load or other number of the shipped file is copied.
-  - No capacitance and no timing groups are written (pin capacitance: a later part).
-  - Merge: all input headers are identical text, each input holds exactly one cell group found
-    by brace matching (comments and quoted strings skipped); otherwise a LibertyError naming
-    the file(s).
-  - Read-back uses liberty-parser; an unreadable file, a missing cell, a leakage_power group
-    without when or value, or a when given twice, is a LibertyError.
-Parts:    to_leakage_unit, cell_group, library_header, write_cell_library, merge, read_leakage,
-          read_cell_leakage_power, read_unit.
-Acceptance: tests/test_liberty.py; OpenSTA 3.1 read_liberty and Yosys 0.69 read_liberty -lib
-          print no warning on a written file (signoff).
-"""
+"""Liberty leakage writer, merge and read-back."""
 from __future__ import annotations
 
 import math
@@ -61,10 +30,10 @@ def to_leakage_unit(watts: float, unit: str) -> float:
 
 
 # ---------------------------------------------------------------------------------------------
-# Writing
+# write Liberty
 
 def _number(x: float, what: str) -> str:
-    """A header number: integral values without a point (25, -40), others as repr (1.08)."""
+    """A header number, integral values without a point (25, -40), others as repr (1.08)."""
     if isinstance(x, bool) or not isinstance(x, Real) or not math.isfinite(x):
         raise LibertyError(f"{what} {x!r} is not a finite number")
     x = float(x)
@@ -76,6 +45,7 @@ def _printed(value: float) -> str:
 
 
 def _rule(printed: list[str], rule: str) -> str:
+    """The header's rule (mean, max or min) over the printed values, printed the same way."""
     d = [Decimal(p) for p in printed]
     if rule == "mean":
         stat = sum(d) / len(d)
@@ -89,12 +59,19 @@ def _rule(printed: list[str], rule: str) -> str:
 
 
 def _state_values(cell: Cell, states, values_w: dict[int, float], unit: str) -> list[str]:
-    """Printed value of each state, in state order, after the checks of the invariants."""
+    """Printed value of each state, in state order.
+
+    A missing or extra state, a value that is not a finite number >= 0 W, or a positive value
+    that prints as zero raises, naming the cell and the state. Nothing defaults.
+    """
+    # refuse values of unknown states
     known = {s.index for s in states}
     extra = sorted(set(values_w) - known, key=repr)
     if extra:
         raise LibertyError(f"cell {cell.name}: value for state {extra[0]!r}, which is not one of "
                            f"its {len(states)} states")
+
+    # check and print each state's value
     out = []
     for s in states:
         where = f"cell {cell.name}: state {s.index} ({s.label})"
@@ -105,6 +82,8 @@ def _state_values(cell: Cell, states, values_w: dict[int, float], unit: str) -> 
             raise LibertyError(f"{where}: value {w!r} W is not a finite number")
         if w < 0:
             raise LibertyError(f"{where}: value {w!r} W is negative")
+
+        # convert through to_leakage_unit, the one conversion from W
         text = _printed(to_leakage_unit(float(w), unit))
         if w > 0 and Decimal(text) == 0:
             raise LibertyError(f"{where}: value {w!r} W prints as {text} in {unit}")
@@ -113,14 +92,22 @@ def _state_values(cell: Cell, states, values_w: dict[int, float], unit: str) -> 
 
 
 def cell_group(cell: Cell, header: Header, values_w: dict[int, float], area_um2: float) -> str:
-    """The text of one `cell (NAME) { ... }` group, indented for a library group."""
+    """The text of one `cell (NAME) { ... }` group, indented for a library group.
+
+    values_w maps State.index to the state's static power in W. area_um2 is the LEF SIZE.
+    """
+    # print the state values
     unit = header.units["leakage_power_unit"]
     states = enumerate_states(cell)
     printed = _state_values(cell, states, values_w, unit)
+
+    # check the area
     if isinstance(area_um2, bool) or not isinstance(area_um2, Real) \
             or not math.isfinite(area_um2) or area_um2 <= 0:
         raise LibertyError(f"cell {cell.name}: area {area_um2!r} um^2 is not a positive number")
     area = f"{float(area_um2):.6f}".rstrip("0").rstrip(".")
+
+    # write area, rails, cell_leakage_power and the ff group
     ff = cell.ff
     variables = set(ff.variables)
     lines = [
@@ -142,6 +129,9 @@ def cell_group(cell: Cell, header: Header, values_w: dict[int, float], area_um2:
     lines += [f'      clocked_on : "{ff.clocked_on}";',
               f'      next_state : "{ff.next_state}";',
               "    }"]
+
+    # Write one leakage_power group per state, in state order. The when string names the stored
+    # bit through its output, never through IQ or IQN.
     for s, value in zip(states, printed):
         when = when_string(cell, s)
         if logic.names(when) & variables:
@@ -152,6 +142,8 @@ def cell_group(cell: Cell, header: Header, values_w: dict[int, float], area_um2:
                   f"      value : {value};",
                   "      related_pg_pin : VDD;",
                   "    }"]
+
+    # write pins, with no capacitance or timing groups yet
     for p in cell.pins:
         lines += [f"    pin ({p.name}) {{", f"      direction : {p.direction};"]
         if p.clock:
@@ -168,10 +160,13 @@ def cell_group(cell: Cell, header: Header, values_w: dict[int, float], area_um2:
 
 
 def _comment(text: str, indent: str, what: str) -> list[str]:
+    # refuse empty text or comment delimiters
     if not text.strip():
         raise LibertyError(f"{what} is empty")
     if "*/" in text or "/*" in text:
         raise LibertyError(f"{what} holds a comment delimiter: {text!r}")
+
+    # indent the lines under the opening mark
     body = [line.rstrip() for line in text.strip().splitlines()]
     lines = [f"{indent}/* {body[0]}"] + [f"{indent}   {line}" if line else "" for line in body[1:]]
     lines[-1] += " */"
@@ -179,7 +174,12 @@ def _comment(text: str, indent: str, what: str) -> list[str]:
 
 
 def library_header(header: Header, corner: str, comment: str) -> str:
-    """`library (culm_<corner>) {` and its attributes; the caller closes the group."""
+    """`library (culm_<corner>) {` and its attributes. The caller closes the group.
+
+    Units, nom_* and the one operating_conditions group come from the Header. No default_*
+    attribute, wire load or other number of the shipped file is copied.
+    """
+    # check the corner and the header
     if not re.fullmatch(r"[A-Za-z0-9_]+", corner):
         raise LibertyError(f"corner {corner!r} is not a Liberty name")
     if not header.library.endswith("_" + corner):
@@ -197,6 +197,8 @@ def library_header(header: Header, corner: str, comment: str) -> str:
     if missing:
         raise LibertyError(f"header {header.path}: no {', '.join(missing)}")
     leakage_unit_watts(header.units["leakage_power_unit"])   # the unit must be a power unit
+
+    # write the attributes
     lines = [f"library (culm_{corner}) {{"]
     lines += _comment(comment, "  ", "library comment")
     lines.append("  delay_model : table_lookup;")
@@ -217,6 +219,7 @@ def library_header(header: Header, corner: str, comment: str) -> str:
 
 
 def _write(path: Path, text: str) -> None:
+    # replace the file in one step
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(path.name + ".tmp")
     tmp.write_text(text)
@@ -233,7 +236,7 @@ def write_cell_library(path: Path, header: Header, corner: str, comment: str, ce
 
 
 # ---------------------------------------------------------------------------------------------
-# Merging
+# merge per-cell files
 
 _CELL_HEAD = re.compile(r'\s*cell\s*\(\s*"?([^"()\s]+)"?\s*\)\s*')
 
@@ -241,7 +244,7 @@ _CELL_HEAD = re.compile(r'\s*cell\s*\(\s*"?([^"()\s]+)"?\s*\)\s*')
 def _split(text: str, where: str) -> tuple[str, str, str, str]:
     """(head, cell name, cell group text, tail) of a file holding one library with one cell.
 
-    Braces are matched; comments and quoted strings are skipped. The cell group text runs from
+    Braces are matched, skipping comments and quoted strings. The cell group text runs from
     the start of its line to the end of the line of its closing brace.
     """
     depth, i, n = 0, 0, len(text)
@@ -251,6 +254,8 @@ def _split(text: str, where: str) -> tuple[str, str, str, str]:
     open_cell = None    # (name, start) while inside a cell group
     while i < n:
         ch = text[i]
+
+        # skip comments and quoted strings
         if text.startswith("/*", i):
             j = text.find("*/", i + 2)
             if j < 0:
@@ -265,6 +270,8 @@ def _split(text: str, where: str) -> tuple[str, str, str, str]:
                 raise LibertyError(f"{where}: quoted string not closed")
             i = j + 1
             continue
+
+        # open a group, noting a cell group's start
         if ch == "{":
             if depth == 0:
                 tops += 1
@@ -282,6 +289,7 @@ def _split(text: str, where: str) -> tuple[str, str, str, str]:
                     open_cell = (m.group(1), start)
             depth += 1
             stmt = i + 1
+        # close a group, noting a cell group's end
         elif ch == "}":
             depth -= 1
             if depth < 0:
@@ -298,6 +306,8 @@ def _split(text: str, where: str) -> tuple[str, str, str, str]:
         elif ch == ";":
             stmt = i + 1
         i += 1
+
+    # require one library holding one cell
     if depth:
         raise LibertyError(f"{where}: unbalanced braces: {depth} group(s) not closed")
     if tops == 0:
@@ -315,12 +325,15 @@ def merge(paths: list[Path], out: Path, order: list[str], leave_out: set[str] = 
           *, generator: str) -> list[str]:
     """Merge the per-cell files of one corner into `out`; returns the cell names written.
 
-    Cells are written in `order` (the kit's cell-list order); a cell in leave_out is skipped.
+    Cells are written in `order`, the kit's cell-list order, and a cell in leave_out is skipped.
+    All headers must be identical text and each file must hold one cell group.
     """
     if not paths:
         raise LibertyError(f"{out}: no per-cell file to merge")
     head = tail = first = None
     groups: dict[str, tuple[str, Path]] = {}
+
+    # split each file, checking headers and names
     for p in map(Path, paths):
         try:
             text = p.read_text()
@@ -334,11 +347,15 @@ def merge(paths: list[Path], out: Path, order: list[str], leave_out: set[str] = 
         if name in groups:
             raise LibertyError(f"cell {name} in both {groups[name][1]} and {p}")
         groups[name] = (group, p)
+
+    # order the cells
     unplaced = [c for c in groups if c not in order]
     if unplaced:
         raise LibertyError(f"cell {unplaced[0]} ({groups[unplaced[0]][1]}) is not in the cell order")
     names = [c for c in order if c in groups and c not in leave_out]
     left = [c for c in order if c in groups and c in leave_out]
+
+    # write with a generator note
     note = (f"Generated file, not to be edited: written by `{generator}` (culm.liberty.merge)\n"
             f"from {len(groups)} per-cell file(s); {len(names)} cell(s) written"
             + (f", left out: {', '.join(left)}." if left else "."))
@@ -349,14 +366,17 @@ def merge(paths: list[Path], out: Path, order: list[str], leave_out: set[str] = 
 
 
 # ---------------------------------------------------------------------------------------------
-# Reading back
+# read written files back
 
 def _library(path: Path):
+    # read the file
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as e:
         raise LibertyError(f"{path}: cannot be read ({e})") from e
+
+    # parse it
     try:
         lib = parse_liberty(text)
     except Exception as e:   # liberty-parser raises several types on bad input
@@ -395,7 +415,10 @@ def _float(v, where: str) -> float:
 
 
 def read_leakage(path: Path, cell_name: str) -> dict[str, float]:
-    """when -> value (in the file's leakage_power_unit) of each leakage_power group of the cell."""
+    """when -> value (in the file's leakage_power_unit) of each leakage_power group of the cell.
+
+    A group without when or value, or a when given twice, raises.
+    """
     out: dict[str, float] = {}
     for k, g in enumerate(_cell(path, cell_name).get_groups("leakage_power")):
         where = f"{path}: cell {cell_name}: leakage_power group {k + 1}"

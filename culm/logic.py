@@ -1,11 +1,4 @@
-"""Liberty Boolean expressions (function, when, clear, next_state) parsed and evaluated.
-
-Inputs:   an expression in Liberty's syntax: names, 0, 1, parentheses, prefix ! and postfix ',
-          & and * (and, also two operands side by side), | and + (or), ^ (xor).
-Outputs:  the names it reads; its value for an assignment of 0/1 to those names.
-Invariants: a character, name or bracket that does not fit is a LogicError naming the
-          expression; a name with no value is a LogicError; nothing defaults to 0.
-"""
+"""Liberty Boolean expressions."""
 from __future__ import annotations
 
 import re
@@ -19,6 +12,7 @@ _TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]\.]*)|([01])|(\S))")
 
 
 def _tokens(expr: str) -> list[str]:
+    # split into names, constants and operators
     out, pos = [], 0
     expr = expr.strip()
     while pos < len(expr):
@@ -34,9 +28,12 @@ def _tokens(expr: str) -> list[str]:
 
 
 class _Parser:
-    # or := and ( (|,+) and )* ; and := xor ( (&,*,adjacent) xor )* ; xor := unary ( ^ unary )* ;
-    # (Liberty: inversion first, then XOR, then AND, then OR)
-    # unary := ! unary | atom (')* ; atom := name | 0 | 1 | ( or )
+    # Parse by this grammar, which binds as Liberty does (inversion, then XOR, AND, OR).
+    #   or    := and ( (|,+) and )*
+    #   and   := xor ( (&,*,adjacent) xor )*
+    #   xor   := unary ( ^ unary )*
+    #   unary := ! unary | atom (')*
+    #   atom  := name | 0 | 1 | ( or )
     def __init__(self, expr: str):
         self.expr = expr
         self.toks = _tokens(expr)
@@ -108,10 +105,16 @@ class _Parser:
 
 
 def parse(expr: str):
+    """The expression's tree. A character, name or bracket that does not fit raises LogicError.
+
+    It reads names, 0, 1, parentheses, prefix ! and postfix ' (not), & or * or two operands
+    side by side (and), | or + (or), and ^ (xor).
+    """
     return _Parser(expr).parse()
 
 
 def names(expr: str) -> set[str]:
+    """The names the expression reads."""
     out = set()
 
     def walk(n):
@@ -125,6 +128,8 @@ def names(expr: str) -> set[str]:
 
 
 def evaluate(expr: str, values: dict[str, int]) -> int:
+    """The expression's value for 0/1 values of its names. A name without a value raises
+    LogicError and never defaults to 0."""
     def ev(n):
         op = n[0]
         if op == "const":

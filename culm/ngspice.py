@@ -1,14 +1,4 @@
-"""One ngspice run in its own folder.
-
-Inputs:   a deck's text, a run folder under build/runs/, the names of the results it must print.
-Outputs:  every expected `name = value` line, as floats; ngspice.log and the deck stay in the
-          folder.
-Invariants: the kit's .spiceinit lies beside the deck; PDK=ihp-sg13g2, PDK_ROOT and
-          OMP_NUM_THREADS=1 are set for the run; any ngspice error line, a missing expected line,
-          a result line that does not parse, a name printed twice, or a non-zero exit raises
-          NgspiceError with the run folder; nothing is defaulted. No limit in seconds: the
-          caller bounds the work by its count of points.
-"""
+"""One ngspice run in its own folder."""
 from __future__ import annotations
 
 import os
@@ -25,17 +15,20 @@ class NgspiceError(Exception):
 
 
 _RESULT = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-_ERROR = re.compile(r"(^|\s)(error|fatal)\b|\bignored\b", re.IGNORECASE)  # ignored: a deck line ngspice dropped
+# Fail on "ignored" as well, since that is how ngspice reports a deck line it dropped.
+_ERROR = re.compile(r"(^|\s)(error|fatal)\b|\bignored\b", re.IGNORECASE)
 
 
 def run_env(root: Path) -> dict[str, str]:
+    """The run's environment, with PDK and PDK_ROOT naming the kit and OMP_NUM_THREADS=1."""
     env = dict(os.environ)
     env.update(PDK_ROOT=str(root.parent), PDK=root.name, OMP_NUM_THREADS="1")
     return env
 
 
 def parse_results(text: str, prefixes: tuple[str, ...], expected: set[str], where: Path) -> dict[str, float]:
-    """Result lines are those whose name starts with one of the prefixes; each must parse."""
+    """Result lines are those whose name starts with one of the prefixes. Each must parse, each
+    expected name must come once, and no other name may come."""
     out: dict[str, float] = {}
     for n, line in enumerate(text.splitlines(), 1):
         s = line.strip()
@@ -59,20 +52,30 @@ def parse_results(text: str, prefixes: tuple[str, ...], expected: set[str], wher
 
 def run_deck(deck: str, run_dir: Path, prefixes: tuple[str, ...], expected: set[str],
              root: Path | None = None) -> dict[str, float]:
+    """Every expected `name = value` line of the run, as floats. ngspice.log and the deck stay
+    in run_dir. Any error raises NgspiceError naming run_dir, and nothing is defaulted."""
     root = kit.kit_root() if root is None else root
     exe = shutil.which("ngspice")
     if exe is None:
         raise NgspiceError("ngspice is not on PATH")
+
+    # lay out the deck beside the kit's .spiceinit
     run_dir.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(kit.spiceinit_path(root), run_dir / ".spiceinit")
     (run_dir / "deck.sp").write_text(deck)
+
+    # Run with no time limit. Callers bound the work by their count of points.
     proc = subprocess.run([exe, "-b", "deck.sp"], cwd=run_dir, env=run_env(root),
                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log = proc.stdout + "\n--- stderr ---\n" + proc.stderr
     (run_dir / "ngspice.log").write_text(log)
+
+    # fail on any error line or exit status
     for n, line in enumerate(log.splitlines(), 1):
         if _ERROR.search(line):
             raise NgspiceError(f"{run_dir}: ngspice error (ngspice.log line {n}): {line.strip()}")
     if proc.returncode != 0:
         raise NgspiceError(f"{run_dir}: ngspice exit status {proc.returncode}")
+
+    # read the results
     return parse_results(proc.stdout, prefixes, expected, run_dir)

@@ -1,35 +1,50 @@
-"""signoff/pending: the one list of unmet figures and unbuilt parts, read by the writer's merge
-and by QA. A run never edits it.
-
-Inputs:   signoff/pending, a row a line: KEY, two or more spaces or a tab, REASON; '#' lines and
-          blank lines are ignored.
-Outputs:  the rows; the (cell, library) pairs that rows `culm:liberty:<cell>/<library>/present`
-          leave out of the written libraries; the text of a new miss row; the rows that would put
-          an accuracy gate on the list (accuracy_rows, run by `culm pending` in CI).
-Invariants: <library> is the written library's corner name (a kit corner such as
-          typ_1p20V_25C), never a process corner (second review, case 2): a present row or a
-          miss key naming anything else is a PendingError; a line with no reason, a key with a
-          space, or a key listed twice is a PendingError.
-Accuracy rows: an accuracy gate (kit median, unseen points, whole-design power) never stands
-          on the list; CI fails when one does. A row is an accuracy row when its key is
-            - a signoff check that gates accuracy: `culm:reference`, `culm:reference:*`, or any
-              key holding `:goals:kit_median`; or
-            - a project key under `culm:qa:` or `culm-plan:` that names accuracy-gate,
-              kit-comparison or design-check, and whose reason does not begin "not built yet"
-              or "later release" (a gate that is built must not stand as pending).
-"""
+"""The pending list of unmet figures and unbuilt parts."""
 from __future__ import annotations
 
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .corners import CornerError, parse_corner
+from .corners import KIT_CORNERS, CornerError, parse_corner
 
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
+LIMITS = ROOT / "signoff" / "culm.limits.toml"
 CONFIG = "culm"
-_PRESENT = re.compile(rf"^{CONFIG}:liberty:([A-Za-z0-9_]+)/([A-Za-z0-9_]+)/present$")
+
+# Project keys name one unbuilt part each; a built part leaves the list with its row.
+PARTS = {
+    "device-sweeps": "device sweeps and the A, B tables on (T, ln W)",
+    "surrogate": "switch-level resolver, DC network solve and the accuracy gate at unseen points",
+    "process-ss": "reference runs and device sweeps at mos_ss",
+    "process-ff": "reference runs and device sweeps at mos_ff",
+    "process-sf": "reference runs and device sweeps at mos_sf",
+    "process-fs": "reference runs and device sweeps at mos_fs",
+    "extrapolation": "points at -55 and 150 degC, reported as extrapolated",
+    "histograms": "signed error histogram per cell",
+    "misses-list": "misses.csv with each miss and its measured error",
+    "worst-state": "worst-leaking state per cell and corner",
+    "kit-comparison": "shipped when strings paired with the project's states, and the kit median",
+    "budget": "culm budget, the state x V x T table",
+    "progress": "progress shown during long runs",
+    "pin-capacitance": "pin capacitance from the project's own runs",
+    "design-check": "Yosys mapping and OpenSTA report_power against ngspice on a small design",
+    "tied-pins": "the design case with tied control pins",
+    "fault-l-doubled": "the fault that doubles the dominant device's length",
+    "benchmark": "surrogate against direct runs, scaling with states and points",
+    "hv-devices": "high-voltage devices (cornerMOShv.lib)",
+    "ageing-derate": "threshold-shift ageing derate",
+    "clock-to-q": "clock-to-Q delay from the surrogate",
+}
+GATES = ("unseen-points", "kit-median", "design-power")
+PART_REASONS = ("not built yet", "later release")
+SIGNOFF_CHECKS = ("lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults")
+
+_CELL_PRESENT = re.compile(rf"^{CONFIG}:liberty:([A-Za-z0-9_]+)/([A-Za-z0-9_]+|\*)/present$")
+_CORNER_PRESENT = re.compile(rf"^{CONFIG}:liberty:([A-Za-z0-9_]+)/present$")
+_SIGNOFF_KEY = re.compile(rf"^{CONFIG}:([a-z]+)(:\S+)?$")
+_GATE_SIGNOFF_KEY = re.compile(rf"^{CONFIG}:reference(:.*)?$|^{CONFIG}:goals:kit_median")
 
 
 class PendingError(Exception):
@@ -47,59 +62,106 @@ def read_rows(path: Path = PENDING) -> list[Row]:
     if not path.is_file():
         raise PendingError(f"no pending list {path}")
     rows, seen = [], set()
-    for n, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
+
+        # split key and reason at a tab or two spaces
         parts = re.split(r"\t+| {2,}", line.strip(), maxsplit=1)
         if len(parts) != 2 or not parts[1].strip():
-            raise PendingError(f"{path}:{n}: a row needs a key and a reason: {line!r}")
+            raise PendingError(f"{path}:{number}: a row needs a key and a reason: {line!r}")
         key, reason = parts[0], parts[1].strip()
         if " " in key:
-            raise PendingError(f"{path}:{n}: key holds a space: {key!r}")
+            raise PendingError(f"{path}:{number}: key holds a space: {key!r}")
         if key in seen:
-            raise PendingError(f"{path}:{n}: {key} is listed twice")
+            raise PendingError(f"{path}:{number}: {key} is listed twice")
         seen.add(key)
-        rows.append(Row(key, reason, n))
+        rows.append(Row(key, reason, number))
     return rows
 
 
+def release_cells(path: Path = LIMITS) -> tuple[str, ...]:
+    """The release cells named by the locked sign-off limits."""
+    try:
+        cells = tomllib.loads(path.read_text())["library"]["cells"]
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as exc:
+        raise PendingError(f"{path}: no release cells ({exc!r})") from None
+    if not cells or not all(isinstance(c, str) for c in cells):
+        raise PendingError(f"{path}: [library] cells is not a list of names")
+    return tuple(cells)
+
+
+def _corner(name: str, where: str) -> None:
+    try:
+        parse_corner(name)
+    except CornerError as exc:
+        raise PendingError(f"{where}: not a written library's corner name: {exc}") from None
+
+
+def check_key(row: Row, cells: tuple[str, ...]) -> str:
+    """Classify a row's key as 'cell', 'corner', 'tool', 'part' or 'gate'; anything else fails."""
+    where = f"line {row.line}: {row.key}"
+
+    # read signoff's liberty presence keys
+    if m := _CELL_PRESENT.match(row.key):
+        if m.group(1) not in cells:
+            raise PendingError(f"{where}: {m.group(1)} is not a release cell")
+        if m.group(2) != "*":
+            _corner(m.group(2), where)
+        return "cell"
+    if m := _CORNER_PRESENT.match(row.key):
+        _corner(m.group(1), where)
+        return "corner"
+
+    # flag the keys of accuracy gates
+    if _GATE_SIGNOFF_KEY.search(row.key):
+        return "gate"
+    project, _, name = row.key.partition(":")
+    if project == "gate" and name in GATES:
+        return "gate"
+
+    # accept a fault of signoff itself, marked by its reason
+    if m := _SIGNOFF_KEY.match(row.key):
+        if m.group(1) not in SIGNOFF_CHECKS:
+            raise PendingError(f"{where}: {m.group(1)} is not a signoff check")
+        if not row.reason.startswith("tool:"):
+            raise PendingError(f"{where}: a signoff item stands here only with a reason "
+                               "that starts with 'tool:'")
+        return "tool"
+
+    # accept one unbuilt part by its name
+    if project == "part" and name in PARTS:
+        if not row.reason.startswith(PART_REASONS):
+            raise PendingError(f"{where}: a part row's reason starts with "
+                               f"{' or '.join(repr(r) for r in PART_REASONS)}")
+        return "part"
+    raise PendingError(f"{where}: unknown key")
+
+
+def gate_rows(rows: list[Row], cells: tuple[str, ...]) -> list[Row]:
+    """Rows that put an accuracy gate on the list; an unknown key fails."""
+    return [r for r in rows if check_key(r, cells) == "gate"]
+
+
 def left_out(rows: list[Row]) -> set[tuple[str, str]]:
-    """(cell, library corner) pairs that committed rows leave out of the written libraries."""
+    """(cell, library corner) pairs that rows leave out of the written libraries."""
     out = set()
     for r in rows:
-        m = _PRESENT.match(r.key)
-        if m:
-            _library(m.group(2), f"line {r.line}: {r.key}")
+        m = _CELL_PRESENT.match(r.key)
+        if not m:
+            continue
+        if m.group(2) == "*":
+            out |= {(m.group(1), k) for k in KIT_CORNERS}
+        else:
+            _corner(m.group(2), f"line {r.line}: {r.key}")
             out.add((m.group(1), m.group(2)))
     return out
 
 
-def _library(name: str, where: str) -> None:
-    try:
-        parse_corner(name)
-    except CornerError as exc:
-        raise PendingError(f"{where}: <library> must be a written library's corner name: {exc}") from None
-
-
 def miss_key(cell: str, library: str) -> str:
-    _library(library, f"miss row for {cell}")
+    _corner(library, f"miss row for {cell}")
     return f"{CONFIG}:liberty:{cell}/{library}/present"
 
 
 def miss_row(cell: str, library: str, worst: str, state: str, vdd: float, temp: float, run: str) -> str:
     return f"{miss_key(cell, library)}  misses: worst {worst} at {state}, {vdd:g} V, {temp:g} degC (run {run})"
-
-
-# accuracy_rows: see the module docstring, "Accuracy rows".
-_GATE_CHECKS = re.compile(rf"^{CONFIG}:reference(:.*)?$|:goals:kit_median")
-_PROJECT = (f"{CONFIG}:qa:", f"{CONFIG}-plan:")
-_GATES = ("accuracy-gate", "kit-comparison", "design-check")
-_UNBUILT = ("not built yet", "later release")
-
-
-def accuracy_rows(rows: list[Row]) -> list[Row]:
-    """The rows that would put an accuracy gate on the pending list, in file order."""
-    return [r for r in rows
-            if _GATE_CHECKS.search(r.key)
-            or (r.key.startswith(_PROJECT) and any(g in r.key for g in _GATES)
-                and not r.reason.startswith(_UNBUILT))]

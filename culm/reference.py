@@ -1,22 +1,4 @@
-"""Part 1: reference runs. Static power of every state of a cell from full ngspice transients.
-
-Inputs:   a cell (cells/<cell>.toml and the kit's .subckt), a process corner (tt ss ff sf fs),
-          supplies (V) and temperatures (degC); decks/cell_states.sp.
-Outputs:  one Point per (state, V, T): the static power delivered by all sources at t_end and at
-          t_end/2 (W), the outputs' voltages; saved as JSON (build/ref/<cell>/<process>.json)
-          with the run identifier, the run folder and the session's wall time.
-Invariants:
-  - One ngspice session per (cell, process corner): the deck loops over temperatures
-    (option temp), supplies (alter VVDD, PWL levels scaled to the supply) and states.
-  - Leakage power is VDD times its current plus each input pin's voltage times its current
-    (invariant 3).
-  - Settle check (invariant 2): |P(t_end) - P(t_end/2)| <= max(0.1 % of P(t_end), 0.01 pW). A
-    point that fails is run again with a transient ten times longer, at most twice; one that
-    still fails raises ReferenceError naming cell, state, corner, V, T and the run folder.
-  - State check: each output ends within 10 % of the supply of the level its function gives
-    for the state's IQ; a miss raises ReferenceError (the write did not store the bit).
-  - A limit on the number of points per session, never on seconds.
-"""
+"""Reference runs of a cell's states."""
 from __future__ import annotations
 
 import json
@@ -34,7 +16,7 @@ from .states import State, enumerate_states, pin_values, when_string, write_sequ
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
-TSTOP = 10e-3      # s, transient per point (architecture, Part 1)
+TSTOP = 10e-3      # s, transient per point
 TMAX = 0.1e-3      # s, explicit maximum step
 TSTEP = 10e-12     # s
 EDGE = 20e-12      # s, input rise and fall time
@@ -42,10 +24,10 @@ GMIN = 1e-15       # S
 ABSTOL = 1e-16     # A
 SETTLE_REL = 1e-3  # 0.1 %
 SETTLE_ABS = 0.01e-12  # 0.01 pW
-SETTLE_RETRIES = 2
-SETTLE_FACTOR = 10
+SETTLE_RETRIES = 2   # reruns of a point that has not settled
+SETTLE_FACTOR = 10   # transient of a rerun against the run before
 STATE_TOL = 0.10   # of the supply
-MAX_POINTS = 2000  # per session
+MAX_POINTS = 2000  # per session, bounding the work by points, never by seconds
 
 
 class ReferenceError(Exception):
@@ -64,12 +46,15 @@ class Point:
 
 
 def settled(p_end: float, p_half: float) -> bool:
+    """|P(t_end) - P(t_end/2)| <= max(0.1 % of P(t_end), 0.01 pW)."""
     if not (math.isfinite(p_end) and math.isfinite(p_half)):
         return False   # inf - 1 <= inf would pass
     return abs(p_end - p_half) <= max(SETTLE_REL * abs(p_end), SETTLE_ABS)
 
 
 def state_problems(cell: Cell, state: State, vdd: float, outputs: dict[str, float]) -> list[str]:
+    """Outputs that do not end within 10 % of the supply of the level their function gives for
+    the state's IQ. Any such output means the write did not store the bit."""
     want = pin_values(cell, state)
     bad = []
     for pin in cell.outputs:
@@ -84,7 +69,7 @@ def _vec(values) -> str:
 
 
 def pwl_vectors(cell: Cell, state: State) -> dict[str, tuple[list[float], list[float]]]:
-    """Per input pin: the PWL times (levels zeroed) and 0/1 levels (times zeroed), interleaved,
+    """Per input pin, the PWL times (levels zeroed) and 0/1 levels (times zeroed), interleaved
     so that times + V * levels is the PWL at supply V."""
     seq = write_sequence(cell, state)
     out = {}
@@ -110,31 +95,46 @@ def point_names(cell: Cell, si: int, vi: int, ti: int) -> list[str]:
 def render_deck(cell: Cell, subckt: kit.Subckt, states: list[State], process: str,
                 supplies: list[float], temps: list[float], tstop: float = TSTOP,
                 gmin: float = GMIN, template: Path = DECKS / "cell_states.sp") -> tuple[str, set[str]]:
+    """The deck of one ngspice session and the result names it must print.
+
+    The deck loops over temperatures (option temp), supplies (alter VVDD, PWL levels scaled to
+    the supply) and states.
+    """
+    # check the process corner and the ports
     if process not in PROCESS_CORNERS:
         raise ReferenceError(f"process corner {process!r} is not one of {', '.join(PROCESS_CORNERS)}")
     ports = [p for p in subckt.ports]
     known = set(cell.inputs) | {p.name for p in cell.outputs} | {"VDD", "VSS"}
     if set(ports) != known:
         raise ReferenceError(f"{cell.name}: .subckt ports {ports} differ from the cell's pins and rails")
-    # ngspice makes a one-value compose a scalar, which it does not index: a lone value goes twice
+
+    # Write a lone value twice, since ngspice makes a one-value compose a scalar it cannot index.
     vectors = [f"compose supplies values {_vec(list(supplies) * (2 if len(supplies) == 1 else 1))}",
                f"compose temps values {_vec(list(temps) * (2 if len(temps) == 1 else 1))}"]
     for k, state in enumerate(states):
         for pin, (times, levels) in pwl_vectors(cell, state).items():
             vectors.append(f"compose t_{pin}_s{k} values {_vec(times)}")
             vectors.append(f"compose l_{pin}_s{k} values {_vec(levels)}")
+
+    # set each input's PWL for the state and supply
     alters = []
     for pin in cell.inputs:
         alters.append(f"      let pw = t_{pin}_s{{$si}} + vc * l_{pin}_s{{$si}}")
         alters.append(f"      alter @V{pin}[pwl] = [ $&pw ]")
+
+    # print each output's voltage at t_end
     outputs = []
     for p in cell.outputs:
         outputs.append(f"      meas tran m_o find v({p.name}) at={tstop!r}")
         outputs.append(f"      let vo_{p.name}_s{{$si}}_v{{$vi}}_t{{$ti}} = m_o")
         outputs.append(f"      print vo_{p.name}_s{{$si}}_v{{$vi}}_t{{$ti}}")
+
+    # sum the power of every source, the rails and each input
     power = " + ".join(["v(VDD)*i(VVDD)", "v(VSS)*i(VVSS)"] + [f"v({p})*i(V{p})" for p in cell.inputs])
     saves = ["v(VDD)", "i(VVDD)", "v(VSS)", "i(VVSS)"] + [x for p in cell.inputs for x in (f"v({p})", f"i(V{p})")]
     saves += [f"v({p.name})" for p in cell.outputs]
+
+    # fill the template's fields
     fields = {
         "CELL": cell.name, "PROCESS": process, "PORTS": " ".join(ports),
         "SOURCES": "\n".join(f"V{p} {p} 0 pwl(0 0 1 0)" for p in cell.inputs),
@@ -152,14 +152,19 @@ def render_deck(cell: Cell, subckt: kit.Subckt, states: list[State], process: st
     left = re.findall(r"@[A-Z_]+@", text)
     if left:
         raise ReferenceError(f"{template}: field {left[0]} is left unfilled")
+
+    # list the result names
     expected = {n for si in range(len(states)) for vi in range(len(supplies))
                 for ti in range(len(temps)) for n in point_names(cell, si, vi, ti)}
     return text, expected
 
 
 def _session(cell, subckt, states, process, supplies, temps, run_dir, tstop, gmin, root):
+    # run one deck
     text, expected = render_deck(cell, subckt, states, process, supplies, temps, tstop, gmin)
     values = run_deck(text, run_dir, ("p_", "ph_", "vo_"), expected, root)
+
+    # collect the points
     points = []
     for ti, t in enumerate(temps):
         for vi, v in enumerate(supplies):
@@ -173,6 +178,14 @@ def _session(cell, subckt, states, process, supplies, temps, run_dir, tstop, gmi
 def run_reference(cell_name: str, process: str, supplies: list[float], temps: list[float],
                   run_dir: Path, max_points: int = MAX_POINTS, gmin: float = GMIN,
                   state_indexes: list[int] | None = None, root: Path | None = None) -> dict:
+    """Every state at every (V, T) in one ngspice session, with the settle and state checks.
+
+    Each point holds the static power delivered by all sources at t_end and t_end/2 (W) and the
+    outputs' voltages. A point that fails the settle check runs again with a transient ten
+    times longer, at most twice. One that still fails, or that misses its state, raises
+    ReferenceError naming cell, state, corner, V, T and the run folder.
+    """
+    # read the cell and its states
     root = kit.kit_root() if root is None else root
     kit.confirm_cells([cell_name], root)
     cell = load_cell(cell_name)
@@ -183,12 +196,18 @@ def run_reference(cell_name: str, process: str, supplies: list[float], temps: li
         if bad:
             raise ReferenceError(f"{cell_name}: no state {bad[0]} (states 0 to {len(states) - 1})")
         states = [states[i] for i in state_indexes]
+
+    # bound the session by its points
     count = len(states) * len(supplies) * len(temps)
     if count > max_points:
         raise ReferenceError(f"{cell_name} at {process}: {count} points exceed the limit of {max_points}")
+
+    # run the session
     start = time.perf_counter()
     points = _session(cell, subckt, states, process, supplies, temps, run_dir, TSTOP, gmin, root)
     session_s = time.perf_counter() - start
+
+    # rerun unsettled points, then check each state
     by_index = {s.index: s for s in states}
     final = []
     for pt in points:
@@ -209,6 +228,8 @@ def run_reference(cell_name: str, process: str, supplies: list[float], temps: li
                 f"{cell_name} state {when_string(cell, by_index[pt.state])} at {process}, {pt.vdd} V, "
                 f"{pt.temp} degC: state not reached ({'; '.join(bad)}); run folder {run_dir}")
         final.append(pt)
+
+    # gather results
     return {
         "cell": cell_name, "process": process, "run_dir": str(run_dir),
         "supplies": list(supplies), "temps": list(temps),
@@ -219,15 +240,16 @@ def run_reference(cell_name: str, process: str, supplies: list[float], temps: li
 
 
 def save_results(results: dict, path: Path, run: str) -> None:
+    """Write the results as JSON, e.g. build/ref/<cell>/<process>.json, with the run id."""
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({"run": run, **results}, indent=1) + "\n")
 
 
 class Results:
-    """Reference results read back: P (W) of a state at one (V, T) of the run's own grid."""
+    """Reference results read back, giving P (W) of a state at one (V, T) of the run's own grid."""
 
     def __init__(self, path: Path, cell: str | None = None, process: str | None = None):
-        """Read `path`; when `cell` or `process` is given, the file must be that run's."""
+        """Read `path`. When `cell` or `process` is given, the file must be that run's."""
         if not path.is_file():
             raise ReferenceError(f"no reference results {path}")
         try:

@@ -1,11 +1,4 @@
-"""Short report of a build: reports/<run>.md, where <run> is the reference run that made the values.
-
-Inputs:   build/ref/<cell>/<process>.json of each built cell and corner.
-Outputs:  per cell and process corner: the state values at each written corner's own V and T,
-          every point of the run (state x V x T, pW), the settle figures (|P(t_end) - P(t_end/2)|
-          worst over the points, relative and absolute), the points run, and the run's times
-          (session, per point). Generated file; it says so and names this module.
-"""
+"""Reference run report."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -15,6 +8,8 @@ from .reference import Results
 
 
 def _settle(res: Results) -> tuple[float, float, dict]:
+    """Worst |P(t_end) - P(t_end/2)| over the points, relative and absolute, and the worst
+    relative point."""
     worst_rel, worst_abs, at = 0.0, 0.0, None
     for p in res.raw["points"]:
         d = abs(p["p"] - p["p_half"])
@@ -32,10 +27,13 @@ def _reruns(raw: dict) -> int:
 
 
 def cell_section(res: Results, corners: list[str]) -> list[str]:
+    """Lines of one cell and process corner."""
     raw = res.raw
     n, sec = raw["points_run"], raw["session_s"]
     states = raw["states"]
     lines = [f"## {res.cell} at mos_{res.process} (run {res.run})", ""]
+
+    # list state values at each written corner's own V and T
     for k in corners:
         c = parse_corner(k)
         if c.process != res.process:
@@ -45,6 +43,8 @@ def cell_section(res: Results, corners: list[str]) -> list[str]:
         for s in states:
             lines.append(f"| `{s['when']}` | {s['label']} | {res.power(s['index'], c.vdd, c.temp) * 1e12:.4f} |")
         lines.append("")
+
+    # list every point of the run
     supplies, temps = raw["supplies"], raw["temps"]
     head = [f"{v:g} V {t:g} C" for t in temps for v in supplies]
     lines += ["All points, pW:", "", "| state | " + " | ".join(head) + " |",
@@ -52,6 +52,8 @@ def cell_section(res: Results, corners: list[str]) -> list[str]:
     for s in states:
         vals = [f"{res.power(s['index'], v, t) * 1e12:.3f}" for t in temps for v in supplies]
         lines.append(f"| `{s['when']}` | " + " | ".join(vals) + " |")
+
+    # give settle figures, points and times
     rel, ab, at = _settle(res)
     lines += ["", f"Settle check (|P(t_end) - P(t_end/2)| <= max(0.1 %, 0.01 pW), t_end = "
               f"{at['tstop'] * 1e3:g} ms): worst {rel * 100:.2e} % at state "
@@ -66,6 +68,8 @@ def cell_section(res: Results, corners: list[str]) -> list[str]:
 
 
 def write_report(cells: list[str], corners: list[str], out_dir: Path, build: Path) -> Path:
+    """Write <out_dir>/<run>.md, <run> being the reference run that made the values."""
+    # read each cell's results
     sections, runs = [], set()
     processes = sorted({parse_corner(k).process for k in corners})
     for cell in cells:
@@ -73,6 +77,8 @@ def write_report(cells: list[str], corners: list[str], out_dir: Path, build: Pat
             res = Results(build / "ref" / cell / f"{p}.json")
             runs.add(res.run)
             sections += cell_section(res, corners)
+
+    # write the report, saying it is generated and by what
     run = sorted(runs)[-1]
     out = Path(out_dir) / f"{run}.md"
     out.parent.mkdir(parents=True, exist_ok=True)

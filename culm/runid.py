@@ -1,8 +1,4 @@
-"""Run identifier: UTC date and time and the short commit, e.g. 20261222T0930Z-1a2b3c4.
-
-A tree with uncommitted changes gets '-dirty' after the commit, so a figure never names a
-commit that did not make it.
-"""
+"""Run identifier."""
 from __future__ import annotations
 
 import subprocess
@@ -21,7 +17,11 @@ def _git(*args: str) -> str | None:
 
 
 def run_id(now: float | None = None) -> str:
+    """UTC date and time and the short commit, e.g. 20261222T0930Z-1a2b3c4."""
+    # read time and commit
     stamp = time.strftime("%Y%m%dT%H%MZ", time.gmtime(time.time() if now is None else now))
     commit = _git("rev-parse", "--short=7", "HEAD") or "nocommit"
+
+    # Mark a changed tree '-dirty' so that a figure never names a commit that did not make it.
     dirty = _git("status", "--porcelain", "--untracked-files=no")
     return f"{stamp}-{commit}" + ("-dirty" if dirty else "")

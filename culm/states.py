@@ -1,20 +1,4 @@
-"""Leakage states of a cell, their when strings and their write sequences.
-
-Inputs:   a Cell (cells/<cell>.toml).
-Outputs:  the states in a fixed order; for each, its when string and the write sequence that
-          brings the cell's transistors into it (the same sequence drives the transistor deck).
-Invariants:
-  - A state assigns every input pin and the stored bit IQ. Flip-flop: IQ in {0, 1} while clear
-    is inactive; IQ as forced (and dropped from the state) while clear is active.
-    sg13g2_dfrbp_1: 4 cleared states + 8 = 12.
-  - A when string names the stored bit through the output that carries it (Q, function IQ), not
-    IQ: OpenSTA 3.1 counts both IQ states when the bit is 0 (design review, finding R6).
-  - The when strings of a cell form a complete, disjoint partition of the space of its input
-    pins and the stored-bit pin (tests/test_states.py checks it by enumeration).
-  - Write sequence: inputs start at a known level with clear active; clear is released; the
-    data pins are set to the bit; the clock is pulsed; then the remaining inputs go to the
-    state's values one at a time, the clock first, data last, 100 ps apart; then hold.
-"""
+"""Leakage states of a cell."""
 from __future__ import annotations
 
 import itertools
@@ -23,7 +7,7 @@ from dataclasses import dataclass
 from .cells import Cell
 
 WRITE_STEP = 1e-9     # s between events of the write itself
-FINAL_STEP = 100e-12  # s between the last input changes (architecture, States)
+FINAL_STEP = 100e-12  # s between the last input changes
 
 
 @dataclass(frozen=True)
@@ -31,7 +15,7 @@ class State:
     index: int
     inputs: tuple[tuple[str, int], ...]   # (pin, level) in the cell's input order
     iq: int                                # stored bit in the state (forced value if dropped)
-    iq_free: bool                          # False: forced by clear, dropped from the when string
+    iq_free: bool                          # False when clear forces it (no Q in the when string)
 
     def level(self, pin: str) -> int:
         return dict(self.inputs)[pin]
@@ -45,6 +29,11 @@ class State:
 
 
 def enumerate_states(cell: Cell) -> list[State]:
+    """The cell's states in a fixed order, each assigning every input pin and the stored bit IQ.
+
+    IQ takes 0 and 1 while clear is inactive. While clear is active, IQ is as forced and drops
+    out of the state, so sg13g2_dfrbp_1 has 4 cleared states + 8 = 12.
+    """
     clear = cell.clear
     states = []
     for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
@@ -57,6 +46,9 @@ def enumerate_states(cell: Cell) -> list[State]:
     return states
 
 
+# Name the stored bit through the output that carries it (Q, function IQ), not through IQ, since
+# OpenSTA 3.1 counts both IQ states when the bit is 0. A cell's when strings partition the space
+# of its input pins and that output, each point matched by exactly one.
 def when_string(cell: Cell, state: State) -> str:
     terms = [p if v else "!" + p for p, v in state.inputs]
     if state.iq_free:
@@ -65,7 +57,7 @@ def when_string(cell: Cell, state: State) -> str:
 
 
 def pin_values(cell: Cell, state: State) -> dict[str, int]:
-    """Every pin's level in the state: inputs as assigned, outputs by their functions of IQ."""
+    """Every pin's level in the state, inputs as assigned and outputs by their functions of IQ."""
     values = dict(state.inputs)
     for pin in cell.outputs:
         if pin.function == cell.ff.variables[0]:
@@ -81,9 +73,9 @@ def pin_values(cell: Cell, state: State) -> dict[str, int]:
 class Sequence:
     start: dict[str, int]                       # level of every input at t = 0
     events: tuple[tuple[float, str, int], ...]  # (time s, pin, new level), in time order
-    end: float                                  # s; from here on the inputs hold (the last
-                                                # event's time, or its slot when the state's
-                                                # levels needed no final change)
+    # End (s) from which the inputs hold. It is the last event's time, or that event's slot
+    # when the state's levels needed no final change.
+    end: float
 
     def level_at_end(self, pin: str) -> int:
         level = self.start[pin]
@@ -94,6 +86,8 @@ class Sequence:
 
 
 def write_sequence(cell: Cell, state: State) -> Sequence:
+    """The inputs' events that bring the cell's transistors into the state, for the deck."""
+    # start with clear active
     clock, clock_on = cell.clock
     clear = cell.clear
     start = {p: 0 for p in cell.inputs}
@@ -111,12 +105,15 @@ def write_sequence(cell: Cell, state: State) -> Sequence:
             events.append((t, pin, level))
             now[pin] = level
 
+    # release clear, set the data to the bit and pulse the clock
     if clear:
         change(clear[0], 1 - clear[1], WRITE_STEP)
     for pin in cell.data:
         change(pin, state.iq, WRITE_STEP)
     change(clock, clock_on, WRITE_STEP)
     change(clock, 1 - clock_on, WRITE_STEP)
+
+    # move the rest to the state's levels one at a time, clock first and data last, then hold
     t += WRITE_STEP - FINAL_STEP
     others = [p for p in cell.inputs if p != clock and p not in cell.data]
     for pin in [clock, *others, *cell.data]:

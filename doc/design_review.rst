@@ -1,43 +1,134 @@
-Design review, second round: cases that held
-============================================
+Design review
+=============
 
-Cases from a second review of the plan (read, not simulated, by the reviewer). Each case that
-held for the plan is entered here in short, with what this repository does about it.
+Each failing case found by the two reviews of the design, with its severity, the fix in this
+repository or the reason for none, and the test or run that covers it. Rows R1 to R14 are the
+first review, rows C1 to C3 the second. A case whose fix is not built yet names the row of
+``signoff/pending`` that holds it. Figures name the run that made them.
 
-Case 1: CI judged the accuracy gate on a sample
------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 32
 
-The plan's CI ran 3 unseen points at tt, ss and ff while the gate covers 28 points at 5
-process corners. A miss at a point outside the sample makes ``culm qa`` in CI call the committed
-row stale; deleting the row puts a missing cell back into the library, and a miss at sf or fs is
-never seen. Rule, now in the row ``culm-plan:part5:accuracy-gate`` of ``signoff/pending``: CI
-runs the whole unseen grid at every process corner built, and only a whole-grid run may call a
-row stale. The part built here (library against direct runs) already runs every state at each
-written corner's own V and T in CI. Status: the gate is not built yet (issue order 2).
-
-Case 2: ``<corner>`` in a miss row named two things
---------------------------------------------------
-
-The gate runs per process corner (ff) while libraries are written per kit corner
-(fast_1p32V_m40C, fast_1p65V_m40C); a row keyed by the process corner would be missed by the
-writer and accepted by QA, leaving a missing cell in both fast libraries. Fixed: ``<library>``
-in ``culm:liberty:<cell>/<library>/present`` is the written library's corner name
-(``culm.pending``), and ``culm.corners.libraries_of_process`` maps a process corner to every
-library written from it; tests in ``tests/test_pending.py``. The library-against-direct check
-built here already keys its rows by the written library. The accuracy gate, which runs per
-process corner, is not built yet; its row in ``signoff/pending`` carries the rule: a miss at a
-process corner makes one row for every library written from it, and staleness is judged on the
-same mapping.
-
-Case 3: OpenSTA on a tied control pin
--------------------------------------
-
-OpenSTA 3.1 takes a pin tied to a constant as an unannotated input at duty 0.5. Probe
-``sta/tied_reset_probe.tcl`` on this repository's library (dfrbp_1, typ_1p20V_25C, reference run
-20261222T1537Z-d146e78): 519.7122 pW
-with RESET_B tied 1'b1 against 586.1048 pW with RESET_B from a port at duty 1 (-11.3 %);
-``set_case_analysis 1`` leaves 519.7122 pW; ``set_power_activity -pins u0/RESET_B -duty 1``
-gives 586.1048 pW. The design check is not built yet (issue order 7); its rule (a design case with
-RESET_B tied 1'b1 and SCE tied 0, ``sta/leakage.tcl`` setting each tied pin's constant, the case
-listed as a miss while it fails) stands in ``culm-plan:part6:tied-pins``, and the README warns
-users.
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - A miss of the accuracy gate wrote its own pending row, so ``culm qa`` passed, signoff said
+       OPEN and a planted fault went uncaught.
+     - high
+     - Cells are left out only by committed rows. ``culm qa`` fails on an unlisted miss, on a stale
+       row and on any error. A run never edits the list.
+     - ``tests/test_qa.py`` (``test_run_qa``, ``test_judge_cell``). The gate at unseen points is
+       not built yet (``part:surrogate``).
+   * - R2
+     - The cell_leakage_power rule could not be inferred. Tie and fill cells have no states, and
+       sdfrbpq_1 at slow_1p35V_125C prints 5239.25 pW against a mean of 5239.2447 pW.
+     - medium
+     - Infer the rule from cells with two or more states, within one unit in the last printed
+       place.
+     - ``tests/test_header.py`` (``test_sdfrbpq_1_slow_holds_mean``,
+       ``test_two_units_off_holds_no_rule``, ``test_one_unit_in_last_place_is_the_limit``,
+       ``test_equal_states_are_ambiguous``).
+   * - R3
+     - The kit comparison found no pairs for slgcp_1, whose shipped when strings name GCLK.
+     - medium
+     - Evaluate every output by its function. An ambiguous or unmatched shipped state is a
+       finding, and fewer than 3 pairs fails naming the cell.
+     - Not built yet (``part:kit-comparison``, ``culm:liberty:sg13g2_slgcp_1/*/present``).
+   * - R4
+     - The library-against-direct check had no direct point at any written corner, so a swapped
+       state would pass.
+     - high
+     - Every state at each written corner's own V and T is a reference point.
+     - ``culm qa`` in CI (12 of 12 states within max(5 %, 5 pW) in run 20261222T1537Z-d146e78),
+       ``tests/test_qa.py``, fault ``q_swap``.
+   * - R5
+     - OpenSTA 3.1 takes a control pin tied to a constant as duty 0.5, and Yosys ties RESET_B and
+       SCE. A design total reads low with no warning.
+     - high
+     - Bring every control pin to a port, fail on a tied cell input, annotate Q and gated-clock
+       pins with ``set_power_activity -pins``.
+     - Not built yet (``part:design-check``, ``part:tied-pins``). Probe
+       ``sta/tied_reset_probe.tcl`` on the library of run 20261222T1537Z-d146e78 reads
+       519.7122 pW tied against 586.1048 pW from a port. The README warns.
+   * - R6
+     - OpenSTA 3.1 counts both IQ states in report_power when a when string names IQ and the bit
+       is 0.
+     - high
+     - Name the stored bit through Q for flip-flops and latches, through CLK and GCLK for the
+       clock gate.
+     - ``tests/test_states.py`` (``test_when_strings_name_the_bit_through_q``,
+       ``test_when_strings_partition_the_space``). Probe ``sta/tied_reset_probe.tcl`` reads the
+       state ``!CLK & D & RESET_B & Q`` (586.1048 pW) exactly.
+   * - R7
+     - Yosys selected no integrated clock gate for slgcp_1 written as a plain latch.
+     - medium
+     - Write ``clock_gating_integrated_cell`` and the ``clock_gate_*_pin`` attributes.
+     - Not built yet (``culm:liberty:sg13g2_slgcp_1/*/present``, ``part:design-check``).
+   * - R8
+     - The talk's A·V^B element alone reads a two-high off stack 40 to 81 % low.
+     - high
+     - Fit one element per off chain, and use a form valid down to 0 V on any other floating
+       node. Hold two-high NMOS and PMOS stacks within 1 % of ngspice.
+     - Not built yet (``part:surrogate``).
+   * - R9
+     - A node passed by a device of the wrong type sits a threshold off its rail. Set to the rail,
+       its neighbour reads 14 to 18 % high.
+     - medium
+     - Mark such groups weak and solve them as unknowns with a near-threshold element.
+     - Not built yet (``part:surrogate``).
+   * - R10
+     - No error allotment per term, fit temperatures 25 °C apart, and the junction as one power
+       law, summing to about -4.2 % at one state.
+     - medium
+     - Allot 1 % per term and report each, fit every 12.5 °C, split the junction into diffusion
+       and band-to-band parts.
+     - Not built yet (``part:device-sweeps``, ``part:surrogate``).
+   * - R11
+     - A Q-swap pair only 7.7 % apart lets the swap fault through when the model is 3 % off.
+     - medium
+     - Choose the pair from measured values, at least 10 % apart plus the measured error.
+     - Fault ``q_swap`` on ``!CLK & !D & RESET_B``, 481.8893 and 610.5836 pW in run
+       20261222T1537Z-d146e78, caught by ``culm qa`` in signoff's faults check.
+   * - R12
+     - The first step of the work needed nearly every part before its faults could run.
+     - low
+     - None in the code. The work was split into smaller steps, each with its own faults.
+     - No test applies.
+   * - R13
+     - Extrapolated points cannot be held to the gate (+7.7 % at 150 °C for one NMOS).
+     - medium
+     - Flag points outside -40 to 125 °C as extrapolated and report them, ungated.
+     - Not built yet (``part:extrapolation``).
+   * - R14
+     - The device that dominates a state's leakage can be a tie, and doubling L moves a PMOS and
+       an NMOS in opposite senses.
+     - medium
+     - Choose a state where one device clearly dominates, and name the device and the expected
+       sense in the patch.
+     - Not built yet (``part:fault-l-doubled``).
+   * - C1
+     - CI judged the accuracy gate on a sample of points, so a miss outside it would make a
+       committed row look stale.
+     - high
+     - CI runs the whole unseen grid at every process corner built, and only a whole-grid run may
+       call a row stale.
+     - Not built yet (rule in ``part:surrogate``). CI runs every state at each written corner's
+       own V and T.
+   * - C2
+     - A miss row keyed by the process corner would be missed by the writer and accepted by QA.
+     - high
+     - Key miss rows by the written library's corner name, and map a process corner to every
+       library written from it.
+     - ``tests/test_pending.py`` (``test_library_is_a_kit_corner``, ``test_libraries_of_process``,
+       ``test_unknown_key_fails``).
+   * - C3
+     - OpenSTA on a tied control pin, measured on this repository's library.
+     - medium
+     - A design case with tied pins stands as a miss while it fails, and the README warns.
+     - Probe ``sta/tied_reset_probe.tcl`` (run 20261222T1537Z-d146e78: -11.3 % tied,
+       ``set_case_analysis`` no change, ``set_power_activity -pins`` right). Design case not
+       built yet (``part:tied-pins``).

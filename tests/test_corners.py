@@ -1,3 +1,4 @@
+"""Kit corner tests."""
 from pathlib import Path
 from types import SimpleNamespace as NS
 

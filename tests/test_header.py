@@ -1,3 +1,4 @@
+"""Shipped header tests."""
 import os
 from pathlib import Path
 
@@ -24,6 +25,7 @@ def test_sdfrbpq_1_slow_holds_mean():
 
 
 def test_two_units_off_holds_no_rule():
+    # 20.02 pW lies two units of 0.01 pW off the mean 20.00, and is neither max 30.00 nor min 10.00
     path = CASES / "leakage_two_units_off.lib"
     (cell,) = leakage_cells(path)
     assert rules_holding(cell) == set()
@@ -45,13 +47,26 @@ def test_equal_states_are_ambiguous():
 
 
 def test_missing_unit_is_named():
+    # every unit but time_unit, and one cell holding the mean rule
     with pytest.raises(HeaderError, match="time_unit"):
         read_header(CASES / "header_missing_unit.lib")
 
 
 def test_garbled_file_fails():
+    # a unit without its ':' and value, and the library group not closed
     with pytest.raises(HeaderError, match="cannot parse"):
         read_header(CASES / "header_garbled.lib")
+
+
+@pytest.mark.parametrize("token", ["abc", "inf", "4595.69.1", "nan"])
+def test_garbled_state_value_fails(tmp_path, token):
+    bad = tmp_path / "bad_value.lib"
+    text = SDFRBPQ.read_text()
+    assert text.count("value : 4595.69;") == 1
+    bad.write_text(text.replace("value : 4595.69;", f"value : {token};"))
+    print(f"\nstate value {token!r}")
+    with pytest.raises(HeaderError, match=f"{bad.name}.*(not a printed number|cannot parse)"):
+        read_header(bad)
 
 
 def test_malformed_unit_value_fails(tmp_path):

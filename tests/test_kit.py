@@ -1,3 +1,4 @@
+"""Kit reading tests."""
 import math
 from pathlib import Path
 
@@ -73,6 +74,7 @@ def test_cell_not_in_netlist_fails(root):
 
 
 def test_garbled_device_line_names_its_line():
+    # XP0 carries w=4x20n, which does not parse
     path = CASES / "kit_bad_netlist.spice"
     line = next(n for n, text in enumerate(path.read_text().splitlines(), 1) if text.startswith("XP0 "))
     with pytest.raises(KitError, match=rf"kit_bad_netlist\.spice:{line}:"):
@@ -98,6 +100,7 @@ def test_cell_area_dfrbp_1(root):
 def test_lef_size_cases():
     lef = CASES / "kit_size_cases.lef"
     assert kit.cell_area("kit_goodsize", lef) == pytest.approx(2.88 * 3.78, rel=1e-12)
+    # kit_nosize has no SIZE and kit_badsize a SIZE without BY
     with pytest.raises(KitError, match="no SIZE for MACRO kit_nosize"):
         kit.cell_area("kit_nosize", lef)
     line = next(n for n, text in enumerate(lef.read_text().splitlines(), 1) if text.strip() == "SIZE 2.88 3.78 ;")

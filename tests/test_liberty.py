@@ -1,3 +1,4 @@
+"""Liberty writer tests."""
 import re
 import tomllib
 from decimal import Decimal
@@ -26,6 +27,8 @@ COMMENT = "Test case: made-up leakage_power values (tests/cases/liberty_dfrbp_1_
 
 
 def values_w() -> dict[int, float]:
+    # Read made-up W per State.index, all unequal and with more places than the 4 printed
+    # decimals of 1pW, so that rounding is exercised.
     raw = tomllib.loads((CASES / "liberty_dfrbp_1_values.toml").read_text())
     assert raw["unit"] == "W"
     return {int(k): float(v) for k, v in raw["values"].items()}
@@ -96,6 +99,16 @@ def test_merge_order_and_leave_out(tmp_path):
     assert read_unit(out) == "1pW"
 
 
+def test_merge_refuses_one_cell_twice(tmp_path):
+    one = write(tmp_path / "a.lib")
+    two = tmp_path / "b.lib"
+    two.write_text(one.read_text())
+    out = tmp_path / "out.lib"
+    with pytest.raises(LibertyError, match=f"cell {CELL} in both .*a.lib and .*b.lib"):
+        merge([one, two], out, [CELL], generator="make lib")
+    assert not out.exists()
+
+
 def test_merge_refuses(tmp_path):
     one = write(tmp_path / "a.lib")
     other = write(tmp_path / "b.lib", comment="Another run.")
@@ -117,6 +130,7 @@ def test_merge_refuses(tmp_path):
 def test_read_leakage_refuses(tmp_path):
     with pytest.raises(LibertyError, match="cannot be read"):
         read_leakage(tmp_path / "absent.lib", CELL)
+    # a value without its ':' and the cell group not closed
     with pytest.raises(LibertyError, match="cannot parse"):
         read_leakage(CASES / "liberty_garbled.lib", CELL)
     path = write(tmp_path / "a.lib")

@@ -1,3 +1,4 @@
+"""Liberty expression tests."""
 import itertools
 
 import pytest

@@ -1,10 +1,12 @@
+"""Pending list keys and rows."""
 import pytest
 
 from culm.corners import KIT_CORNERS, CornerError, libraries_of_process
-from culm.pending import (PENDING, PendingError, Row, accuracy_rows, left_out, miss_key,
-                          miss_row, read_rows)
+from culm.pending import (GATES, PARTS, PENDING, PendingError, Row, check_key, gate_rows,
+                          left_out, miss_key, miss_row, read_rows, release_cells)
 
 CELL = "sg13g2_dfrbp_1"
+CELLS = (CELL, "sg13g2_dfrbp_2")
 
 
 def rows_of(tmp_path, text):
@@ -13,19 +15,23 @@ def rows_of(tmp_path, text):
     return read_rows(path)
 
 
+def row(key, reason="not built yet: case"):
+    return Row(key, reason, 7)
+
+
 def test_read_rows(tmp_path):
     rows = rows_of(tmp_path, "# comment\n\n   # indented comment\n"
-                             "culm-plan:a  not built yet: a\nculm-plan:b\t\tlater release: b\n")
-    assert rows == [Row("culm-plan:a", "not built yet: a", 4), Row("culm-plan:b", "later release: b", 5)]
+                             "part:budget  not built yet: a\npart:benchmark\t\tlater release: b\n")
+    assert rows == [Row("part:budget", "not built yet: a", 4), Row("part:benchmark", "later release: b", 5)]
 
 
 @pytest.mark.parametrize("text, match", [
-    ("# c\nculm-plan:a  reason\nculm-plan:b\n", r"pending:3: a row needs a key and a reason"),
-    ("culm-plan:a  reason\nculm-plan:b   \n", r"pending:2: a row needs a key and a reason"),
-    ("culm-plan:a  reason\nculm-plan:a  again\n", r"pending:2: culm-plan:a is listed twice"),
-    ("culm-plan:a b  reason\n", r"pending:1: key holds a space"),
+    ("# c\npart:budget  reason\npart:benchmark\n", r"pending:3: a row needs a key and a reason"),
+    ("part:budget  reason\npart:benchmark   \n", r"pending:2: a row needs a key and a reason"),
+    ("part:budget  reason\npart:budget  again\n", r"pending:2: part:budget is listed twice"),
+    ("part:budget b  reason\n", r"pending:1: key holds a space"),
 ])
-def test_bad_rows_fail(tmp_path, text, match):
+def test_garbled_rows_fail(tmp_path, text, match):
     with pytest.raises(PendingError, match=match):
         rows_of(tmp_path, text)
 
@@ -35,18 +41,75 @@ def test_missing_file_fails(tmp_path):
         read_rows(tmp_path / "absent")
 
 
+@pytest.mark.parametrize("key, kind", [
+    (f"culm:liberty:{CELL}/typ_1p20V_25C/present", "cell"),
+    ("culm:liberty:sg13g2_dfrbp_2/*/present", "cell"),
+    ("culm:liberty:slow_1p08V_125C/present", "corner"),
+    ("part:surrogate", "part"),
+    ("part:budget", "part"),
+])
+def test_known_keys_pass(key, kind):
+    print(f"\n{key}: {kind}")
+    assert check_key(row(key), CELLS) == kind
+
+
+@pytest.mark.parametrize("key", [
+    "part:surogate",                          # misspelt part
+    "plan:surrogate",                         # unknown project
+    "culm-plan:part2:device-sweeps",          # the old keys
+    "part:",
+    "culm:liberty:sg13g2_nocell_1/*/present",
+    "culm:liberty:sg13g2_dfrbp_1/tt/present",  # a process corner, not a written library
+    "culm:liberty:nokit_1p20V_25C/present",
+    "culm:liberty:sg13g2_dfrbp_1/typ_1p20V_25C/absent",
+    "culm:timing",                             # not a signoff check of kind models
+])
+def test_unknown_key_fails(key):
+    with pytest.raises(PendingError, match=r"line 7"):
+        check_key(row(key), CELLS)
+
+
+@pytest.mark.parametrize("key", [f"gate:{g}" for g in GATES]
+                         + ["culm:reference", "culm:reference:typ_1p20V_25C", "culm:goals:kit_median",
+                            "culm:goals:kit_median_error_typ_1p20V_25C_constraints_pct"])
+def test_each_gate_key_fails(key):
+    for reason in ("not built yet: case", "tool: case", "misses 12 %"):
+        assert check_key(row(key, reason), CELLS) == "gate"
+        assert gate_rows([row("part:budget"), row(key, reason)], CELLS) == [row(key, reason)]
+
+
+def test_part_row_must_be_unbuilt():
+    assert check_key(row("part:hv-devices", "later release: case"), CELLS) == "part"
+    with pytest.raises(PendingError, match="part row's reason"):
+        check_key(row("part:surrogate", "built; misses 3 points"), CELLS)
+    with pytest.raises(PendingError, match="part row's reason"):
+        check_key(row("part:kit-comparison", "Not built yet"), CELLS)
+
+
+def test_signoff_item_needs_tool_reason():
+    assert check_key(row("culm:arcs:x", "tool: signoff crashes on x"), CELLS) == "tool"
+    with pytest.raises(PendingError, match="'tool:'"):
+        check_key(row("culm:arcs:x", "misses 7 %"), CELLS)
+
+
+def test_every_part_and_gate_name_is_distinct():
+    assert not set(PARTS) & set(GATES)
+    for name in PARTS:
+        assert check_key(row(f"part:{name}"), CELLS) == "part"
+
+
 def test_left_out_and_miss_row(tmp_path):
-    row = miss_row(CELL, "typ_1p20V_25C", "21.08 %", "!CLK & !D & RESET_B & Q", 1.2, 25.0, "case-run")
-    assert row == (f"culm:liberty:{CELL}/typ_1p20V_25C/present  misses: worst 21.08 % at "
-                   "!CLK & !D & RESET_B & Q, 1.2 V, 25 degC (run case-run)")
-    rows = rows_of(tmp_path, f"{row}\nculm:liberty:{CELL}/fast_1p32V_m40C/absent  x\n"
-                             f"culm-plan:liberty:{CELL}/slow_1p08V_125C/present  not built yet\n")
+    text = miss_row(CELL, "typ_1p20V_25C", "21.08 %", "!CLK & !D & RESET_B & Q", 1.2, 25.0, "case-run")
+    assert text == (f"culm:liberty:{CELL}/typ_1p20V_25C/present  misses: worst 21.08 % at "
+                    "!CLK & !D & RESET_B & Q, 1.2 V, 25 degC (run case-run)")
+    rows = rows_of(tmp_path, f"{text}\nculm:liberty:{CELL}/fast_1p32V_m40C/absent  x\n"
+                             "culm:liberty:sg13g2_dfrbp_2/*/present  not built yet\n"
+                             "culm:liberty:slow_1p08V_125C/present  not built yet\n")
     assert rows[0].key == miss_key(CELL, "typ_1p20V_25C")
-    assert left_out(rows) == {(CELL, "typ_1p20V_25C")}
+    assert left_out(rows) == {(CELL, "typ_1p20V_25C")} | {("sg13g2_dfrbp_2", k) for k in KIT_CORNERS}
 
 
 def test_library_is_a_kit_corner(tmp_path):
-    # second review, case 2: a process corner in place of the written library's corner name
     with pytest.raises(PendingError, match="corner name"):
         miss_key(CELL, "tt")
     with pytest.raises(PendingError, match="line 1"):
@@ -63,27 +126,22 @@ def test_libraries_of_process():
         libraries_of_process("typ", list(KIT_CORNERS))
 
 
-@pytest.mark.parametrize("key, reason, flagged", [
-    ("culm:reference", "x", True),
-    ("culm:reference:tt", "not built yet", True),
-    ("culm:references", "x", False),
-    ("culm:liberty:goals:kit_median", "not built yet", True),
-    ("culm:liberty:goals:kit_mean", "x", False),
-    ("culm-plan:part5:accuracy-gate", "not built yet: unseen grid", False),
-    ("culm-plan:part5:accuracy-gate", "not built: unseen grid", True),
-    ("culm-plan:part5:accuracy-gate", "built; misses 3 points", True),
-    ("culm:qa:kit-comparison", "later release: x", False),
-    ("culm:qa:kit-comparison", "misses 12 %", True),
-    ("culm-plan:part6:design-check", "Not built yet", True),
-    ("culm-plan:part5:histograms", "built; misses", False),
-    ("culm:liberty:design-check", "misses 12 %", False),
-])
-def test_accuracy_rows(key, reason, flagged):
-    row = Row(key, reason, 7)
-    assert accuracy_rows([row]) == ([row] if flagged else [])
+def test_release_cells(tmp_path):
+    assert CELL in release_cells() and len(release_cells()) == 6
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "models"\n')
+    with pytest.raises(PendingError, match="no release cells"):
+        release_cells(path)
+    path.write_text("[library]\ncells = [1, 2]\n")
+    with pytest.raises(PendingError, match="not a list of names"):
+        release_cells(path)
+    with pytest.raises(PendingError, match="no release cells"):
+        release_cells(tmp_path / "absent.toml")
 
 
 def test_committed_pending():
     rows = read_rows(PENDING)
-    assert rows and not [r for r in rows if r.key.startswith("culm:liberty")]
-    assert accuracy_rows(rows) == [] and left_out(rows) == set()
+    cells = release_cells()
+    print(f"\n{len(rows)} rows in {PENDING}")
+    assert rows and gate_rows(rows, cells) == []
+    assert (CELL, "typ_1p20V_25C") not in left_out(rows)

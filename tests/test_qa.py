@@ -1,3 +1,4 @@
+"""Library-against-direct QA tests."""
 import math
 import re
 import tomllib
@@ -20,7 +21,7 @@ CORNER = "typ_1p20V_25C"
 PW = 1e-12
 AREA = 50.0   # um^2, made up for the test
 ROW = f"culm:liberty:{CELL}/{CORNER}/present  misses: worst "
-PAIR = ("!CLK & !D & RESET_B & !Q", "!CLK & !D & RESET_B & Q")   # states 1 and 2
+PAIR = ("!CLK & !D & RESET_B & !Q", "!CLK & !D & RESET_B & Q")   # states 1 and 2, the q_swap pair
 
 
 @pytest.fixture(scope="module")
@@ -29,6 +30,8 @@ def header():
 
 
 def direct() -> dict[int, float]:
+    # Read W per State.index as copied from the file's run (build/ref/sg13g2_dfrbp_1/tt.json),
+    # so that no test reads build/.
     raw = tomllib.loads((CASES / "qa_dfrbp_1_tt.toml").read_text())
     assert raw["unit"] == "W"
     return {int(k): float(v) for k, v in raw["values"].items()}
@@ -50,7 +53,7 @@ def drop_group(text: str, when: str) -> str:
     return out
 
 
-# --- bound, within, Item ---------------------------------------------------------------------
+# test bound, within and Item
 
 @pytest.mark.parametrize("p_ref, p_lib, ok", [
     (600, 629.99, True), (600, 630.01, False), (600, 570.01, True), (600, 569.99, False),  # 5 %: 30 pW
@@ -96,7 +99,7 @@ def test_worst():
         worst([])
 
 
-# --- check_cell on written Liberty files -----------------------------------------------------
+# test check_cell on written Liberty files
 
 def test_check_cell_all_pass_and_one_miss(tmp_path, header):
     cell, ref = load_cell(CELL), direct()
@@ -141,7 +144,7 @@ def test_check_cell_refuses(tmp_path, header):
         check_cell(cell, states, CORNER, tmp_path / "a.lib", {k: v for k, v in ref.items() if k != 7})
 
 
-# --- judge_cell ------------------------------------------------------------------------------
+# test judge_cell
 
 def test_judge_cell():
     passing = [item(600, 600, 1, PAIR[0]), item(610, 600, 2, PAIR[1])]
@@ -161,7 +164,7 @@ def test_judge_cell_zero_reference():
     assert f"{ROW}inf % at case_when" in fails[0]
 
 
-# --- run_qa end to end -----------------------------------------------------------------------
+# test run_qa end to end
 
 def results(ref: dict[int, float], cell: str = CELL) -> dict:
     states = enumerate_states(load_cell(CELL))
@@ -183,13 +186,19 @@ def results(ref: dict[int, float], cell: str = CELL) -> dict:
 ])
 def test_run_qa(tmp_path, header, monkeypatch, capsys, listed, left, miss, rc, says):
     monkeypatch.setattr("culm.qa.run.read_header", lambda path: header)   # read once per module
+
+    # build the libraries and the reference results
     build, ref = tmp_path / "build", direct()
     lib = ref | {5: ref[5] * 1.06} if miss else ref
     per = write(build / "lib" / CORNER / f"{CELL}.lib", header, lib)
     merge([per], build / "lib" / f"culm_{CORNER}.lib", [CELL], {CELL} if left else set(), generator="test")
     save_results(results(ref), build / "ref" / CELL / "tt.json", "case-ref-run")
+
+    # write the pending list
     pending = tmp_path / "pending"
     pending.write_text("# case\n" + (f"culm:liberty:{CELL}/{CORNER}/present  misses: case\n" if listed else ""))
+
+    # run and read the verdict
     assert run_qa([CORNER], [CELL], build, "case-run", pending) == rc
     out = capsys.readouterr().out
     verdict = "culm qa: PASS" if rc == 0 else "culm qa: FAIL"
@@ -205,12 +214,16 @@ def test_run_qa(tmp_path, header, monkeypatch, capsys, listed, left, miss, rc, s
 ])
 def test_run_qa_reference_refused(tmp_path, header, monkeypatch, capsys, damage, says):
     monkeypatch.setattr("culm.qa.run.read_header", lambda path: header)
+
+    # build the libraries, then damage the reference results
     build, ref = tmp_path / "build", direct()
     per = write(build / "lib" / CORNER / f"{CELL}.lib", header, ref)
     merge([per], build / "lib" / f"culm_{CORNER}.lib", [CELL], generator="test")
     path = build / "ref" / CELL / "tt.json"
     save_results(results(ref), path, "case-ref-run")
     damage(path)
+
+    # run and read the verdict
     (tmp_path / "pending").write_text("# case\n")
     assert run_qa([CORNER], [CELL], build, "case-run", tmp_path / "pending") == 1
     out = capsys.readouterr().out

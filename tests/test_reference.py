@@ -1,3 +1,4 @@
+"""Reference run and ngspice tests."""
 import math
 import re
 from pathlib import Path
@@ -31,6 +32,7 @@ def cell():
 def ref5(tmp_path_factory):
     """State 5 at tt, 1.2 V, 25 degC, gmin 1e-15; max_points at the count (1) runs."""
     run_dir = tmp_path_factory.mktemp("option_temp")
+    print(f"\nngspice: state {S5} at tt, 1.2 V, 25 degC (option temp)")
     res = run_reference(CELL, "tt", [1.2], [25.0], run_dir, max_points=1, state_indexes=[S5])
     (pt,) = res["points"]
     assert res["states"] == [{"index": S5, "when": "!CLK & D & RESET_B & Q",
@@ -58,6 +60,7 @@ def test_option_temp_equals_dot_temp(ref5, cell, root, tmp_path):
     assert dot_names == names
     code = lambda text: [s for s in text.splitlines() if not s.startswith("*")]
     assert sorted(set(code(loop)) ^ set(code(dot))) == ["  option temp = $&tc", ".temp 25"]
+    print("\nngspice: the same point with .temp")
     values = ngspice.run_deck(dot, tmp_path / "dot_temp", ("p_", "ph_", "vo_"), dot_names, root)
     p_dot = values["p_s0_v0_t0"]
     assert analysis_temps(opt_dir) == analysis_temps(tmp_path / "dot_temp") == ["25.000000"]
@@ -66,14 +69,17 @@ def test_option_temp_equals_dot_temp(ref5, cell, root, tmp_path):
 
 
 def test_temperature_reaches_the_result(ref5, tmp_path):
-    # the 1e-6 comparison above means something: 2 degC moves the result far past it
+    # Run at 27 degC, ngspice's default temperature, where a temperature that never reached the
+    # analysis would run. The 2 degC step moves the result far past the 1e-6 comparison above.
     pt, _ = ref5
+    print(f"\nngspice: state {S5} at tt, 1.2 V, 27 degC")
     (p27,) = run_reference(CELL, "tt", [1.2], [27.0], tmp_path / "t27", state_indexes=[S5])["points"]
     assert rel(p27["p"], pt["p"]) > 1e-3
 
 
 def test_gmin_1e15_against_1e16(ref5, tmp_path):
     pt, _ = ref5
+    print(f"\nngspice: state {S5} at tt, 1.2 V, 25 degC, gmin 1e-16")
     (p16,) = run_reference(CELL, "tt", [1.2], [25.0], tmp_path / "gmin16", gmin=1e-16,
                            state_indexes=[S5])["points"]
     assert "gmin=1e-16" in (tmp_path / "gmin16" / "deck.sp").read_text()
@@ -155,6 +161,7 @@ def test_parse_results_fails(text, match):
 @pytest.mark.parametrize("deck, match", [("ref_no_model.sp", "unknown subckt"),
                                          ("ref_syntax_error.sp", "not a valid resistor")])
 def test_ngspice_error_fails(deck, match, root, tmp_path):
+    print(f"\nngspice: {deck}")
     with pytest.raises(NgspiceError, match=match):
         ngspice.run_deck((CASES / deck).read_text(), tmp_path / "run", ("r_",), {"r_vdd"}, root)
     assert (tmp_path / "run" / "ngspice.log").is_file()

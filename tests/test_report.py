@@ -1,4 +1,4 @@
-"""reports/<run>.md: the settle figures and state values against a hand calculation."""
+"""Report figures against hand calculations."""
 import json
 
 import pytest

@@ -1,3 +1,4 @@
+"""Leakage state tests."""
 import itertools
 from pathlib import Path
 
@@ -50,7 +51,7 @@ def test_state_5(cell, states):
 
 
 def test_when_strings_name_the_bit_through_q(cell, states):
-    # finding R6: OpenSTA 3.1 counts both IQ states when the bit is 0
+    # Name the bit through Q, since OpenSTA 3.1 counts both IQ states when the bit is 0.
     for s in states:
         w = when_string(cell, s)
         assert "IQ" not in logic.names(w)
@@ -132,5 +133,6 @@ def test_every_sequence_writes_the_bit(cell, states):
 def test_missing_or_garbled_cell_fails():
     with pytest.raises(CellError, match="nocell"):
         load_cell("nocell")
+    # a clear that reads two pins, a form the write sequence does not know
     with pytest.raises(CellError, match="not one pin"):
         load_cell("states_bad_clear", CASES)

@@ -1,1 +1,1 @@
-"""Part 5: QA of the written libraries against the project's own ngspice runs."""
+"""Library QA against direct runs."""

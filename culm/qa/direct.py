@@ -1,21 +1,4 @@
-"""Library against direct runs (findings R1, R4): each written leakage_power value, read back
-with liberty-parser, against the direct ngspice run of its state at the corner's own V and T.
-
-Inputs:   the merged library build/lib/culm_<corner>.lib (cells it holds) and the per-cell files
-          build/lib/<corner>/<cell>.lib (cells that committed rows leave out); the reference
-          results build/ref/<cell>/<process>.json; the rows of signoff/pending.
-Outputs:  one item per (cell, corner, state): Liberty value, direct value, error; the worst state
-          per cell; a printed row for each new miss; exit status.
-Invariants:
-  - Bound: |P_lib - P_ref| <= max(5 % of P_ref, 5 pW).
-  - A Liberty `when` is mapped to a state by evaluating it on the state's pin levels (outputs by
-    their functions of IQ), never through the writer's own state-to-when mapping; each state
-    must match exactly one leakage_power group and each group exactly one state (a group that
-    covers two states gives one value for two direct runs: the writer writes one per state).
-  - Which cells are left out is decided by committed rows, never by the run: a miss that no row
-    lists fails, a listed cell that now passes (a stale row) fails, any error fails. A listed
-    cell must be absent from the merged library and an unlisted one present.
-"""
+"""Library against direct runs."""
 from __future__ import annotations
 
 import math
@@ -28,6 +11,7 @@ from ..header import leakage_unit_watts
 from ..liberty import read_leakage, read_unit
 from ..states import State, pin_values
 
+# bound |P_lib - P_ref| by max(5 % of P_ref, 5 pW)
 BOUND_REL = 0.05       # of P_ref
 BOUND_ABS = 5e-12      # W
 
@@ -64,7 +48,7 @@ class Item:
 
     @property
     def rel(self) -> float:
-        """Error in % of |P_ref|; inf when P_ref is 0."""
+        """Error in % of |P_ref|, inf when P_ref is 0."""
         return self.error / abs(self.p_ref) * 100 if self.p_ref else math.inf
 
     def text(self) -> str:
@@ -95,7 +79,11 @@ def worst(items: list[Item]) -> Item:
 
 
 def match_states(cell: Cell, states: list[State], whens: list[str], where: str) -> dict[int, str]:
-    """State index -> the one when string that is true on the state's pin levels."""
+    """State index -> the one when string that is true on the state's pin levels.
+
+    Each state must match exactly one leakage_power group and each group exactly one state.
+    """
+    # Evaluate each when on the state's pin levels, never through the writer's own mapping.
     out, used = {}, {}
     for s in states:
         values = pin_values(cell, s)
@@ -108,6 +96,9 @@ def match_states(cell: Cell, states: list[State], whens: list[str], where: str) 
                           + (f" ({'; '.join(hits)})" if hits else ""))
         out[s.index] = hits[0]
         used.setdefault(hits[0], []).append(s.label)
+
+    # Refuse a group that matches no state or several. One covering two states would give one
+    # value for two direct runs.
     for w in whens:
         if len(used.get(w, [])) != 1:
             raise QAError(f"{where}: leakage_power when {w!r} matches {len(used.get(w, []))} states"
@@ -117,11 +108,17 @@ def match_states(cell: Cell, states: list[State], whens: list[str], where: str) 
 
 def check_cell(cell: Cell, states: list[State], corner: str, lib: Path,
                p_ref: dict[int, float]) -> list[Item]:
-    """Items for one cell at one corner; p_ref maps state index -> W at the corner's V and T."""
+    """Items for one cell at one corner, each written value read back with liberty-parser.
+
+    p_ref maps state index -> W of the direct run at the corner's own V and T.
+    """
+    # read the values back and match them to states
     where = f"{lib} cell {cell.name}"
     values = read_leakage(lib, cell.name)
     scale = leakage_unit_watts(read_unit(lib))
     mapping = match_states(cell, states, list(values), where)
+
+    # pair each state's value with its direct run
     items = []
     for s in states:
         if s.index not in p_ref:

@@ -1,6 +1,4 @@
-/* Test case for culm/header.py, written for the test (not from the kit).
-   A library header with every required unit but time_unit; its one cell holds the mean rule
-   (cell_leakage_power 20.00 pW, states 10.00 and 30.00 pW). */
+/* Header without time_unit, made for the tests */
 library (culm_case_missing_unit) {
   capacitive_load_unit (1,pf);
   current_unit : "1uA";

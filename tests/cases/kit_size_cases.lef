@@ -1,5 +1,4 @@
-# kit_size_cases.lef: macros for tests/test_kit.py. kit_nosize has no SIZE; kit_badsize has a
-# SIZE without BY; kit_goodsize is 2.88 BY 3.78.
+# LEF SIZE cases, made for the tests
 VERSION 5.8 ;
 MACRO kit_nosize
   CLASS CORE ;

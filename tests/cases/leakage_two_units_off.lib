@@ -1,6 +1,4 @@
-/* Test case for culm/header.py, written for the test (not from the kit).
-   One cell whose cell_leakage_power (20.02) is two units in its last printed place (0.01 pW)
-   off the mean of its states (20.00 pW) and equal to neither max (30.00) nor min (10.00). */
+/* Cell leakage two units off the mean, made for the tests */
 library (culm_case_two_units_off) {
   capacitive_load_unit (1,pf);
   current_unit : "1uA";

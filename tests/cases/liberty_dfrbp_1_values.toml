@@ -1,6 +1,4 @@
-# Test case for culm/liberty.py, written for the test (not from the kit, not from a run).
-# Made-up static power of each state of sg13g2_dfrbp_1, W, keyed by State.index (0..11);
-# all unequal, with more places than the 4 printed decimals of 1pW so that rounding is exercised.
+# Made-up state values of sg13g2_dfrbp_1, for the tests
 unit = "W"
 [values]
 0 = 3.1415926e-10

@@ -1,5 +1,4 @@
-/* Test case for culm/liberty.py, written for the test (not from the kit).
-   A garbled library: a leakage_power group whose value has no ':' and the cell group not closed. */
+/* Garbled library, made for the tests */
 library (culm_case_garbled) {
   leakage_power_unit : "1pW";
   cell (sg13g2_dfrbp_1) {

@@ -1,8 +1,4 @@
-# Test case for culm/qa: direct static power of each state of sg13g2_dfrbp_1, W, keyed by
-# State.index (0..11), at mos_tt, 1.2 V, 25 degC; copied from culm reference run
-# 20261222T1520Z-nocommit (build/ref/sg13g2_dfrbp_1/tt.json). The tests read this file, not build/.
-# States 1 and 2 (!CLK & !D & RESET_B, IQ 0 and 1) are the pair of the q_swap fault:
-# 481.8893 pW and 610.5836 pW.
+# Direct runs of sg13g2_dfrbp_1 at mos_tt, 1.2 V, 25 degC
 unit = "W"
 run = "20261222T1520Z-nocommit"
 [values]

@@ -1,49 +1,53 @@
-Culm: static power of every state of @CELL@ at mos_@PROCESS@, one session
-*
-* Deck template; culm/reference.py fills the fields in at-signs. Python writes the vectors (supplies,
-* temperatures, and per state and input pin the PWL times and 0/1 levels of the write
-* sequence); this deck holds the loop. Results, per point (state s, supply v, temperature t):
-*   p_s<s>_v<v>_t<t>  = static power delivered by all sources at t_end, W
-*   ph_s<s>_v<v>_t<t> = the same at t_end/2, W (settle check)
-*   vo_<pin>_s<s>_v<v>_t<t> = each output's voltage at t_end, V (state check)
+Culm leakage states of @CELL@ at mos_@PROCESS@
 
-*** models
+* load the process corner's models and the cells
 .lib cornerMOSlv.lib mos_@PROCESS@
 .include sg13g2_stdcell.spice
 
-*** sources: the rail and one PWL source per input pin (levels altered per supply and state)
+* drive the rails and one PWL source per input
+* The loop below alters the PWL levels per supply and state.
 VVDD VDD 0 dc 0
 VVSS VSS 0 dc 0
 @SOURCES@
 
-*** cell
+* place the cell
 XDUT @PORTS@ @CELL@
 
-*** options
+* set solver options
 .option method=gear gmin=@GMIN@ abstol=@ABSTOL@
-* tests/cases/ref_dottemp.sp: decks/cell_states.sp with the temperature set here by .temp
-* in place of option temp in the loop; for one temperature, 25 degC, only.
+
+* set 25 degC once by .temp, in place of option temp in the loop (one temperature only)
 .temp 25
 
-*** control: temperatures (option temp), supplies (alter), states (alter @V<pin>[pwl])
 .control
 set noaskquit
 set numdgt=10
+
+* define supplies, temperatures and each state's PWL times and 0/1 levels
 @VECTORS@
 save @SAVES@
+
+* loop over temperatures, supplies and states
 foreach ti @TEMP_INDEXES@
   let tc = temps[$ti]
   foreach vi @SUPPLY_INDEXES@
     let vc = supplies[$vi]
     alter VVDD dc = $&vc
     foreach si @STATE_INDEXES@
+* set each input's PWL for the state at this supply
 @ALTERS@
       tran @TSTEP@ @TSTOP@ 0 @TMAX@
+
+* sum the static power delivered by all sources, W
       let p = -(@POWER@)
       meas tran m_half find p at=@THALF@
+
+* print power at t_end and t_end/2, named by state, supply and temperature index
       let p_s{$si}_v{$vi}_t{$ti} = p[length(p) - 1]
       let ph_s{$si}_v{$vi}_t{$ti} = m_half
       print p_s{$si}_v{$vi}_t{$ti} ph_s{$si}_v{$vi}_t{$ti}
+
+* print each output's voltage at t_end, V
 @OUTPUTS@
       destroy all
     end

@@ -1,6 +1,4 @@
-Culm test case: a transistor that names a model the kit does not hold
-*
-* tests/test_reference.py: run_deck must raise NgspiceError on this deck.
+Culm case, a transistor model the kit lacks
 
 *** models
 .lib cornerMOSlv.lib mos_tt

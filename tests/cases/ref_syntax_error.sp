@@ -1,6 +1,4 @@
-Culm test case: a deck with a line that does not parse
-*
-* tests/test_reference.py: run_deck must raise NgspiceError on this deck.
+Culm case, a deck line that does not parse
 
 *** sources
 VVDD VDD 0 dc 1.2

@@ -1,5 +1,4 @@
-# states_bad_clear.toml: a flip-flop whose clear is not one pin or its negation; load_cell must
-# fail (the write sequence knows no such clear).
+# Flip-flop with a two-pin clear, made for the tests
 name = "states_bad_clear"
 kind = "ff"
 stored_pin = "Q"

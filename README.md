@@ -1,71 +1,174 @@
 # Culm
 
-State-dependent leakage models for IHP SG13G2 sequential cells, written as Liberty that OpenSTA
-and Yosys read. Every value comes from the project's own ngspice 45 runs on the kit's PSP 103
-models. Plan: "Culm — architecture"; the findings R1 to R14 of "Design review of the architecture,
-round 1" and their cover: `docs/review.md`; cases of the second review: `doc/design_review.rst`.
+Culm writes state-dependent leakage models of IHP SG13G2 sequential cells as Liberty files that
+OpenSTA and Yosys read. You use them to check a design's leakage budget over supply and
+temperature. Every value in a written library comes from this project's own ngspice 45 runs on
+the kit's PSP 103 models. No table is copied from the kit's shipped libraries.
 
-This release builds one cell at one corner: sg13g2_dfrbp_1 at typ_1p20V_25C, with leakage_power
-values from direct ngspice transients (Part 1). The surrogate (Part 2), the other five cells and
-the other corners are not built yet; each stands as a row in `signoff/pending`.
+## Design
 
-## Set-up and use
+A cell's leakage depends on its state: the level of every input pin and the stored bit. For each
+state, Culm brings the cell's transistors into that state with a short write transient, lets the
+internal nodes settle, and measures the static power delivered by all sources. That is the
+supply times its current plus each driven input's voltage times its current. The library gives
+each state as one `leakage_power` group, with `related_pg_pin : VDD`.
 
-Two commands, on a fresh machine, from the project's root:
+A `when` string names the input pins and, where the stored bit is free, the bit through the
+output that carries it (`Q`, whose function is `IQ`). Example: `"!CLK & D & RESET_B & Q"`.
+Culm does not name `IQ` in a when string, because OpenSTA 3.1's report_power counts both IQ
+states whenever the stored bit is 0. The when strings of a cell partition its input space
+completely, since OpenSTA charges any uncovered share at cell_leakage_power.
 
-    make          # builds .venv, runs the reference transients, writes build/lib/culm_typ_1p20V_25C.lib
-    make test     # unit tests (pytest)
+The library's units, operating conditions and cell_leakage_power rule come from the kit's own
+shipped Liberty file of the same corner. The rule is inferred from the shipped cells that have
+two or more leakage states (today it is the mean of the states).
 
-Then, as needed:
+This release builds one cell at one corner.
 
-    make qa                          # culm qa: each written leakage_power value against the direct run
-    signoff run signoff/culm.toml    # sign-off (minutes; writes build/signoff/culm/)
-    make report                      # reports/<run>.md from build/
-    .ci/run                          # what CI runs
+| item | built | source of the values |
+|---|---|---|
+| sg13g2_dfrbp_1 at typ_1p20V_25C | yes | direct ngspice transients |
+| sg13g2_dfrbp_2, sg13g2_sdfbbp_1, sg13g2_dllrq_1, sg13g2_dlhq_1, sg13g2_slgcp_1 | no | |
+| the other five kit corners | no | |
+| the surrogate model that replaces the direct runs | no | |
+
+Everything not built stands as a row in `signoff/pending`.
+
+## Set-up
+
+You need Python 3.11 (`python3.11`), GNU make, patch, ngspice 45, Yosys 0.69, OpenSTA 3.1 (`sta`)
+and the sign-off command `signoff` on your PATH. The kit `ihp-sg13g2` must lie under
+`$PDK_ROOT`. On a fresh machine, two commands set everything up:
+
+    apt-get install -y make patch     # the two packages the build needs beyond the tools
+    make venv                         # .venv with numpy, scipy, lmfit, liberty-parser, pytest
+
+## Use
+
+One command builds the libraries, and one runs the tests:
+
+    make           # reference runs, per-cell Liberty, one merged library per corner
+    make test      # unit tests
+
+`make` writes `build/lib/culm_typ_1p20V_25C.lib`. It prints the path of each library it
+writes. Then, as you need them:
+
+| command | what it does |
+|---|---|
+| `make qa` | holds each written leakage value against the direct run of its state |
+| `signoff run signoff/culm.toml` | the project's sign-off (minutes, writes `build/signoff/culm/`) |
+| `make pending-check` | reads `signoff/pending` and fails on an unknown key or an accuracy gate |
+| `make report` | writes `reports/<run>.md` from `build/` |
+| `.ci/run` | what CI runs, from a fresh build |
+
+### Sign-off
+
+`signoff` is a tool the project needs. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. It is
+not a sign-off. Today the verdict is OPEN, because five release cells and five kit corners are
+not built and signoff's liberty `present` items fail for them.
+
+The sign-off configuration is `signoff/culm.toml`. It includes `signoff/culm.limits.toml`, a
+locked copy of the specification's part (the kit, its six corners and the six release cells),
+and adds only what follows the build: the library of each built corner, the planted faults and
+the committed sample. Never edit the locked copy. `signoff run` compares it with the original.
+
+### Outputs
+
+| output | path | committed |
+|---|---|---|
+| one Liberty file per corner and cell | `build/lib/<corner>/<cell>.lib` | no |
+| one library per corner, merged | `build/lib/culm_<corner>.lib` | a sample under `liberty/` |
+| reference results | `build/ref/<cell>/<process>.json` | no |
+| QA report | `build/qa/<run>/report.md` | no |
+| short report of a run | `reports/<run>.md` | yes |
+
+`<run>` names a run by its UTC date and time and the short commit, for example
+`20261222T1537Z-d146e78`. A tree with uncommitted changes adds `-dirty`. Every figure in the
+documents names the run that made it.
+
+### Reading the QA report
+
+`make qa` prints one line per state: `pass` or `miss`, the name
+`<cell>/<corner>/<when>`, the Liberty value, the direct value, the error in pW and in percent,
+and the bound. A state passes when the error is within max(5 % of the direct value, 5 pW). The
+last line is `culm qa: PASS` or `culm qa: FAIL`.
+
+## Reference runs
+
+One ngspice session per cell and process corner runs every state at every supply and
+temperature of the grid. The grid is 1.08, 1.20 and 1.32 V by -40, 25 and 125 °C, plus each
+written corner's own V and T. Each point is a 10 ms transient with the write sequence at its
+start.
+
+| setting | value |
+|---|---|
+| transient per point | 10 ms, maximum step 0.1 ms |
+| integration | gear, gmin 1e-15 S, abstol 1e-16 A |
+| input edges | 20 ps |
+| gap between input changes | 1 ns in the write, 100 ps in the final settling of the inputs |
+
+A point is settled when the static power at the end and at half the time differ by at most
+0.1 % or 0.01 pW. A point that is not settled runs again with a transient ten times longer, at
+most twice. A point that still does not settle is an error named by cell, state, corner, V and
+T. Each output must end within 10 % of the supply of its expected level, or the run fails. A
+failed ngspice run, a missing result line or a line that does not parse is an error. No value
+is ever defaulted.
+
+The write sequence for a state starts with clear active. It releases clear, sets D to the bit,
+pulses the clock, then sets the remaining inputs to the state's levels one at a time, clock
+first and data last.
+
+## Special cases
+
+### Tied control pins
+
+OpenSTA 3.1 gives a control pin tied to a constant in the netlist the weight of duty 0.5 in
+report_power. This holds for RESET_B tied 1'b1, and for SCE tied 0 as Yosys's `clockgate`
+leaves it. `sta/tied_reset_probe.tcl` on the library of reference run 20261222T1537Z-d146e78
+shows it for one dfrbp_1 holding Q = 1.
+
+| RESET_B | leakage |
+|---|---|
+| from a port at duty 1 | 586.1048 pW |
+| tied 1'b1 | 519.7122 pW (-11.3 %) |
+| tied, with `set_case_analysis 1` | 519.7122 pW |
+| tied, with `set_power_activity -pins u0/RESET_B -duty 1` | 586.1048 pW |
+
+The tool gives no warning. Bring each control pin to a port, or set its level with
+`set_power_activity -pins`. The design case stands in `signoff/pending` as `part:tied-pins`.
+
+### The pending list
+
+`signoff/pending` holds every figure not yet met and every cell, corner, part and fault not yet
+built, one row a line: the key, two spaces, the reason. No release is made while it holds a row.
+
+| key | meaning |
+|---|---|
+| `culm:liberty:<cell>/*/present` | a release cell not built at any corner |
+| `culm:liberty:<cell>/<corner>/present` | a cell left out of one library, with its measured error |
+| `culm:liberty:<corner>/present` | a kit corner with no library |
+| `culm:<check>:<item>` | a fault of signoff itself; the reason starts with `tool:` |
+| `part:<name>` | an unbuilt part, from the list in `culm/pending.py` |
+
+A cell listed for a corner is left out of that corner's merged library, and `make qa` fails if
+it is there. `make qa` also fails on a miss that no row lists, and on a listed cell that now
+passes. No run ever edits the list. An accuracy gate never stands on it: `make pending-check`
+fails on an unknown key and on any gate key (`gate:unseen-points`, `gate:kit-median`,
+`gate:design-power`, `culm:reference`, `culm:goals:kit_median`).
 
 ## Inputs
 
-- The kit `ihp-sg13g2` under `$PDK_ROOT` (cell list, SPICE netlist, LEF, shipped Liberty
-  headers, `.spiceinit`, `cornerMOSlv.lib`). Every run sets `PDK=ihp-sg13g2` itself.
-  Nothing of the kit is copied into the repository.
-- `cells/<cell>.toml`: pins, functions and the `ff` group, from the kit's Verilog model.
-- `decks/cell_states.sp`: the ngspice deck template of the reference runs.
-- `signoff/pending`: cells left out of the libraries and every part not yet built.
+| input | where |
+|---|---|
+| cell list, SPICE netlist, LEF, shipped Liberty | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/` |
+| `.spiceinit`, `cornerMOSlv.lib` | `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/` |
+| pins, functions and the `ff` group | `cells/<cell>.toml`, written from the kit's Verilog model |
+| deck template of the reference runs | `decks/cell_states.sp` |
 
-## Outputs
+Every run sets `PDK=ihp-sg13g2` itself. Nothing of the kit is copied into the repository.
 
-- `build/lib/<corner>/<cell>.lib`, one per corner and cell; `build/lib/culm_<corner>.lib`, merged.
-- `build/ref/<cell>/<process>.json`: the reference run (state x V x T, W, settle samples, times).
-- `build/qa/<run>/report.md`: the library-against-direct items.
-- Committed: a sample library under `liberty/` with the command that made it; short reports
-  under `reports/`.
+## Design review
 
-## Tools needed
-
-Python 3.11 (`python3.11`), GNU make, patch, ngspice 45, Yosys 0.69, OpenSTA 3.1 (`sta`), and the
-sign-off command `signoff`. `.ci/run` fails naming any that is missing.
-
-Sign-off is `signoff run signoff/culm.toml`. Its last line is the verdict: only `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that what failed stands in `signoff/pending`; it is not a sign-off.
-
-## Warning: tied control pins
-
-OpenSTA 3.1 gives a control pin tied to a constant in the netlist (RESET_B tied 1'b1, or SCE tied
-0 as Yosys's `clockgate` leaves it) the weight of duty 0.5 in report_power. `sta/tied_reset_probe.tcl`
-on the library of reference run 20261222T1537Z-d146e78: one dfrbp_1 holding Q = 1 reads 519.7122 pW
-with RESET_B tied 1'b1 against 586.1048 pW with RESET_B from a port (-11.3 %); `set_case_analysis`
-does not change it. The leakage total of such a design is wrong, with no warning from the tool.
-Bring each control pin to a port, or set its level with `set_power_activity -pins`, until the
-design check (Part 6) handles tied pins; the case stands in `signoff/pending`
-(`culm-plan:part6:tied-pins`).
-
-## Invariants
-
-- Leakage power of a state is the static power delivered by all sources (VDD and every driven
-  input), attributed to `related_pg_pin : VDD`.
-- Units, operating conditions and the cell_leakage_power rule (the mean) are read from the kit's
-  shipped Liberty header of the corner, never assumed.
-- The stored bit is named through `Q` in `when` strings, not `IQ` (design review R6).
-- A failed ngspice run, a missing result line or a point that does not settle is an error; no
-  value is defaulted. A cell whose model misses is left out of the library only by a committed
-  row of `signoff/pending`.
+`doc/design_review.rst` lists each failing case found by the design reviews, its severity, its
+fix and the test or run that covers it.
