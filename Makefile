@@ -10,13 +10,15 @@ PROCESS_typ_1p20V_25C := tt
 PROCESSES := $(sort $(foreach k,$(CORNERS),$(PROCESS_$(k))))
 
 REFS    := $(foreach c,$(CELLS),$(foreach p,$(PROCESSES),build/ref/$(c)/$(p).json))
+TABLES  := $(foreach p,$(PROCESSES),build/devices/$(p).npz)
 MERGED  := $(foreach k,$(CORNERS),build/lib/culm_$(k).lib)
+SOURCE  ?= surrogate
 SRC     := $(wildcard culm/*.py) $(wildcard cells/*.toml)
 
 .PHONY: all venv lib test qa pending-check report clean
-# keep reference results, which make takes for intermediates
+# keep reference results and device tables, which make takes for intermediates
 .SECONDARY:
-all: $(MERGED)
+all: $(MERGED) $(REFS)
 	@for f in $(MERGED); do echo "library: $$f"; done
 
 venv: $(VENV)/.stamp
@@ -26,20 +28,23 @@ $(VENV)/.stamp: pyproject.toml
 	$(PY) -m pip install -q -e .
 	touch $@
 
-build/ref/%.json: decks/cell_states.sp $(SRC) | $(VENV)/.stamp
+build/ref/%.json: decks/cell_states.sp qa/points.toml $(SRC) | $(VENV)/.stamp
 	$(CULM) reference --cell $(word 1,$(subst /, ,$*)) --process $(word 2,$(subst /, ,$*)) --corners $(CORNERS)
+
+build/devices/%.npz: decks/device_sweeps.sp $(SRC) | $(VENV)/.stamp
+	$(CULM) sweep --process $* --cells $(CELLS)
 
 # write one file per corner and cell, then merge
 define corner_rules
-build/lib/$(1)/%.lib: build/ref/%/$(PROCESS_$(1)).json $(SRC) | $(VENV)/.stamp
-	$(CULM) write --cell $$* --corner $(1)
+build/lib/$(1)/%.lib: build/devices/$(PROCESS_$(1)).npz $(SRC) | $(VENV)/.stamp
+	$(CULM) write --cell $$* --corner $(1) --source $(SOURCE)
 build/lib/culm_$(1).lib: $(foreach c,$(CELLS),build/lib/$(1)/$(c).lib) signoff/pending
 	$(CULM) merge --corner $(1) --cells $(CELLS)
 endef
 $(foreach k,$(CORNERS),$(eval $(call corner_rules,$(k))))
 
 lib: | $(VENV)/.stamp
-	for k in $(CORNERS); do for c in $(CELLS); do $(CULM) write --cell $$c --corner $$k || exit 1; done; \
+	for k in $(CORNERS); do for c in $(CELLS); do $(CULM) write --cell $$c --corner $$k --source $(SOURCE) || exit 1; done; \
 	  $(CULM) merge --corner $$k --cells $(CELLS) || exit 1; done
 
 test: $(VENV)/.stamp

@@ -29,27 +29,49 @@ def cmd_cells(args) -> int:
     return 0
 
 
-def reference_points(process: str, corners: list[str]) -> tuple[list[float], list[float]]:
-    """The reference grid plus the V and T of every written corner of this process."""
+def reference_points(process: str, corners: list[str]) -> list[tuple[float, float]]:
+    """The unseen grid, its extrapolated points and the V and T of every written corner of this process."""
     from .corners import parse_corner
-    supplies, temps = list(grids.REFERENCE_SUPPLIES), list(grids.REFERENCE_TEMPS)
+    grid = grids.unseen_grid()
+    points = grid.gated + grid.reported
     for k in corners:
         c = parse_corner(k)
-        if c.process == process:
-            supplies += [c.vdd] if c.vdd not in supplies else []
-            temps += [c.temp] if c.temp not in temps else []
-    return sorted(supplies), sorted(temps)
+        if c.process == process and (c.vdd, c.temp) not in points:
+            points.append((c.vdd, c.temp))
+    return points
 
 
 def cmd_reference(args) -> int:
     from .reference import run_reference, save_results
-    supplies, temps = reference_points(args.process, args.corners)
+    points = reference_points(args.process, args.corners)
     run = run_id()
-    results = run_reference(args.cell, args.process, supplies, temps,
-                            BUILD / "runs" / f"{args.cell}-{args.process}", args.max_points)
+    subckt = kit.read_subckt(args.cell, kit.netlist_path(kit.kit_root()))
+    nets = sorted({n for d in subckt.devices for n in (d.drain, d.gate, d.source)} - set(subckt.ports))
+    results = run_reference(args.cell, args.process, points,
+                            BUILD / "runs" / f"{args.cell}-{args.process}", args.max_points, nodes=tuple(nets))
     save_results(results, ref_path(args.cell, args.process), run)
     print(f"{args.cell} at mos_{args.process}: {results['points_run']} points in "
           f"{results['session_s']:.2f} s, run {run}: {ref_path(args.cell, args.process)}")
+    return 0
+
+
+def tables_path(process: str) -> Path:
+    return BUILD / "devices" / f"{process}.npz"
+
+
+def cmd_sweep(args) -> int:
+    from .cells import load_cell
+    from .surrogate import cell_model, load_tables
+    root = kit.kit_root()
+    models = [cell_model(load_cell(c), root) for c in kit.confirm_cells(args.cells, root)]
+    path = tables_path(args.process)
+    if path.exists():
+        path.unlink()
+    tables = load_tables(args.process, models, path, BUILD / "runs" / f"devices-{args.process}", root)
+    for key, entry in sorted(tables.entries.items()):
+        print(f"{key}: worst fit residual {entry.residual.max() * 100:.3f} %")
+    print(f"wrote {path}: {len(tables.entries)} tables from {len(tables.runs)} sweep session(s), "
+          f"{sum(r['session_s'] for r in tables.runs):.2f} s")
     return 0
 
 
@@ -60,19 +82,33 @@ def cmd_write(args) -> int:
     from .liberty import write_cell_library
     from .reference import Results
     from .states import enumerate_states
+    from .surrogate import cell_model, evaluate, load_tables
     root = kit.kit_root()
     kit.confirm_cells([args.cell], root)
     header = read_header(shipped_liberty(args.corner, root))
     corner = corner_from_header(args.corner, header)
-    res = Results(ref_path(args.cell, corner.process), args.cell, corner.process)
     cell = load_cell(args.cell)
-    values = {s.index: res.power(s.index, corner.vdd, corner.temp) for s in enumerate_states(cell)}
-    comment = (f"leakage_power values: direct ngspice results (culm reference, mos_{corner.process}, "
-               f"{corner.vdd:g} V, {corner.temp:g} degC), run {res.run}; not the surrogate.")
+    where = f"{corner.vdd:g} V, {corner.temp:g} degC"
+
+    # take each state's value from the surrogate, or from the direct run
+    if args.source == "surrogate":
+        model = cell_model(cell, root)
+        tables = load_tables(corner.process, [model], tables_path(corner.process),
+                             BUILD / "runs" / f"devices-{corner.process}", root)
+        solved = evaluate(model, tables, [(corner.vdd, corner.temp)])
+        values = {i: float(sol.power[0]) for i, sol in solved.items()}
+        sessions = ", ".join(r["run"] for r in tables.runs)
+        comment = (f"leakage_power values: Culm surrogate at mos_{corner.process}, {where}, device "
+                   f"tables of sweep run {sessions}; written in run {run_id()}.")
+    else:
+        res = Results(ref_path(args.cell, corner.process), args.cell, corner.process)
+        values = {s.index: res.power(s.index, corner.vdd, corner.temp) for s in enumerate_states(cell)}
+        comment = (f"leakage_power values: direct ngspice results (culm reference, mos_{corner.process}, "
+                   f"{where}), run {res.run}; not the surrogate.")
     out = cell_lib_path(args.corner, args.cell)
     write_cell_library(out, header, args.corner, comment, cell, values,
                        kit.cell_area(args.cell, kit.lef_path(root)))
-    print(f"wrote {out}")
+    print(f"wrote {out} ({args.source})")
     return 0
 
 
@@ -139,15 +175,20 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--corners", nargs="*", default=list(grids.CORNERS))
     p.add_argument("--max-points", type=int, default=2000)
     p.set_defaults(fn=cmd_reference)
+    p = sub.add_parser("sweep", help="sweep and fit the devices of the cells at one process corner")
+    p.add_argument("--process", required=True)
+    p.add_argument("--cells", nargs="+", default=list(grids.CELLS))
+    p.set_defaults(fn=cmd_sweep)
     p = sub.add_parser("write", help="write one cell's Liberty at one kit corner")
     p.add_argument("--cell", required=True)
     p.add_argument("--corner", required=True)
+    p.add_argument("--source", choices=("surrogate", "direct"), default="surrogate")
     p.set_defaults(fn=cmd_write)
     p = sub.add_parser("merge", help="merge a corner's per-cell files, leaving out listed cells")
     p.add_argument("--corner", required=True)
     p.add_argument("--cells", nargs="+", default=list(grids.CELLS))
     p.set_defaults(fn=cmd_merge)
-    p = sub.add_parser("qa", help="library against direct runs at each corner's own V and T")
+    p = sub.add_parser("qa", help="library against direct runs, and the surrogate at unseen points")
     p.add_argument("--corners", nargs="+", default=list(grids.CORNERS))
     p.add_argument("--cells", nargs="+", default=list(grids.CELLS))
     p.set_defaults(fn=cmd_qa)

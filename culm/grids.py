@@ -1,10 +1,60 @@
-"""Default build and reference grid."""
+"""Build defaults, fit grid and unseen grid."""
 from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+POINTS = ROOT / "qa" / "points.toml"
 
 # Build only these cells and kit corners by default. The rest wait in signoff/pending.
 CELLS = ("sg13g2_dfrbp_1",)
 CORNERS = ("typ_1p20V_25C",)
 
-# Run every process corner on this grid, plus the V and T of each corner written from it.
-REFERENCE_SUPPLIES = (1.08, 1.20, 1.32)   # V
-REFERENCE_TEMPS = (-40.0, 25.0, 125.0)     # degC
+# fit the device tables on these temperatures and drain voltages
+FIT_TEMPS = tuple(-40.0 + 12.5 * k for k in range(14)) + (125.0,)   # degC
+FIT_VOLTS = tuple(round(0.05 * k, 2) for k in range(37))            # V, 0 to 1.8
+TEMP_RANGE = (-40.0, 125.0)                                         # degC, outside is extrapolated
+
+
+class GridError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class UnseenGrid:
+    supplies: tuple[float, ...]
+    temperatures: tuple[float, ...]
+    extrapolated: tuple[float, ...]
+
+    @property
+    def gated(self) -> list[tuple[float, float]]:
+        return [(v, t) for t in self.temperatures for v in self.supplies]
+
+    @property
+    def reported(self) -> list[tuple[float, float]]:
+        return [(v, t) for t in self.extrapolated for v in self.supplies]
+
+
+def unseen_grid(path: Path = POINTS) -> UnseenGrid:
+    try:
+        raw = tomllib.loads(path.read_text())
+        grid = UnseenGrid(*(tuple(float(x) for x in raw[k]) for k in ("supplies", "temperatures", "extrapolated")))
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as exc:
+        raise GridError(f"{path}: garbled unseen grid ({exc!r})") from None
+    if not grid.supplies or not grid.temperatures:
+        raise GridError(f"{path}: no supplies or no temperatures")
+
+    # keep gated points inside the fit range and extrapolated ones outside it
+    low, high = TEMP_RANGE
+    inside = [t for t in grid.extrapolated if low <= t <= high]
+    outside = [t for t in grid.temperatures if not low <= t <= high]
+    if inside or outside:
+        raise GridError(f"{path}: gated temperatures {outside} lie outside {low} to {high} degC, "
+                        f"or extrapolated ones {inside} inside")
+    return grid
+
+
+def extrapolated(temp: float) -> bool:
+    return not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]

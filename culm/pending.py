@@ -15,13 +15,10 @@ CONFIG = "culm"
 
 # Project keys name one unbuilt part each; a built part leaves the list with its row.
 PARTS = {
-    "device-sweeps": "device sweeps and the A, B tables on (T, ln W)",
-    "surrogate": "switch-level resolver, DC network solve and the accuracy gate at unseen points",
     "process-ss": "reference runs and device sweeps at mos_ss",
     "process-ff": "reference runs and device sweeps at mos_ff",
     "process-sf": "reference runs and device sweeps at mos_sf",
     "process-fs": "reference runs and device sweeps at mos_fs",
-    "extrapolation": "points at -55 and 150 degC, reported as extrapolated",
     "histograms": "signed error histogram per cell",
     "misses-list": "misses.csv with each miss and its measured error",
     "worst-state": "worst-leaking state per cell and corner",
@@ -31,7 +28,6 @@ PARTS = {
     "pin-capacitance": "pin capacitance from the project's own runs",
     "design-check": "Yosys mapping and OpenSTA report_power against ngspice on a small design",
     "tied-pins": "the design case with tied control pins",
-    "fault-l-doubled": "the fault that doubles the dominant device's length",
     "benchmark": "surrogate against direct runs, scaling with states and points",
     "hv-devices": "high-voltage devices (cornerMOShv.lib)",
     "ageing-derate": "threshold-shift ageing derate",

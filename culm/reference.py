@@ -5,7 +5,7 @@ import json
 import math
 import re
 import time
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from . import kit
@@ -43,6 +43,7 @@ class Point:
     p_half: float    # W at t_end / 2
     tstop: float     # s
     outputs: dict    # pin -> V at t_end
+    nodes: dict = field(default_factory=dict)   # internal net -> V at t_end, when asked for
 
 
 def settled(p_end: float, p_half: float) -> bool:
@@ -65,7 +66,9 @@ def state_problems(cell: Cell, state: State, vdd: float, outputs: dict[str, floa
 
 
 def _vec(values) -> str:
-    return " ".join(repr(float(v)) for v in values)
+    """Values for ngspice's compose. Wrap a negative value in parentheses, since compose reads
+    `-34.0 -34.0` as one difference."""
+    return " ".join(f"({float(v)!r})" if float(v) < 0 else repr(float(v)) for v in values)
 
 
 def pwl_vectors(cell: Cell, state: State) -> dict[str, tuple[list[float], list[float]]]:
@@ -86,31 +89,36 @@ def pwl_vectors(cell: Cell, state: State) -> dict[str, tuple[list[float], list[f
     return out
 
 
-def point_names(cell: Cell, si: int, vi: int, ti: int) -> list[str]:
+def point_names(cell: Cell, si: int, pi: int, nodes: tuple[str, ...] = ()) -> list[str]:
     """Result names as ngspice prints them (it lowers the case of vector names)."""
-    tag = f"s{si}_v{vi}_t{ti}"
-    return [f"p_{tag}", f"ph_{tag}"] + [f"vo_{p.name.lower()}_{tag}" for p in cell.outputs]
+    tag = f"s{si}_k{pi}"
+    return ([f"p_{tag}", f"ph_{tag}"] + [f"vo_{p.name.lower()}_{tag}" for p in cell.outputs]
+            + [f"vn_{n.lower()}_{tag}" for n in nodes])
 
 
 def render_deck(cell: Cell, subckt: kit.Subckt, states: list[State], process: str,
-                supplies: list[float], temps: list[float], tstop: float = TSTOP,
-                gmin: float = GMIN, template: Path = DECKS / "cell_states.sp") -> tuple[str, set[str]]:
-    """The deck of one ngspice session and the result names it must print.
-
-    The deck loops over temperatures (option temp), supplies (alter VVDD, PWL levels scaled to
-    the supply) and states.
-    """
-    # check the process corner and the ports
+                points: list[tuple[float, float]], tstop: float = TSTOP, gmin: float = GMIN,
+                template: Path = DECKS / "cell_states.sp",
+                nodes: tuple[str, ...] = ()) -> tuple[str, set[str]]:
+    """The deck of one ngspice session over (V, T) points and the result names it must print."""
+    # check the process corner, the points and the ports
     if process not in PROCESS_CORNERS:
         raise ReferenceError(f"process corner {process!r} is not one of {', '.join(PROCESS_CORNERS)}")
+    if not points:
+        raise ReferenceError(f"{cell.name}: no (V, T) point to run")
     ports = [p for p in subckt.ports]
     known = set(cell.inputs) | {p.name for p in cell.outputs} | {"VDD", "VSS"}
     if set(ports) != known:
         raise ReferenceError(f"{cell.name}: .subckt ports {ports} differ from the cell's pins and rails")
+    nets = {n for d in subckt.devices for n in (d.drain, d.gate, d.source)} - set(ports)
+    unknown = sorted(set(nodes) - nets)
+    if unknown:
+        raise ReferenceError(f"{cell.name}: no internal net {unknown[0]}")
 
     # Write a lone value twice, since ngspice makes a one-value compose a scalar it cannot index.
-    vectors = [f"compose supplies values {_vec(list(supplies) * (2 if len(supplies) == 1 else 1))}",
-               f"compose temps values {_vec(list(temps) * (2 if len(temps) == 1 else 1))}"]
+    supplies = [v for v, _ in points] * (2 if len(points) == 1 else 1)
+    temps = [t for _, t in points] * (2 if len(points) == 1 else 1)
+    vectors = [f"compose supplies values {_vec(supplies)}", f"compose temps values {_vec(temps)}"]
     for k, state in enumerate(states):
         for pin, (times, levels) in pwl_vectors(cell, state).items():
             vectors.append(f"compose t_{pin}_s{k} values {_vec(times)}")
@@ -119,20 +127,22 @@ def render_deck(cell: Cell, subckt: kit.Subckt, states: list[State], process: st
     # set each input's PWL for the state and supply
     alters = []
     for pin in cell.inputs:
-        alters.append(f"      let pw = t_{pin}_s{{$si}} + vc * l_{pin}_s{{$si}}")
-        alters.append(f"      alter @V{pin}[pwl] = [ $&pw ]")
+        alters.append(f"    let pw = t_{pin}_s{{$si}} + vc * l_{pin}_s{{$si}}")
+        alters.append(f"    alter @V{pin}[pwl] = [ $&pw ]")
 
-    # print each output's voltage at t_end
+    # print each output's and each asked-for net's voltage at t_end
     outputs = []
-    for p in cell.outputs:
-        outputs.append(f"      meas tran m_o find v({p.name}) at={tstop!r}")
-        outputs.append(f"      let vo_{p.name}_s{{$si}}_v{{$vi}}_t{{$ti}} = m_o")
-        outputs.append(f"      print vo_{p.name}_s{{$si}}_v{{$vi}}_t{{$ti}}")
+    probes = [("vo", p.name, f"v({p.name})") for p in cell.outputs]
+    probes += [("vn", n, f"v(xdut.{n})") for n in nodes]
+    for prefix, name, vector in probes:
+        outputs.append(f"    meas tran m_o find {vector} at={tstop!r}")
+        outputs.append(f"    let {prefix}_{name}_s{{$si}}_k{{$pi}} = m_o")
+        outputs.append(f"    print {prefix}_{name}_s{{$si}}_k{{$pi}}")
 
     # sum the power of every source, the rails and each input
     power = " + ".join(["v(VDD)*i(VVDD)", "v(VSS)*i(VVSS)"] + [f"v({p})*i(V{p})" for p in cell.inputs])
     saves = ["v(VDD)", "i(VVDD)", "v(VSS)", "i(VVSS)"] + [x for p in cell.inputs for x in (f"v({p})", f"i(V{p})")]
-    saves += [f"v({p.name})" for p in cell.outputs]
+    saves += [f"v({p.name})" for p in cell.outputs] + [f"v(xdut.{n})" for n in nodes]
 
     # fill the template's fields
     fields = {
@@ -140,8 +150,7 @@ def render_deck(cell: Cell, subckt: kit.Subckt, states: list[State], process: st
         "SOURCES": "\n".join(f"V{p} {p} 0 pwl(0 0 1 0)" for p in cell.inputs),
         "GMIN": repr(gmin), "ABSTOL": repr(ABSTOL), "VECTORS": "\n".join(vectors),
         "SAVES": " ".join(saves),
-        "TEMP_INDEXES": " ".join(str(i) for i in range(len(temps))),
-        "SUPPLY_INDEXES": " ".join(str(i) for i in range(len(supplies))),
+        "POINT_INDEXES": " ".join(str(i) for i in range(len(points))),
         "STATE_INDEXES": " ".join(str(i) for i in range(len(states))),
         "ALTERS": "\n".join(alters), "OUTPUTS": "\n".join(outputs), "POWER": power,
         "TSTEP": repr(TSTEP), "TSTOP": repr(tstop), "THALF": repr(tstop / 2), "TMAX": repr(min(TMAX, tstop / 50)),
@@ -154,31 +163,39 @@ def render_deck(cell: Cell, subckt: kit.Subckt, states: list[State], process: st
         raise ReferenceError(f"{template}: field {left[0]} is left unfilled")
 
     # list the result names
-    expected = {n for si in range(len(states)) for vi in range(len(supplies))
-                for ti in range(len(temps)) for n in point_names(cell, si, vi, ti)}
+    expected = {n for si in range(len(states)) for pi in range(len(points))
+                for n in point_names(cell, si, pi, nodes)}
+    expected |= {f"{name}_k{pi}" for pi in range(len(points)) for name in ("pt", "pv")}
     return text, expected
 
 
-def _session(cell, subckt, states, process, supplies, temps, run_dir, tstop, gmin, root):
+def _session(cell, subckt, states, process, points, run_dir, tstop, gmin, root, nodes):
     # run one deck
-    text, expected = render_deck(cell, subckt, states, process, supplies, temps, tstop, gmin)
-    values = run_deck(text, run_dir, ("p_", "ph_", "vo_"), expected, root)
+    text, expected = render_deck(cell, subckt, states, process, points, tstop, gmin, nodes=nodes)
+    values = run_deck(text, run_dir, ("p_", "ph_", "vo_", "vn_", "pt_", "pv_"), expected, root)
+
+    # check that ngspice read every point's temperature and supply
+    for pi, (v, t) in enumerate(points):
+        if abs(values[f"pt_k{pi}"] - t) > 1e-9 or abs(values[f"pv_k{pi}"] - v) > 1e-12:
+            raise ReferenceError(f"{run_dir}: point {pi} ran at {values[f'pv_k{pi}']} V, "
+                                 f"{values[f'pt_k{pi}']} degC, not {v} V, {t} degC")
 
     # collect the points
-    points = []
-    for ti, t in enumerate(temps):
-        for vi, v in enumerate(supplies):
-            for si, state in enumerate(states):
-                tag = f"s{si}_v{vi}_t{ti}"
-                outs = {p.name: values[f"vo_{p.name.lower()}_{tag}"] for p in cell.outputs}
-                points.append(Point(state.index, v, t, values[f"p_{tag}"], values[f"ph_{tag}"], tstop, outs))
-    return points
+    out = []
+    for pi, (v, t) in enumerate(points):
+        for si, state in enumerate(states):
+            tag = f"s{si}_k{pi}"
+            outs = {p.name: values[f"vo_{p.name.lower()}_{tag}"] for p in cell.outputs}
+            volts = {n: values[f"vn_{n.lower()}_{tag}"] for n in nodes}
+            out.append(Point(state.index, v, t, values[f"p_{tag}"], values[f"ph_{tag}"], tstop, outs, volts))
+    return out
 
 
-def run_reference(cell_name: str, process: str, supplies: list[float], temps: list[float],
+def run_reference(cell_name: str, process: str, points: list[tuple[float, float]],
                   run_dir: Path, max_points: int = MAX_POINTS, gmin: float = GMIN,
-                  state_indexes: list[int] | None = None, root: Path | None = None) -> dict:
-    """Every state at every (V, T) in one ngspice session, with the settle and state checks.
+                  state_indexes: list[int] | None = None, root: Path | None = None,
+                  nodes: tuple[str, ...] = ()) -> dict:
+    """Every state at every (V, T) point in one ngspice session, with the settle and state checks.
 
     Each point holds the static power delivered by all sources at t_end and t_end/2 (W) and the
     outputs' voltages. A point that fails the settle check runs again with a transient ten
@@ -198,19 +215,23 @@ def run_reference(cell_name: str, process: str, supplies: list[float], temps: li
         states = [states[i] for i in state_indexes]
 
     # bound the session by its points
-    count = len(states) * len(supplies) * len(temps)
+    points = [(float(v), float(t)) for v, t in points]
+    if len(set(points)) != len(points):
+        raise ReferenceError(f"{cell_name}: a (V, T) point is given twice")
+    count = len(states) * len(points)
     if count > max_points:
         raise ReferenceError(f"{cell_name} at {process}: {count} points exceed the limit of {max_points}")
 
     # run the session
     start = time.perf_counter()
-    points = _session(cell, subckt, states, process, supplies, temps, run_dir, TSTOP, gmin, root)
+    print(f"{cell_name} at mos_{process}: {count} points in one ngspice session", flush=True)
+    results = _session(cell, subckt, states, process, points, run_dir, TSTOP, gmin, root, nodes)
     session_s = time.perf_counter() - start
 
     # rerun unsettled points, then check each state
     by_index = {s.index: s for s in states}
     final = []
-    for pt in points:
+    for pt in results:
         tries = 0
         while not settled(pt.p, pt.p_half):
             if tries == SETTLE_RETRIES:
@@ -220,8 +241,8 @@ def run_reference(cell_name: str, process: str, supplies: list[float], temps: li
                     f"at half time); run folder {run_dir}")
             tries += 1
             sub = run_dir / f"settle{tries}_s{pt.state}_v{pt.vdd}_t{pt.temp}"
-            pt = _session(cell, subckt, [by_index[pt.state]], process, [pt.vdd], [pt.temp], sub,
-                          pt.tstop * SETTLE_FACTOR, gmin, root)[0]
+            pt = _session(cell, subckt, [by_index[pt.state]], process, [(pt.vdd, pt.temp)], sub,
+                          pt.tstop * SETTLE_FACTOR, gmin, root, nodes)[0]
         bad = state_problems(cell, by_index[pt.state], pt.vdd, pt.outputs)
         if bad:
             raise ReferenceError(
@@ -232,7 +253,7 @@ def run_reference(cell_name: str, process: str, supplies: list[float], temps: li
     # gather results
     return {
         "cell": cell_name, "process": process, "run_dir": str(run_dir),
-        "supplies": list(supplies), "temps": list(temps),
+        "grid": [list(p) for p in points],
         "session_s": session_s, "points_run": count,
         "states": [{"index": s.index, "when": when_string(cell, s), "label": s.label} for s in states],
         "points": [asdict(p) for p in final],
@@ -259,6 +280,8 @@ class Results:
             self.process = raw["process"]
             self.states = raw["states"]
             self.points = {(p["state"], float(p["vdd"]), float(p["temp"])): float(p["p"]) for p in raw["points"]}
+            self.voltages = {(p["state"], float(p["vdd"]), float(p["temp"])): dict(p.get("nodes", {}))
+                             for p in raw["points"]}
             self.raw = raw
         except (KeyError, TypeError, ValueError) as exc:
             raise ReferenceError(f"{path}: garbled reference results ({exc!r})") from None
@@ -272,3 +295,10 @@ class Results:
         if key not in self.points:
             raise ReferenceError(f"{self.path}: no point for state {state} at {vdd} V, {temp} degC")
         return self.points[key]
+
+    def nodes(self, state: int, vdd: float, temp: float) -> dict[str, float]:
+        """Settled voltage of each internal net the run printed."""
+        key = (state, float(vdd), float(temp))
+        if key not in self.voltages:
+            raise ReferenceError(f"{self.path}: no point for state {state} at {vdd} V, {temp} degC")
+        return self.voltages[key]

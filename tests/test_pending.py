@@ -45,7 +45,7 @@ def test_missing_file_fails(tmp_path):
     (f"culm:liberty:{CELL}/typ_1p20V_25C/present", "cell"),
     ("culm:liberty:sg13g2_dfrbp_2/*/present", "cell"),
     ("culm:liberty:slow_1p08V_125C/present", "corner"),
-    ("part:surrogate", "part"),
+    ("part:kit-comparison", "part"),
     ("part:budget", "part"),
 ])
 def test_known_keys_pass(key, kind):
@@ -54,9 +54,10 @@ def test_known_keys_pass(key, kind):
 
 
 @pytest.mark.parametrize("key", [
-    "part:surogate",                          # misspelt part
+    "part:budjet",                            # misspelt part
     "plan:surrogate",                         # unknown project
     "culm-plan:part2:device-sweeps",          # the old keys
+    "part:surrogate",                         # built, so no longer a part to list
     "part:",
     "culm:liberty:sg13g2_nocell_1/*/present",
     "culm:liberty:sg13g2_dfrbp_1/tt/present",  # a process corner, not a written library
@@ -81,7 +82,7 @@ def test_each_gate_key_fails(key):
 def test_part_row_must_be_unbuilt():
     assert check_key(row("part:hv-devices", "later release: case"), CELLS) == "part"
     with pytest.raises(PendingError, match="part row's reason"):
-        check_key(row("part:surrogate", "built; misses 3 points"), CELLS)
+        check_key(row("part:design-check", "built; misses 3 points"), CELLS)
     with pytest.raises(PendingError, match="part row's reason"):
         check_key(row("part:kit-comparison", "Not built yet"), CELLS)
 

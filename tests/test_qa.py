@@ -170,7 +170,7 @@ def results(ref: dict[int, float], cell: str = CELL) -> dict:
     states = enumerate_states(load_cell(CELL))
     points = [{"state": i, "vdd": v, "temp": 25.0, "p": p * (1.0 if v == 1.2 else 0.5), "p_half": p,
                "tstop": 1e-2, "outputs": {}} for v in (1.08, 1.2) for i, p in ref.items()]
-    return {"cell": cell, "process": "tt", "run_dir": "case", "supplies": [1.08, 1.2], "temps": [25.0],
+    return {"cell": cell, "process": "tt", "run_dir": "case", "grid": [[1.08, 25.0], [1.2, 25.0]],
             "session_s": 0.0, "points_run": len(points),
             "states": [{"index": s.index, "when": when_string(load_cell(CELL), s), "label": s.label}
                        for s in states], "points": points}
@@ -199,7 +199,7 @@ def test_run_qa(tmp_path, header, monkeypatch, capsys, listed, left, miss, rc, s
     pending.write_text("# case\n" + (f"culm:liberty:{CELL}/{CORNER}/present  misses: case\n" if listed else ""))
 
     # run and read the verdict
-    assert run_qa([CORNER], [CELL], build, "case-run", pending) == rc
+    assert run_qa([CORNER], [CELL], build, "case-run", pending, parts=("library",)) == rc
     out = capsys.readouterr().out
     verdict = "culm qa: PASS" if rc == 0 else "culm qa: FAIL"
     assert out.rstrip().endswith(verdict) and (says is None or says in out)
@@ -225,7 +225,7 @@ def test_run_qa_reference_refused(tmp_path, header, monkeypatch, capsys, damage,
 
     # run and read the verdict
     (tmp_path / "pending").write_text("# case\n")
-    assert run_qa([CORNER], [CELL], build, "case-run", tmp_path / "pending") == 1
+    assert run_qa([CORNER], [CELL], build, "case-run", tmp_path / "pending", parts=("library",)) == 1
     out = capsys.readouterr().out
     assert says in out and out.rstrip().endswith("culm qa: FAIL")
     assert (build / "qa" / "case-run" / "report.md").read_text().rstrip().endswith("culm qa: FAIL")

@@ -33,7 +33,7 @@ def ref5(tmp_path_factory):
     """State 5 at tt, 1.2 V, 25 degC, gmin 1e-15; max_points at the count (1) runs."""
     run_dir = tmp_path_factory.mktemp("option_temp")
     print(f"\nngspice: state {S5} at tt, 1.2 V, 25 degC (option temp)")
-    res = run_reference(CELL, "tt", [1.2], [25.0], run_dir, max_points=1, state_indexes=[S5])
+    res = run_reference(CELL, "tt", [(1.2, 25.0)], run_dir, max_points=1, state_indexes=[S5])
     (pt,) = res["points"]
     assert res["states"] == [{"index": S5, "when": "!CLK & D & RESET_B & Q",
                               "label": "!CLK & D & RESET_B & IQ"}]
@@ -54,15 +54,15 @@ def test_option_temp_equals_dot_temp(ref5, cell, root, tmp_path):
     pt, opt_dir = ref5
     subckt = kit.read_subckt(CELL, kit.netlist_path(root))
     state = enumerate_states(cell)[S5]
-    loop, names = render_deck(cell, subckt, [state], "tt", [1.2], [25.0])
-    dot, dot_names = render_deck(cell, subckt, [state], "tt", [1.2], [25.0],
+    loop, names = render_deck(cell, subckt, [state], "tt", [(1.2, 25.0)])
+    dot, dot_names = render_deck(cell, subckt, [state], "tt", [(1.2, 25.0)],
                                  template=CASES / "ref_dottemp.sp")
     assert dot_names == names
     code = lambda text: [s for s in text.splitlines() if not s.startswith("*")]
     assert sorted(set(code(loop)) ^ set(code(dot))) == ["  option temp = $&tc", ".temp 25"]
     print("\nngspice: the same point with .temp")
-    values = ngspice.run_deck(dot, tmp_path / "dot_temp", ("p_", "ph_", "vo_"), dot_names, root)
-    p_dot = values["p_s0_v0_t0"]
+    values = ngspice.run_deck(dot, tmp_path / "dot_temp", ("p_", "ph_", "vo_", "pt_", "pv_"), dot_names, root)
+    p_dot = values["p_s0_k0"]
     assert analysis_temps(opt_dir) == analysis_temps(tmp_path / "dot_temp") == ["25.000000"]
     print(f"\noption temp: {pt['p']!r} W; .temp: {p_dot!r} W; relative difference {rel(p_dot, pt['p']):.3g}")
     assert p_dot == pytest.approx(pt["p"], rel=1e-6)
@@ -73,14 +73,14 @@ def test_temperature_reaches_the_result(ref5, tmp_path):
     # analysis would run. The 2 degC step moves the result far past the 1e-6 comparison above.
     pt, _ = ref5
     print(f"\nngspice: state {S5} at tt, 1.2 V, 27 degC")
-    (p27,) = run_reference(CELL, "tt", [1.2], [27.0], tmp_path / "t27", state_indexes=[S5])["points"]
+    (p27,) = run_reference(CELL, "tt", [(1.2, 27.0)], tmp_path / "t27", state_indexes=[S5])["points"]
     assert rel(p27["p"], pt["p"]) > 1e-3
 
 
 def test_gmin_1e15_against_1e16(ref5, tmp_path):
     pt, _ = ref5
     print(f"\nngspice: state {S5} at tt, 1.2 V, 25 degC, gmin 1e-16")
-    (p16,) = run_reference(CELL, "tt", [1.2], [25.0], tmp_path / "gmin16", gmin=1e-16,
+    (p16,) = run_reference(CELL, "tt", [(1.2, 25.0)], tmp_path / "gmin16", gmin=1e-16,
                            state_indexes=[S5])["points"]
     assert "gmin=1e-16" in (tmp_path / "gmin16" / "deck.sp").read_text()
     print(f"\ngmin 1e-15: {pt['p']!r} W; gmin 1e-16: {p16['p']!r} W; relative difference "
@@ -170,26 +170,26 @@ def test_ngspice_error_fails(deck, match, root, tmp_path):
 def test_point_limit_fails_before_ngspice(tmp_path):
     run_dir = tmp_path / "limit"
     with pytest.raises(ReferenceError, match="24 points exceed the limit of 23"):
-        run_reference(CELL, "tt", [1.08, 1.2], [25.0], run_dir, max_points=23)
+        run_reference(CELL, "tt", [(1.08, 25.0), (1.2, 25.0)], run_dir, max_points=23)
     assert not run_dir.exists()
 
 
 @pytest.mark.parametrize("index", [12, -1])
 def test_state_index_out_of_range_fails(index, tmp_path):
     with pytest.raises(ReferenceError, match=f"no state {index}"):
-        run_reference(CELL, "tt", [1.2], [25.0], tmp_path / "idx", state_indexes=[0, index])
+        run_reference(CELL, "tt", [(1.2, 25.0)], tmp_path / "idx", state_indexes=[0, index])
 
 
 @pytest.mark.parametrize("corner", ["tx", "TT", "typ", ""])
 def test_unknown_corner_fails(corner, tmp_path):
     with pytest.raises(ReferenceError, match="process corner"):
-        run_reference(CELL, corner, [1.2], [25.0], tmp_path / "corner", state_indexes=[S5])
+        run_reference(CELL, corner, [(1.2, 25.0)], tmp_path / "corner", state_indexes=[S5])
     assert not (tmp_path / "corner").exists()
 
 
 def test_cell_not_in_kit_fails(tmp_path):
     with pytest.raises(KitError, match="sg13g2_nocell_1"):
-        run_reference("sg13g2_nocell_1", "tt", [1.2], [25.0], tmp_path / "nocell")
+        run_reference("sg13g2_nocell_1", "tt", [(1.2, 25.0)], tmp_path / "nocell")
 
 
 def test_run_env_names_the_kit_and_one_thread(root, monkeypatch):

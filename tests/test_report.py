@@ -9,7 +9,7 @@ from culm.report import _settle, cell_section
 
 def _results(tmp_path, points):
     raw = {"run": "20261222T0000Z-test", "cell": "sg13g2_dfrbp_1", "process": "tt",
-           "run_dir": "x", "supplies": [1.2], "temps": [25.0], "session_s": 1.0, "points_run": 2,
+           "run_dir": "x", "grid": [[1.2, 25.0]], "session_s": 1.0, "points_run": 2,
            "states": [{"index": 0, "when": "A", "label": "a"}, {"index": 1, "when": "B", "label": "b"}],
            "points": points}
     path = tmp_path / "tt.json"

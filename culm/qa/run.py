@@ -1,17 +1,23 @@
 """The culm qa command."""
 from __future__ import annotations
 
+import json
+import time
 from pathlib import Path
 
 from .. import kit
 from ..cells import load_cell
-from ..corners import corner_from_header
+from ..corners import corner_from_header, libraries_of_process, parse_corner
+from ..grids import unseen_grid
 from ..header import read_header, shipped_liberty
 from ..liberty import read_cells
 from ..pending import PENDING, left_out, miss_row, read_rows
 from ..reference import Results
-from ..states import enumerate_states
-from .direct import Item, check_cell, worst
+from ..states import enumerate_states, when_string
+from ..surrogate import cell_model, evaluate, load_tables, needs
+from .direct import Item, QAError, check_cell, worst
+from .gate import GateItem, judge_gate, worst_gated, worst_per_state
+from .terms import check_terms
 
 
 def judge_cell(items: list[Item], listed: bool, run: str, vdd: float, temp: float) -> tuple[list[str], list[str]]:
@@ -34,9 +40,138 @@ def judge_cell(items: list[Item], listed: bool, run: str, vdd: float, temp: floa
     return fails, lines
 
 
-def run_qa(corners: list[str], cells: list[str], build: Path, run: str,
-           pending: Path = PENDING) -> int:
-    """Check each built corner and cell, returning 0 only when nothing failed.
+def check_libraries(corners: list[str], cells: list[str], build: Path, run: str,
+                    listed: set[tuple[str, str]], root: Path) -> tuple[list[str], list[str]]:
+    """Each written leakage value against the direct run of its state at the corner itself."""
+    fails: list[str] = []
+    lines: list[str] = []
+    for corner_name in corners:
+        # read the corner's V and T from the shipped header
+        corner = corner_from_header(corner_name, read_header(shipped_liberty(corner_name, root)))
+        merged = build / "lib" / f"culm_{corner_name}.lib"
+        in_merged = set(read_cells(merged))
+        for name in cells:
+            # check the cell is in the merged library exactly when no row lists it
+            is_listed = (name, corner_name) in listed
+            if is_listed and name in in_merged:
+                fails.append(f"{name}/{corner_name}: listed in signoff/pending but present in {merged}")
+            if not is_listed and name not in in_merged:
+                fails.append(f"{name}/{corner_name}: not listed, yet absent from {merged}")
+
+            # read a left-out cell from its per-cell file
+            lib = merged if name in in_merged else build / "lib" / corner_name / f"{name}.lib"
+
+            # compare each state with the direct run
+            cell = load_cell(name)
+            states = enumerate_states(cell)
+            res = Results(build / "ref" / name / f"{corner.process}.json", name, corner.process)
+            p_ref = {s.index: res.power(s.index, corner.vdd, corner.temp) for s in states}
+            items = check_cell(cell, states, corner_name, lib, p_ref)
+            f, l = judge_cell(items, is_listed, run, corner.vdd, corner.temp)
+            fails += f
+            lines += [f"reference run {res.run}, mos_{corner.process}, {corner.vdd:g} V, "
+                      f"{corner.temp:g} degC; Liberty {lib}"] + l
+    return fails, lines
+
+
+def check_gate(corners: list[str], cells: list[str], build: Path, run: str,
+               listed: set[tuple[str, str]], root: Path) -> tuple[list[str], list[str], dict]:
+    """The surrogate against the direct runs over the whole unseen grid, each term against its
+    own sweep, and the time of each."""
+    fails: list[str] = []
+    lines: list[str] = []
+    summary: dict = {"cells": {}, "terms": {}, "speed": {}}
+    grid = unseen_grid()
+    processes = sorted({parse_corner(k).process for k in corners})
+    for process in processes:
+        # build every state's network and load the device tables
+        start = time.perf_counter()
+        models = [cell_model(load_cell(name), root) for name in cells]
+        build_s = time.perf_counter() - start
+        tables = load_tables(process, models, build / "devices" / f"{process}.npz",
+                             build / "runs" / f"devices-{process}", root)
+        libraries = libraries_of_process(process, corners)
+        gated = grid.gated
+        reported = grid.reported
+
+        # time the surrogate over the gated points
+        start = time.perf_counter()
+        solutions = {m.cell.name: evaluate(m, tables, gated) for m in models}
+        solve_s = time.perf_counter() - start
+        direct_s, direct_points = 0.0, 0
+        for m in models:
+            res = Results(build / "ref" / m.cell.name / f"{process}.json", m.cell.name, process)
+            extra = evaluate(m, tables, reported)
+            items, node_error = [], (0.0, "", 0.0)
+            for state in enumerate_states(m.cell):
+                for points, sol in ((gated, solutions[m.cell.name][state.index]), (reported, extra[state.index])):
+                    for k, (v, t) in enumerate(points):
+                        items.append(GateItem(m.cell.name, process, state.index, when_string(m.cell, state),
+                                              state.label, v, t, float(sol.power[k]), res.power(state.index, v, t)))
+                        if points is gated:
+                            node_error = max(node_error, _node_error(res, state.index, v, t, sol, k),
+                                             key=lambda e: abs(e[0]))
+            f, l = judge_gate(items, libraries, listed, run)
+            fails += f
+            lines += [f"accuracy gate: {m.cell.name} at mos_{process} over {len(gated)} unseen points "
+                      f"and {len(reported)} extrapolated ones, reference run {res.run}"] + l
+            summary["cells"][f"{m.cell.name}/{process}"] = _cell_summary(items, node_error, res.run)
+            per_point = res.raw["session_s"] / res.raw["points_run"]
+            direct_points += len(gated) * len(m.networks)
+            direct_s += per_point * len(gated) * len(m.networks)
+
+        # compare each term with a fresh sweep at the unseen temperatures
+        geometries, chains = needs(models)
+        terms = check_terms(process, tables, geometries, chains, grid.supplies, grid.temperatures,
+                            build / "runs" / f"terms-{process}")
+        summary["terms"][process] = [t.__dict__ for t in terms]
+        for t in terms:
+            lines.append(f"term {t.component} at mos_{process}: worst {t.worst * 100:+.2f} % at {t.where} "
+                         f"({t.points} points); worst fit residual {t.fit * 100:.2f} %")
+        summary["speed"][process] = {"states": sum(len(m.networks) for m in models),
+                                     "points": len(gated), "network_s": build_s, "solve_s": solve_s,
+                                     "direct_s": direct_s, "direct_points": direct_points,
+                                     "tables": tables.runs}
+        lines.append(f"speed at mos_{process}: surrogate {build_s:.3f} s to build the networks and "
+                     f"{solve_s:.3f} s to solve {direct_points} state points; direct ngspice "
+                     f"{direct_s:.1f} s for the same points at its session's mean time per point")
+    return fails, lines, summary
+
+
+def _node_error(res: Results, state: int, vdd: float, temp: float, sol, k: int) -> tuple[float, str, float]:
+    """Worst weak-node voltage error against the settled transistor-level voltage, in V, with
+    its net and the relative change it makes in the leakage the node feeds or draws."""
+    worst = (0.0, "", 0.0)
+    nodes = res.nodes(state, vdd, temp)
+    for net, volts in sol.nodes.items():
+        if net not in nodes:
+            raise QAError(f"{res.path}: no voltage of {net} at state {state}, {vdd} V, {temp} degC")
+        delta = float(volts[k]) - nodes[net]
+        if abs(delta) > abs(worst[0]):
+            worst = (delta, f"{net}, state {state}, {vdd:g} V, {temp:g} degC",
+                     abs(delta) * float(sol.sensitivity[net][k]))
+    return worst
+
+
+def _cell_summary(items: list[GateItem], node_error: tuple, run: str) -> dict:
+    gated = [i for i in items if i.gated]
+    per_state = worst_per_state(items)
+    worst = worst_gated(items)
+    report = max((i for i in items if not i.gated), key=lambda i: abs(i.signed), default=None)
+    return {
+        "reference_run": run, "gated": len(gated), "misses": sum(not i.ok for i in gated),
+        "worst": {"when": worst.when, "signed": worst.signed, "vdd": worst.vdd, "temp": worst.temp},
+        "states": [{"when": w.when, "label": w.label, "signed": w.signed, "vdd": w.vdd, "temp": w.temp}
+                   for w in per_state.values()],
+        "extrapolated": None if report is None else
+        {"when": report.when, "signed": report.signed, "vdd": report.vdd, "temp": report.temp},
+        "weak_node": {"volts": node_error[0], "where": node_error[1], "effect": node_error[2]},
+    }
+
+
+def run_qa(corners: list[str], cells: list[str], build: Path, run: str, pending: Path = PENDING,
+           parts: tuple[str, ...] = ("library", "gate")) -> int:
+    """Run the library check and the accuracy gate, returning 0 only when nothing failed.
 
     Committed rows of signoff/pending decide which cells are left out, never the run, and a
     run never edits them. A listed cell must be absent from the merged library and an unlisted
@@ -44,38 +179,21 @@ def run_qa(corners: list[str], cells: list[str], build: Path, run: str,
     """
     fails: list[str] = []
     lines: list[str] = []
+    summary: dict = {}
     try:
         # read the kit's cells and the committed rows
         root = kit.kit_root()
         cells = kit.confirm_cells(cells, root)
         listed = left_out(read_rows(pending))
-        for corner_name in corners:
-            # read the corner's V and T from the shipped header
-            corner = corner_from_header(corner_name, read_header(shipped_liberty(corner_name, root)))
-            merged = build / "lib" / f"culm_{corner_name}.lib"
-            in_merged = set(read_cells(merged))
-            for name in cells:
-                # check the cell is in the merged library exactly when no row lists it
-                is_listed = (name, corner_name) in listed
-                if is_listed and name in in_merged:
-                    fails.append(f"{name}/{corner_name}: listed in signoff/pending but present in {merged}")
-                if not is_listed and name not in in_merged:
-                    fails.append(f"{name}/{corner_name}: not listed, yet absent from {merged}")
+        if "library" in parts:
+            f, l = check_libraries(corners, cells, build, run, listed, root)
+            fails, lines = fails + f, lines + l
+        if "gate" in parts:
+            f, l, summary = check_gate(corners, cells, build, run, listed, root)
+            fails, lines = fails + f, lines + l
 
-                # read a left-out cell from its per-cell file
-                lib = merged if name in in_merged else build / "lib" / corner_name / f"{name}.lib"
-
-                # compare each state with the direct run
-                cell = load_cell(name)
-                states = enumerate_states(cell)
-                res = Results(build / "ref" / name / f"{corner.process}.json", name, corner.process)
-                p_ref = {s.index: res.power(s.index, corner.vdd, corner.temp) for s in states}
-                items = check_cell(cell, states, corner_name, lib, p_ref)
-                f, l = judge_cell(items, is_listed, run, corner.vdd, corner.temp)
-                fails += f
-                lines += [f"reference run {res.run}, mos_{corner.process}, {corner.vdd:g} V, "
-                          f"{corner.temp:g} degC; Liberty {lib}"] + l
-    except Exception as exc:  # any error fails the check, naming itself
+    # fail on any error, naming it
+    except Exception as exc:
         fails.append(f"error: {type(exc).__name__}: {exc}")
 
     # print the lines and the verdict
@@ -86,9 +204,12 @@ def run_qa(corners: list[str], cells: list[str], build: Path, run: str,
     verdict = "culm qa: FAIL" if fails else "culm qa: PASS"
     print(verdict)
 
-    # write build/qa/<run>/report.md
+    # write build/qa/<run>/report.md and the summary the short report reads
     out = build / "qa" / run / "report.md"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(f"# culm qa, run {run}\n\nLibrary against direct runs, bound max(5 %, 5 pW).\n\n"
+    out.write_text(f"# culm qa, run {run}\n\nLibrary against direct runs at each corner, and the "
+                   f"surrogate against direct runs at unseen points; bound max(5 %, 5 pW).\n\n"
                    + "".join(f"    {l}\n" for l in lines + ["FAIL " + f for f in fails] + [verdict]))
+    (out.parent / "summary.json").write_text(json.dumps({"run": run, "verdict": verdict, **summary},
+                                                        indent=1) + "\n")
     return 1 if fails else 0

@@ -1,0 +1,90 @@
+"""Each model term against its own sweep at unseen points."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..devices import (GATE_COMPONENTS, OFF_COMPONENTS, VSTEP, Geometry, Tables, chain_key,
+                       physical, run_sweeps, table_key)
+from ..surrogate import Element, element_current
+from .direct import QAError
+
+WEAK_CHECK = (0.1, 0.3)   # V, overdrive where weak nodes sit
+
+
+@dataclass(frozen=True)
+class TermError:
+    component: str
+    worst: float      # relative error of the table against the sweep
+    where: str        # geometry or chain, T and V of the worst
+    points: int       # points compared
+    fit: float        # worst fit residual over the fit temperatures
+
+
+def _evaluate(tables: Tables, component: str, key: str, width: float, temp: float,
+              volts: np.ndarray, supply: np.ndarray) -> np.ndarray:
+    params, _ = tables.params(key, [temp], width)
+    p = np.repeat(params, len(volts), axis=0)
+    element = Element(component, ("check",), key, width, 0, 0)
+    current, _ = element_current(element, p, volts, supply, np.full(len(volts), temp))
+    return current
+
+
+def _compare(errors: dict, component: str, label: str, temp: float, swept: np.ndarray,
+             model: np.ndarray, shown: np.ndarray) -> None:
+    if np.any(swept <= 0):
+        raise QAError(f"{label} {component} at {temp:g} degC: swept current not forward")
+    rel = model / swept - 1
+    k = int(np.argmax(np.abs(rel)))
+    worst, where, count = errors.get(component, (0.0, "", 0))
+    if abs(rel[k]) >= abs(worst):
+        worst, where = float(rel[k]), f"{label}, {temp:g} degC, {shown[k]:.3f} V"
+    errors[component] = (worst, where, count + len(rel))
+
+
+def check_terms(process: str, tables: Tables, geometries: list[Geometry],
+                chains: list[tuple[str, tuple[Geometry, ...]]], supplies: tuple[float, ...],
+                temps: tuple[float, ...], run_dir: Path) -> list[TermError]:
+    """Sweep every geometry and chain at the unseen temperatures, half a step off the fit's
+    voltages, and compare each table with its sweep at the unseen supplies."""
+    data = run_sweeps(process, geometries, [c for _, c in chains], list(temps), run_dir, offset=VSTEP / 2)
+    errors: dict[str, tuple[float, str, int]] = {}
+    for i, t in enumerate(temps):
+        sweep = data["sweeps"][i]
+        v = np.abs(sweep["off"]["vsweep"])
+        pick = np.array([np.any(np.isclose(x, supplies, atol=1e-9)) for x in v])
+        if pick.sum() != len(supplies):
+            raise QAError(f"check sweep at {t:g} degC holds {pick.sum()} of {len(supplies)} unseen supplies")
+        for k, g in enumerate(geometries):
+            label = f"{g.family} W={g.w * 1e6:.3g} um"
+            for component in (*OFF_COMPONENTS, *GATE_COMPONENTS):
+                part, prefix = ("off", "o") if component in OFF_COMPONENTS else ("gate", "g")
+                vv = np.abs(sweep[part]["vsweep"])[pick]
+                swept = physical(component, sweep[part][f"{prefix}{k}_{component}"])[pick]
+                model = _evaluate(tables, component, table_key(g.family, component), g.w, t, vv, vv)
+                _compare(errors, component, label, t, swept, model, vv)
+
+            # compare the follower at the unseen supplies where weak nodes sit
+            weak = sweep["weak"]
+            x, supply = np.abs(weak["xsweep"]), weak["supply"]
+            keep = (x >= WEAK_CHECK[0]) & (x <= WEAK_CHECK[1]) & \
+                np.array([np.any(np.isclose(s, supplies, atol=1e-9)) for s in supply])
+            swept = physical("weak", weak[f"w{k}_weak"])[keep]
+            model = _evaluate(tables, "weak", table_key(g.family, "weak"), g.w, t, x[keep], supply[keep])
+            _compare(errors, "weak", label, t, swept, model, x[keep])
+        for j, (kind, chain) in enumerate(chains):
+            key = chain_key(kind, chain)
+            vv = v[pick]
+            swept = physical("chain", sweep["off"][f"c{j}_chain"])[pick]
+            model = _evaluate(tables, "chain", key, chain[0].w, t, vv, vv)
+            _compare(errors, "chain", f"chain {kind} x{len(chain)}", t, swept, model, vv)
+
+    # give each term's worst fit residual too
+    out = []
+    for component, (worst, where, count) in sorted(errors.items()):
+        fits = [f.residual.max() for key, f in tables.entries.items()
+                if key.split("|")[-1 if component != "chain" else 0] == component]
+        out.append(TermError(component, worst, where, count, float(max(fits)) if fits else float("nan")))
+    return out

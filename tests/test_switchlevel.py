@@ -1,0 +1,91 @@
+"""Switch-level levels against settled transistor-level voltages."""
+import dataclasses
+
+import pytest
+
+from culm import kit
+from culm.cells import load_cell
+from culm.reference import run_reference
+from culm.states import enumerate_states, when_string
+from culm.switchlevel import SwitchLevelError, resolve
+
+CELL = "sg13g2_dfrbp_1"
+VDD = 1.2
+STRONG_TOL = 0.10   # of the supply
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return load_cell(CELL)
+
+
+@pytest.fixture(scope="module")
+def subckt():
+    return kit.read_subckt(CELL, kit.netlist_path(kit.kit_root()))
+
+
+@pytest.fixture(scope="module")
+def settled(subckt, tmp_path_factory):
+    nets = sorted({n for d in subckt.devices for n in (d.drain, d.gate, d.source)} - set(subckt.ports))
+    print(f"\nngspice: every state of {CELL} at tt, {VDD} V, 25 degC with {len(nets)} internal nets")
+    res = run_reference(CELL, "tt", [(VDD, 25.0)], tmp_path_factory.mktemp("nodes"), nodes=tuple(nets))
+    return {p["state"]: {**p["nodes"], **p["outputs"]} for p in res["points"]}
+
+
+def test_levels_against_settled_voltages(cell, subckt, settled):
+    states = enumerate_states(cell)
+    assert len(states) == len(settled) == 12
+    misses, weak = [], []
+    for state in states:
+        got = resolve(cell, subckt, state)
+        for net, volts in settled[state.index].items():
+            kind, level = got.strength[net], got.levels[net]
+            if kind == "strong" and abs(volts - level * VDD) > STRONG_TOL * VDD:
+                misses.append((when_string(cell, state), net, level, volts))
+            if kind != "strong":
+                weak.append(f"{when_string(cell, state)}: {net} {kind} {level} at {volts:.3f} V")
+    print("\n" + "\n".join(weak))
+    assert misses == []
+
+
+def test_weak_nodes_sit_a_threshold_off_the_rail(cell, subckt, settled):
+    # a PMOS passing VSS leaves about 0.2 V, an NMOS passing VDD about 1.03 V
+    seen = 0
+    for state in enumerate_states(cell):
+        got = resolve(cell, subckt, state)
+        for net, kind in got.strength.items():
+            if kind != "weak" or net not in settled[state.index]:
+                continue
+            volts = settled[state.index][net]
+            offset = volts if got.levels[net] == 0 else VDD - volts
+            assert 0.1 < offset < 0.3, (when_string(cell, state), net, volts)
+            seen += 1
+    assert seen >= 12
+
+
+def test_outputs_follow_the_stored_bit(cell, subckt):
+    for state in enumerate_states(cell):
+        got = resolve(cell, subckt, state)
+        assert (got.levels["Q"], got.levels["Q_N"]) == (state.iq, 1 - state.iq)
+        assert got.strength["Q"] == got.strength["Q_N"] == "strong"
+
+
+def test_undetermined_gate_is_named(cell, subckt):
+    devices = [dataclasses.replace(d, gate="net_case") if d.name == "XN16" else d for d in subckt.devices]
+    broken = dataclasses.replace(subckt, devices=tuple(devices))
+    with pytest.raises(SwitchLevelError, match="gate node net_case of XN16 is undetermined"):
+        resolve(cell, broken, enumerate_states(cell)[5])
+
+
+def test_group_driven_both_ways_is_named(cell, subckt):
+    short = dataclasses.replace(subckt.devices[0], name="XCASE", drain="Q", gate="VDD", source="VSS")
+    broken = dataclasses.replace(subckt, devices=subckt.devices + (short,))
+    with pytest.raises(SwitchLevelError, match=r"driven both ways \(.*Q.*VSS"):
+        resolve(cell, broken, enumerate_states(cell)[5])
+
+
+def test_unknown_model_fails(cell, subckt):
+    odd = dataclasses.replace(subckt.devices[0], model="sg13_hv_nmos")
+    broken = dataclasses.replace(subckt, devices=(odd,) + subckt.devices[1:])
+    with pytest.raises(SwitchLevelError, match="sg13_hv_nmos"):
+        resolve(cell, broken, enumerate_states(cell)[0])

@@ -8,8 +8,9 @@ the kit's PSP 103 models. No table is copied from the kit's shipped libraries.
 ## Design
 
 A cell's leakage depends on its state: the level of every input pin and the stored bit. For each
-state, Culm brings the cell's transistors into that state with a short write transient, lets the
-internal nodes settle, and measures the static power delivered by all sources. That is the
+state, a reference run brings the cell's transistors into that state with a short write
+transient in ngspice, lets the internal nodes settle, and measures the static power delivered by
+all sources. That is the
 supply times its current plus each driven input's voltage times its current. The library gives
 each state as one `leakage_power` group, with `related_pg_pin : VDD`.
 
@@ -23,14 +24,64 @@ The library's units, operating conditions and cell_leakage_power rule come from 
 shipped Liberty file of the same corner. The rule is inferred from the shipped cells that have
 two or more leakage states (today it is the mean of the states).
 
-This release builds one cell at one corner.
+### The surrogate
+
+A full ngspice transient per state, supply and temperature is slow, so the library's values come
+from a surrogate model solved in Python. It follows the switch-and-current-source model of the
+talk "Ngspice: an Open Platform for Modeling and Simulation from Device to Board Level", section
+"Static leakage in logic cells". Each transistor is a switch when on and a set of leakage
+current sources when off. The direct runs are kept as the surrogate's reference.
+
+For each state, the switch-level resolver replays the state's write sequence on the cell's
+transistors. Nodes joined by conducting devices form groups. A group driven from a rail or an
+input through devices that pass its level fully is strong. A group reached only through a device
+of the wrong type (a PMOS passing VSS, an NMOS passing VDD) is weak, and sits a threshold off the
+rail. A group that nothing drives is floating.
+
+The DC network then has one element per leakage path, each a current that depends on the
+voltage across it.
+
+| element | where | measured in the sweep as |
+|---|---|---|
+| sub | channel of an off device between its rail and a node off it | `ids`, drain swept, gate, source and bulk on the rail |
+| chain | a series chain of off devices through floating nodes, as one element | `ids` of the far device, far end swept |
+| overlap | gate overlap of an off device, terminal to gate | `igd` of the off sweep |
+| gidl | band-to-band current of an off device, terminal to bulk | `igidl` of the off sweep |
+| junction | diffusion junction, terminal to bulk | `ijd` of the off sweep |
+| gate | gate tunnelling of an on device into its channel | `ige`, gate swept, drain, source and bulk at 0 |
+| weak | the device that passes a weak node its level | `ids` of a source follower, overdrive swept at every supply |
+
+Each element but the weak link is I = A·V^B·e^(−C/V). The talk's form A·V^B alone leaves 41 to
+80 % on the band-to-band current and up to 3.9 % on a PMOS channel over 1.0 to 1.8 V at mos_tt,
+so Culm adds the factor e^(−C/V). The weak link is
+I = I0·e^(s·x + b·VDD)·(1 − e^(−x/v_T)), with x its overdrive. ln A, B and C are fitted with
+lmfit on log residuals per device type, length, component, temperature and width, and kept in a
+table on (T, ln W). The surrogate interpolates the table bilinearly. Outside -40 to 125 °C it
+extends the last interval linearly and flags the point as extrapolated. A width outside the
+table is refused. A length the table does not hold is swept on demand, never guessed.
+
+The weak nodes are the unknowns of the network. Newton's method with the analytic Jacobian
+solves their currents, vectorised over all (V, T) points at once. A solve that does not
+converge, lands outside the rails or uses an element outside its fitted range is an error.
+The state's power is the supply times the current that leaves the high rail and the high
+inputs, as for the direct runs.
+
+| sweep setting | value |
+|---|---|
+| fit temperatures | -40 to 122.5 °C in 12.5 °C steps, and 125 °C |
+| drain and gate sweeps | 0 to 1.8 V in 50 mV steps |
+| fit range | 0.85 to 1.7 V |
+| follower sweep | overdrive 0 to 0.6 V in 10 mV steps, at supplies 1.0 to 1.8 V in 50 mV steps |
+| follower fit | overdrive 0.08 to 0.32 V |
+| solver options | gmin 1e-15 S, abstol 1e-16 A, reltol 1e-6, vntol 1e-9 |
+
+### What this release builds
 
 | item | built | source of the values |
 |---|---|---|
-| sg13g2_dfrbp_1 at typ_1p20V_25C | yes | direct ngspice transients |
+| sg13g2_dfrbp_1 at typ_1p20V_25C | yes | the surrogate at mos_tt, held against direct runs |
 | sg13g2_dfrbp_2, sg13g2_sdfbbp_1, sg13g2_dllrq_1, sg13g2_dlhq_1, sg13g2_slgcp_1 | no | |
-| the other five kit corners | no | |
-| the surrogate model that replaces the direct runs | no | |
+| the other five kit corners and the process corners ss, ff, sf and fs | no | |
 
 Everything not built stands as a row in `signoff/pending`.
 
@@ -47,7 +98,7 @@ and the sign-off command `signoff` on your PATH. The kit `ihp-sg13g2` must lie u
 
 One command builds the libraries, and one runs the tests:
 
-    make           # reference runs, per-cell Liberty, one merged library per corner
+    make           # device sweeps, reference runs, per-cell Liberty, one merged library per corner
     make test      # unit tests
 
 `make` writes `build/lib/culm_typ_1p20V_25C.lib`. It prints the path of each library it
@@ -55,10 +106,11 @@ writes. Then, as you need them:
 
 | command | what it does |
 |---|---|
-| `make qa` | holds each written leakage value against the direct run of its state |
+| `make qa` | the accuracy gate at unseen points, and each written value against its direct run |
 | `signoff run signoff/culm.toml` | the project's sign-off (minutes, writes `build/signoff/culm/`) |
 | `make pending-check` | reads `signoff/pending` and fails on an unknown key or an accuracy gate |
 | `make report` | writes `reports/<run>.md` from `build/` |
+| `make lib SOURCE=direct` | writes the libraries from the direct runs in place of the surrogate |
 | `.ci/run` | what CI runs, from a fresh build |
 
 ### Sign-off
@@ -77,10 +129,11 @@ the committed sample. Never edit the locked copy. `signoff run` compares it with
 
 | output | path | committed |
 |---|---|---|
+| device tables with their fit residuals | `build/devices/<process>.npz` | no |
+| reference results, with internal net voltages | `build/ref/<cell>/<process>.json` | no |
 | one Liberty file per corner and cell | `build/lib/<corner>/<cell>.lib` | no |
 | one library per corner, merged | `build/lib/culm_<corner>.lib` | a sample under `liberty/` |
-| reference results | `build/ref/<cell>/<process>.json` | no |
-| QA report | `build/qa/<run>/report.md` | no |
+| QA report and its summary | `build/qa/<run>/report.md`, `summary.json` | no |
 | short report of a run | `reports/<run>.md` | yes |
 
 `<run>` names a run by its UTC date and time and the short commit, for example
@@ -89,17 +142,30 @@ documents names the run that made it.
 
 ### Reading the QA report
 
-`make qa` prints one line per state: `pass` or `miss`, the name
-`<cell>/<corner>/<when>`, the Liberty value, the direct value, the error in pW and in percent,
-and the bound. A state passes when the error is within max(5 % of the direct value, 5 pW). The
-last line is `culm qa: PASS` or `culm qa: FAIL`.
+`make qa` runs two checks and prints one line per item. A value passes when its error is within
+max(5 % of the direct value, 5 pW). The last line is `culm qa: PASS` or `culm qa: FAIL`.
+
+| check | items | a line gives |
+|---|---|---|
+| library against direct runs | each state at each written corner's own V and T | `pass` or `miss`, `<cell>/<corner>/<when>`, both values, the error |
+| accuracy gate | each state at each unseen point, and at the extrapolated points | `pass`, `miss` or `report`, `<cell>/mos_<process>/<when> at <V>, <T>`, both values, the signed error |
+
+The unseen points are the supplies 1.125, 1.275, 1.425 and 1.575 V at -34, -9, 16, 41, 66, 91
+and 116 °C (`qa/points.toml`). They share no voltage and no temperature with the fit. Points at
+-55 and 150 °C are extrapolated, marked `report` and gated on nothing. After the items come
+the worst error of each state with its point, each model term against a fresh sweep at the
+unseen points (`term` lines), and the time of the surrogate against the direct runs.
+
+A miss that no row of `signoff/pending` lists fails the run and prints the row to commit, for
+each library written from that process corner. A listed cell that now passes the whole grid
+fails as a stale row.
 
 ## Reference runs
 
-One ngspice session per cell and process corner runs every state at every supply and
-temperature of the grid. The grid is 1.08, 1.20 and 1.32 V by -40, 25 and 125 °C, plus each
-written corner's own V and T. Each point is a 10 ms transient with the write sequence at its
-start.
+One ngspice session per cell and process corner runs every state at every (V, T) point: the
+unseen grid, its extrapolated points and each written corner's own V and T. Each point is a
+10 ms transient with the write sequence at its start. The run also prints every internal net's
+voltage at the end, which the QA compares with the surrogate's weak nodes.
 
 | setting | value |
 |---|---|
