@@ -58,7 +58,7 @@ def check_terms(process: str, tables: Tables, geometries: list[Geometry],
         if pick.sum() != len(supplies):
             raise QAError(f"check sweep at {t:g} degC holds {pick.sum()} of {len(supplies)} unseen supplies")
         for k, g in enumerate(geometries):
-            label = f"{g.family} W={g.w * 1e6:.3g} um"
+            label = f"{'NMOS' if g.kind == 'n' else 'PMOS'} L={g.l * 1e9:.0f} nm W={g.w * 1e6:.3g} um"
             for component in (*OFF_COMPONENTS, *GATE_COMPONENTS):
                 part, prefix = ("off", "o") if component in OFF_COMPONENTS else ("gate", "g")
                 vv = np.abs(sweep[part]["vsweep"])[pick]
@@ -79,7 +79,7 @@ def check_terms(process: str, tables: Tables, geometries: list[Geometry],
             vv = v[pick]
             swept = physical("chain", sweep["off"][f"c{j}_chain"])[pick]
             model = _evaluate(tables, "chain", key, chain[0].w, t, vv, vv)
-            _compare(errors, "chain", f"chain {kind} x{len(chain)}", t, swept, model, vv)
+            _compare(errors, "chain", f"{'NMOS' if kind == 'n' else 'PMOS'} chain of {len(chain)}", t, swept, model, vv)
 
     # give each term's worst fit residual too
     out = []
