@@ -21,8 +21,9 @@ first review, rows C1 to C3 the second. A case whose fix is not built yet names 
      - high
      - Cells are left out only by committed rows. ``culm qa`` fails on an unlisted miss, on a stale
        row and on any error. A run never edits the list.
-     - ``tests/test_qa.py`` (``test_run_qa``, ``test_judge_cell``). The gate at unseen points is
-       not built yet (``part:surrogate``).
+     - ``tests/test_qa.py`` (``test_run_qa``, ``test_judge_cell``), ``tests/test_gate.py``
+       (an unlisted miss fails for every library of its process corner, a listed miss passes,
+       a stale row fails). Fault ``l_doubled`` is caught by the gate on an unlisted cell.
    * - R2
      - The cell_leakage_power rule could not be inferred. Tie and fill cells have no states, and
        sdfrbpq_1 at slow_1p35V_125C prints 5239.25 pW against a mean of 5239.2447 pW.
@@ -73,20 +74,29 @@ first review, rows C1 to C3 the second. A case whose fix is not built yet names 
      - high
      - Fit one element per off chain, and use a form valid down to 0 V on any other floating
        node. Hold two-high NMOS and PMOS stacks within 1 % of ngspice.
-     - Not built yet (``part:surrogate``).
+     - ``tests/test_surrogate.py::test_two_high_stack_within_one_percent``, which prints both
+       figures on every run. At mos_tt and 1.2 V it read NMOS 2.1371 against 2.1431 pA at 25 °C
+       and 139.2259 against 139.2269 pA at 125 °C, PMOS 5.7457 against 5.7602 pA and 395.5238
+       against 395.5133 pA.
    * - R9
      - A node passed by a device of the wrong type sits a threshold off its rail. Set to the rail,
        its neighbour reads 14 to 18 % high.
      - medium
      - Mark such groups weak and solve them as unknowns with a near-threshold element.
-     - Not built yet (``part:surrogate``).
+     - ``tests/test_switchlevel.py`` (levels against the settled voltages of all 12 states, weak
+       nodes 0.19 V and 1.03 V at 1.2 V, 25 °C), ``tests/test_surrogate.py``. QA run
+       20261222T1712Z-6c9bda7: worst weak node +0.97 mV against the transistor level over the
+       unseen grid, which moves the leakage it feeds by 0.12 %.
    * - R10
      - No error allotment per term, fit temperatures 25 °C apart, and the junction as one power
        law, summing to about -4.2 % at one state.
      - medium
      - Allot 1 % per term and report each, fit every 12.5 °C, split the junction into diffusion
-       and band-to-band parts.
-     - Not built yet (``part:device-sweeps``, ``part:surrogate``).
+       and band-to-band parts. The band-to-band part needs a factor e^(−C/V) on A·V^B.
+     - Each term against a fresh sweep at the unseen points, QA run 20261222T1712Z-6c9bda7: sub
+       -0.95 %, chain -1.30 %, gate -0.39 %, overlap -0.36 %, band-to-band +0.09 %, junction
+       -1.94 %, fit residuals 0.02 to 0.72 %. Chain and junction exceed 1 % once their fit is
+       counted with the interpolation in T. ``tests/test_terms.py``.
    * - R11
      - A Q-swap pair only 7.7 % apart lets the swap fault through when the model is 3 % off.
      - medium
@@ -102,14 +112,17 @@ first review, rows C1 to C3 the second. A case whose fix is not built yet names 
      - Extrapolated points cannot be held to the gate (+7.7 % at 150 °C for one NMOS).
      - medium
      - Flag points outside -40 to 125 °C as extrapolated and report them, ungated.
-     - Not built yet (``part:extrapolation``).
+     - QA run 20261222T1712Z-6c9bda7: points at -55 and 150 °C are marked ``report``, gate nothing,
+       worst +4.51 % at 150 °C. ``tests/test_table.py``, ``tests/test_gate.py``.
    * - R14
      - The device that dominates a state's leakage can be a tie, and doubling L moves a PMOS and
        an NMOS in opposite senses.
      - medium
      - Choose a state where one device clearly dominates, and name the device and the expected
        sense in the patch.
-     - Not built yet (``part:fault-l-doubled``).
+     - Fault ``l_doubled`` (XP3 in ``!CLK & !D & !RESET_B``, expected to fall) is caught by the
+       gate. No state of sg13g2_dfrbp_1 has a single dominant device: the largest share is
+       always two or three tied 1.12 um PMOS (55.1 pW each at 1.2 V, 25 °C).
    * - C1
      - CI judged the accuracy gate on a sample of points, so a miss outside it would make a
        committed row look stale.

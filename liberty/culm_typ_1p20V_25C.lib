@@ -1,7 +1,7 @@
 /* Generated file, not to be edited: written by `culm merge --corner typ_1p20V_25C --cells sg13g2_dfrbp_1` (culm.liberty.merge)
    from 1 per-cell file(s); 1 cell(s) written. */
 library (culm_typ_1p20V_25C) {
-  /* leakage_power values: direct ngspice results (culm reference, mos_tt, 1.2 V, 25 degC), run 20261222T1537Z-d146e78; not the surrogate. */
+  /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261222T1708Z-348e247; written in run 20261222T1708Z-348e247. */
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -30,7 +30,7 @@ library (culm_typ_1p20V_25C) {
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 527.6633;
+    cell_leakage_power : 526.9957;
     ff (IQ,IQN) {
       clear : "!RESET_B";
       clocked_on : "CLK";
@@ -38,62 +38,62 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & !D & !RESET_B";
-      value : 454.2939;
+      value : 453.7159;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & RESET_B & !Q";
-      value : 481.8893;
+      value : 481.3073;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & RESET_B & Q";
-      value : 610.5836;
+      value : 609.7043;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & !RESET_B";
-      value : 453.3197;
+      value : 452.7226;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & RESET_B & !Q";
-      value : 592.9039;
+      value : 592.0459;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & RESET_B & Q";
-      value : 586.1048;
+      value : 585.3448;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & !RESET_B";
-      value : 453.5293;
+      value : 453.0677;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & RESET_B & !Q";
-      value : 486.2323;
+      value : 485.7515;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & RESET_B & Q";
-      value : 594.2497;
+      value : 593.4124;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & !RESET_B";
-      value : 452.5552;
+      value : 452.0745;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & RESET_B & !Q";
-      value : 561.5351;
+      value : 560.8734;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & RESET_B & Q";
-      value : 604.7625;
+      value : 603.9278;
       related_pg_pin : VDD;
     }
     pin (CLK) {

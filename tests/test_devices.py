@@ -129,3 +129,21 @@ def test_tables_save_and_load(tt_tables, tmp_path):
         Tables.load(path)
     with pytest.raises(DeviceError, match="no device tables"):
         Tables.load(tmp_path / "absent.npz")
+
+
+@pytest.mark.parametrize("kind, component", [("n", "gidl"), ("p", "gidl"), ("p", "sub")])
+def test_talk_form_against_the_added_factor(swept, kind, component):
+    # fit ln I = ln A + B ln V by least squares over 1.0 to 1.8 V, then with the factor e^(-C/V)
+    k = 0 if kind == "n" else 1
+    off = swept["sweeps"][0]["off"]
+    v = np.abs(off["vsweep"])
+    current = physical(component, off[f"o{k}_{component}"])
+    inside = (v >= 1.0 - 1e-9) & (v <= 1.8 + 1e-9)
+    x, y = np.log(v[inside]), np.log(current[inside])
+    slope, intercept = np.polyfit(x, y, 1)
+    talk = np.abs(np.exp(intercept + slope * x - y) - 1).max()
+    _, residual = fit_power(v, current, "case")
+    print(f"\n{kind} {component} at 22.5 degC over 1.0 to 1.8 V: A V^B worst {talk * 100:.1f} %, "
+          f"A V^B e^(-C/V) worst {np.abs(residual).max() * 100:.2f} % over the fit range")
+    assert np.abs(residual).max() < 0.01
+    assert talk > (0.2 if component == "gidl" else 0.02)

@@ -51,9 +51,11 @@ voltage across it.
 | gate | gate tunnelling of an on device into its channel | `ige`, gate swept, drain, source and bulk at 0 |
 | weak | the device that passes a weak node its level | `ids` of a source follower, overdrive swept at every supply |
 
-Each element but the weak link is I = A·V^B·e^(−C/V). The talk's form A·V^B alone leaves 41 to
-80 % on the band-to-band current and up to 3.9 % on a PMOS channel over 1.0 to 1.8 V at mos_tt,
-so Culm adds the factor e^(−C/V). The weak link is
+Each element but the weak link is I = A·V^B·e^(−C/V). The talk's form A·V^B alone leaves 77.6 %
+on an NMOS's band-to-band current, 48.5 % on a PMOS's and 3.2 % on a PMOS channel over 1.0 to
+1.8 V at mos_tt and 22.5 °C. With the factor e^(−C/V), the worst residuals are 0.09, 0.10 and
+0.48 %. `tests/test_devices.py::test_talk_form_against_the_added_factor` measures and prints
+these figures on every run. The weak link is
 I = I0·e^(s·x + b·VDD)·(1 − e^(−x/v_T)), with x its overdrive. ln A, B and C are fitted with
 lmfit on log residuals per device type, length, component, temperature and width, and kept in a
 table on (T, ln W). The surrogate interpolates the table bilinearly. Outside -40 to 125 °C it
