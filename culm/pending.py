@@ -19,6 +19,7 @@ PARTS = {
     "process-ff": "reference runs and device sweeps at mos_ff",
     "process-sf": "reference runs and device sweeps at mos_sf",
     "process-fs": "reference runs and device sweeps at mos_fs",
+    "floating-nodes": "elements valid down to 0 V at a floating node that no chain covers",
     "histograms": "signed error histogram per cell",
     "misses-list": "misses.csv with each miss and its measured error",
     "worst-state": "worst-leaking state per cell and corner",

@@ -107,7 +107,7 @@ def build_network(cell: Cell, subckt: kit.Subckt, state: State, geometries: dict
             # on: a gate current into a channel at the rail, junctions from a channel off it
             if ends[0] == ends[1]:
                 if ends[0] == rail:
-                    toward_rail("gate", gate) if kind == "n" else add("gate", d.name, g, ends[0], gate)
+                    toward_rail("gate", gate)
                 else:
                     toward_rail("junction", ends[0])
                     toward_rail("junction", ends[1])

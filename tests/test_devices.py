@@ -22,7 +22,7 @@ def swept(root, tmp_path_factory):
 
 
 def test_hand_check_against_two_sweep_points(swept, tt_tables):
-    # I(1.2 V) by hand from the sweep points at 1.15 and 1.25 V:
+    # work I(1.2 V) out from the sweep points at 1.15 and 1.25 V:
     # B = ln(I(1.25) / I(1.15)) / ln(1.25 / 1.15), I(1.2) = I(1.15) * (1.2 / 1.15)^B
     off = swept["sweeps"][0]["off"]
     v = off["vsweep"]
@@ -33,7 +33,7 @@ def test_hand_check_against_two_sweep_points(swept, tt_tables):
     params, _ = tt_tables.params(table_key(N420.family, "sub"), [22.5], N420.w)
     log_a, b_fit, c_fit = params[0]
     table = math.exp(log_a + b_fit * math.log(1.2) - c_fit / 1.2)
-    print(f"\nNMOS sub at 1.2 V, 22.5 degC: hand {hand:.5e} A, table {table:.5e} A, B by hand {b:.3f}")
+    print(f"\nNMOS sub at 1.2 V, 22.5 degC: two-point {hand:.5e} A, table {table:.5e} A, two-point B {b:.3f}")
     assert table == pytest.approx(hand, rel=0.005)
     assert table == pytest.approx(current[np.isclose(v, 1.2)][0], rel=0.005)
 

@@ -66,7 +66,9 @@ The weak nodes are the unknowns of the network. Newton's method with the analyti
 solves their currents, vectorised over all (V, T) points at once. A solve that does not
 converge, lands outside the rails or uses an element outside its fitted range is an error.
 The state's power is the supply times the current that leaves the high rail and the high
-inputs, as for the direct runs.
+inputs, as for the direct runs. A floating node that no chain covers, one that touches three or
+more channels or drives a gate, stops the surrogate with an error that names it. The element form
+for such a node is not built yet (`part:floating-nodes`), and sg13g2_dfrbp_1 has none.
 
 | sweep setting | value |
 |---|---|
