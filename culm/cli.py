@@ -46,9 +46,8 @@ def cmd_reference(args) -> int:
     points = reference_points(args.process, args.corners)
     run = run_id()
     subckt = kit.read_subckt(args.cell, kit.netlist_path(kit.kit_root()))
-    nets = sorted({n for d in subckt.devices for n in (d.drain, d.gate, d.source)} - set(subckt.ports))
-    results = run_reference(args.cell, args.process, points,
-                            BUILD / "runs" / f"{args.cell}-{args.process}", args.max_points, nodes=tuple(nets))
+    results = run_reference(args.cell, args.process, points, BUILD / "runs" / f"{args.cell}-{args.process}",
+                            args.max_points, nodes=subckt.internal_nets)
     save_results(results, ref_path(args.cell, args.process), run)
     print(f"{args.cell} at mos_{args.process}: {results['points_run']} points in "
           f"{results['session_s']:.2f} s, run {run}: {ref_path(args.cell, args.process)}")

@@ -318,9 +318,8 @@ class Tables:
         lack_g = []
         for g in geometries:
             keys = [table_key(g.family, c) for c in (*OFF_COMPONENTS, *GATE_COMPONENTS, "weak")]
-            entry = self.entries.get(keys[0])
-            if any(k not in self.entries for k in keys) or entry is None or \
-                    not np.any(np.isclose(entry.table.log_widths, np.log(g.w), atol=1e-9)):
+            if any(k not in self.entries for k in keys) or not np.any(
+                    np.isclose(self.entries[keys[0]].table.log_widths, np.log(g.w), atol=1e-9)):
                 lack_g.append(g)
         lack_c = [c for c, k in zip(chains, chain_kinds) if chain_key(k, c) not in self.entries]
         return lack_g, lack_c

@@ -38,6 +38,10 @@ class Subckt:
     ports: tuple[str, ...]
     devices: tuple[Device, ...]
 
+    @property
+    def internal_nets(self) -> tuple[str, ...]:
+        return tuple(sorted({n for d in self.devices for n in (d.drain, d.gate, d.source)} - set(self.ports)))
+
 
 def kit_root(kit: str = KIT, env: dict | None = None) -> Path:
     """$PDK_ROOT/<kit>, read in place. Nothing of the kit is copied into the repository."""

@@ -110,8 +110,7 @@ def render_deck(cell: Cell, subckt: kit.Subckt, states: list[State], process: st
     known = set(cell.inputs) | {p.name for p in cell.outputs} | {"VDD", "VSS"}
     if set(ports) != known:
         raise ReferenceError(f"{cell.name}: .subckt ports {ports} differ from the cell's pins and rails")
-    nets = {n for d in subckt.devices for n in (d.drain, d.gate, d.source)} - set(ports)
-    unknown = sorted(set(nodes) - nets)
+    unknown = sorted(set(nodes) - set(subckt.internal_nets))
     if unknown:
         raise ReferenceError(f"{cell.name}: no internal net {unknown[0]}")
 

@@ -178,7 +178,7 @@ def build_network(cell: Cell, subckt: kit.Subckt, state: State, geometries: dict
 
 def network_chains(network: Network, geometries: dict[str, Geometry]) -> list[tuple[str, tuple[Geometry, ...]]]:
     """(type, geometries) of each chain element of a network, for the sweeps."""
-    return [(e.key.split("|")[1], tuple(geometries[n] for n in e.devices))
+    return [(geometries[e.device].kind, tuple(geometries[n] for n in e.devices))
             for e in network.elements if e.component == "chain"]
 
 

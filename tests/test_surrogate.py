@@ -60,11 +60,10 @@ def test_off_nmos_at_an_unseen_point(direct, tt_tables):
 
 @pytest.fixture(scope="module")
 def settled(root, tmp_path_factory, dfrbp_model):
-    nets = sorted({n for d in dfrbp_model.subckt.devices for n in (d.drain, d.gate, d.source)}
-                  - set(dfrbp_model.subckt.ports))
+    nets = dfrbp_model.subckt.internal_nets
     print("\nngspice: every state of sg13g2_dfrbp_1 at 1.2 V, 25 degC")
     res = run_reference("sg13g2_dfrbp_1", "tt", [(1.2, 25.0)], tmp_path_factory.mktemp("states"),
-                        nodes=tuple(nets), root=root)
+                        nodes=nets, root=root)
     return {p["state"]: p for p in res["points"]}
 
 

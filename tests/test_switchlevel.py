@@ -26,9 +26,9 @@ def subckt():
 
 @pytest.fixture(scope="module")
 def settled(subckt, tmp_path_factory):
-    nets = sorted({n for d in subckt.devices for n in (d.drain, d.gate, d.source)} - set(subckt.ports))
+    nets = subckt.internal_nets
     print(f"\nngspice: every state of {CELL} at tt, {VDD} V, 25 degC with {len(nets)} internal nets")
-    res = run_reference(CELL, "tt", [(VDD, 25.0)], tmp_path_factory.mktemp("nodes"), nodes=tuple(nets))
+    res = run_reference(CELL, "tt", [(VDD, 25.0)], tmp_path_factory.mktemp("nodes"), nodes=nets)
     return {p["state"]: {**p["nodes"], **p["outputs"]} for p in res["points"]}
 
 

@@ -6,6 +6,7 @@ import pytest
 
 from culm.devices import Fitted, Geometry, Tables, table_key
 from culm.grids import unseen_grid
+from culm.qa.direct import QAError
 from culm.qa.terms import check_terms
 from culm.surrogate import element_current, solve
 
@@ -58,3 +59,9 @@ def test_weak_node_sensitivity_by_finite_difference(dfrbp_model, tt_tables):
     by_hand = (np.log(total[1]) - np.log(total[0])) / 1e-4
     print(f"\n{net}: sensitivity {sol.sensitivity[net][0]:.4f} 1/V, finite difference {by_hand:.4f} 1/V")
     assert sol.sensitivity[net][0] == pytest.approx(by_hand, rel=0.01)
+
+
+def test_supply_off_the_check_grid_fails(tt_tables, tmp_path):
+    # 1.13 V is no point of a sweep that starts half a step off 0 V
+    with pytest.raises(QAError, match="unseen supplies"):
+        check_terms("tt", tt_tables, [N420], [], (1.13,), (66.0,), tmp_path / "off")
