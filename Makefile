@@ -4,9 +4,14 @@ PYTHON  ?= python3.11
 VENV    := .venv
 PY      := $(VENV)/bin/python
 CULM    := PYTHONPATH=$(CURDIR) PDK=ihp-sg13g2 OMP_NUM_THREADS=1 $(PY) -m culm
-CELLS   := sg13g2_dfrbp_1
-CORNERS := typ_1p20V_25C
-PROCESS_typ_1p20V_25C := tt
+CELLS   := sg13g2_dfrbp_1 sg13g2_dfrbp_2
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C typ_1p50V_25C slow_1p35V_125C fast_1p65V_m40C
+PROCESS_typ_1p20V_25C   := tt
+PROCESS_typ_1p50V_25C   := tt
+PROCESS_slow_1p08V_125C := ss
+PROCESS_slow_1p35V_125C := ss
+PROCESS_fast_1p32V_m40C := ff
+PROCESS_fast_1p65V_m40C := ff
 PROCESSES := $(sort $(foreach k,$(CORNERS),$(PROCESS_$(k))))
 
 REFS    := $(foreach c,$(CELLS),$(foreach p,$(PROCESSES),build/ref/$(c)/$(p).json))

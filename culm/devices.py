@@ -12,7 +12,7 @@ import numpy as np
 
 from . import kit
 from .grids import FIT_TEMPS
-from .ngspice import NgspiceError, run_deck
+from .ngspice import NgspiceError, Progress, run_deck
 from .reference import GMIN, _vec
 from .runid import run_id
 from .switchlevel import device_type
@@ -196,17 +196,20 @@ def run_sweeps(process: str, geometries: list[Geometry], chains: list[tuple[Geom
         stale.unlink()
     print(f"device sweeps at mos_{process}: {len(geometries)} geometries, {len(chains)} chains, "
           f"{len(temps)} temperatures in one ngspice session", flush=True)
+    # count one point per bias point of the three sweeps, all devices at once
+    n_v = len(sweep_values(offset, VMAX, VSTEP))
+    n_x = len(sweep_values(offset * XSTEP / VSTEP, XMAX, XSTEP))
+    n_d = len(sweep_values(WEAK_SUPPLY[0] + offset, VMAX, VSTEP))
+    per_temp = 2 * n_v + n_x * n_d
+    progress = Progress(f"device sweeps at mos_{process}", "sweeps_t", per_temp * len(temps), per_temp)
     start = time.perf_counter()
-    values = run_deck(text, run_dir, ("sweeps_",), expected, root)
+    values = run_deck(text, run_dir, ("sweeps_",), expected, root, progress)
     session_s = time.perf_counter() - start
     for i, t in enumerate(temps):
         if abs(values[f"sweeps_t{i}"] - t) > 1e-9:
             raise DeviceError(f"{run_dir}: sweep {i} ran at {values[f'sweeps_t{i}']} degC, not {t}")
 
     # read the data of every temperature
-    n_v = len(sweep_values(offset, VMAX, VSTEP))
-    n_x = len(sweep_values(offset * XSTEP / VSTEP, XMAX, XSTEP))
-    n_d = len(sweep_values(WEAK_SUPPLY[0] + offset, VMAX, VSTEP))
     off_names = ["vsweep"] + [f"o{k}_{c}" for k in range(len(geometries)) for c in OFF_COMPONENTS] \
         + [f"c{j}_chain" for j in range(len(chains))]
     gate_names = ["vsweep"] + [f"g{k}_{c}" for k in range(len(geometries)) for c in GATE_COMPONENTS]

@@ -9,8 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 POINTS = ROOT / "qa" / "points.toml"
 
 # Build only these cells and kit corners by default. The rest wait in signoff/pending.
-CELLS = ("sg13g2_dfrbp_1",)
-CORNERS = ("typ_1p20V_25C",)
+CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2")
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C",
+           "typ_1p50V_25C", "slow_1p35V_125C", "fast_1p65V_m40C")
 
 # fit the device tables on these temperatures and drain voltages
 FIT_TEMPS = tuple(-40.0 + 12.5 * k for k in range(14)) + (125.0,)   # degC

@@ -91,10 +91,12 @@ def _state_values(cell: Cell, states, values_w: dict[int, float], unit: str) -> 
     return out
 
 
-def cell_group(cell: Cell, header: Header, values_w: dict[int, float], area_um2: float) -> str:
+def cell_group(cell: Cell, header: Header, values_w: dict[int, float], area_um2: float,
+               comment: str | None = None) -> str:
     """The text of one `cell (NAME) { ... }` group, indented for a library group.
 
-    values_w maps State.index to the state's static power in W. area_um2 is the LEF SIZE.
+    values_w maps State.index to the state's static power in W. area_um2 is the LEF SIZE. The
+    comment, which names the source of the values, opens the group.
     """
     # print the state values
     unit = header.units["leakage_power_unit"]
@@ -110,8 +112,10 @@ def cell_group(cell: Cell, header: Header, values_w: dict[int, float], area_um2:
     # write area, rails, cell_leakage_power and the ff group
     ff = cell.ff
     variables = set(ff.variables)
-    lines = [
-        f"  cell ({cell.name}) {{",
+    lines = [f"  cell ({cell.name}) {{"]
+    if comment is not None:
+        lines += _comment(comment, "    ", "cell comment")
+    lines += [
         f"    area : {area};",
         "    pg_pin (VDD) {",
         "      pg_type : primary_power;",
@@ -173,7 +177,7 @@ def _comment(text: str, indent: str, what: str) -> list[str]:
     return lines
 
 
-def library_header(header: Header, corner: str, comment: str) -> str:
+def library_header(header: Header, corner: str) -> str:
     """`library (culm_<corner>) {` and its attributes. The caller closes the group.
 
     Units, nom_* and the one operating_conditions group come from the Header. No default_*
@@ -200,7 +204,8 @@ def library_header(header: Header, corner: str, comment: str) -> str:
 
     # write the attributes
     lines = [f"library (culm_{corner}) {{"]
-    lines += _comment(comment, "  ", "library comment")
+    lines += _comment(f"Culm state-dependent leakage models at {corner}. Each cell's comment names "
+                      "the source of its values.", "  ", "library comment")
     lines.append("  delay_model : table_lookup;")
     lines += [f'  {a} : "{header.units[a]}";' for a in UNIT_ATTRS]
     lines.append(f"  capacitive_load_unit ({header.units['capacitive_load_unit']});")
@@ -229,7 +234,7 @@ def _write(path: Path, text: str) -> None:
 def write_cell_library(path: Path, header: Header, corner: str, comment: str, cell: Cell,
                        values_w: dict[int, float], area_um2: float) -> Path:
     """One library file holding one cell, e.g. build/lib/<corner>/<cell>.lib."""
-    text = library_header(header, corner, comment) + cell_group(cell, header, values_w, area_um2) + "}\n"
+    text = library_header(header, corner) + cell_group(cell, header, values_w, area_um2, comment) + "}\n"
     path = Path(path)
     _write(path, text)
     return path

@@ -50,8 +50,35 @@ def parse_results(text: str, prefixes: tuple[str, ...], expected: set[str], wher
     return out
 
 
+class Progress:
+    """Prints points done out of points to run, from the result lines as ngspice prints them.
+
+    Each line that starts with `marker` finishes `per_line` points. A line goes out at every
+    tenth of the run and at its end.
+    """
+
+    def __init__(self, label: str, marker: str, total: int, per_line: int = 1):
+        if total <= 0 or per_line <= 0:
+            raise NgspiceError(f"{label}: {total} points to run, {per_line} a line")
+        self.label, self.marker, self.total, self.per_line = label, marker, total, per_line
+        self.done, self.shown = 0, 0
+
+    def line(self, text: str) -> str | None:
+        """The progress line this output line gives, if any."""
+        if not text.lstrip().startswith(self.marker):
+            return None
+        self.done += self.per_line
+        if self.done > self.total:
+            raise NgspiceError(f"{self.label}: {self.done} points done, more than the {self.total} to run")
+        tenth = self.done * 10 // self.total
+        if tenth == self.shown and self.done != self.total:
+            return None
+        self.shown = tenth
+        return f"{self.label}: {self.done} of {self.total} points done"
+
+
 def run_deck(deck: str, run_dir: Path, prefixes: tuple[str, ...], expected: set[str],
-             root: Path | None = None) -> dict[str, float]:
+             root: Path | None = None, progress: Progress | None = None) -> dict[str, float]:
     """Every expected `name = value` line of the run, as floats. ngspice.log and the deck stay
     in run_dir. Any error raises NgspiceError naming run_dir, and nothing is defaulted."""
     root = kit.kit_root() if root is None else root
@@ -64,10 +91,21 @@ def run_deck(deck: str, run_dir: Path, prefixes: tuple[str, ...], expected: set[
     shutil.copyfile(kit.spiceinit_path(root), run_dir / ".spiceinit")
     (run_dir / "deck.sp").write_text(deck)
 
-    # Run with no time limit. Callers bound the work by their count of points.
-    proc = subprocess.run([exe, "-b", "deck.sp"], cwd=run_dir, env=run_env(root),
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    log = proc.stdout + "\n--- stderr ---\n" + proc.stderr
+    # Run with no time limit. Callers bound the work by their count of points. Keep stderr in a
+    # file while stdout streams, so that neither pipe can fill and stall ngspice.
+    out = []
+    with open(run_dir / "stderr.txt", "w+") as err:
+        with subprocess.Popen([exe, "-b", "deck.sp"], cwd=run_dir, env=run_env(root), text=True,
+                              stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=err) as proc:
+            for text in proc.stdout:
+                out.append(text)
+                shown = progress.line(text) if progress else None
+                if shown:
+                    print(shown, flush=True)
+        err.seek(0)
+        stderr = err.read()
+    stdout = "".join(out)
+    log = stdout + "\n--- stderr ---\n" + stderr
     (run_dir / "ngspice.log").write_text(log)
 
     # fail on any error line or exit status
@@ -78,4 +116,4 @@ def run_deck(deck: str, run_dir: Path, prefixes: tuple[str, ...], expected: set[
         raise NgspiceError(f"{run_dir}: ngspice exit status {proc.returncode}")
 
     # read the results
-    return parse_results(proc.stdout, prefixes, expected, run_dir)
+    return parse_results(stdout, prefixes, expected, run_dir)

@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .corners import KIT_CORNERS, CornerError, parse_corner
+from .corners import KIT_CORNERS, PROCESS_CORNERS, CornerError, parse_corner
 
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
@@ -35,12 +35,17 @@ PARTS = {
     "clock-to-q": "clock-to-Q delay from the surrogate",
 }
 GATES = ("unseen-points", "kit-median", "design-power")
+
+# Figure keys name one model term whose error allotment at unseen points is not met.
+TERMS = ("sub", "chain", "overlap", "gidl", "junction", "gate", "weak-node")
+FIGURE_REASON = "misses:"
 PART_REASONS = ("not built yet", "later release")
 SIGNOFF_CHECKS = ("lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults")
 
 _CELL_PRESENT = re.compile(rf"^{CONFIG}:liberty:([A-Za-z0-9_]+)/([A-Za-z0-9_]+|\*)/present$")
 _CORNER_PRESENT = re.compile(rf"^{CONFIG}:liberty:([A-Za-z0-9_]+)/present$")
 _SIGNOFF_KEY = re.compile(rf"^{CONFIG}:([a-z]+)(:\S+)?$")
+_FIGURE = re.compile(r"^figure:term-([a-z-]+)/mos_([a-z]+)$")
 _GATE_SIGNOFF_KEY = re.compile(rf"^{CONFIG}:reference(:.*)?$|^{CONFIG}:goals:kit_median")
 
 
@@ -96,7 +101,8 @@ def _corner(name: str, where: str) -> None:
 
 
 def check_key(row: Row, cells: tuple[str, ...]) -> str:
-    """Classify a row's key as 'cell', 'corner', 'tool', 'part' or 'gate'; anything else fails."""
+    """Classify a row's key as 'cell', 'corner', 'figure', 'tool', 'part' or 'gate'; anything
+    else fails."""
     where = f"line {row.line}: {row.key}"
 
     # read signoff's liberty presence keys
@@ -109,6 +115,16 @@ def check_key(row: Row, cells: tuple[str, ...]) -> str:
     if m := _CORNER_PRESENT.match(row.key):
         _corner(m.group(1), where)
         return "corner"
+
+    # read an unmet term allotment
+    if m := _FIGURE.match(row.key):
+        if m.group(1) not in TERMS:
+            raise PendingError(f"{where}: {m.group(1)} is not a model term ({', '.join(TERMS)})")
+        if m.group(2) not in PROCESS_CORNERS:
+            raise PendingError(f"{where}: {m.group(2)} is not a process corner")
+        if not row.reason.startswith(FIGURE_REASON):
+            raise PendingError(f"{where}: a figure row's reason starts with {FIGURE_REASON!r}")
+        return "figure"
 
     # flag the keys of accuracy gates
     if _GATE_SIGNOFF_KEY.search(row.key):
@@ -162,3 +178,14 @@ def miss_key(cell: str, library: str) -> str:
 
 def miss_row(cell: str, library: str, worst: str, state: str, vdd: float, temp: float, run: str) -> str:
     return f"{miss_key(cell, library)}  misses: worst {worst} at {state}, {vdd:g} V, {temp:g} degC (run {run})"
+
+
+def figure_key(term: str, process: str) -> str:
+    if term not in TERMS or process not in PROCESS_CORNERS:
+        raise PendingError(f"no figure key for term {term!r} at {process!r}")
+    return f"figure:term-{term}/mos_{process}"
+
+
+def listed_figures(rows: list[Row]) -> set[str]:
+    """Keys of the term allotments that rows list as unmet."""
+    return {r.key for r in rows if _FIGURE.match(r.key)}

@@ -11,7 +11,7 @@ from pathlib import Path
 from . import kit
 from .cells import Cell, load_cell
 from .corners import PROCESS_CORNERS
-from .ngspice import run_deck
+from .ngspice import Progress, run_deck
 from .states import State, enumerate_states, pin_values, when_string, write_sequence
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -171,7 +171,8 @@ def render_deck(cell: Cell, subckt: kit.Subckt, states: list[State], process: st
 def _session(cell, subckt, states, process, points, run_dir, tstop, gmin, root, nodes):
     # run one deck
     text, expected = render_deck(cell, subckt, states, process, points, tstop, gmin, nodes=nodes)
-    values = run_deck(text, run_dir, ("p_", "ph_", "vo_", "vn_", "pt_", "pv_"), expected, root)
+    progress = Progress(f"{cell.name} at mos_{process}", "p_", len(states) * len(points))
+    values = run_deck(text, run_dir, ("p_", "ph_", "vo_", "vn_", "pt_", "pv_"), expected, root, progress)
 
     # check that ngspice read every point's temperature and supply
     for pi, (v, t) in enumerate(points):

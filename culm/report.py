@@ -29,98 +29,127 @@ def _reruns(raw: dict) -> int:
     return sum(1 for p in raw["points"] if p["tstop"] > base)
 
 
-def cell_section(res: Results, corners: list[str], libraries: dict[str, dict[str, float]] | None = None) -> list[str]:
-    """Lines of one cell and process corner, with the written values where a library is given."""
-    raw = res.raw
-    n, sec = raw["points_run"], raw["session_s"]
-    states = raw["states"]
-    lines = [f"## {res.cell} at mos_{res.process} (run {res.run})", ""]
+def session_rows(results: list[Results]) -> list[str]:
+    """One table row per reference session: points, time and the settle check."""
+    lines = ["| cell | process | run | points | session | per point | worst settle | points rerun |",
+             "|---|---|---|---|---|---|---|---|"]
+    for res in results:
+        raw = res.raw
+        rel, ab, at = _settle(res)
+        lines.append(f"| {res.cell} | mos_{res.process} | {res.run} | {raw['points_run']} "
+                     f"({len(raw['states'])} states x {len(raw['grid'])} (V, T)) | {raw['session_s']:.1f} s | "
+                     f"{raw['session_s'] / raw['points_run']:.3f} s | {rel * 100:.2e} %, {ab * 1e12:.2e} pW | "
+                     f"{_reruns(raw)} |")
+    return lines
 
-    # list state values at each written corner's own V and T
-    for k in corners:
-        c = parse_corner(k)
-        if c.process != res.process:
-            continue
-        written = (libraries or {}).get(k)
-        lines += [f"State values at {k} ({c.vdd:g} V, {c.temp:g} degC), pW:", "",
-                  "| state (when) | internal | direct | " + ("written | error |" if written else ""),
-                  "|---|---|---|" + ("---|---|" if written else "")]
-        for s in states:
-            direct = res.power(s["index"], c.vdd, c.temp) * 1e12
-            row = f"| `{s['when']}` | {s['label']} | {direct:.4f} |"
-            if written:
-                row += f" {written[s['when']]:.4f} | {(written[s['when']] / direct - 1) * 100:+.2f} % |"
-            lines.append(row)
-        lines.append("")
 
-    # give settle figures, points and times
-    rel, ab, at = _settle(res)
-    lines += [f"Settle check (|P(t_end) - P(t_end/2)| <= max(0.1 %, 0.01 pW), t_end = "
-              f"{at['tstop'] * 1e3:g} ms): worst {rel * 100:.2e} % at state "
-              f"`{states[[s['index'] for s in states].index(at['state'])]['when']}`, "
-              f"{at['vdd']:g} V, {at['temp']:g} degC; worst absolute {ab * 1e12:.2e} pW; "
-              f"points rerun for settling: {_reruns(raw)}.",
-              f"Points run: {n} ({len(states)} states x {len(raw['grid'])} (V, T) points) in one "
-              f"ngspice session.",
-              f"Times: session {sec:.2f} s wall, {sec / n:.3f} s per point (includes ngspice start "
-              f"and model load).", ""]
+def corner_table(res_by_process: dict[str, Results], corners: list[str],
+                 written: dict[str, dict[str, float]]) -> list[str]:
+    """One cell's written values at every corner, with the error against the direct run."""
+    first = next(iter(res_by_process.values()))
+    lines = ["| state (when) | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for s in first.states:
+        row = f"| `{s['when']}` |"
+        for k in corners:
+            c = parse_corner(k)
+            direct = res_by_process[c.process].power(s["index"], c.vdd, c.temp) * 1e12
+            value = written.get(k, {}).get(s["when"])
+            row += (f" {value:.2f} ({(value / direct - 1) * 100:+.2f} %) |" if value is not None
+                    else f" left out, direct {direct:.2f} |")
+        lines.append(row)
     return lines
 
 
 def gate_section(summary: dict) -> list[str]:
-    """Lines of the accuracy gate, each term's error and the speed of the method."""
-    lines = []
+    """Lines of the accuracy gate, histograms, worst states, each term's error and the speed."""
+    run = summary["run"]
+    lines = [f"## Accuracy gate (qa run {run})", "",
+             "The surrogate against direct ngspice at every state and every unseen point, bound "
+             "max(5 %, 5 pW). Extrapolated points (-55 and 150 degC) are reported and gate nothing.", "",
+             "| cell | process | reference run | items | misses | worst error | at | worst extrapolated | weak node |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for name, cell in summary["cells"].items():
-        w, x = cell["worst"], cell["extrapolated"]
-        node = cell["weak_node"]
-        lines += [f"## Accuracy gate: {name} (qa run {summary['run']}, reference run {cell['reference_run']})", "",
-                  f"Surrogate against direct ngspice at every state and unseen point: {cell['gated']} items, "
-                  f"{cell['misses']} miss(es) of max(5 %, 5 pW). Worst {w['signed']:+.2f} % at `{w['when']}`, "
-                  f"{w['vdd']:g} V, {w['temp']:g} degC.", "",
-                  "| state (when) | internal | worst error | at |", "|---|---|---|---|"]
-        for s in cell["states"]:
-            lines.append(f"| `{s['when']}` | {s['label']} | {s['signed']:+.2f} % | {s['vdd']:g} V, {s['temp']:g} degC |")
-        lines += ["", f"Extrapolated points, reported and not gated: worst {x['signed']:+.2f} % at `{x['when']}`, "
-                  f"{x['vdd']:g} V, {x['temp']:g} degC (extrapolated).",
-                  f"Weak nodes against the settled transistor-level voltages: worst {node['volts'] * 1e3:+.2f} mV "
-                  f"({node['where']}), which moves the leakage the node feeds by {node['effect'] * 100:.2f} %.", ""]
+        w, x, node = cell["worst"], cell["extrapolated"], cell["weak_node"]
+        name_cell, process = name.split("/")
+        lines.append(f"| {name_cell} | mos_{process} | {cell['reference_run']} | {cell['gated']} | "
+                     f"{cell['misses']} | {w['signed']:+.2f} % | `{w['when']}`, {w['vdd']:g} V, "
+                     f"{w['temp']:g} degC | {x['signed']:+.2f} % at {x['vdd']:g} V, {x['temp']:g} degC "
+                     f"(extrapolated) | {node['volts'] * 1e3:+.2f} mV, {node['effect'] * 100:+.2f} % |")
+    lines += ["", "The weak-node column gives the surrogate's weak-node voltage against the settled "
+              "transistor-level voltage, and the change it makes in the leakage the node feeds.", ""]
+
+    # give each cell's histogram
+    for name, text in summary.get("histograms", {}).items():
+        lines += [f"### Error histogram of {name}", "",
+                  "Signed error of the surrogate over every state and unseen point, 1 % bins, "
+                  f"qa run {run}. The PNG is build/qa/{run}/hist_{name}.png.", ""]
+        lines += ["    " + t for t in text] + [""]
+
+    # give the worst-leaking state of each cell and corner
+    lines += [f"## Worst-leaking state (qa run {run})", "",
+              "| cell | corner | state (when) | internal | written | direct | reference run |",
+              "|---|---|---|---|---|---|---|"]
+    for key, w in summary.get("worst_leaking", {}).items():
+        cell, corner = key.split("/")
+        lines.append(f"| {cell} | {corner} | `{w['when']}` | {w['label']} | {w['written'] * 1e12:.2f} pW | "
+                     f"{w['direct'] * 1e12:.2f} pW | {w['reference_run']} |")
+    lines.append("")
+
+    # give each term against its own sweep
+    lines += [f"## Terms against their own sweeps (qa run {run})", "",
+              "Each table against a fresh sweep at the unseen temperatures and supplies, half a step off "
+              "the fit's voltages. The error holds the fit and the interpolation in T together. The "
+              "allotment is 1 % per term. The weak links are judged by the weak-node figure, their effect "
+              "on the leakage the node feeds, and their follower current is given beside it.", "",
+              "| process | term | worst error | at | current there | points | worst fit residual |",
+              "|---|---|---|---|---|---|---|"]
     for process, terms in summary["terms"].items():
-        lines += [f"## Terms at mos_{process}", "",
-                  "Each table against a fresh sweep at the unseen temperatures and supplies, half a step "
-                  "off the fit's voltages. The error holds the fit and the interpolation in T together.", "",
-                  "| term | worst error | at | points | worst fit residual |", "|---|---|---|---|---|"]
         for t in terms:
-            lines.append(f"| {t['component']} | {t['worst'] * 100:+.2f} % | {t['where']} | {t['points']} | "
-                         f"{t['fit'] * 100:.2f} % |")
-        lines.append("")
-    for process, speed in summary["speed"].items():
-        sessions = "; ".join(f"run {r['run']}: {r['geometries']} geometries and {r['chains']} chains at "
-                             f"{len(r['temps'])} temperatures in {r['session_s']:.2f} s" for r in speed["tables"])
-        lines += [f"## Speed at mos_{process}", "",
-                  f"Device sweeps: {sessions}.",
-                  f"Surrogate over {speed['states']} states x {speed['points']} unseen points: "
-                  f"{speed['network_s']:.3f} s to build the networks, {speed['solve_s']:.3f} s to solve.",
-                  f"Direct ngspice for the same {speed['direct_points']} state points: {speed['direct_s']:.1f} s, "
-                  "from the reference session's time per point (the session also ran the extrapolated and "
-                  "corner points).", ""]
+            current = f"{t['current']:.3g} A" if t["current"] == t["current"] else ""
+            fit = f"{t['fit'] * 100:.2f} %" if t["fit"] == t["fit"] else ""
+            lines.append(f"| mos_{process} | {t['component']} | {t['worst'] * 100:+.2f} % | {t['where']} | "
+                         f"{current} | {t['points']} | {fit} |")
+    lines.append("")
+
+    # give the speed of the method
+    speed = summary["speed"]
+    lines += [f"## Speed (qa run {run})", "",
+              "| process | states | unseen points | surrogate | direct ngspice |", "|---|---|---|---|---|"]
+    for process, v in speed.items():
+        lines.append(f"| mos_{process} | {v['states']} | {v['points']} | {v['network_s'] + v['solve_s']:.3f} s | "
+                     f"{v['direct_s']:.1f} s |")
+    total_sur = sum(v["network_s"] + v["solve_s"] for v in speed.values())
+    total_dir = sum(v["direct_s"] for v in speed.values())
+    lines += [f"| all | {sum(v['states'] for v in speed.values())} | | {total_sur:.3f} s | {total_dir:.1f} s |", "",
+              "The surrogate's time builds every state's network and solves every state at every unseen "
+              "point in one process. The direct time is the reference session's mean time per point times "
+              "the same count of points.", ""]
+    sessions = [f"mos_{p}: run {r['run']}, {r['geometries']} geometries and {r['chains']} chains at "
+                f"{len(r['temps'])} temperatures in {r['session_s']:.2f} s"
+                for p, v in speed.items() for r in v["tables"]]
+    lines += ["Device sweep sessions: " + "; ".join(sessions) + ".", ""]
     return lines
 
 
 def write_report(cells: list[str], corners: list[str], out_dir: Path, build: Path, qa_run: str | None = None) -> Path:
     """Write <out_dir>/<run>.md for the newest culm qa run, or the one named."""
-    # read each cell's reference results
+    # read each cell's reference results and written values
     sections = []
     processes = sorted({parse_corner(k).process for k in corners})
+    sessions = []
     for cell in cells:
-        for p in processes:
-            res = Results(build / "ref" / cell / f"{p}.json")
-            written = {}
-            for k in corners:
-                lib = build / "lib" / f"culm_{k}.lib"
-                if lib.is_file() and cell in read_cells(lib):
-                    scale = leakage_unit_watts(read_unit(lib)) * 1e12
-                    written[k] = {w: v * scale for w, v in read_leakage(lib, cell).items()}
-            sections += cell_section(res, corners, written)
+        res_by_process = {p: Results(build / "ref" / cell / f"{p}.json", cell, p) for p in processes}
+        sessions += res_by_process.values()
+        written = {}
+        for k in corners:
+            lib = build / "lib" / f"culm_{k}.lib"
+            if lib.is_file() and cell in read_cells(lib):
+                scale = leakage_unit_watts(read_unit(lib)) * 1e12
+                written[k] = {w: v * scale for w, v in read_leakage(lib, cell).items()}
+        sections += [f"## {cell} at the kit corners", "",
+                     "Written leakage_power values in pW, with the error against the direct run at the "
+                     "corner's own V and T.", ""] + corner_table(res_by_process, corners, written) + [""]
+    sections += ["## Reference sessions", ""] + session_rows(sessions) + [""]
 
     # read the qa run's summary
     runs = sorted(d.name for d in (build / "qa").iterdir() if (d / "summary.json").is_file()) \
@@ -131,7 +160,7 @@ def write_report(cells: list[str], corners: list[str], out_dir: Path, build: Pat
     summary = json.loads((build / "qa" / run / "summary.json").read_text())
     if summary.get("verdict") != "culm qa: PASS" or not summary.get("cells"):
         raise ValueError(f"qa run {run} did not pass whole ({summary.get('verdict')})")
-    sections += gate_section(summary)
+    sections = gate_section(summary) + sections
 
     # write the report, saying it is generated and by what
     out = Path(out_dir) / f"{run}.md"

@@ -96,6 +96,12 @@ def build_network(cell: Cell, subckt: kit.Subckt, state: State, geometries: dict
         gate = node(d.gate)
         ends = [node(d.drain), node(d.source)]
 
+        # Refuse a source off the rail whose diffusion differs from the drain's, since the
+        # junction tables hold the drain's.
+        if (g.as_, g.ps) != (g.ad, g.pd) and ends[1] != rail:
+            raise SurrogateError(f"{where}: {d.name} has its source off the rail and a source "
+                                 "diffusion unlike its drain's; the junction tables hold the drain's only")
+
         # add an element from `away` towards the rail, in the sense the current flows
         def toward_rail(component, away, to=rail):
             if kind == "n":

@@ -2,8 +2,10 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
+from functools import cached_property
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from .grids import TEMP_RANGE
 
@@ -46,20 +48,35 @@ class ParameterTable:
         k = int(np.clip(np.searchsorted(grid, x) - 1, 0, len(grid) - 2))
         return k, k + 1, float((x - grid[k]) / (grid[k + 1] - grid[k]))
 
+    @cached_property
+    def spline(self) -> CubicSpline:
+        """Not-a-knot cubic spline in T through every (W, parameter) column.
+
+        Linear interpolation of ln I in T over 12.5 degC steps leaves about 2 % on a junction
+        current; the spline follows the curvature of ln I in T.
+        """
+        return CubicSpline(self.temps, self.values, axis=0, bc_type="not-a-knot")
+
     def at(self, temps, width: float) -> tuple[np.ndarray, np.ndarray]:
         """Parameters at each temperature, shape (n, nP), and whether each is extrapolated in T."""
         temps = np.atleast_1d(np.asarray(temps, dtype=float))
         if not np.all(np.isfinite(temps)):
             raise TableError(f"temperature {temps} is not finite")
 
+        # interpolate in T by the spline inside the grid
+        grid = self.temps
+        inside = np.clip(temps, grid[0], grid[-1])
+        columns = self.spline(inside)
+
+        # extend the first and last interval linearly outside it
+        i = np.where(temps < grid[0], 0, len(grid) - 2)
+        ft = (temps - grid[i]) / (grid[i + 1] - grid[i])
+        line = (1 - ft)[:, None, None] * self.values[i] + ft[:, None, None] * self.values[i + 1]
+        beyond = (temps < grid[0]) | (temps > grid[-1])
+        columns = np.where(beyond[:, None, None], line, columns)
+
         # interpolate in ln W
         k0, k1, fw = self.width_weights(width)
-        column = (1 - fw) * self.values[:, k0, :] + fw * self.values[:, k1, :]
-
-        # interpolate in T, extending the first and last interval linearly
-        grid = self.temps
-        i = np.clip(np.searchsorted(grid, temps) - 1, 0, len(grid) - 2)
-        ft = (temps - grid[i]) / (grid[i + 1] - grid[i])
-        out = (1 - ft)[:, None] * column[i] + ft[:, None] * column[i + 1]
+        out = (1 - fw) * columns[:, k0, :] + fw * columns[:, k1, :]
         outside = (temps < TEMP_RANGE[0]) | (temps > TEMP_RANGE[1])
         return out, outside

@@ -1,7 +1,7 @@
-/* Generated file, not to be edited: written by `culm merge --corner typ_1p20V_25C --cells sg13g2_dfrbp_1` (culm.liberty.merge)
-   from 1 per-cell file(s); 1 cell(s) written. */
+/* Generated file, not to be edited: written by `culm merge --corner typ_1p20V_25C --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2` (culm.liberty.merge)
+   from 2 per-cell file(s); 2 cell(s) written. */
 library (culm_typ_1p20V_25C) {
-  /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261222T1708Z-348e247; written in run 20261222T1708Z-348e247. */
+  /* Culm state-dependent leakage models at typ_1p20V_25C. Each cell's comment names the source of its values. */
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -21,6 +21,7 @@ library (culm_typ_1p20V_25C) {
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
   cell (sg13g2_dfrbp_1) {
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261222T1737Z-9d1dab8-dirty; written in run 20261222T1812Z-9d1dab8-dirty. */
     area : 52.6176;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -30,7 +31,7 @@ library (culm_typ_1p20V_25C) {
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 526.9957;
+    cell_leakage_power : 527.8430;
     ff (IQ,IQN) {
       clear : "!RESET_B";
       clocked_on : "CLK";
@@ -38,62 +39,168 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & !D & !RESET_B";
-      value : 453.7159;
+      value : 454.4108;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & RESET_B & !Q";
-      value : 481.3073;
+      value : 482.0486;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & RESET_B & Q";
-      value : 609.7043;
+      value : 610.7782;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & !RESET_B";
-      value : 452.7226;
+      value : 453.4331;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & RESET_B & !Q";
-      value : 592.0459;
+      value : 593.0529;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & RESET_B & Q";
-      value : 585.3448;
+      value : 586.3207;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & !RESET_B";
-      value : 453.0677;
+      value : 453.7357;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & RESET_B & !Q";
-      value : 485.7515;
+      value : 486.4807;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & RESET_B & Q";
-      value : 593.4124;
+      value : 594.3992;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & !RESET_B";
-      value : 452.0745;
+      value : 452.7580;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & RESET_B & !Q";
-      value : 560.8734;
+      value : 561.7758;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & RESET_B & Q";
-      value : 603.9278;
+      value : 604.9217;
+      related_pg_pin : VDD;
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (RESET_B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+  }
+  cell (sg13g2_dfrbp_2) {
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261222T1737Z-9d1dab8-dirty; written in run 20261222T1812Z-9d1dab8-dirty. */
+    area : 54.432;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    cell_leakage_power : 641.3068;
+    ff (IQ,IQN) {
+      clear : "!RESET_B";
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    leakage_power () {
+      when : "!CLK & !D & !RESET_B";
+      value : 568.9408;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & RESET_B & !Q";
+      value : 596.5786;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & RESET_B & Q";
+      value : 722.1096;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & !RESET_B";
+      value : 567.9631;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & RESET_B & !Q";
+      value : 707.5829;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & RESET_B & Q";
+      value : 697.6522;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & !RESET_B";
+      value : 568.2657;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & RESET_B & !Q";
+      value : 601.0108;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & RESET_B & Q";
+      value : 705.7307;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & !RESET_B";
+      value : 567.2880;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & RESET_B & !Q";
+      value : 676.3058;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & RESET_B & Q";
+      value : 716.2531;
       related_pg_pin : VDD;
     }
     pin (CLK) {

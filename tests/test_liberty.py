@@ -109,9 +109,22 @@ def test_merge_refuses_one_cell_twice(tmp_path):
     assert not out.exists()
 
 
+def test_merge_keeps_each_cell_comment(tmp_path):
+    # write two cells whose values came from different runs
+    print("\nmerge: two cells, each with its own source comment")
+    one = write(tmp_path / "a.lib", comment="Values of run A.")
+    two = write_cell_library(tmp_path / "b.lib", HEADER, CORNER, "Values of run B.",
+                             load_cell("sg13g2_dfrbp_2"), values_w(), AREA)
+    out = tmp_path / "out.lib"
+    assert merge([one, two], out, [CELL, "sg13g2_dfrbp_2"], generator="make lib") == [CELL, "sg13g2_dfrbp_2"]
+    text = out.read_text()
+    assert text.index("Values of run A.") < text.index("cell (sg13g2_dfrbp_2)") < text.index("Values of run B.")
+
+
 def test_merge_refuses(tmp_path):
     one = write(tmp_path / "a.lib")
-    other = write(tmp_path / "b.lib", comment="Another run.")
+    other = tmp_path / "b.lib"
+    other.write_text(one.read_text().replace("  nom_temperature : ", "  nom_temperature : 1", 1))
     out = tmp_path / "out.lib"
     with pytest.raises(LibertyError, match="headers differ: .*a.lib and .*b.lib"):
         merge([one, other], out, [CELL], generator="make lib")

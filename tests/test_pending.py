@@ -146,3 +146,22 @@ def test_committed_pending():
     print(f"\n{len(rows)} rows in {PENDING}")
     assert rows and gate_rows(rows, cells) == []
     assert (CELL, "typ_1p20V_25C") not in left_out(rows)
+
+
+def test_figure_rows():
+    from culm.pending import figure_key, listed_figures
+
+    # a known term at a process corner, with a measured miss
+    good = row("figure:term-chain/mos_ss", "misses: worst -72.38 % at case point (run case-run)")
+    assert check_key(good, CELLS) == "figure"
+    assert figure_key("chain", "ss") == good.key
+    assert listed_figures([good, row("part:budget")]) == {good.key}
+
+    # refuse an unknown term, a kit corner in place of a process, and a reason without a measure
+    for key, reason, match in (("figure:term-weak/mos_ss", "misses: x", "not a model term"),
+                               ("figure:term-chain/mos_typ", "misses: x", "not a process corner"),
+                               ("figure:term-chain/mos_ss", "not built yet: x", "figure row's reason")):
+        with pytest.raises(PendingError, match=match):
+            check_key(row(key, reason), CELLS)
+    with pytest.raises(PendingError):
+        figure_key("chain", "typ_1p20V_25C")

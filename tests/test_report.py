@@ -4,7 +4,7 @@ import json
 import pytest
 
 from culm.reference import ReferenceError, Results
-from culm.report import _settle, cell_section
+from culm.report import _settle, corner_table, session_rows
 
 
 def _results(tmp_path, points):
@@ -34,12 +34,20 @@ def test_settle_worst_by_hand(tmp_path, order):
     assert at["state"] == 1
 
 
-def test_section_values_and_reruns(tmp_path):
+def test_session_row_and_reruns(tmp_path):
     res = _results(tmp_path, [_pt(0, 500e-12, 499.9e-12), _pt(1, 100e-12, 99.95e-12, tstop=0.1)])
-    text = "\n".join(cell_section(res, ["typ_1p20V_25C"]))
-    assert "| `A` | a | 500.0000 |" in text and "| `B` | b | 100.0000 |" in text
-    assert "worst 5.00e-02 %" in text and "points rerun for settling: 1." in text
-    assert "1.000 s per point" not in text and "0.500 s per point" in text
+    row = session_rows([res])[2]
+    print(f"\n{row}")
+    assert "| 2 (2 states x 1 (V, T)) | 1.0 s | 0.500 s | 5.00e-02 %, 1.00e-01 pW | 1 |" in row
+
+
+def test_corner_table_errors_by_hand(tmp_path):
+    # A written 510 pW against 500 pW direct: +2.00 %; B left out, direct 100 pW
+    res = _results(tmp_path, [_pt(0, 500e-12, 499.9e-12), _pt(1, 100e-12, 99.95e-12)])
+    lines = corner_table({"tt": res}, ["typ_1p20V_25C"], {"typ_1p20V_25C": {"A": 510.0}})
+    print("\n" + "\n".join(lines))
+    assert lines[2] == "| `A` | 510.00 (+2.00 %) |"
+    assert lines[3] == "| `B` | left out, direct 100.00 |"
 
 
 def test_garbled_results_fail(tmp_path):

@@ -120,3 +120,12 @@ def test_extrapolated_points_are_flagged(dfrbp_model, tt_tables):
     assert list(sol.extrapolated) == [False, False, True]
     assert np.all(np.isfinite(sol.power)) and math.isclose(sum(v[1] for v in sol.by_device.values()),
                                                            sol.power[1], rel_tol=1e-6)
+
+
+def test_unlike_source_diffusion_off_the_rail_refused(dfrbp_model):
+    # give XN0, whose source net10 lies off the rail, a source diffusion unlike its drain's
+    geometries = dict(dfrbp_model.geometries)
+    geometries["XN0"] = dataclasses.replace(geometries["XN0"], as_=2 * geometries["XN0"].as_)
+    state = next(iter(dfrbp_model.networks.values())).state
+    with pytest.raises(SurrogateError, match="XN0 has its source off the rail"):
+        build_network(dfrbp_model.cell, dfrbp_model.subckt, state, geometries)

@@ -11,12 +11,22 @@ UM = 1e-6
 TEMPS = [-40.0, 0.0, 100.0, 125.0]   # degC, intervals 40, 100 and 25
 WIDTHS = [1 * UM, 2 * UM, 8 * UM]    # ln W intervals ln 2 and 2 ln 2
 
-# First parameter on (T, W), made up so that the four corners of every cell differ. The second
-# is 1000 minus the first, to see that the parameter axis is kept apart.
-FIRST = [[1.0, 2.0, 4.0],      # -40 degC
-         [3.0, 5.0, 9.0],      # 0 degC
-         [10.0, 16.0, 30.0],   # 100 degC
-         [20.0, 27.0, 50.0]]   # 125 degC
+# Make the first parameter a cubic in t = T / 100 degC per width, each with its own coefficients,
+# so that the four corners of every cell differ. A not-a-knot spline through four or more points
+# of a cubic gives the cubic itself, which the tests compute directly. The second parameter is
+# 1000 minus the first, to see that the parameter axis is kept apart.
+CUBICS = [(1.0, 2.0, 0.5, 0.25),     # W = 1 um: a + b t + c t^2 + d t^3
+          (2.0, 3.0, -1.0, 0.5),     # W = 2 um
+          (4.0, 1.0, 2.0, -0.75)]    # W = 8 um
+
+
+def cubic(j: int, temp: float) -> float:
+    a, b, c, d = CUBICS[j]
+    t = temp / 100.0
+    return a + b * t + c * t ** 2 + d * t ** 3
+
+
+FIRST = [[cubic(j, temp) for j in range(len(WIDTHS))] for temp in TEMPS]
 
 
 def table(temps=TEMPS, widths=WIDTHS, first=FIRST) -> ParameterTable:
@@ -41,53 +51,54 @@ def test_grid_nodes_give_their_values():
             assert not outside[0]
 
 
-def test_bilinear_in_the_last_interval_of_both_axes():
-    # T = 120 degC lies 20/25 = 0.8 into 100..125; W = 2^1.5 um lies (1.5 - 1)/2 = 0.25 into
-    # ln 2 um..ln 8 um. At 100 degC 16 + 0.25 * (30 - 16) = 19.5, at 125 degC
-    # 27 + 0.25 * (50 - 27) = 32.75, then 19.5 + 0.8 * (32.75 - 19.5) = 30.1. Swapped fractions
-    # would give 31.75, linear in W (fraction 0.138) 28.6.
+def test_spline_in_the_last_interval_of_both_axes():
+    # T = 120 degC, t = 1.2. W = 2^1.5 um lies (1.5 - 1)/2 = 0.25 into ln 2 um..ln 8 um.
+    # At 2 um 2 + 3.6 - 1.44 + 0.864 = 5.024, at 8 um 4 + 1.2 + 2.88 - 1.296 = 6.784,
+    # then 0.75 * 5.024 + 0.25 * 6.784 = 5.464. Linear in T would give 5.46796875, swapped
+    # fractions in W 6.344.
     out, outside = table().at(120.0, 2 ** 1.5 * UM)
-    print(f"\nP at 120 degC, 2.83 um: {out[0, 0]:.6f} (hand 30.1)")
-    assert out[0] == pytest.approx(pair(30.1), rel=1e-9)
+    print(f"\nP at 120 degC, 2.83 um: {out[0, 0]:.9f} (expected 5.464)")
+    assert out[0] == pytest.approx(pair(5.464), rel=1e-9)
     assert not outside[0]
 
 
-def test_bilinear_in_the_inner_intervals():
-    # T = 25 degC lies 25/100 = 0.25 into 0..100; W = 2^0.5 um lies 0.5 into 1..2 um.
-    # At 0 degC 3 + 0.5 * (5 - 3) = 4, at 100 degC 10 + 0.5 * (16 - 10) = 13,
-    # then 4 + 0.25 * (13 - 4) = 6.25. Swapped fractions would give 7.5.
+def test_spline_in_the_inner_intervals():
+    # T = 25 degC, t = 0.25. W = 2^0.5 um lies 0.5 into 1..2 um.
+    # At 1 um 1 + 0.5 + 0.03125 + 0.00390625 = 1.53515625, at 2 um
+    # 2 + 0.75 - 0.0625 + 0.0078125 = 2.6953125, mean 2.115234375.
     out, _ = table().at(25.0, 2 ** 0.5 * UM)
-    assert out[0] == pytest.approx(pair(6.25), rel=1e-9)
+    assert out[0] == pytest.approx(pair(2.115234375), rel=1e-9)
 
-    # T = -30 degC lies 10/40 = 0.25 into -40..0; W = 4 um lies 0.5 into 2..8 um.
-    # At -40 degC 2 + 0.5 * (4 - 2) = 3, at 0 degC 5 + 0.5 * (9 - 5) = 7,
-    # then 3 + 0.25 * (7 - 3) = 4.
+    # T = -30 degC, t = -0.3. W = 4 um lies 0.5 into 2..8 um.
+    # At 2 um 2 - 0.9 - 0.09 - 0.0135 = 0.9965, at 8 um 4 - 0.3 + 0.18 + 0.02025 = 3.90025,
+    # mean 2.448375.
     out, _ = table().at(-30.0, 4 * UM)
-    assert out[0] == pytest.approx(pair(4.0), rel=1e-9)
+    assert out[0] == pytest.approx(pair(2.448375), rel=1e-9)
 
 
 def test_last_interval_of_the_fit_grid():
-    # Give P = T on every fit temperature but 125 degC, where P = 200. At 124 degC, 1.5/2.5 = 0.6
-    # into 122.5..125: 122.5 + 0.6 * (200 - 122.5) = 169. The interval 110..122.5 would give 124.
+    # Give a cubic on every fit temperature; the last interval, 122.5..125, is 2.5 degC wide.
+    # At 124 degC, t = 1.24, the 2 um cubic is 2 + 3.72 - 1.5376 + 0.953312 = 5.135712.
     temps = list(FIT_TEMPS)
-    first = [[200.0 if t == 125.0 else t] for t in temps]
+    first = [[cubic(1, t)] for t in temps]
     out, outside = table(temps, [1 * UM], first).at([122.5, 124.0, 125.0], 1 * UM)
-    assert out[:, 0] == pytest.approx([122.5, 169.0, 200.0], rel=1e-12)
+    assert out[:, 0] == pytest.approx([cubic(1, 122.5), 5.135712, cubic(1, 125.0)], rel=1e-12)
     assert not outside.any()
 
 
 # test the linear extension in T
 
+# Column at W = 4 um, mean of the 2 and 8 um cubics: -40 degC 2.288, 0 degC 3, 100 degC 5.375,
+# 125 degC 6.037109375.
 @pytest.mark.parametrize("temp, expected, flagged", [
-    # Column at W = 4 um: -40 degC 3, 0 degC 7, 100 degC 23, 125 degC 38.5 (each 0.5 into 2..8 um).
-    (-40.5, 3 + (-0.5 / 40) * (7 - 3), True),       # 3 - 0.05 = 2.95
-    (-40.0, 3.0, False),
-    (-39.5, 3 + (0.5 / 40) * (7 - 3), False),       # 3.05
-    (124.5, 23 + (24.5 / 25) * (38.5 - 23), False),  # 23 + 0.98 * 15.5 = 38.19
-    (125.0, 38.5, False),
-    (125.5, 23 + (25.5 / 25) * (38.5 - 23), True),   # 23 + 1.02 * 15.5 = 38.81
-    (-55.0, 3 + (-15 / 40) * (7 - 3), True),        # 3 - 1.5 = 1.5
-    (150.0, 23 + (50 / 25) * (38.5 - 23), True),     # 23 + 2 * 15.5 = 54
+    (-40.5, 2.288 + (-0.5 / 40) * (3 - 2.288), True),               # 2.2791
+    (-40.0, 2.288, False),
+    (-39.5, (cubic(1, -39.5) + cubic(2, -39.5)) / 2, False),        # spline, inside
+    (124.5, (cubic(1, 124.5) + cubic(2, 124.5)) / 2, False),        # spline, inside
+    (125.0, 6.037109375, False),
+    (125.5, 5.375 + (25.5 / 25) * (6.037109375 - 5.375), True),     # 6.0503515625
+    (-55.0, 2.288 + (-15 / 40) * (3 - 2.288), True),                # 2.021
+    (150.0, 5.375 + (50 / 25) * (6.037109375 - 5.375), True),       # 6.69921875
 ])
 def test_extension_past_each_end(temp, expected, flagged):
     out, outside = table().at(temp, 4 * UM)
@@ -98,7 +109,7 @@ def test_extension_past_each_end(temp, expected, flagged):
 def test_several_temperatures_at_once():
     out, outside = table().at([-40.5, 120.0, 125.5], 2 ** 1.5 * UM)
     assert out.shape == (3, 2)
-    assert out[1, 0] == pytest.approx(30.1, rel=1e-9)
+    assert out[1, 0] == pytest.approx(5.464, rel=1e-9)
     assert outside.tolist() == [True, False, True]
 
 
@@ -113,7 +124,7 @@ def test_non_finite_temperature_refused():
 @pytest.mark.parametrize("width", [1 * UM, 8 * UM, 1 * UM * (1 + 1e-12), 8 * UM * (1 - 1e-12)])
 def test_width_on_each_end_accepted(width):
     out, _ = table().at(0.0, width)
-    assert out[0, 0] == pytest.approx(3.0 if width < 2 * UM else 9.0, rel=1e-9)
+    assert out[0, 0] == pytest.approx(1.0 if width < 2 * UM else 4.0, rel=1e-9)
 
 
 @pytest.mark.parametrize("width", [1 * UM * (1 - 1e-6), 8 * UM * (1 + 1e-6), 0.5 * UM, 16 * UM,
@@ -128,9 +139,9 @@ def one_width() -> ParameterTable:
 
 
 def test_one_width_table_accepts_its_width():
-    # T = 120 degC, 0.8 into 100..125 on the one column: 10 + 0.8 * (20 - 10) = 18
+    # T = 120 degC on the one column, the 1 um cubic: 1 + 2.4 + 0.72 + 0.432 = 4.552
     out, outside = one_width().at([120.0, 125.5], 2 * UM)
-    assert out[0] == pytest.approx(pair(18.0), rel=1e-9)
+    assert out[0] == pytest.approx(pair(4.552), rel=1e-9)
     assert outside.tolist() == [False, True]
 
 

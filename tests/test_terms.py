@@ -65,3 +65,53 @@ def test_supply_off_the_check_grid_fails(tt_tables, tmp_path):
     # 1.13 V is no point of a sweep that starts half a step off 0 V
     with pytest.raises(QAError, match="unseen supplies"):
         check_terms("tt", tt_tables, [N420], [], (1.13,), (66.0,), tmp_path / "off")
+
+
+@pytest.mark.parametrize("swept, model", [
+    ([1e-12, -1e-12], [1e-12, 1e-12]),
+    ([1e-12, 0.0], [1e-12, 1e-12]),
+    ([1e-12, 1e-12], [1e-12, np.nan]),
+    ([], []),
+], ids=["reversed current", "zero current", "model not a number", "no points"])
+def test_garbled_term_input_fails(swept, model):
+    from culm.qa.terms import _compare
+
+    with pytest.raises(QAError):
+        _compare({}, "sub", "case", 25.0, np.array(swept), np.array(model), np.ones(len(swept)))
+
+
+@pytest.mark.parametrize("error, listed, fails", [
+    (0.0101, False, "misses its allotment"),
+    (-0.0101, False, "misses its allotment"),
+    (0.0099, False, None),
+    (-0.0099, False, None),
+    (0.0101, True, None),
+    (0.0099, True, "stale row"),
+], ids=["just past, high", "just past, low", "just inside, high", "just inside, low",
+        "past and listed", "inside and listed"])
+def test_term_allotment_each_side(error, listed, fails):
+    from culm.qa.terms import judge_terms
+
+    key = "figure:term-chain/mos_ss"
+    f, lines = judge_terms({"chain": (error, "case point")}, "ss", {key} if listed else set(), "case-run")
+    print(f"\n{lines[0]}")
+    if fails is None:
+        assert f == []
+    else:
+        assert len(f) == 1 and fails in f[0]
+
+
+def test_term_allotment_row_and_garbled_figure():
+    from culm.qa.terms import judge_terms
+
+    # the row to commit names the term, the process and the error
+    f, _ = judge_terms({"sub": (0.02, "case point"), "gate": (0.001, "other")}, "tt", set(), "case-run")
+    assert len(f) == 1
+    assert "figure:term-sub/mos_tt  misses: worst +2.00 % at case point (run case-run)" in f[0]
+
+    # a figure that is not a number, or an unknown term, fails
+    with pytest.raises(QAError, match="not finite"):
+        judge_terms({"sub": (float("nan"), "case point")}, "tt", set(), "case-run")
+    from culm.pending import PendingError
+    with pytest.raises(PendingError):
+        judge_terms({"weak": (0.02, "case point")}, "tt", set(), "case-run")

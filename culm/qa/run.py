@@ -11,13 +11,14 @@ from ..corners import corner_from_header, libraries_of_process, parse_corner
 from ..grids import unseen_grid
 from ..header import read_header, shipped_liberty
 from ..liberty import read_cells
-from ..pending import PENDING, left_out, miss_row, read_rows
+from ..pending import PENDING, left_out, listed_figures, miss_row, read_rows
 from ..reference import Results
 from ..states import enumerate_states, when_string
 from ..surrogate import cell_model, evaluate, load_tables, needs
 from .direct import Item, QAError, check_cell, worst
+from .figures import Miss, histogram_lines, histogram_png, worst_leaking, write_misses
 from .gate import GateItem, judge_gate, worst_gated, worst_per_state
-from .terms import check_terms
+from .terms import check_terms, judge_terms
 
 
 def judge_cell(items: list[Item], listed: bool, run: str, vdd: float, temp: float) -> tuple[list[str], list[str]]:
@@ -41,10 +42,13 @@ def judge_cell(items: list[Item], listed: bool, run: str, vdd: float, temp: floa
 
 
 def check_libraries(corners: list[str], cells: list[str], build: Path, run: str,
-                    listed: set[tuple[str, str]], root: Path) -> tuple[list[str], list[str]]:
-    """Each written leakage value against the direct run of its state at the corner itself."""
+                    listed: set[tuple[str, str]], root: Path) -> tuple[list[str], list[str], list[Miss], dict]:
+    """Each written leakage value against the direct run of its state at the corner itself,
+    and the worst-leaking state of each cell and corner."""
     fails: list[str] = []
     lines: list[str] = []
+    misses: list[Miss] = []
+    leakiest: dict = {}
     for corner_name in corners:
         # read the corner's V and T from the shipped header
         corner = corner_from_header(corner_name, read_header(shipped_liberty(corner_name, root)))
@@ -71,16 +75,29 @@ def check_libraries(corners: list[str], cells: list[str], build: Path, run: str,
             fails += f
             lines += [f"reference run {res.run}, mos_{corner.process}, {corner.vdd:g} V, "
                       f"{corner.temp:g} degC; Liberty {lib}"] + l
-    return fails, lines
+            misses += [Miss("library", name, i.when, i.label, corner.process, corner_name, corner.vdd,
+                            corner.temp, i.p_lib, i.p_ref) for i in items if not i.ok]
+
+            # pick the state that leaks most in the written library
+            index, when, watts = worst_leaking([(i.state, i.when, i.p_lib) for i in items])
+            direct = p_ref[index]
+            leakiest[f"{name}/{corner_name}"] = {"when": when, "label": states[index].label,
+                                                 "written": watts, "direct": direct,
+                                                 "reference_run": res.run, "in_library": not is_listed}
+            lines.append(f"worst-leaking state {name}/{corner_name}: {when} ({states[index].label}), "
+                         f"written {watts * 1e12:.4f} pW, direct {direct * 1e12:.4f} pW")
+    return fails, lines, misses, leakiest
 
 
 def check_gate(corners: list[str], cells: list[str], build: Path, run: str,
-               listed: set[tuple[str, str]], root: Path) -> tuple[list[str], list[str], dict]:
+               listed: set[tuple[str, str]], figures_listed: set[str],
+               root: Path) -> tuple[list[str], list[str], dict, list[GateItem]]:
     """The surrogate against the direct runs over the whole unseen grid, each term against its
-    own sweep, and the time of each."""
+    own sweep and its allotment, and the time of each."""
     fails: list[str] = []
     lines: list[str] = []
     summary: dict = {"cells": {}, "terms": {}, "speed": {}}
+    every: list[GateItem] = []
     grid = unseen_grid()
     processes = sorted({parse_corner(k).process for k in corners})
     for process in processes:
@@ -99,6 +116,7 @@ def check_gate(corners: list[str], cells: list[str], build: Path, run: str,
         solutions = {m.cell.name: evaluate(m, tables, gated) for m in models}
         solve_s = time.perf_counter() - start
         direct_s, direct_points = 0.0, 0
+        node_worst = (0.0, "", 0.0)
         for m in models:
             res = Results(build / "ref" / m.cell.name / f"{process}.json", m.cell.name, process)
             extra = evaluate(m, tables, reported)
@@ -110,12 +128,15 @@ def check_gate(corners: list[str], cells: list[str], build: Path, run: str,
                                               state.label, v, t, float(sol.power[k]), res.power(state.index, v, t)))
                         if points is gated:
                             node_error = max(node_error, _node_error(res, state.index, v, t, sol, k),
-                                             key=lambda e: abs(e[0]))
+                                             key=lambda e: abs(e[2]))
             f, l = judge_gate(items, libraries, listed, run)
             fails += f
             lines += [f"accuracy gate: {m.cell.name} at mos_{process} over {len(gated)} unseen points "
                       f"and {len(reported)} extrapolated ones, reference run {res.run}"] + l
             summary["cells"][f"{m.cell.name}/{process}"] = _cell_summary(items, node_error, res.run)
+            every += items
+            node_worst = max(node_worst, (node_error[0], f"{m.cell.name} {node_error[1]}", node_error[2]),
+                             key=lambda e: abs(e[2]))
             per_point = res.raw["session_s"] / res.raw["points_run"]
             direct_points += len(gated) * len(m.networks)
             direct_s += per_point * len(gated) * len(m.networks)
@@ -127,7 +148,17 @@ def check_gate(corners: list[str], cells: list[str], build: Path, run: str,
         summary["terms"][process] = [t.__dict__ for t in terms]
         for t in terms:
             lines.append(f"term {t.component} at mos_{process}: worst {t.worst * 100:+.2f} % at {t.where} "
-                         f"({t.points} points); worst fit residual {t.fit * 100:.2f} %")
+                         f"on {t.current:.3g} A ({t.points} points); worst fit residual {t.fit * 100:.2f} %")
+
+        # judge each term's allotment, the weak nodes by their effect on the leakage they feed
+        figures = {t.component: (t.worst, t.where) for t in terms if t.component != "weak"}
+        figures["weak-node"] = (node_worst[2], f"{node_worst[1]} ({node_worst[0] * 1e3:+.2f} mV)")
+        f, l = judge_terms(figures, process, figures_listed, run)
+        fails += f
+        lines += l
+        summary["terms"][process].append({"component": "weak-node", "worst": node_worst[2],
+                                          "where": figures["weak-node"][1], "points": len(gated),
+                                          "fit": float("nan"), "current": float("nan")})
         summary["speed"][process] = {"states": sum(len(m.networks) for m in models),
                                      "points": len(gated), "network_s": build_s, "solve_s": solve_s,
                                      "direct_s": direct_s, "direct_points": direct_points,
@@ -135,21 +166,29 @@ def check_gate(corners: list[str], cells: list[str], build: Path, run: str,
         lines.append(f"speed at mos_{process}: surrogate {build_s:.3f} s to build the networks and "
                      f"{solve_s:.3f} s to solve {direct_points} state points; direct ngspice "
                      f"{direct_s:.1f} s for the same points at its session's mean time per point")
-    return fails, lines, summary
+
+    # add up the speed over every process corner
+    speed = summary["speed"].values()
+    surrogate_s = sum(v["network_s"] + v["solve_s"] for v in speed)
+    direct_s = sum(v["direct_s"] for v in speed)
+    lines.append(f"speed over {len(processes)} process corner(s): surrogate {surrogate_s:.3f} s, direct "
+                 f"ngspice {direct_s:.1f} s for {sum(v['direct_points'] for v in speed)} state points")
+    return fails, lines, summary, every
 
 
 def _node_error(res: Results, state: int, vdd: float, temp: float, sol, k: int) -> tuple[float, str, float]:
-    """Worst weak-node voltage error against the settled transistor-level voltage, in V, with
-    its net and the relative change it makes in the leakage the node feeds or draws."""
+    """Weak-node voltage error against the settled transistor-level voltage, in V, with its net
+    and the relative change it makes in the leakage the node feeds or draws, at the net where
+    that change is largest."""
     worst = (0.0, "", 0.0)
     nodes = res.nodes(state, vdd, temp)
     for net, volts in sol.nodes.items():
         if net not in nodes:
             raise QAError(f"{res.path}: no voltage of {net} at state {state}, {vdd} V, {temp} degC")
         delta = float(volts[k]) - nodes[net]
-        if abs(delta) > abs(worst[0]):
+        if abs(delta * float(sol.sensitivity[net][k])) > abs(worst[2]):
             worst = (delta, f"{net}, state {state}, {vdd:g} V, {temp:g} degC",
-                     abs(delta) * float(sol.sensitivity[net][k]))
+                     delta * float(sol.sensitivity[net][k]))
     return worst
 
 
@@ -180,17 +219,42 @@ def run_qa(corners: list[str], cells: list[str], build: Path, run: str, pending:
     fails: list[str] = []
     lines: list[str] = []
     summary: dict = {}
+    folder = build / "qa" / run
+    folder.mkdir(parents=True, exist_ok=True)
     try:
         # read the kit's cells and the committed rows
         root = kit.kit_root()
         cells = kit.confirm_cells(cells, root)
-        listed = left_out(read_rows(pending))
+        rows = read_rows(pending)
+        listed = left_out(rows)
+        misses: list[Miss] = []
         if "library" in parts:
-            f, l = check_libraries(corners, cells, build, run, listed, root)
-            fails, lines = fails + f, lines + l
+            f, l, found, leakiest = check_libraries(corners, cells, build, run, listed, root)
+            fails, lines, misses = fails + f, lines + l, misses + found
+            summary["worst_leaking"] = leakiest
         if "gate" in parts:
-            f, l, summary = check_gate(corners, cells, build, run, listed, root)
+            f, l, gate_summary, items = check_gate(corners, cells, build, run, listed, listed_figures(rows), root)
             fails, lines = fails + f, lines + l
+            summary.update(gate_summary)
+            misses += [Miss("gate", i.cell, i.when, i.label, i.process, "", i.vdd, i.temp, i.p_sur, i.p_ref)
+                       for i in items if i.gated and not i.ok]
+
+            # histogram each cell's signed errors over every state and unseen point
+            summary["histograms"] = {}
+            for name in cells:
+                by_process = {}
+                for i in items:
+                    if i.cell == name and i.gated:
+                        by_process.setdefault(i.process, []).append(i.signed)
+                histogram_png(folder / f"hist_{name}.png", f"{name}, qa run {run}", by_process)
+                text = histogram_lines(by_process)
+                summary["histograms"][name] = text
+                lines += [f"error histogram {name}, every state at every unseen point, 1 % bins:"] + text
+
+        # write the misses, a header alone when there are none
+        if parts == ("library", "gate"):
+            write_misses(folder / "misses.csv", misses)
+            lines.append(f"misses: {len(misses)}, listed in {folder / 'misses.csv'}")
 
     # fail on any error, naming it
     except Exception as exc:

@@ -1,6 +1,7 @@
 """Each model term against its own sweep at unseen points."""
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -8,10 +9,13 @@ import numpy as np
 
 from ..devices import (GATE_COMPONENTS, OFF_COMPONENTS, VSTEP, Geometry, Tables, chain_key,
                        physical, run_sweeps, table_key)
+from ..pending import figure_key
 from ..surrogate import Element, element_current
 from .direct import QAError
 
 WEAK_CHECK = (0.1, 0.3)   # V, overdrive where weak nodes sit
+
+ALLOTMENT = 0.01          # of a term's own current at unseen points
 
 
 @dataclass(frozen=True)
@@ -21,6 +25,7 @@ class TermError:
     where: str        # geometry or chain, T and V of the worst
     points: int       # points compared
     fit: float        # worst fit residual over the fit temperatures
+    current: float    # A, swept current at the worst point
 
 
 def _evaluate(tables: Tables, component: str, key: str, width: float, temp: float,
@@ -34,14 +39,15 @@ def _evaluate(tables: Tables, component: str, key: str, width: float, temp: floa
 
 def _compare(errors: dict, component: str, label: str, temp: float, swept: np.ndarray,
              model: np.ndarray, shown: np.ndarray) -> None:
-    if np.any(swept <= 0):
-        raise QAError(f"{label} {component} at {temp:g} degC: swept current not forward")
+    if len(swept) == 0 or np.any(swept <= 0) or not np.all(np.isfinite(model)):
+        raise QAError(f"{label} {component} at {temp:g} degC: no points, a swept current not "
+                      "forward, or a model current not finite")
     rel = model / swept - 1
     k = int(np.argmax(np.abs(rel)))
-    worst, where, count = errors.get(component, (0.0, "", 0))
+    worst, where, count, current = errors.get(component, (0.0, "", 0, 0.0))
     if abs(rel[k]) >= abs(worst):
-        worst, where = float(rel[k]), f"{label}, {temp:g} degC, {shown[k]:.3f} V"
-    errors[component] = (worst, where, count + len(rel))
+        worst, where, current = float(rel[k]), f"{label}, {temp:g} degC, {shown[k]:.3f} V", float(swept[k])
+    errors[component] = (worst, where, count + len(rel), current)
 
 
 def check_terms(process: str, tables: Tables, geometries: list[Geometry],
@@ -83,8 +89,34 @@ def check_terms(process: str, tables: Tables, geometries: list[Geometry],
 
     # give each term's worst fit residual too
     out = []
-    for component, (worst, where, count) in sorted(errors.items()):
+    for component, (worst, where, count, current) in sorted(errors.items()):
         fits = [f.residual.max() for key, f in tables.entries.items()
                 if key.split("|")[-1 if component != "chain" else 0] == component]
-        out.append(TermError(component, worst, where, count, float(max(fits)) if fits else float("nan")))
+        out.append(TermError(component, worst, where, count, float(max(fits)) if fits else float("nan"),
+                             current))
     return out
+
+
+def judge_terms(figures: dict[str, tuple[float, str]], process: str, listed: set[str],
+                run: str) -> tuple[list[str], list[str]]:
+    """(failures, lines) of the term allotments at one process corner.
+
+    figures maps a term to its worst relative error and where it occurs. A term past the
+    allotment must stand in signoff/pending, and a listed term that now meets it is a stale row.
+    """
+    fails, lines = [], []
+    for term, (error, where) in figures.items():
+        if not math.isfinite(error):
+            raise QAError(f"term {term} at mos_{process}: error {error!r} is not finite")
+        key = figure_key(term, process)
+        over = abs(error) > ALLOTMENT
+        verdict = ("listed " if key in listed else "") + ("miss" if over else "pass")
+        lines.append(f"{verdict} allotment {term} at mos_{process}: {error * 100:+.2f} % at {where}, "
+                     f"allotment {ALLOTMENT * 100:g} %")
+        if over and key not in listed:
+            fails.append(f"term {term} at mos_{process} misses its allotment and no row lists it; "
+                         f"row to commit:\n  {key}  misses: worst {error * 100:+.2f} % at {where} (run {run})")
+        if not over and key in listed:
+            fails.append(f"{key}: listed in signoff/pending but within {ALLOTMENT * 100:g} %: "
+                         "stale row, remove it")
+    return fails, lines

@@ -58,9 +58,17 @@ on an NMOS's band-to-band current, 48.5 % on a PMOS's and 3.2 % on a PMOS channe
 these figures on every run. The weak link is
 I = I0·e^(s·x + b·VDD)·(1 − e^(−x/v_T)), with x its overdrive. ln A, B and C are fitted with
 lmfit on log residuals per device type, length, component, temperature and width, and kept in a
-table on (T, ln W). The surrogate interpolates the table bilinearly. Outside -40 to 125 °C it
-extends the last interval linearly and flags the point as extrapolated. A width outside the
-table is refused. A length the table does not hold is swept on demand, never guessed.
+table on (T, ln W). The surrogate interpolates the table by a not-a-knot cubic spline in T and
+linearly in ln W. Linear interpolation in T left -1.94 % on a junction current at the unseen
+temperatures (QA run 20261222T1712Z-6c9bda7, mos_tt). The spline leaves @SPLINE@ (QA run @RUN@).
+Outside -40 to 125 °C the surrogate extends the last interval linearly and flags the point as
+extrapolated. A width outside the table is refused. A length the table does not hold is swept on
+demand, never guessed.
+
+The junction is one element, fitted on the drain's diffusion. With the factor e^(−C/V) its worst fit
+residual is 0.02 % at mos_tt, mos_ss and mos_ff, so it is not split into diffusion and
+band-to-band parts. A device whose source lies off the rail must have a source diffusion equal
+to its drain's, or the surrogate stops with an error that names it.
 
 The weak nodes are the unknowns of the network. Newton's method with the analytic Jacobian
 solves their currents, vectorised over all (V, T) points at once. A solve that does not
@@ -68,7 +76,7 @@ converge, lands outside the rails or uses an element outside its fitted range is
 The state's power is the supply times the current that leaves the high rail and the high
 inputs, as for the direct runs. A floating node that no chain covers, one that touches three or
 more channels or drives a gate, stops the surrogate with an error that names it. The element form
-for such a node is not built yet (`part:floating-nodes`), and sg13g2_dfrbp_1 has none.
+for such a node is not built yet (`part:floating-nodes`), and neither flip-flop has such a node.
 
 | sweep setting | value |
 |---|---|
@@ -83,11 +91,12 @@ for such a node is not built yet (`part:floating-nodes`), and sg13g2_dfrbp_1 has
 
 | item | built | source of the values |
 |---|---|---|
-| sg13g2_dfrbp_1 at typ_1p20V_25C | yes | the surrogate at mos_tt, held against direct runs |
-| sg13g2_dfrbp_2, sg13g2_sdfbbp_1, sg13g2_dllrq_1, sg13g2_dlhq_1, sg13g2_slgcp_1 | no | |
-| the other five kit corners and the process corners ss, ff, sf and fs | no | |
+| sg13g2_dfrbp_1 and sg13g2_dfrbp_2 | yes | the surrogate, held against direct runs |
+| kit corners typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C, typ_1p50V_25C, slow_1p35V_125C, fast_1p65V_m40C | yes | the surrogate at mos_tt, mos_ss and mos_ff |
+| sg13g2_sdfbbp_1, sg13g2_dllrq_1, sg13g2_dlhq_1, sg13g2_slgcp_1 | no | |
+| the process corners sf and fs | no | |
 
-Everything not built stands as a row in `signoff/pending`.
+Everything not built, and every figure not met, stands as a row in `signoff/pending`.
 
 ## Set-up
 
@@ -105,8 +114,9 @@ One command builds the libraries, and one runs the tests:
     make           # device sweeps, reference runs, per-cell Liberty, one merged library per corner
     make test      # unit tests
 
-`make` writes `build/lib/culm_typ_1p20V_25C.lib`. It prints the path of each library it
-writes. Then, as you need them:
+`make` writes one library per kit corner, `build/lib/culm_<corner>.lib`, and prints the path of
+each. Run it as `make -j2` to share two cores between the ngspice sessions. Long sessions print
+how many points are done out of the points to run. Then, as you need them:
 
 | command | what it does |
 |---|---|
@@ -121,8 +131,8 @@ writes. Then, as you need them:
 
 `signoff` is a tool the project needs. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. It is
-not a sign-off. Today the verdict is OPEN, because five release cells and five kit corners are
-not built and signoff's liberty `present` items fail for them.
+not a sign-off. Today the verdict is OPEN, because four release cells are not built and signoff's
+liberty `present` items fail for them.
 
 The sign-off configuration is `signoff/culm.toml`. It includes `signoff/culm.limits.toml`, a
 locked copy of the specification's part (the kit, its six corners and the six release cells),
@@ -138,6 +148,7 @@ the committed sample. Never edit the locked copy. `signoff run` compares it with
 | one Liberty file per corner and cell | `build/lib/<corner>/<cell>.lib` | no |
 | one library per corner, merged | `build/lib/culm_<corner>.lib` | a sample under `liberty/` |
 | QA report and its summary | `build/qa/<run>/report.md`, `summary.json` | no |
+| misses list and error histograms | `build/qa/<run>/misses.csv`, `hist_<cell>.png` | no; the text histograms go in the short report |
 | short report of a run | `reports/<run>.md` | yes |
 
 `<run>` names a run by its UTC date and time and the short commit, for example
@@ -146,23 +157,41 @@ documents names the run that made it.
 
 ### Reading the QA report
 
-`make qa` runs two checks and prints one line per item. A value passes when its error is within
-max(5 % of the direct value, 5 pW). The last line is `culm qa: PASS` or `culm qa: FAIL`.
+`make qa` runs three checks and prints one line per item. A state value passes when its error is
+within max(5 % of the direct value, 5 pW). A model term passes when its error against its own
+sweep is within 1 %. The last line is `culm qa: PASS` or `culm qa: FAIL`.
 
 | check | items | a line gives |
 |---|---|---|
 | library against direct runs | each state at each written corner's own V and T | `pass` or `miss`, `<cell>/<corner>/<when>`, both values, the error |
-| accuracy gate | each state at each unseen point, and at the extrapolated points | `pass`, `miss` or `report`, `<cell>/mos_<process>/<when> at <V>, <T>`, both values, the signed error |
+| accuracy gate | each state at each unseen point at mos_tt, mos_ss and mos_ff, and at the extrapolated points | `pass`, `miss` or `report`, `<cell>/mos_<process>/<when> at <V>, <T>`, both values, the signed error |
+| term allotments | each term at each process corner | `pass` or `miss allotment <term> at mos_<process>`, the worst error and its point |
 
 The unseen points are the supplies 1.125, 1.275, 1.425 and 1.575 V at -34, -9, 16, 41, 66, 91
 and 116 °C (`qa/points.toml`). They share no voltage and no temperature with the fit. Points at
--55 and 150 °C are extrapolated, marked `report` and gated on nothing. After the items come
-the worst error of each state with its point, each model term against a fresh sweep at the
-unseen points (`term` lines), and the time of the surrogate against the direct runs.
+-55 and 150 °C are extrapolated, marked `report` and gated on nothing.
 
-A miss that no row of `signoff/pending` lists fails the run and prints the row to commit, for
-each library written from that process corner. A listed cell that now passes the whole grid
-fails as a stale row.
+The terms are the elements of the surrogate. Each table is compared with a fresh sweep at the
+unseen temperatures and supplies, half a step off the fit's voltages (`term` lines). The weak
+links set a node's voltage rather than carry a leakage, so they are judged by the weak-node
+figure. That is the surrogate's weak-node voltage against the settled transistor-level voltage,
+times the sensitivity of the leakage the node feeds.
+
+The run writes these files to `build/qa/<run>/`.
+
+| file | holds |
+|---|---|
+| `report.md` | every line the run printed |
+| `summary.json` | the figures that `make report` reads |
+| `misses.csv` | one row per state and point past its bound, with its measured error; the header alone when there is none |
+| `hist_<cell>.png` | the cell's signed error over every state and unseen point, 1 % bins, one colour per process corner |
+
+The printed lines also give the worst-leaking state of each cell at each corner, with its written
+and direct values, and the time of the surrogate against the direct runs.
+
+A state miss that no row of `signoff/pending` lists fails the run and prints the row to commit,
+for each library written from that process corner. A term past its allotment that no row lists
+fails the same way. A listed cell or term that now passes fails as a stale row.
 
 ## Reference runs
 
@@ -218,6 +247,7 @@ built, one row a line: the key, two spaces, the reason. No release is made while
 | `culm:liberty:<cell>/*/present` | a release cell not built at any corner |
 | `culm:liberty:<cell>/<corner>/present` | a cell left out of one library, with its measured error |
 | `culm:liberty:<corner>/present` | a kit corner with no library |
+| `figure:term-<term>/mos_<process>` | a model term past its 1 % allotment, with its measured error |
 | `culm:<check>:<item>` | a fault of signoff itself; the reason starts with `tool:` |
 | `part:<name>` | an unbuilt part, from the list in `culm/pending.py` |
 
