@@ -77,7 +77,7 @@ first review, rows C1 to C3 the second. A case whose fix is not built yet names 
      - ``tests/test_surrogate.py::test_two_high_stack_within_one_percent``, which prints both
        figures on every run. At mos_tt and 1.2 V it read NMOS 2.1371 against 2.1431 pA at 25 °C
        and 139.2259 against 139.2269 pA at 125 °C, PMOS 5.7457 against 5.7602 pA and 395.5238
-       against 395.5133 pA. Each chain table against a fresh sweep, QA run @RUN@: -0.11 % at
+       against 395.5133 pA. Each chain table against a fresh sweep, QA run 20261222T1826Z-b1a3bf3: -0.11 % at
        mos_tt, -0.03 % at mos_ff. At mos_ss a three-high NMOS chain misses by -72.38 % at
        -34 °C on a current of 0.57 aA (``figure:term-chain/mos_ss``), while every state passes
        the gate. The form valid down to 0 V is not built (``part:floating-nodes``), and neither
@@ -89,7 +89,7 @@ first review, rows C1 to C3 the second. A case whose fix is not built yet names 
      - Mark such groups weak and solve them as unknowns with a near-threshold element.
      - ``tests/test_switchlevel.py`` (levels against the settled voltages of all 12 states, weak
        nodes 0.19 V and 1.03 V at 1.2 V, 25 °C), ``tests/test_surrogate.py``,
-       ``tests/test_terms.py::test_weak_node_sensitivity_by_finite_difference``. QA run @RUN@,
+       ``tests/test_terms.py::test_weak_node_sensitivity_by_finite_difference``. QA run 20261222T1826Z-b1a3bf3,
        both flip-flops over the unseen grid: worst weak node -0.39 mV at mos_tt, +1.48 mV at
        mos_ss and -0.47 mV at mos_ff against the transistor level, which moves the leakage it
        feeds by -0.11, +0.63 and -0.08 %.
@@ -102,7 +102,7 @@ first review, rows C1 to C3 the second. A case whose fix is not built yet names 
        factor e^(−C/V) on A·V^B, whose worst fit residual is 0.02 %, so it is not split into
        diffusion and band-to-band parts.
      - QA run 20261222T1712Z-6c9bda7 with linear interpolation in T: chain -1.30 %, junction
-       -1.94 %. QA run @RUN@ with the spline, worst over mos_tt, mos_ss and mos_ff: sub +0.40 %,
+       -1.94 %. QA run 20261222T1826Z-b1a3bf3 with the spline, worst over mos_tt, mos_ss and mos_ff: sub +0.40 %,
        gate -0.48 %, overlap -0.29 %, band-to-band +0.08 %, junction +0.23 %, chain -0.11 %
        (mos_tt) and -0.03 % (mos_ff), weak node +0.63 %. The mos_ss chain misses
        (``figure:term-chain/mos_ss``, see R8). ``tests/test_terms.py``
@@ -123,7 +123,7 @@ first review, rows C1 to C3 the second. A case whose fix is not built yet names 
      - Extrapolated points cannot be held to the gate (+7.7 % at 150 °C for one NMOS).
      - medium
      - Flag points outside -40 to 125 °C as extrapolated and report them, ungated.
-     - QA run @RUN@: points at -55 and 150 °C are marked ``report`` and gate nothing. Worst at
+     - QA run 20261222T1826Z-b1a3bf3: points at -55 and 150 °C are marked ``report`` and gate nothing. Worst at
        150 °C: +4.51 % (mos_tt), +7.39 % (mos_ss), +3.30 % (mos_ff), all sg13g2_dfrbp_1.
        ``tests/test_table.py::test_extension_past_each_end``, ``tests/test_gate.py``.
    * - R14

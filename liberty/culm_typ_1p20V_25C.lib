@@ -21,7 +21,7 @@ library (culm_typ_1p20V_25C) {
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
   cell (sg13g2_dfrbp_1) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261222T1737Z-9d1dab8-dirty; written in run 20261222T1812Z-9d1dab8-dirty. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261222T1822Z-b1a3bf3; written in run 20261222T1822Z-b1a3bf3. */
     area : 52.6176;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -127,7 +127,7 @@ library (culm_typ_1p20V_25C) {
     }
   }
   cell (sg13g2_dfrbp_2) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261222T1737Z-9d1dab8-dirty; written in run 20261222T1812Z-9d1dab8-dirty. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261222T1822Z-b1a3bf3; written in run 20261222T1822Z-b1a3bf3. */
     area : 54.432;
     pg_pin (VDD) {
       pg_type : primary_power;

@@ -4,6 +4,7 @@ import re
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from culm import kit
@@ -229,3 +230,44 @@ def test_run_qa_reference_refused(tmp_path, header, monkeypatch, capsys, damage,
     out = capsys.readouterr().out
     assert says in out and out.rstrip().endswith("culm qa: FAIL")
     assert (build / "qa" / "case-run" / "report.md").read_text().rstrip().endswith("culm qa: FAIL")
+
+
+class _NodeRun:
+    """Settled net voltages of one point, as Results gives them."""
+
+    path = "case.json"
+
+    def __init__(self, volts):
+        self.volts = volts
+
+    def nodes(self, state, vdd, temp):
+        return self.volts
+
+
+class _NodeSolution:
+    def __init__(self, nodes, sensitivity):
+        self.nodes = {n: np.array([v]) for n, v in nodes.items()}
+        self.sensitivity = {n: np.array([s]) for n, s in sensitivity.items()}
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_weak_node_worst_by_effect_in_both_orders(order):
+    from culm.qa.run import _node_error
+
+    # net a: +2 mV at 1/V gives +0.2 %; net b: -1 mV at 5/V gives -0.5 %, the worst effect
+    settled = {"a": 0.200, "b": 1.030}
+    solved = {"a": 0.202, "b": 1.029}
+    sensitivity = {"a": 1.0, "b": 5.0}
+    sol = _NodeSolution({n: solved[n] for n in order}, {n: sensitivity[n] for n in order})
+    volts, where, effect = _node_error(_NodeRun(settled), 3, 1.2, 25.0, sol, 0)
+    print(f"\nworst weak node {where}: {volts * 1e3:+.2f} mV, {effect * 100:+.2f} %")
+    assert where.startswith("b,")
+    assert volts == pytest.approx(-1e-3) and effect == pytest.approx(-5e-3)
+
+
+def test_weak_node_missing_from_the_run_fails():
+    from culm.qa.run import _node_error
+
+    sol = _NodeSolution({"a": 0.2}, {"a": 1.0})
+    with pytest.raises(QAError, match="no voltage of a"):
+        _node_error(_NodeRun({"b": 0.2}), 3, 1.2, 25.0, sol, 0)

@@ -60,13 +60,13 @@ I = I0·e^(s·x + b·VDD)·(1 − e^(−x/v_T)), with x its overdrive. ln A, B a
 lmfit on log residuals per device type, length, component, temperature and width, and kept in a
 table on (T, ln W). The surrogate interpolates the table by a not-a-knot cubic spline in T and
 linearly in ln W. Linear interpolation in T left -1.94 % on a junction current at the unseen
-temperatures (QA run 20261222T1712Z-6c9bda7, mos_tt). The spline leaves @SPLINE@ (QA run @RUN@).
-Outside -40 to 125 °C the surrogate extends the last interval linearly and flags the point as
-extrapolated. A width outside the table is refused. A length the table does not hold is swept on
-demand, never guessed.
+temperatures (QA run 20261222T1712Z-6c9bda7, mos_tt). The spline leaves at most +0.23 % over
+mos_tt, mos_ss and mos_ff (QA run 20261222T1826Z-b1a3bf3). Outside -40 to 125 °C the surrogate
+extends the last interval linearly and flags the point as extrapolated. A width outside the
+table is refused. A length the table does not hold is swept on demand, never guessed.
 
-The junction is one element, fitted on the drain's diffusion. With the factor e^(−C/V) its worst fit
-residual is 0.02 % at mos_tt, mos_ss and mos_ff, so it is not split into diffusion and
+The junction is one element, fitted on the drain's diffusion. With the factor e^(−C/V) its worst
+fit residual is 0.02 % at mos_tt, mos_ss and mos_ff, so it is not split into diffusion and
 band-to-band parts. A device whose source lies off the rail must have a source diffusion equal
 to its drain's, or the surrogate stops with an error that names it.
 
