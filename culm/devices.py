@@ -12,7 +12,7 @@ import numpy as np
 
 from . import kit
 from .grids import FIT_TEMPS
-from .ngspice import NgspiceError, Progress, run_deck
+from .ngspice import Progress, run_deck
 from .reference import GMIN, _vec
 from .runid import run_id
 from .switchlevel import device_type
