@@ -105,8 +105,8 @@ def gate_section(summary: dict) -> list[str]:
               "|---|---|---|---|---|---|---|"]
     for process, terms in summary["terms"].items():
         for t in terms:
-            current = f"{t['current']:.3g} A" if t["current"] == t["current"] else ""
-            fit = f"{t['fit'] * 100:.2f} %" if t["fit"] == t["fit"] else ""
+            current = "" if t["current"] is None else f"{t['current']:.3g} A"
+            fit = "" if t["fit"] is None else f"{t['fit'] * 100:.2f} %"
             lines.append(f"| mos_{process} | {t['component']} | {t['worst'] * 100:+.2f} % | {t['where']} | "
                          f"{current} | {t['points']} | {fit} |")
     lines.append("")
@@ -118,9 +118,8 @@ def gate_section(summary: dict) -> list[str]:
     for process, v in speed.items():
         lines.append(f"| mos_{process} | {v['states']} | {v['points']} | {v['network_s'] + v['solve_s']:.3f} s | "
                      f"{v['direct_s']:.1f} s |")
-    total_sur = sum(v["network_s"] + v["solve_s"] for v in speed.values())
-    total_dir = sum(v["direct_s"] for v in speed.values())
-    lines += [f"| all | {sum(v['states'] for v in speed.values())} | | {total_sur:.3f} s | {total_dir:.1f} s |", "",
+    total = summary["speed_total"]
+    lines += [f"| all | {total['states']} | | {total['surrogate_s']:.3f} s | {total['direct_s']:.1f} s |", "",
               "The surrogate's time builds every state's network and solves every state at every unseen "
               "point in one process. The direct time is the reference session's mean time per point times "
               "the same count of points.", ""]

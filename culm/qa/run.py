@@ -158,7 +158,7 @@ def check_gate(corners: list[str], cells: list[str], build: Path, run: str,
         lines += l
         summary["terms"][process].append({"component": "weak-node", "worst": node_worst[2],
                                           "where": figures["weak-node"][1], "points": len(gated),
-                                          "fit": float("nan"), "current": float("nan")})
+                                          "fit": None, "current": None})
         summary["speed"][process] = {"states": sum(len(m.networks) for m in models),
                                      "points": len(gated), "network_s": build_s, "solve_s": solve_s,
                                      "direct_s": direct_s, "direct_points": direct_points,
@@ -169,10 +169,13 @@ def check_gate(corners: list[str], cells: list[str], build: Path, run: str,
 
     # add up the speed over every process corner
     speed = summary["speed"].values()
-    surrogate_s = sum(v["network_s"] + v["solve_s"] for v in speed)
-    direct_s = sum(v["direct_s"] for v in speed)
-    lines.append(f"speed over {len(processes)} process corner(s): surrogate {surrogate_s:.3f} s, direct "
-                 f"ngspice {direct_s:.1f} s for {sum(v['direct_points'] for v in speed)} state points")
+    total = {"states": sum(v["states"] for v in speed),
+             "surrogate_s": sum(v["network_s"] + v["solve_s"] for v in speed),
+             "direct_s": sum(v["direct_s"] for v in speed),
+             "direct_points": sum(v["direct_points"] for v in speed)}
+    summary["speed_total"] = total
+    lines.append(f"speed over {len(processes)} process corner(s): surrogate {total['surrogate_s']:.3f} s, "
+                 f"direct ngspice {total['direct_s']:.1f} s for {total['direct_points']} state points")
     return fails, lines, summary, every
 
 
