@@ -1,6 +1,7 @@
 """Cell descriptions."""
 from __future__ import annotations
 
+import itertools
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,6 +9,9 @@ from pathlib import Path
 from . import logic
 
 CELLS_DIR = Path(__file__).resolve().parent.parent / "cells"
+KINDS = {"ff": "ff", "latch": "latch", "clock_gate": "latch"}   # cell kind -> storage group
+GATE_ROLES = ("clock", "enable", "test", "out")                  # clock_gate_<role>_pin
+GATE_TYPES = ("latch_posedge_precontrol",)
 
 
 class CellError(Exception):
@@ -20,14 +24,25 @@ class Pin:
     direction: str          # input | output
     clock: bool = False
     function: str | None = None
+    gate_role: str | None = None   # clock, enable, test or out on a clock gate
 
 
 @dataclass(frozen=True)
-class FF:
+class Storage:
+    group: str                  # ff or latch
     variables: tuple[str, str]
-    clocked_on: str
-    next_state: str
+    strobe: str                 # clocked_on of an ff, enable of a latch
+    data: str                   # next_state of an ff, data_in of a latch
     clear: str | None = None
+
+    @property
+    def attributes(self) -> list[tuple[str, str]]:
+        """The group's Liberty attributes in the order written."""
+        if self.group == "ff":
+            out = [("clocked_on", self.strobe), ("next_state", self.data)]
+        else:
+            out = [("enable", self.strobe), ("data_in", self.data)]
+        return out + ([("clear", self.clear)] if self.clear else [])
 
 
 @dataclass(frozen=True)
@@ -36,8 +51,9 @@ class Cell:
     kind: str
     stored_pin: str
     pins: tuple[Pin, ...]
-    ff: FF
+    storage: Storage
     source: Path
+    gating: str | None = None   # clock_gating_integrated_cell of a clock gate
 
     @property
     def inputs(self) -> tuple[str, ...]:
@@ -57,18 +73,30 @@ class Cell:
         raise CellError(f"{self.source}: {expr!r} is not one pin or its negation")
 
     @property
-    def clock(self) -> tuple[str, int]:
-        """Clock pin and the level after its active edge (1: rising)."""
-        return self.literal(self.ff.clocked_on)
+    def strobe(self) -> tuple[str, int]:
+        """Clock or enable pin and its active level (after the rising edge of an ff's clock: 1)."""
+        return self.literal(self.storage.strobe)
 
     @property
     def clear(self) -> tuple[str, int] | None:
         """Clear pin and its active level."""
-        return self.literal(self.ff.clear) if self.ff.clear else None
+        return self.literal(self.storage.clear) if self.storage.clear else None
 
     @property
     def data(self) -> tuple[str, ...]:
-        return tuple(p for p in self.inputs if p in logic.names(self.ff.next_state))
+        return tuple(p for p in self.inputs if p in logic.names(self.storage.data))
+
+    def transparent(self, inputs: dict[str, int]) -> bool:
+        """True where a latch's enable is active, so that the stored bit follows its data."""
+        return self.storage.group == "latch" and logic.evaluate(self.storage.strobe, inputs) == 1
+
+    def next_bit(self, inputs: dict[str, int]) -> int:
+        return logic.evaluate(self.storage.data, inputs)
+
+
+def _pins(raw: list[dict]) -> tuple[Pin, ...]:
+    return tuple(Pin(p["name"], p["direction"], bool(p.get("clock", False)), p.get("function"),
+                     p.get("clock_gate")) for p in raw)
 
 
 def load_cell(name: str, cells_dir: Path = CELLS_DIR) -> Cell:
@@ -82,17 +110,25 @@ def load_cell(name: str, cells_dir: Path = CELLS_DIR) -> Cell:
         raw = tomllib.loads(path.read_text())
         if raw["name"] != name:
             raise CellError(f"{path}: name is {raw['name']!r}, not {name!r}")
-        if raw["kind"] != "ff":
-            raise CellError(f"{path}: kind {raw['kind']!r} is not built yet (ff only)")
-        pins = tuple(Pin(p["name"], p["direction"], bool(p.get("clock", False)), p.get("function"))
-                     for p in raw["pin"])
-        f = raw["ff"]
-        ff = FF(tuple(f["variables"]), f["clocked_on"], f["next_state"], f.get("clear"))
-        cell = Cell(name, raw["kind"], raw["stored_pin"], pins, ff, path)
+        kind = raw["kind"]
+        if kind not in KINDS:
+            raise CellError(f"{path}: kind {kind!r} is not one of {', '.join(KINDS)}")
+        group = KINDS[kind]
+        other = "latch" if group == "ff" else "ff"
+        if other in raw:
+            raise CellError(f"{path}: a cell of kind {kind} has no [{other}] group")
+        g = raw[group]
+        if group == "ff":
+            storage = Storage("ff", tuple(g["variables"]), g["clocked_on"], g["next_state"], g.get("clear"))
+        else:
+            storage = Storage("latch", tuple(g["variables"]), g["enable"], g["data_in"], g.get("clear"))
+        cell = Cell(name, kind, raw["stored_pin"], _pins(raw["pin"]), storage, path,
+                    raw.get("clock_gating_integrated_cell"))
     except (KeyError, TypeError, tomllib.TOMLDecodeError, logic.LogicError) as exc:
         raise CellError(f"{path}: {exc!r}") from None
 
     # check pins
+    pins = cell.pins
     seen = [p.name for p in pins]
     if len(set(seen)) != len(seen):
         raise CellError(f"{path}: a pin is named twice")
@@ -101,12 +137,70 @@ def load_cell(name: str, cells_dir: Path = CELLS_DIR) -> Cell:
             raise CellError(f"{path}: pin {p.name} has direction {p.direction!r}")
     if cell.stored_pin not in [p.name for p in cell.outputs]:
         raise CellError(f"{path}: stored_pin {cell.stored_pin} is no output")
+    if len(storage.variables) != 2:
+        raise CellError(f"{path}: variables {storage.variables!r} are not two names")
 
-    # Check clock and clear as one pin each, the only form the write sequence knows.
-    for expr in filter(None, (ff.clocked_on, ff.clear)):
+    # Check clock or enable and clear as one pin each, the only form the write sequence knows.
+    for expr in filter(None, (storage.strobe, storage.clear)):
         pin, _ = cell.literal(expr)
         if pin not in cell.inputs:
             raise CellError(f"{path}: {expr!r} names no input pin")
     if not cell.data:
-        raise CellError(f"{path}: next_state {ff.next_state!r} reads no input pin")
+        raise CellError(f"{path}: data {storage.data!r} reads no input pin")
+    if logic.names(storage.data) - set(cell.inputs):
+        raise CellError(f"{path}: data {storage.data!r} reads a name that is no input pin")
+    _check_outputs(cell)
+    _check_gating(cell)
     return cell
+
+
+def _check_outputs(cell: Cell) -> None:
+    # evaluate each output on every input level and stored bit
+    known = set(cell.inputs) | set(cell.storage.variables)
+    for pin in cell.outputs:
+        if not pin.function:
+            raise CellError(f"{cell.source}: output {pin.name} has no function")
+        try:
+            extra = logic.names(pin.function) - known
+        except logic.LogicError as exc:
+            raise CellError(f"{cell.source}: output {pin.name}: {exc}") from None
+        if extra:
+            raise CellError(f"{cell.source}: output {pin.name} reads {', '.join(sorted(extra))}, "
+                            "which is no input pin or variable")
+
+
+def _check_gating(cell: Cell) -> None:
+    roles = [p.gate_role for p in cell.pins if p.gate_role]
+    if cell.kind != "clock_gate":
+        if roles or cell.gating:
+            raise CellError(f"{cell.source}: clock gate attributes on a cell of kind {cell.kind}")
+        return
+
+    # require the integrated cell type and each pin role once
+    if cell.gating not in GATE_TYPES:
+        raise CellError(f"{cell.source}: clock_gating_integrated_cell {cell.gating!r} is not one of "
+                        f"{', '.join(GATE_TYPES)}")
+    for role in GATE_ROLES:
+        if roles.count(role) != 1:
+            raise CellError(f"{cell.source}: {roles.count(role)} pins have clock_gate = {role!r}; "
+                            "one is needed")
+    if len(roles) != len(GATE_ROLES):
+        raise CellError(f"{cell.source}: clock_gate roles {roles} are not {', '.join(GATE_ROLES)}")
+    by_role = {p.gate_role: p for p in cell.pins if p.gate_role}
+    if by_role["out"].direction != "output" or any(by_role[r].direction != "input" for r in GATE_ROLES[:3]):
+        raise CellError(f"{cell.source}: clock_gate out must be an output and the others inputs")
+
+    # Check the gated clock follows the clock while the latch holds 1 and stays low otherwise.
+    clock, active = cell.strobe
+    out = by_role["out"]
+    for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
+        values = dict(zip(cell.inputs, levels))
+        for bit in (0, 1):
+            got = logic.evaluate(out.function, {**values, cell.storage.variables[0]: bit,
+                                                cell.storage.variables[1]: 1 - bit})
+            if got != (values[clock] & bit):
+                raise CellError(f"{cell.source}: {out.name} = {out.function} is not {clock} & "
+                                f"{cell.storage.variables[0]}")
+    if by_role["clock"].name != clock or active != 0:
+        raise CellError(f"{cell.source}: the latch of a posedge clock gate is open while "
+                        f"{by_role['clock'].name} is low")

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 POINTS = ROOT / "qa" / "points.toml"
 
 # Build only these cells and kit corners by default. The rest wait in signoff/pending.
-CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2")
+CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1")
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C",
            "typ_1p50V_25C", "slow_1p35V_125C", "fast_1p65V_m40C")
 

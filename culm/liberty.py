@@ -109,14 +109,16 @@ def cell_group(cell: Cell, header: Header, values_w: dict[int, float], area_um2:
         raise LibertyError(f"cell {cell.name}: area {area_um2!r} um^2 is not a positive number")
     area = f"{float(area_um2):.6f}".rstrip("0").rstrip(".")
 
-    # write area, rails, cell_leakage_power and the ff group
-    ff = cell.ff
-    variables = set(ff.variables)
+    # write area, rails, cell_leakage_power and the ff or latch group
+    storage = cell.storage
+    variables = set(storage.variables)
     lines = [f"  cell ({cell.name}) {{"]
     if comment is not None:
         lines += _comment(comment, "    ", "cell comment")
+    lines.append(f"    area : {area};")
+    if cell.gating:
+        lines.append(f'    clock_gating_integrated_cell : "{cell.gating}";')
     lines += [
-        f"    area : {area};",
         "    pg_pin (VDD) {",
         "      pg_type : primary_power;",
         '      voltage_name : "VDD";',
@@ -126,21 +128,18 @@ def cell_group(cell: Cell, header: Header, values_w: dict[int, float], area_um2:
         '      voltage_name : "VSS";',
         "    }",
         f"    cell_leakage_power : {_rule(printed, header.leakage_rule)};",
-        f"    ff ({ff.variables[0]},{ff.variables[1]}) {{",
+        f"    {storage.group} ({storage.variables[0]},{storage.variables[1]}) {{",
     ]
-    if ff.clear:
-        lines.append(f'      clear : "{ff.clear}";')
-    lines += [f'      clocked_on : "{ff.clocked_on}";',
-              f'      next_state : "{ff.next_state}";',
-              "    }"]
+    lines += [f'      {name} : "{expr}";' for name, expr in storage.attributes]
+    lines.append("    }")
 
     # Write one leakage_power group per state, in state order. The when string names the stored
     # bit through its output, never through IQ or IQN.
     for s, value in zip(states, printed):
         when = when_string(cell, s)
         if logic.names(when) & variables:
-            raise LibertyError(f"cell {cell.name}: state {s.index}: when {when!r} names an ff "
-                               f"variable ({', '.join(ff.variables)})")
+            raise LibertyError(f"cell {cell.name}: state {s.index}: when {when!r} names a "
+                               f"{storage.group} variable ({', '.join(storage.variables)})")
         lines += ["    leakage_power () {",
                   f'      when : "{when}";',
                   f"      value : {value};",
@@ -152,6 +151,8 @@ def cell_group(cell: Cell, header: Header, values_w: dict[int, float], area_um2:
         lines += [f"    pin ({p.name}) {{", f"      direction : {p.direction};"]
         if p.clock:
             lines.append("      clock : true;")
+        if p.gate_role:
+            lines.append(f"      clock_gate_{p.gate_role}_pin : true;")
         if p.direction == "output":
             if not p.function:
                 raise LibertyError(f"cell {cell.name}: output {p.name} has no function")

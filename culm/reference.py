@@ -53,6 +53,12 @@ def settled(p_end: float, p_half: float) -> bool:
     return abs(p_end - p_half) <= max(SETTLE_REL * abs(p_end), SETTLE_ABS)
 
 
+def rerun_length(tstop: float) -> float:
+    """The transient of a rerun. Round it, since 1e-6 * 10 is 9.999999999999999e-06 in Python and
+    ngspice's meas reads that end as 1e-05, past the run."""
+    return float(f"{tstop * SETTLE_FACTOR:.9g}")
+
+
 def state_problems(cell: Cell, state: State, vdd: float, outputs: dict[str, float]) -> list[str]:
     """Outputs that do not end within 10 % of the supply of the level their function gives for
     the state's IQ. Any such output means the write did not store the bit."""
@@ -194,13 +200,14 @@ def _session(cell, subckt, states, process, points, run_dir, tstop, gmin, root, 
 def run_reference(cell_name: str, process: str, points: list[tuple[float, float]],
                   run_dir: Path, max_points: int = MAX_POINTS, gmin: float = GMIN,
                   state_indexes: list[int] | None = None, root: Path | None = None,
-                  nodes: tuple[str, ...] = ()) -> dict:
+                  nodes: tuple[str, ...] = (), tstop: float = TSTOP) -> dict:
     """Every state at every (V, T) point in one ngspice session, with the settle and state checks.
 
     Each point holds the static power delivered by all sources at t_end and t_end/2 (W) and the
-    outputs' voltages. A point that fails the settle check runs again with a transient ten
-    times longer, at most twice. One that still fails, or that misses its state, raises
-    ReferenceError naming cell, state, corner, V, T and the run folder.
+    outputs' voltages, with t_end = tstop (s) in the first run. A point that fails the settle
+    check runs again with a transient ten times longer, at most twice. One that still fails,
+    or that misses its state, raises ReferenceError naming cell, state, corner, V, T and the
+    run folder.
     """
     # read the cell and its states
     root = kit.kit_root() if root is None else root
@@ -225,7 +232,7 @@ def run_reference(cell_name: str, process: str, points: list[tuple[float, float]
     # run the session
     start = time.perf_counter()
     print(f"{cell_name} at mos_{process}: {count} points in one ngspice session", flush=True)
-    results = _session(cell, subckt, states, process, points, run_dir, TSTOP, gmin, root, nodes)
+    results = _session(cell, subckt, states, process, points, run_dir, tstop, gmin, root, nodes)
     session_s = time.perf_counter() - start
 
     # rerun unsettled points, then check each state
@@ -242,7 +249,7 @@ def run_reference(cell_name: str, process: str, points: list[tuple[float, float]
             tries += 1
             sub = run_dir / f"settle{tries}_s{pt.state}_v{pt.vdd}_t{pt.temp}"
             pt = _session(cell, subckt, [by_index[pt.state]], process, [(pt.vdd, pt.temp)], sub,
-                          pt.tstop * SETTLE_FACTOR, gmin, root, nodes)[0]
+                          rerun_length(pt.tstop), gmin, root, nodes)[0]
         bad = state_problems(cell, by_index[pt.state], pt.vdd, pt.outputs)
         if bad:
             raise ReferenceError(

@@ -4,7 +4,8 @@ from __future__ import annotations
 import itertools
 from dataclasses import dataclass
 
-from .cells import Cell
+from . import logic
+from .cells import Cell, CellError
 
 WRITE_STEP = 1e-9     # s between events of the write itself
 FINAL_STEP = 100e-12  # s between the last input changes
@@ -15,7 +16,7 @@ class State:
     index: int
     inputs: tuple[tuple[str, int], ...]   # (pin, level) in the cell's input order
     iq: int                                # stored bit in the state (forced value if dropped)
-    iq_free: bool                          # False when clear forces it (no Q in the when string)
+    iq_free: bool                          # False when clear or an open latch sets it
 
     def level(self, pin: str) -> int:
         return dict(self.inputs)[pin]
@@ -31,24 +32,34 @@ class State:
 def enumerate_states(cell: Cell) -> list[State]:
     """The cell's states in a fixed order, each assigning every input pin and the stored bit IQ.
 
-    IQ takes 0 and 1 while clear is inactive. While clear is active, IQ is as forced and drops
-    out of the state, so sg13g2_dfrbp_1 has 4 cleared states + 8 = 12.
+    IQ takes 0 and 1 where neither clear nor an open latch sets it. Where one does, IQ is as set
+    and drops out of the state: cleared, IQ = 0; transparent, IQ = the latch's data. So
+    sg13g2_dfrbp_1 has 4 cleared states + 8 = 12, and sg13g2_dlhq_1 2 transparent + 4 = 6.
     """
     clear = cell.clear
     states = []
     for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
         inputs = tuple(zip(cell.inputs, levels))
-        if clear and dict(inputs)[clear[0]] == clear[1]:
+        values = dict(inputs)
+        if clear and values[clear[0]] == clear[1]:
             states.append(State(len(states), inputs, 0, False))
+        elif cell.transparent(values):
+            states.append(State(len(states), inputs, cell.next_bit(values), False))
         else:
             for iq in (0, 1):
                 states.append(State(len(states), inputs, iq, True))
+
+    # check the stored pin carries the bit wherever the bit is free
+    for s in states:
+        if s.iq_free and pin_values(cell, s)[cell.stored_pin] != s.iq:
+            raise CellError(f"{cell.source}: stored_pin {cell.stored_pin} does not carry IQ in "
+                            f"state {s.label}")
     return states
 
 
-# Name the stored bit through the output that carries it (Q, function IQ), not through IQ, since
-# OpenSTA 3.1 counts both IQ states when the bit is 0. A cell's when strings partition the space
-# of its input pins and that output, each point matched by exactly one.
+# Name the stored bit through the output that carries it (Q, or GCLK while CLK is high), not
+# through IQ, since OpenSTA 3.1 counts both IQ states when the bit is 0. A cell's when strings
+# partition the space of its input pins and that output, each point matched by exactly one.
 def when_string(cell: Cell, state: State) -> str:
     terms = [p if v else "!" + p for p, v in state.inputs]
     if state.iq_free:
@@ -57,15 +68,12 @@ def when_string(cell: Cell, state: State) -> str:
 
 
 def pin_values(cell: Cell, state: State) -> dict[str, int]:
-    """Every pin's level in the state, inputs as assigned and outputs by their functions of IQ."""
+    """Every pin's level in the state, inputs as assigned and outputs by their functions."""
     values = dict(state.inputs)
+    stored, inverse = cell.storage.variables
+    levels = {**values, stored: state.iq, inverse: 1 - state.iq}
     for pin in cell.outputs:
-        if pin.function == cell.ff.variables[0]:
-            values[pin.name] = state.iq
-        elif pin.function == cell.ff.variables[1]:
-            values[pin.name] = 1 - state.iq
-        else:
-            raise ValueError(f"{cell.name}: output {pin.name} function {pin.function!r} is not IQ or IQN")
+        values[pin.name] = logic.evaluate(pin.function, levels)
     return values
 
 
@@ -87,11 +95,11 @@ class Sequence:
 
 def write_sequence(cell: Cell, state: State) -> Sequence:
     """The inputs' events that bring the cell's transistors into the state, for the deck."""
-    # start with clear active
-    clock, clock_on = cell.clock
+    # start with the clock or enable inactive and clear active
+    strobe, active = cell.strobe
     clear = cell.clear
     start = {p: 0 for p in cell.inputs}
-    start[clock] = 1 - clock_on
+    start[strobe] = 1 - active
     if clear:
         start[clear[0]] = clear[1]
     now = dict(start)
@@ -105,17 +113,21 @@ def write_sequence(cell: Cell, state: State) -> Sequence:
             events.append((t, pin, level))
             now[pin] = level
 
-    # release clear, set the data to the bit and pulse the clock
+    # Release clear, set the data to the bit, and pulse the clock or open and close the latch.
+    # Every data pin takes the bit, which must then be the data function's value.
     if clear:
         change(clear[0], 1 - clear[1], WRITE_STEP)
     for pin in cell.data:
         change(pin, state.iq, WRITE_STEP)
-    change(clock, clock_on, WRITE_STEP)
-    change(clock, 1 - clock_on, WRITE_STEP)
+    if cell.next_bit(now) != state.iq:
+        raise CellError(f"{cell.source}: data {cell.storage.data!r} is not {state.iq} with every "
+                        f"data pin at {state.iq}")
+    change(strobe, active, WRITE_STEP)
+    change(strobe, 1 - active, WRITE_STEP)
 
     # move the rest to the state's levels one at a time, clock first and data last, then hold
     t += WRITE_STEP - FINAL_STEP
-    others = [p for p in cell.inputs if p != clock and p not in cell.data]
-    for pin in [clock, *others, *cell.data]:
+    others = [p for p in cell.inputs if p != strobe and p not in cell.data]
+    for pin in [strobe, *others, *cell.data]:
         change(pin, state.level(pin), FINAL_STEP)
     return Sequence(start, tuple(events), t)

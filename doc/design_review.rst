@@ -38,7 +38,10 @@ first review, rows C1 to C3 the second. A case whose fix is not built yet names 
      - medium
      - Evaluate every output by its function. An ambiguous or unmatched shipped state is a
        finding, and fewer than 3 pairs fails naming the cell.
-     - Not built yet (``part:kit-comparison``, ``culm:liberty:sg13g2_slgcp_1/*/present``).
+     - ``tests/test_states.py::test_shipped_clock_gate_whens_by_output_function`` evaluates the
+       kit's six slgcp_1 when strings on the project's states with GCLK = CLK & IQ. Four match one
+       state each and two match two states each. The median and the rule of 3 pairs are not
+       built yet (``part:kit-comparison``).
    * - R4
      - The library-against-direct check had no direct point at any written corner, so a swapped
        state would pass.
@@ -62,13 +65,22 @@ first review, rows C1 to C3 the second. A case whose fix is not built yet names 
      - Name the stored bit through Q for flip-flops and latches, through CLK and GCLK for the
        clock gate.
      - ``tests/test_states.py`` (``test_when_strings_name_the_bit_through_q``,
-       ``test_when_strings_partition_the_space``). Probe ``sta/tied_reset_probe.tcl`` reads the
-       state ``!CLK & D & RESET_B & Q`` (586.1048 pW) exactly.
+       ``test_when_strings_partition_the_space``, ``test_when_strings_partition_each_cell`` for
+       the five built cells). ``tests/test_clock_gate_when.py``: OpenSTA with CLK high, GATE and
+       SCE low and GCLK at duty 1 reads the value of the state whose stored enable is 1, at duty
+       0 that of the other, and the library with GCLK and !GCLK swapped fails the check. Fault
+       ``gclk_swap``. Probe ``sta/tied_reset_probe.tcl`` reads the state
+       ``!CLK & D & RESET_B & Q`` (586.1048 pW) exactly.
    * - R7
      - Yosys selected no integrated clock gate for slgcp_1 written as a plain latch.
      - medium
      - Write ``clock_gating_integrated_cell`` and the ``clock_gate_*_pin`` attributes.
-     - Not built yet (``culm:liberty:sg13g2_slgcp_1/*/present``, ``part:design-check``).
+     - ``tests/test_mapping.py``: with the written library, ``clockgate -liberty`` selects
+       sg13g2_slgcp_1 for a gated register and no ``$_`` cell remains, ``dfflibmap`` maps a
+       positive-level latch to sg13g2_dlhq_1, and the same library without the attributes
+       selects no clock gate and leaves ``$_MUX_`` cells.
+       ``tests/test_liberty.py::test_clock_gate_attributes_written``. The design check is not
+       built yet (``part:design-check``).
    * - R8
      - The talk's A·V^B element alone reads a two-high off stack 40 to 81 % low.
      - high
@@ -80,8 +92,8 @@ first review, rows C1 to C3 the second. A case whose fix is not built yet names 
        against 395.5133 pA. Each chain table against a fresh sweep, QA run 20261222T1826Z-b1a3bf3: -0.11 % at
        mos_tt, -0.03 % at mos_ff. At mos_ss a three-high NMOS chain misses by -72.38 % at
        -34 °C on a current of 0.57 aA (``figure:term-chain/mos_ss``), while every state passes
-       the gate. The form valid down to 0 V is not built (``part:floating-nodes``), and neither
-       flip-flop has a floating node outside a chain.
+       the gate. The form valid down to 0 V is not built (``part:floating-nodes``), and no
+       built cell has a floating node outside a chain.
    * - R9
      - A node passed by a device of the wrong type sits a threshold off its rail. Set to the rail,
        its neighbour reads 14 to 18 % high.

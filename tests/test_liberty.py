@@ -158,3 +158,52 @@ def test_read_leakage_refuses(tmp_path):
     twice.write_text(text.replace('"!CLK & !D & RESET_B & Q"', '"!CLK & !D & RESET_B & !Q"'))
     with pytest.raises(LibertyError, match="given twice"):
         read_leakage(twice, CELL)
+
+
+def made_up_values(cell) -> dict[int, float]:
+    # give state k a made-up 100 + k pW
+    return {s.index: (100 + s.index) * 1e-12 for s in enumerate_states(cell)}
+
+
+@pytest.mark.parametrize("name, group", [
+    ("sg13g2_dlhq_1", ['latch (IQ,IQN) {', 'enable : "GATE";', 'data_in : "D";', '}']),
+    ("sg13g2_dllrq_1", ['latch (IQ,IQN) {', 'enable : "!GATE_N";', 'data_in : "D";',
+                        'clear : "!RESET_B";', '}']),
+    ("sg13g2_slgcp_1", ['latch (IQ,IQN) {', 'enable : "!CLK";', 'data_in : "GATE | SCE";', '}']),
+])
+def test_latch_group_written(tmp_path, name, group):
+    cell = load_cell(name)
+    print(f"\nwriting {name}")
+    path = write_cell_library(tmp_path / f"{name}.lib", HEADER, CORNER,
+                              f"Test case: made-up values for {name}.", cell, made_up_values(cell), AREA)
+    text = path.read_text()
+    parse_liberty(text)
+    lines = [line.strip() for line in text.splitlines()]
+    start = lines.index(group[0])
+    assert lines[start:start + len(group)] == group
+    assert "ff (" not in text
+    whens = read_leakage(path, name)
+    assert list(whens) == [when_string(cell, s) for s in enumerate_states(cell)]
+    assert not any(re.search(r"\bIQN?\b", w) for w in whens)
+
+
+def test_clock_gate_attributes_written(tmp_path):
+    cell = load_cell("sg13g2_slgcp_1")
+    path = write_cell_library(tmp_path / "slgcp.lib", HEADER, CORNER, "Test case: made-up values.",
+                              cell, made_up_values(cell), AREA)
+    (group,) = parse_liberty(path.read_text()).get_groups("cell")
+    assert str(group.get_attributes("clock_gating_integrated_cell")[0]).strip('"') == "latch_posedge_precontrol"
+    roles = {}
+    for pin in group.get_groups("pin"):
+        for role in ("clock", "enable", "test", "out"):
+            if pin.get_attributes(f"clock_gate_{role}_pin"):
+                roles[role] = str(pin.args[0])
+    assert roles == {"clock": "CLK", "enable": "GATE", "test": "SCE", "out": "GCLK"}
+    (gclk,) = [p for p in group.get_groups("pin") if str(p.args[0]) == "GCLK"]
+    assert str(gclk.get_attributes("function")[0]).strip('"') == "CLK & IQ"
+
+    # no clock gate attribute on a latch
+    text = write_cell_library(tmp_path / "dlhq.lib", HEADER, CORNER, "Test case: made-up values.",
+                              load_cell("sg13g2_dlhq_1"), made_up_values(load_cell("sg13g2_dlhq_1")),
+                              AREA).read_text()
+    assert "clock_gat" not in text

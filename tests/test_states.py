@@ -136,3 +136,179 @@ def test_missing_or_garbled_cell_fails():
     # a clear that reads two pins, a form the write sequence does not know
     with pytest.raises(CellError, match="not one pin"):
         load_cell("states_bad_clear", CASES)
+
+
+# ---------------------------------------------------------------------------------------------
+# latches and the clock gate
+
+# Give each cell's state count and the space its when strings partition: its inputs and the
+# output that names the stored bit.
+RELEASE = {
+    "sg13g2_dfrbp_1": (12, ("CLK", "D", "RESET_B", "Q")),
+    "sg13g2_dfrbp_2": (12, ("CLK", "D", "RESET_B", "Q")),
+    "sg13g2_dlhq_1": (6, ("D", "GATE", "Q")),
+    "sg13g2_dllrq_1": (10, ("D", "GATE_N", "RESET_B", "Q")),
+    "sg13g2_slgcp_1": (12, ("CLK", "GATE", "SCE", "GCLK")),
+}
+
+
+@pytest.mark.parametrize("name", RELEASE)
+def test_when_strings_partition_each_cell(name):
+    count, space = RELEASE[name]
+    cell = load_cell(name)
+    states = enumerate_states(cell)
+    whens = [when_string(cell, s) for s in states]
+    print(f"\n{name}: {len(states)} states")
+    assert len(states) == count and len(set(whens)) == count
+    assert partition_faults(whens, space) == []
+    for s in states:
+        assert "IQ" not in logic.names(whens[s.index]) and "IQN" not in logic.names(whens[s.index])
+        assert (cell.stored_pin in logic.names(whens[s.index])) == s.iq_free, s.label
+
+
+@pytest.mark.parametrize("name", RELEASE)
+def test_every_state_stores_its_bit(name):
+    # Replay each write sequence on the cell's function: a strobe at its active level with clear
+    # inactive loads the data, clear forces 0, and an ff's clock loads only on its edge.
+    cell = load_cell(name)
+    strobe, active = cell.strobe
+    clear = cell.clear
+    for s in enumerate_states(cell):
+        seq = write_sequence(cell, s)
+        level, bit = dict(seq.start), None
+        for _, pin, v in [(0.0, None, None), *seq.events]:
+            if pin is not None:
+                edge = pin == strobe and v == active
+                level[pin] = v
+            else:
+                edge = False
+            if clear and level[clear[0]] == clear[1]:
+                bit = 0
+            elif (cell.storage.group == "latch" and level[strobe] == active) or edge:
+                bit = cell.next_bit(level)
+        assert {p: seq.level_at_end(p) for p in cell.inputs} == dict(s.inputs), s.label
+        assert bit == s.iq, s.label
+
+
+def test_latch_states():
+    cell = load_cell("sg13g2_dlhq_1")
+    states = enumerate_states(cell)
+    open_ = [s for s in states if s.level("GATE") == 1]
+    assert [(s.level("D"), s.iq, s.iq_free) for s in open_] == [(0, 0, False), (1, 1, False)]
+    assert [when_string(cell, s) for s in open_] == ["!D & GATE", "D & GATE"]
+    assert sum(s.iq_free for s in states) == 4
+
+    # clear before transparency: RESET_B low forces 0 with the latch open and D = 1
+    cell = load_cell("sg13g2_dllrq_1")
+    states = enumerate_states(cell)
+    cleared = [s for s in states if s.level("RESET_B") == 0]
+    assert len(cleared) == 4 and all(s.iq == 0 and not s.iq_free for s in cleared)
+    (s,) = [s for s in states if dict(s.inputs) == {"D": 1, "GATE_N": 0, "RESET_B": 1}]
+    assert (s.iq, s.iq_free, when_string(cell, s)) == (1, False, "D & !GATE_N & RESET_B")
+    assert write_sequence(cell, s).start == {"D": 0, "GATE_N": 1, "RESET_B": 0}
+
+
+def test_clock_gate_states():
+    cell = load_cell("sg13g2_slgcp_1")
+    states = enumerate_states(cell)
+    low = [s for s in states if s.level("CLK") == 0]
+    assert [(s.level("GATE"), s.level("SCE"), s.iq) for s in low] == [(0, 0, 0), (0, 1, 1), (1, 0, 1), (1, 1, 1)]
+    assert not any(s.iq_free for s in low)
+    high = [s for s in states if s.level("CLK") == 1]
+    assert len(high) == 8 and all(s.iq_free for s in high)
+
+    # check GCLK follows CLK & IQ and names the bit while CLK is high
+    assert when_string(cell, states[5]) == "CLK & !GATE & !SCE & GCLK" and states[5].iq == 1
+    assert when_string(cell, states[4]) == "CLK & !GATE & !SCE & !GCLK" and states[4].iq == 0
+    assert pin_values(cell, states[5])["GCLK"] == 1 and pin_values(cell, states[4])["GCLK"] == 0
+    assert all(pin_values(cell, s)["GCLK"] == 0 for s in low)
+    assert write_sequence(cell, states[5]).start == {"CLK": 1, "GATE": 0, "SCE": 0}
+
+
+def write_case(tmp_path, name, text):
+    (tmp_path / f"{name}.toml").write_text(f'name = "{name}"\n' + text)
+    return tmp_path
+
+
+GATE_PINS = '''
+[[pin]]
+name = "CLK"
+direction = "input"
+clock = true
+clock_gate = "clock"
+
+[[pin]]
+name = "GATE"
+direction = "input"
+clock_gate = "enable"
+
+[[pin]]
+name = "SCE"
+direction = "input"
+clock_gate = "test"
+
+[[pin]]
+name = "GCLK"
+direction = "output"
+function = "{function}"
+clock_gate = "{out}"
+
+[latch]
+variables = ["IQ", "IQN"]
+enable = "{enable}"
+data_in = "GATE | SCE"
+'''
+
+
+@pytest.mark.parametrize("kind, function, out, enable, match", [
+    ("clock_gate", "CLK & IQ", "out", "!CLK", None),
+    ("clock_gate", "CLK | IQ", "out", "!CLK", "is not CLK & IQ"),
+    ("clock_gate", "CLK & IQ", "test", "!CLK", "2 pins have clock_gate = 'test'"),
+    ("clock_gate", "CLK & IQ", "out", "CLK", "open while CLK is low"),
+    ("latch", "CLK & IQ", "out", "!CLK", "clock gate attributes on a cell of kind latch"),
+    ("counter", "CLK & IQ", "out", "!CLK", "kind 'counter' is not one of"),
+])
+def test_clock_gate_description_refused(tmp_path, kind, function, out, enable, match):
+    head = f'kind = "{kind}"\nclock_gating_integrated_cell = "latch_posedge_precontrol"\nstored_pin = "GCLK"\n'
+    folder = write_case(tmp_path, "case_gate", head + GATE_PINS.format(function=function, out=out, enable=enable))
+    if match is None:
+        assert load_cell("case_gate", folder).gating == "latch_posedge_precontrol"
+        return
+    with pytest.raises(CellError, match=match):
+        load_cell("case_gate", folder)
+
+
+def test_stored_pin_that_misses_the_bit_fails(tmp_path):
+    # Q_N as the stored pin would name the bit upside down in every when string
+    text = ('kind = "latch"\nstored_pin = "Q_N"\n[[pin]]\nname = "D"\ndirection = "input"\n'
+            '[[pin]]\nname = "GATE"\ndirection = "input"\n[[pin]]\nname = "Q_N"\ndirection = "output"\n'
+            'function = "IQN"\n[latch]\nvariables = ["IQ", "IQN"]\nenable = "GATE"\ndata_in = "D"\n')
+    cell = load_cell("case_latch", write_case(tmp_path, "case_latch", text))
+    with pytest.raises(CellError, match="does not carry IQ"):
+        enumerate_states(cell)
+
+
+def test_latch_with_an_ff_group_fails(tmp_path):
+    text = ('kind = "latch"\nstored_pin = "Q"\n[[pin]]\nname = "D"\ndirection = "input"\n'
+            '[[pin]]\nname = "Q"\ndirection = "output"\nfunction = "IQ"\n'
+            '[ff]\nvariables = ["IQ", "IQN"]\nclocked_on = "D"\nnext_state = "D"\n')
+    with pytest.raises(CellError, match=r"has no \[ff\] group"):
+        load_cell("case_latch", write_case(tmp_path, "case_latch", text))
+
+
+def test_shipped_clock_gate_whens_by_output_function():
+    # Evaluate the kit's own slgcp_1 when strings on the project's states, every output by its
+    # function (GCLK = CLK & IQ). Four match one state each; two match two states each, which
+    # makes them findings for a comparison, not pairs.
+    from culm import kit
+    from culm.header import shipped_liberty
+    from culm.liberty import read_leakage
+
+    cell = load_cell("sg13g2_slgcp_1")
+    states = enumerate_states(cell)
+    shipped = read_leakage(shipped_liberty("typ_1p20V_25C", kit.kit_root()), cell.name)
+    print(f"\nshipped sg13g2_slgcp_1 when strings: {list(shipped)}")
+    matches = {w: [s.index for s in states if logic.evaluate(w, pin_values(cell, s))] for w in shipped}
+    assert sorted(len(m) for m in matches.values()) == [1, 1, 1, 1, 2, 2]
+    assert matches["CLK&GATE&SCE&GCLK"] == [11] and matches["!CLK&GATE&SCE&!GCLK"] == [3]
+    assert matches["!GATE&!SCE&!GCLK"] == [0, 4]

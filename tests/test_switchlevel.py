@@ -6,7 +6,8 @@ import pytest
 from culm import kit
 from culm.cells import load_cell
 from culm.reference import run_reference
-from culm.states import enumerate_states, when_string
+from culm.grids import CELLS
+from culm.states import enumerate_states, pin_values, when_string
 from culm.switchlevel import SwitchLevelError, resolve
 
 CELL = "sg13g2_dfrbp_1"
@@ -25,16 +26,24 @@ def subckt():
 
 
 @pytest.fixture(scope="module")
-def settled(subckt, tmp_path_factory):
-    nets = subckt.internal_nets
-    print(f"\nngspice: every state of {CELL} at tt, {VDD} V, 25 degC with {len(nets)} internal nets")
-    res = run_reference(CELL, "tt", [(VDD, 25.0)], tmp_path_factory.mktemp("nodes"), nodes=nets)
-    return {p["state"]: {**p["nodes"], **p["outputs"]} for p in res["points"]}
+def settled_cells(tmp_path_factory):
+    """Per built cell, each state's settled net voltages at tt, 1.2 V, 25 degC."""
+    out = {}
+    for name in CELLS:
+        nets = kit.read_subckt(name, kit.netlist_path(kit.kit_root())).internal_nets
+        print(f"\nngspice: every state of {name} at tt, {VDD} V, 25 degC with {len(nets)} internal nets")
+        res = run_reference(name, "tt", [(VDD, 25.0)], tmp_path_factory.mktemp("nodes"), nodes=nets)
+        out[name] = {p["state"]: {**p["nodes"], **p["outputs"]} for p in res["points"]}
+    return out
 
 
-def test_levels_against_settled_voltages(cell, subckt, settled):
+@pytest.mark.parametrize("name", CELLS)
+def test_levels_against_settled_voltages(name, settled_cells):
+    cell = load_cell(name)
+    subckt = kit.read_subckt(name, kit.netlist_path(kit.kit_root()))
+    settled = settled_cells[name]
     states = enumerate_states(cell)
-    assert len(states) == len(settled) == 12
+    assert len(states) == len(settled)
     misses, weak = [], []
     for state in states:
         got = resolve(cell, subckt, state)
@@ -44,12 +53,16 @@ def test_levels_against_settled_voltages(cell, subckt, settled):
                 misses.append((when_string(cell, state), net, level, volts))
             if kind != "strong":
                 weak.append(f"{when_string(cell, state)}: {net} {kind} {level} at {volts:.3f} V")
-    print("\n" + "\n".join(weak))
+    print(f"\n{name}:\n" + "\n".join(weak))
     assert misses == []
 
 
-def test_weak_nodes_sit_a_threshold_off_the_rail(cell, subckt, settled):
+@pytest.mark.parametrize("name", CELLS)
+def test_weak_nodes_sit_a_threshold_off_the_rail(name, settled_cells):
     # a PMOS passing VSS leaves about 0.2 V, an NMOS passing VDD about 1.03 V
+    cell = load_cell(name)
+    subckt = kit.read_subckt(name, kit.netlist_path(kit.kit_root()))
+    settled = settled_cells[name]
     seen = 0
     for state in enumerate_states(cell):
         got = resolve(cell, subckt, state)
@@ -60,14 +73,20 @@ def test_weak_nodes_sit_a_threshold_off_the_rail(cell, subckt, settled):
             offset = volts if got.levels[net] == 0 else VDD - volts
             assert 0.1 < offset < 0.3, (when_string(cell, state), net, volts)
             seen += 1
-    assert seen >= 12
+    print(f"\n{name}: {seen} weak nodes a threshold off their rail")
+    assert seen >= len(enumerate_states(cell))
 
 
-def test_outputs_follow_the_stored_bit(cell, subckt):
+@pytest.mark.parametrize("name", CELLS)
+def test_outputs_follow_the_stored_bit(name):
+    cell = load_cell(name)
+    subckt = kit.read_subckt(name, kit.netlist_path(kit.kit_root()))
     for state in enumerate_states(cell):
         got = resolve(cell, subckt, state)
-        assert (got.levels["Q"], got.levels["Q_N"]) == (state.iq, 1 - state.iq)
-        assert got.strength["Q"] == got.strength["Q_N"] == "strong"
+        want = pin_values(cell, state)
+        for pin in cell.outputs:
+            assert got.levels[pin.name] == want[pin.name], (when_string(cell, state), pin.name)
+            assert got.strength[pin.name] == "strong"
 
 
 def test_undetermined_gate_is_named(cell, subckt):

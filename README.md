@@ -14,11 +14,28 @@ all sources. That is the
 supply times its current plus each driven input's voltage times its current. The library gives
 each state as one `leakage_power` group, with `related_pg_pin : VDD`.
 
+The stored bit IQ is free while nothing sets it. Clear sets it to 0, and an open latch sets it
+to its data. Where it is set, it drops out of the state.
+
+| cell | kind | Liberty group | the bit is set | states |
+|---|---|---|---|---|
+| sg13g2_dfrbp_1, sg13g2_dfrbp_2 | flip-flop | `ff`, clocked_on `CLK`, next_state `D`, clear `!RESET_B` | to 0 while RESET_B is low | 12 |
+| sg13g2_dlhq_1 | latch, open while GATE is high | `latch`, enable `GATE`, data_in `D` | to D while GATE is high | 6 |
+| sg13g2_dllrq_1 | latch, open while GATE_N is low | `latch`, enable `!GATE_N`, data_in `D`, clear `!RESET_B` | to 0 while RESET_B is low, else to D while GATE_N is low | 10 |
+| sg13g2_slgcp_1 | integrated clock gate, GCLK = CLK & IQ | `latch`, enable `!CLK`, data_in `GATE \| SCE` | to GATE \| SCE while CLK is low | 12 |
+
 A `when` string names the input pins and, where the stored bit is free, the bit through the
-output that carries it (`Q`, whose function is `IQ`). Example: `"!CLK & D & RESET_B & Q"`.
-Culm does not name `IQ` in a when string, because OpenSTA 3.1's report_power counts both IQ
-states whenever the stored bit is 0. The when strings of a cell partition its input space
+output that carries it. That is `Q` (function `IQ`) for the flip-flops and latches, and `GCLK`
+for the clock gate, whose bit is free only while CLK is high, where GCLK equals IQ. Examples:
+`"!CLK & D & RESET_B & Q"` and `"CLK & !GATE & !SCE & GCLK"`. Culm does not name `IQ` in a
+when string, because OpenSTA 3.1's report_power counts both IQ states whenever the stored bit is
+0. The when strings of a cell partition the space of its input pins and that output
 completely, since OpenSTA charges any uncovered share at cell_leakage_power.
+
+The clock gate carries `clock_gating_integrated_cell : "latch_posedge_precontrol"` and the
+pin attributes `clock_gate_clock_pin` (CLK), `clock_gate_enable_pin` (GATE),
+`clock_gate_test_pin` (SCE) and `clock_gate_out_pin` (GCLK). Without them Yosys's
+`clockgate -liberty` selects no clock gate from the library.
 
 The library's units, operating conditions and cell_leakage_power rule come from the kit's own
 shipped Liberty file of the same corner. The rule is inferred from the shipped cells that have
@@ -76,7 +93,7 @@ converge, lands outside the rails or uses an element outside its fitted range is
 The state's power is the supply times the current that leaves the high rail and the high
 inputs, as for the direct runs. A floating node that no chain covers, one that touches three or
 more channels or drives a gate, stops the surrogate with an error that names it. The element form
-for such a node is not built yet (`part:floating-nodes`), and neither flip-flop has such a node.
+for such a node is not built yet (`part:floating-nodes`), and no built cell has such a node.
 
 | sweep setting | value |
 |---|---|
@@ -91,9 +108,9 @@ for such a node is not built yet (`part:floating-nodes`), and neither flip-flop 
 
 | item | built | source of the values |
 |---|---|---|
-| sg13g2_dfrbp_1 and sg13g2_dfrbp_2 | yes | the surrogate, held against direct runs |
+| sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1 | yes | the surrogate, held against direct runs |
 | kit corners typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C, typ_1p50V_25C, slow_1p35V_125C, fast_1p65V_m40C | yes | the surrogate at mos_tt, mos_ss and mos_ff |
-| sg13g2_sdfbbp_1, sg13g2_dllrq_1, sg13g2_dlhq_1, sg13g2_slgcp_1 | no | |
+| sg13g2_sdfbbp_1 | no | |
 | the process corners sf and fs | no | |
 
 Everything not built, and every figure not met, stands as a row in `signoff/pending`.
@@ -131,8 +148,8 @@ how many points are done out of the points to run. Then, as you need them:
 
 `signoff` is a tool the project needs. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. It is
-not a sign-off. Today the verdict is OPEN, because four release cells are not built and signoff's
-liberty `present` items fail for them.
+not a sign-off. Today the verdict is OPEN, because the release cell sg13g2_sdfbbp_1 is not built and signoff's
+liberty `present` items fail for it.
 
 The sign-off configuration is `signoff/culm.toml`. It includes `signoff/culm.limits.toml`, a
 locked copy of the specification's part (the kit, its six corners and the six release cells),
@@ -210,13 +227,17 @@ voltage at the end, which the QA compares with the surrogate's weak nodes.
 A point is settled when the static power at the end and at half the time differ by at most
 0.1 % or 0.01 pW. A point that is not settled runs again with a transient ten times longer, at
 most twice. A point that still does not settle is an error named by cell, state, corner, V and
-T. Each output must end within 10 % of the supply of its expected level, or the run fails. A
+T. `tests/test_settle.py` runs the slowest latch state, sg13g2_dllrq_1
+`!D & !GATE_N & !RESET_B` at mos_ss, 1.08 V and -40 °C. It must settle at 10 ms, and a run
+from a 5 µs transient must still fail after both reruns. Each output must end within 10 % of
+the supply of its expected level, or the run fails. A
 failed ngspice run, a missing result line or a line that does not parse is an error. No value
 is ever defaulted.
 
-The write sequence for a state starts with clear active. It releases clear, sets D to the bit,
-pulses the clock, then sets the remaining inputs to the state's levels one at a time, clock
-first and data last.
+The write sequence for a state starts with clear active and the clock or enable inactive. It
+releases clear, sets every data pin to the bit, pulses the clock or opens and closes the latch,
+then sets the remaining inputs to the state's levels one at a time, clock or enable first and
+data last. The clock gate's data pins are GATE and SCE, and its latch opens while CLK is low.
 
 ## Special cases
 
@@ -263,7 +284,7 @@ fails on an unknown key and on any gate key (`gate:unseen-points`, `gate:kit-med
 |---|---|
 | cell list, SPICE netlist, LEF, shipped Liberty | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/` |
 | `.spiceinit`, `cornerMOSlv.lib` | `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/` |
-| pins, functions and the `ff` group | `cells/<cell>.toml`, written from the kit's Verilog model |
+| pins, functions, the `ff` or `latch` group and the clock-gate attributes | `cells/<cell>.toml`, written from the kit's Verilog model |
 | deck template of the reference runs | `decks/cell_states.sp` |
 
 Every run sets `PDK=ihp-sg13g2` itself. Nothing of the kit is copied into the repository.
