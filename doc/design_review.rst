@@ -89,18 +89,20 @@ first review, rows C1 to C3 the second. A case whose fix is not built yet names 
      - ``tests/test_surrogate.py::test_two_high_stack_within_one_percent``, which prints both
        figures on every run. At mos_tt and 1.2 V it read NMOS 2.1371 against 2.1431 pA at 25 °C
        and 139.2259 against 139.2269 pA at 125 °C, PMOS 5.7457 against 5.7602 pA and 395.5238
-       against 395.5133 pA. Each chain table against a fresh sweep, QA run 20261222T1826Z-b1a3bf3: -0.11 % at
-       mos_tt, -0.03 % at mos_ff. At mos_ss a three-high NMOS chain misses by -72.38 % at
-       -34 °C on a current of 0.57 aA (``figure:term-chain/mos_ss``), while every state passes
-       the gate. The form valid down to 0 V is not built (``part:floating-nodes``), and no
+       against 395.5133 pA. Each chain table against a fresh sweep, QA run 20261222T2023Z-2d040ce: -0.09 % at
+       mos_tt, -0.03 % at mos_ff. At mos_ss a two-high NMOS chain misses by +37.28 % at
+       -34 °C on a current of 11 aA (``figure:term-chain/mos_ss``), while every state passes
+       the gate. The review's case, dllrq_1 ``!D & GATE_N & !RESET_B``, passes the gate at
+       every unseen point, worst -0.23 % at mos_ff, -0.16 % at mos_ss and -0.20 % at mos_tt. The form valid down to 0 V is not built (``part:floating-nodes``), and no
        built cell has a floating node outside a chain.
    * - R9
      - A node passed by a device of the wrong type sits a threshold off its rail. Set to the rail,
        its neighbour reads 14 to 18 % high.
      - medium
      - Mark such groups weak and solve them as unknowns with a near-threshold element.
-     - ``tests/test_switchlevel.py`` (levels against the settled voltages of all 12 states, weak
-       nodes 0.19 V and 1.03 V at 1.2 V, 25 °C), ``tests/test_surrogate.py``,
+     - ``tests/test_switchlevel.py`` (levels against the settled voltages of every state of the
+       five built cells, weak nodes 0.19 V and 1.03 V at 1.2 V, 25 °C, among them dlhq_1 net4 and
+       dllrq_1 net92), ``tests/test_surrogate.py``,
        ``tests/test_terms.py::test_weak_node_sensitivity_by_finite_difference``. QA run 20261222T1826Z-b1a3bf3,
        both flip-flops over the unseen grid: worst weak node -0.39 mV at mos_tt, +1.48 mV at
        mos_ss and -0.47 mV at mos_ff against the transistor level, which moves the leakage it

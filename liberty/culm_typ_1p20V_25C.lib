@@ -1,5 +1,5 @@
-/* Generated file, not to be edited: written by `culm merge --corner typ_1p20V_25C --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2` (culm.liberty.merge)
-   from 2 per-cell file(s); 2 cell(s) written. */
+/* Generated file, not to be edited: written by `culm merge --corner typ_1p20V_25C --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_slgcp_1` (culm.liberty.merge)
+   from 5 per-cell file(s); 5 cell(s) written. */
 library (culm_typ_1p20V_25C) {
   /* Culm state-dependent leakage models at typ_1p20V_25C. Each cell's comment names the source of its values. */
   delay_model : table_lookup;
@@ -21,7 +21,7 @@ library (culm_typ_1p20V_25C) {
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
   cell (sg13g2_dfrbp_1) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261222T1822Z-b1a3bf3; written in run 20261222T1822Z-b1a3bf3. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261222T2016Z-2d040ce; written in run 20261222T2016Z-2d040ce. */
     area : 52.6176;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -33,9 +33,9 @@ library (culm_typ_1p20V_25C) {
     }
     cell_leakage_power : 527.8430;
     ff (IQ,IQN) {
-      clear : "!RESET_B";
       clocked_on : "CLK";
       next_state : "D";
+      clear : "!RESET_B";
     }
     leakage_power () {
       when : "!CLK & !D & !RESET_B";
@@ -127,7 +127,7 @@ library (culm_typ_1p20V_25C) {
     }
   }
   cell (sg13g2_dfrbp_2) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261222T1822Z-b1a3bf3; written in run 20261222T1822Z-b1a3bf3. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261222T2016Z-2d040ce; written in run 20261222T2016Z-2d040ce. */
     area : 54.432;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -139,9 +139,9 @@ library (culm_typ_1p20V_25C) {
     }
     cell_leakage_power : 641.3068;
     ff (IQ,IQN) {
-      clear : "!RESET_B";
       clocked_on : "CLK";
       next_state : "D";
+      clear : "!RESET_B";
     }
     leakage_power () {
       when : "!CLK & !D & !RESET_B";
@@ -160,7 +160,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & D & !RESET_B";
-      value : 567.9631;
+      value : 567.9632;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -175,7 +175,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & !D & !RESET_B";
-      value : 568.2657;
+      value : 568.2658;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -190,7 +190,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & D & !RESET_B";
-      value : 567.2880;
+      value : 567.2881;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -228,6 +228,264 @@ library (culm_typ_1p20V_25C) {
     pin (Q_N) {
       direction : output;
       function : "IQN";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+  }
+  cell (sg13g2_dlhq_1) {
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261222T2016Z-2d040ce; written in run 20261222T2016Z-2d040ce. */
+    area : 30.8448;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    cell_leakage_power : 346.9806;
+    latch (IQ,IQN) {
+      enable : "GATE";
+      data_in : "D";
+    }
+    leakage_power () {
+      when : "!D & !GATE & !Q";
+      value : 332.5903;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D & !GATE & Q";
+      value : 317.5096;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D & GATE";
+      value : 360.5818;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D & !GATE & !Q";
+      value : 395.0349;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D & !GATE & Q";
+      value : 328.7843;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D & GATE";
+      value : 347.3830;
+      related_pg_pin : VDD;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (GATE) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+  }
+  cell (sg13g2_dllrq_1) {
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261222T2016Z-2d040ce; written in run 20261222T2016Z-2d040ce. */
+    area : 29.0304;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    cell_leakage_power : 376.4807;
+    latch (IQ,IQN) {
+      enable : "!GATE_N";
+      data_in : "D";
+      clear : "!RESET_B";
+    }
+    leakage_power () {
+      when : "!D & !GATE_N & !RESET_B";
+      value : 353.7861;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D & !GATE_N & RESET_B";
+      value : 374.0488;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D & GATE_N & !RESET_B";
+      value : 329.9812;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D & GATE_N & RESET_B & !Q";
+      value : 350.2440;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D & GATE_N & RESET_B & Q";
+      value : 379.9679;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D & !GATE_N & !RESET_B";
+      value : 350.8514;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D & !GATE_N & RESET_B";
+      value : 414.4305;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D & GATE_N & !RESET_B";
+      value : 396.6125;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D & GATE_N & RESET_B & !Q";
+      value : 416.8752;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D & GATE_N & RESET_B & Q";
+      value : 398.0090;
+      related_pg_pin : VDD;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (GATE_N) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (RESET_B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+  }
+  cell (sg13g2_slgcp_1) {
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261222T2016Z-2d040ce; written in run 20261222T2016Z-2d040ce. */
+    area : 30.8448;
+    clock_gating_integrated_cell : "latch_posedge_precontrol";
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    cell_leakage_power : 406.1880;
+    latch (IQ,IQN) {
+      enable : "!CLK";
+      data_in : "GATE | SCE";
+    }
+    leakage_power () {
+      when : "!CLK & !GATE & !SCE";
+      value : 379.2018;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !GATE & SCE";
+      value : 340.2763;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & GATE & !SCE";
+      value : 362.9911;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & GATE & SCE";
+      value : 332.2897;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !GATE & !SCE & !GCLK";
+      value : 394.4783;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !GATE & !SCE & GCLK";
+      value : 469.3305;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !GATE & SCE & !GCLK";
+      value : 445.7091;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !GATE & SCE & GCLK";
+      value : 409.7017;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & GATE & !SCE & !GCLK";
+      value : 468.4239;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & GATE & !SCE & GCLK";
+      value : 432.4165;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & GATE & SCE & !GCLK";
+      value : 437.7225;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & GATE & SCE & GCLK";
+      value : 401.7151;
+      related_pg_pin : VDD;
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      clock_gate_clock_pin : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (GATE) {
+      direction : input;
+      clock_gate_enable_pin : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (SCE) {
+      direction : input;
+      clock_gate_test_pin : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (GCLK) {
+      direction : output;
+      clock_gate_out_pin : true;
+      function : "CLK & IQ";
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }

@@ -312,3 +312,30 @@ def test_shipped_clock_gate_whens_by_output_function():
     assert sorted(len(m) for m in matches.values()) == [1, 1, 1, 1, 2, 2]
     assert matches["CLK&GATE&SCE&GCLK"] == [11] and matches["!CLK&GATE&SCE&!GCLK"] == [3]
     assert matches["!GATE&!SCE&!GCLK"] == [0, 4]
+
+
+LATCH_CASE = ('kind = "latch"\nstored_pin = "Q"\n[[pin]]\nname = "D"\ndirection = "input"\n'
+              '[[pin]]\nname = "E"\ndirection = "input"\n[[pin]]\nname = "GATE"\ndirection = "input"\n'
+              '[[pin]]\nname = "Q"\ndirection = "output"\nfunction = "{function}"\n'
+              '[latch]\nvariables = ["IQ", "IQN"]\nenable = "GATE"\ndata_in = "{data}"\n')
+
+
+def test_data_that_no_write_can_set_fails(tmp_path):
+    # D & !E is 0 with both data pins at 1, so the write cannot store a 1
+    folder = write_case(tmp_path, "case_latch", LATCH_CASE.format(function="IQ", data="D & !E"))
+    cell = load_cell("case_latch", folder)
+    (one,) = [s for s in enumerate_states(cell) if s.iq_free and s.iq == 1 and s.level("D") == 0
+              and s.level("E") == 0]
+    with pytest.raises(CellError, match="is not 1 with every data pin at 1"):
+        write_sequence(cell, one)
+
+
+@pytest.mark.parametrize("function, data, match", [
+    ("IQ & X", "D", "reads X, which is no input pin"),
+    ("IQ", "D | X", "reads a name that is no input pin"),
+    ("IQ &", "D", "output Q"),
+])
+def test_unknown_names_fail(tmp_path, function, data, match):
+    folder = write_case(tmp_path, "case_latch", LATCH_CASE.format(function=function, data=data))
+    with pytest.raises(CellError, match=match):
+        load_cell("case_latch", folder)

@@ -113,6 +113,11 @@ for such a node is not built yet (`part:floating-nodes`), and no built cell has 
 | sg13g2_sdfbbp_1 | no | |
 | the process corners sf and fs | no | |
 
+In QA run 20261222T2023Z-2d040ce, every state of the five built cells passed the accuracy gate
+at all 28 unseen points at mos_tt, mos_ss and mos_ff (4368 items, worst -0.24 %), and every
+written value lay within 0.2 % of its direct run at the six kit corners. The short report is
+`reports/20261222T2023Z-2d040ce.md`.
+
 Everything not built, and every figure not met, stands as a row in `signoff/pending`.
 
 ## Set-up
