@@ -155,7 +155,7 @@ def load_cell(name: str, cells_dir: Path = CELLS_DIR) -> Cell:
 
 
 def _check_outputs(cell: Cell) -> None:
-    # evaluate each output on every input level and stored bit
+    # check each output reads only input pins and variables
     known = set(cell.inputs) | set(cell.storage.variables)
     for pin in cell.outputs:
         if not pin.function:
@@ -190,8 +190,13 @@ def _check_gating(cell: Cell) -> None:
     if by_role["out"].direction != "output" or any(by_role[r].direction != "input" for r in GATE_ROLES[:3]):
         raise CellError(f"{cell.source}: clock_gate out must be an output and the others inputs")
 
-    # Check the gated clock follows the clock while the latch holds 1 and stays low otherwise.
+    # check the clock pin opens the latch while low
     clock, active = cell.strobe
+    if by_role["clock"].name != clock or active != 0:
+        raise CellError(f"{cell.source}: the latch of a posedge clock gate is open while "
+                        f"{by_role['clock'].name} is low")
+
+    # Check the gated clock follows the clock while the latch holds 1 and stays low otherwise.
     out = by_role["out"]
     for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
         values = dict(zip(cell.inputs, levels))
@@ -201,6 +206,3 @@ def _check_gating(cell: Cell) -> None:
             if got != (values[clock] & bit):
                 raise CellError(f"{cell.source}: {out.name} = {out.function} is not {clock} & "
                                 f"{cell.storage.variables[0]}")
-    if by_role["clock"].name != clock or active != 0:
-        raise CellError(f"{cell.source}: the latch of a posedge clock gate is open while "
-                        f"{by_role['clock'].name} is low")

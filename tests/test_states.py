@@ -339,3 +339,23 @@ def test_unknown_names_fail(tmp_path, function, data, match):
     folder = write_case(tmp_path, "case_latch", LATCH_CASE.format(function=function, data=data))
     with pytest.raises(CellError, match=match):
         load_cell("case_latch", folder)
+
+
+GATE_HEAD = 'kind = "clock_gate"\nclock_gating_integrated_cell = "latch_posedge_precontrol"\nstored_pin = "GCLK"\n'
+
+
+def test_clock_gate_roles_on_the_wrong_direction_fail(tmp_path):
+    # give the out role to the input SCE and the test role to the output GCLK
+    text = GATE_PINS.format(function="CLK & IQ", out="test", enable="!CLK")
+    text = text.replace('name = "SCE"\ndirection = "input"\nclock_gate = "test"',
+                        'name = "SCE"\ndirection = "input"\nclock_gate = "out"')
+    folder = write_case(tmp_path, "case_gate", GATE_HEAD + text)
+    with pytest.raises(CellError, match="out must be an output and the others inputs"):
+        load_cell("case_gate", folder)
+
+
+def test_unknown_clock_gate_role_fails(tmp_path):
+    text = GATE_PINS.format(function="CLK & IQ", out="out", enable="!CLK")
+    text = text.replace("\n[latch]", '\n[[pin]]\nname = "TE"\ndirection = "input"\nclock_gate = "scan"\n\n[latch]')
+    with pytest.raises(CellError, match="are not clock, enable, test, out"):
+        load_cell("case_gate", write_case(tmp_path, "case_gate", GATE_HEAD + text))
