@@ -4,7 +4,7 @@ PYTHON  ?= python3.11
 VENV    := .venv
 PY      := $(VENV)/bin/python
 CULM    := PYTHONPATH=$(CURDIR) PDK=ihp-sg13g2 OMP_NUM_THREADS=1 $(PY) -m culm
-CELLS   := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_slgcp_1
+CELLS   := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_slgcp_1 sg13g2_sdfbbp_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C typ_1p50V_25C slow_1p35V_125C fast_1p65V_m40C
 PROCESS_typ_1p20V_25C   := tt
 PROCESS_typ_1p50V_25C   := tt
@@ -48,9 +48,10 @@ build/lib/culm_$(1).lib: $(foreach c,$(CELLS),build/lib/$(1)/$(c).lib) signoff/p
 endef
 $(foreach k,$(CORNERS),$(eval $(call corner_rules,$(k))))
 
+# write every cell at every corner in one process, then merge
 lib: | $(VENV)/.stamp
-	for k in $(CORNERS); do for c in $(CELLS); do $(CULM) write --cell $$c --corner $$k --source $(SOURCE) || exit 1; done; \
-	  $(CULM) merge --corner $$k --cells $(CELLS) || exit 1; done
+	$(CULM) write --cell $(CELLS) --corner $(CORNERS) --source $(SOURCE)
+	for k in $(CORNERS); do $(CULM) merge --corner $$k --cells $(CELLS) || exit 1; done
 
 test: $(VENV)/.stamp
 	PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY) -m pytest -v

@@ -12,6 +12,7 @@ CELLS_DIR = Path(__file__).resolve().parent.parent / "cells"
 KINDS = {"ff": "ff", "latch": "latch", "clock_gate": "latch"}   # cell kind -> storage group
 GATE_ROLES = ("clock", "enable", "test", "out")                  # clock_gate_<role>_pin
 GATE_TYPES = ("latch_posedge_precontrol",)
+CLEAR_PRESET_LEVELS = {"L": 0, "H": 1}   # clear_preset_var values that leave a static state
 
 
 class CellError(Exception):
@@ -34,6 +35,8 @@ class Storage:
     strobe: str                 # clocked_on of an ff, enable of a latch
     data: str                   # next_state of an ff, data_in of a latch
     clear: str | None = None
+    preset: str | None = None
+    clear_preset: tuple[str, str] | None = None   # clear_preset_var1 and clear_preset_var2
 
     @property
     def attributes(self) -> list[tuple[str, str]]:
@@ -42,7 +45,11 @@ class Storage:
             out = [("clocked_on", self.strobe), ("next_state", self.data)]
         else:
             out = [("enable", self.strobe), ("data_in", self.data)]
-        return out + ([("clear", self.clear)] if self.clear else [])
+        out += [("clear", self.clear)] if self.clear else []
+        out += [("preset", self.preset)] if self.preset else []
+        if self.clear_preset:
+            out += [("clear_preset_var1", self.clear_preset[0]), ("clear_preset_var2", self.clear_preset[1])]
+        return out
 
 
 @dataclass(frozen=True)
@@ -83,6 +90,26 @@ class Cell:
         return self.literal(self.storage.clear) if self.storage.clear else None
 
     @property
+    def preset(self) -> tuple[str, int] | None:
+        """Preset pin and its active level."""
+        return self.literal(self.storage.preset) if self.storage.preset else None
+
+    def forced_bit(self, inputs: dict[str, int]) -> int | None:
+        """The stored bit where clear, preset or an open latch sets it, else None."""
+        clear, preset = self.clear, self.preset
+        cleared = bool(clear) and inputs[clear[0]] == clear[1]
+        preset_on = bool(preset) and inputs[preset[0]] == preset[1]
+        if cleared and preset_on:
+            return CLEAR_PRESET_LEVELS[self.storage.clear_preset[0]]
+        if cleared:
+            return 0
+        if preset_on:
+            return 1
+        if self.transparent(inputs):
+            return self.next_bit(inputs)
+        return None
+
+    @property
     def data(self) -> tuple[str, ...]:
         return tuple(p for p in self.inputs if p in logic.names(self.storage.data))
 
@@ -118,10 +145,14 @@ def load_cell(name: str, cells_dir: Path = CELLS_DIR) -> Cell:
         if other in raw:
             raise CellError(f"{path}: a cell of kind {kind} has no [{other}] group")
         g = raw[group]
+        pair = (g.get("clear_preset_var1"), g.get("clear_preset_var2")) if "clear_preset_var1" in g or \
+            "clear_preset_var2" in g else None
         if group == "ff":
-            storage = Storage("ff", tuple(g["variables"]), g["clocked_on"], g["next_state"], g.get("clear"))
+            storage = Storage("ff", tuple(g["variables"]), g["clocked_on"], g["next_state"], g.get("clear"),
+                              g.get("preset"), pair)
         else:
-            storage = Storage("latch", tuple(g["variables"]), g["enable"], g["data_in"], g.get("clear"))
+            storage = Storage("latch", tuple(g["variables"]), g["enable"], g["data_in"], g.get("clear"),
+                              g.get("preset"), pair)
         cell = Cell(name, kind, raw["stored_pin"], _pins(raw["pin"]), storage, path,
                     raw.get("clock_gating_integrated_cell"))
     except (KeyError, TypeError, tomllib.TOMLDecodeError, logic.LogicError) as exc:
@@ -140,11 +171,16 @@ def load_cell(name: str, cells_dir: Path = CELLS_DIR) -> Cell:
     if len(storage.variables) != 2:
         raise CellError(f"{path}: variables {storage.variables!r} are not two names")
 
-    # Check clock or enable and clear as one pin each, the only form the write sequence knows.
-    for expr in filter(None, (storage.strobe, storage.clear)):
+    # Check clock or enable, clear and preset as one pin each, the only form the write sequence knows.
+    used = []
+    for expr in filter(None, (storage.strobe, storage.clear, storage.preset)):
         pin, _ = cell.literal(expr)
         if pin not in cell.inputs:
             raise CellError(f"{path}: {expr!r} names no input pin")
+        used.append(pin)
+    if len(set(used)) != len(used):
+        raise CellError(f"{path}: clock or enable, clear and preset share a pin")
+    _check_clear_preset(cell)
     if not cell.data:
         raise CellError(f"{path}: data {storage.data!r} reads no input pin")
     if logic.names(storage.data) - set(cell.inputs):
@@ -152,6 +188,27 @@ def load_cell(name: str, cells_dir: Path = CELLS_DIR) -> Cell:
     _check_outputs(cell)
     _check_gating(cell)
     return cell
+
+
+def _check_clear_preset(cell: Cell) -> None:
+    # require both values exactly when clear and preset are both given
+    storage = cell.storage
+    both = bool(storage.clear and storage.preset)
+    given = storage.clear_preset is not None and None not in storage.clear_preset
+    if both != given or (storage.clear_preset is not None and not given):
+        raise CellError(f"{cell.source}: clear_preset_var1 and clear_preset_var2 are needed with clear "
+                        "and preset together, and only then")
+    if not both:
+        return
+
+    # Require L or H, complementary, since the state keeps IQN = !IQ.
+    first, second = storage.clear_preset
+    if not all(isinstance(v, str) and v in CLEAR_PRESET_LEVELS for v in (first, second)):
+        raise CellError(f"{cell.source}: clear_preset_var1 {first!r} and clear_preset_var2 {second!r} "
+                        f"must each be one of {', '.join(CLEAR_PRESET_LEVELS)}")
+    if CLEAR_PRESET_LEVELS[first] == CLEAR_PRESET_LEVELS[second]:
+        raise CellError(f"{cell.source}: clear_preset_var1 {first!r} and clear_preset_var2 {second!r} "
+                        "leave IQN equal to IQ")
 
 
 def _check_outputs(cell: Cell) -> None:

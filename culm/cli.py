@@ -7,8 +7,10 @@ from pathlib import Path
 
 from . import grids, kit
 from .runid import ROOT, run_id
+from .reference import MAX_POINTS
 
 BUILD = ROOT / "build"
+CACHE = BUILD / "cache" / "ngspice"   # stored ngspice runs, by a hash of deck, kit and version
 
 
 def ref_path(cell: str, process: str) -> Path:
@@ -44,10 +46,12 @@ def reference_points(process: str, corners: list[str]) -> list[tuple[float, floa
 def cmd_reference(args) -> int:
     from .reference import run_reference, save_results
     points = reference_points(args.process, args.corners)
-    run = run_id()
     subckt = kit.read_subckt(args.cell, kit.netlist_path(kit.kit_root()))
     results = run_reference(args.cell, args.process, points, BUILD / "runs" / f"{args.cell}-{args.process}",
-                            args.max_points, nodes=subckt.internal_nets)
+                            args.max_points, nodes=subckt.internal_nets, cache=CACHE)
+
+    # name the run that made the values, an earlier one where the session was reused
+    run = results["made_in"]
     save_results(results, ref_path(args.cell, args.process), run)
     print(f"{args.cell} at mos_{args.process}: {results['points_run']} points in "
           f"{results['session_s']:.2f} s, run {run}: {ref_path(args.cell, args.process)}")
@@ -66,7 +70,7 @@ def cmd_sweep(args) -> int:
     path = tables_path(args.process)
     if path.exists():
         path.unlink()
-    tables = load_tables(args.process, models, path, BUILD / "runs" / f"devices-{args.process}", root)
+    tables = load_tables(args.process, models, path, BUILD / "runs" / f"devices-{args.process}", root, CACHE)
     for key, entry in sorted(tables.entries.items()):
         print(f"{key}: worst fit residual {entry.residual.max() * 100:.3f} %")
     print(f"wrote {path}: {len(tables.entries)} tables from {len(tables.runs)} sweep session(s), "
@@ -83,31 +87,43 @@ def cmd_write(args) -> int:
     from .states import enumerate_states
     from .surrogate import cell_model, evaluate, load_tables
     root = kit.kit_root()
-    kit.confirm_cells([args.cell], root)
-    header = read_header(shipped_liberty(args.corner, root))
-    corner = corner_from_header(args.corner, header)
-    cell = load_cell(args.cell)
-    where = f"{corner.vdd:g} V, {corner.temp:g} degC"
+    cells = kit.confirm_cells(args.cell, root)
+    run = run_id()
+    models, tables = {}, {}
 
-    # take each state's value from the surrogate, or from the direct run
-    if args.source == "surrogate":
-        model = cell_model(cell, root)
-        tables = load_tables(corner.process, [model], tables_path(corner.process),
-                             BUILD / "runs" / f"devices-{corner.process}", root)
-        solved = evaluate(model, tables, [(corner.vdd, corner.temp)])
-        values = {i: float(sol.power[0]) for i, sol in solved.items()}
-        sessions = ", ".join(r["run"] for r in tables.runs)
-        comment = (f"leakage_power values: Culm surrogate at mos_{corner.process}, {where}, device "
-                   f"tables of sweep run {sessions}; written in run {run_id()}.")
-    else:
-        res = Results(ref_path(args.cell, corner.process), args.cell, corner.process)
-        values = {s.index: res.power(s.index, corner.vdd, corner.temp) for s in enumerate_states(cell)}
-        comment = (f"leakage_power values: direct ngspice results (culm reference, mos_{corner.process}, "
-                   f"{where}), run {res.run}; not the surrogate.")
-    out = cell_lib_path(args.corner, args.cell)
-    write_cell_library(out, header, args.corner, comment, cell, values,
-                       kit.cell_area(args.cell, kit.lef_path(root)))
-    print(f"wrote {out} ({args.source})")
+    def model_of(name):
+        if name not in models:
+            models[name] = cell_model(load_cell(name), root)
+        return models[name]
+
+    for corner_name in args.corner:
+        header = read_header(shipped_liberty(corner_name, root))
+        corner = corner_from_header(corner_name, header)
+        where = f"{corner.vdd:g} V, {corner.temp:g} degC"
+        for name in cells:
+            cell = load_cell(name)
+
+            # take each state's value from the surrogate, or from the direct run
+            if args.source == "surrogate":
+                if corner.process not in tables:
+                    tables[corner.process] = load_tables(corner.process, [model_of(c) for c in cells],
+                                                         tables_path(corner.process),
+                                                         BUILD / "runs" / f"devices-{corner.process}", root, CACHE)
+                table = tables[corner.process]
+                solved = evaluate(model_of(name), table, [(corner.vdd, corner.temp)])
+                values = {i: float(sol.power[0]) for i, sol in solved.items()}
+                sessions = ", ".join(r["run"] for r in table.runs)
+                comment = (f"leakage_power values: Culm surrogate at mos_{corner.process}, {where}, device "
+                           f"tables of sweep run {sessions}; written in run {run}.")
+            else:
+                res = Results(ref_path(name, corner.process), name, corner.process)
+                values = {s.index: res.power(s.index, corner.vdd, corner.temp) for s in enumerate_states(cell)}
+                comment = (f"leakage_power values: direct ngspice results (culm reference, mos_{corner.process}, "
+                           f"{where}), run {res.run}; not the surrogate.")
+            out = cell_lib_path(corner_name, name)
+            write_cell_library(out, header, corner_name, comment, cell, values,
+                               kit.cell_area(name, kit.lef_path(root)))
+            print(f"wrote {out} ({args.source})")
     return 0
 
 
@@ -172,15 +188,15 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--cell", required=True)
     p.add_argument("--process", required=True)
     p.add_argument("--corners", nargs="*", default=list(grids.CORNERS))
-    p.add_argument("--max-points", type=int, default=2000)
+    p.add_argument("--max-points", type=int, default=MAX_POINTS)
     p.set_defaults(fn=cmd_reference)
     p = sub.add_parser("sweep", help="sweep and fit the devices of the cells at one process corner")
     p.add_argument("--process", required=True)
     p.add_argument("--cells", nargs="+", default=list(grids.CELLS))
     p.set_defaults(fn=cmd_sweep)
-    p = sub.add_parser("write", help="write one cell's Liberty at one kit corner")
-    p.add_argument("--cell", required=True)
-    p.add_argument("--corner", required=True)
+    p = sub.add_parser("write", help="write each cell's Liberty at each kit corner")
+    p.add_argument("--cell", nargs="+", required=True)
+    p.add_argument("--corner", nargs="+", required=True)
     p.add_argument("--source", choices=("surrogate", "direct"), default="surrogate")
     p.set_defaults(fn=cmd_write)
     p = sub.add_parser("merge", help="merge a corner's per-cell files, leaving out listed cells")

@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import json
 import math
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,7 +13,6 @@ from . import kit
 from .grids import FIT_TEMPS
 from .ngspice import Progress, run_deck
 from .reference import GMIN, _vec
-from .runid import run_id
 from .switchlevel import device_type
 from .table import NotCharacterised, ParameterTable, TableError
 
@@ -73,8 +71,20 @@ def table_key(family: str, component: str) -> str:
     return f"{family}|{component}"
 
 
-def chain_key(chain_kind: str, geometries: tuple[Geometry, ...]) -> str:
-    return "chain|" + chain_kind + "|" + "/".join(f"{g.w:.4g}:{g.l:.4g}:{g.ng}" for g in geometries)
+# A chain is a tuple of links from its far end, and a link a tuple of devices in parallel.
+Link = tuple[Geometry, ...]
+
+
+def chain_key(chain_kind: str, links: tuple[Link, ...]) -> str:
+    return "chain|" + chain_kind + "|" + "/".join(
+        "+".join(f"{g.w:.4g}:{g.l:.4g}:{g.ng}" for g in link) for link in links)
+
+
+def chain_label(chain_kind: str, links: tuple[Link, ...]) -> str:
+    """`NMOS chain of 2`, or with parallel links `NMOS chain of 3 devices in 2 links`."""
+    devices = sum(len(link) for link in links)
+    name = f"{'NMOS' if chain_kind == 'n' else 'PMOS'} chain of {devices}"
+    return name if devices == len(links) else f"{name} devices in {len(links)} links"
 
 
 def check_families(geometries: list[Geometry]) -> None:
@@ -98,7 +108,7 @@ def sweep_values(start: float, stop: float, step: float) -> np.ndarray:
     return start + step * np.arange(int(math.floor((stop - start) / step + 1e-9)) + 1)
 
 
-def render_sweeps(process: str, geometries: list[Geometry], chains: list[tuple[Geometry, ...]],
+def render_sweeps(process: str, geometries: list[Geometry], chains: list[tuple[Link, ...]],
                   temps: list[float], offset: float = 0.0,
                   template: Path = DECKS / "device_sweeps.sp") -> tuple[str, set[str]]:
     """The sweep deck of one session and the result names it must print.
@@ -135,18 +145,23 @@ def render_sweeps(process: str, geometries: list[Geometry], chains: list[tuple[G
         weak.append(f"  let w{k}_weak = @n.xw{k}.{inner}[ids]")
         weak_names.append(f"w{k}_weak")
 
-    # place each chain, its high end at the swept node and its far end on the rail
+    # Place each chain, its far end at the swept node and its rail end on the rail. Take the
+    # chain's current as the sum over the devices of its far link.
     for j, chain in enumerate(chains):
-        kind = chain[0].kind
-        if any(g.kind != kind for g in chain):
+        if not chain or any(not link for link in chain):
+            raise DeviceError(f"chain {j} has an empty link")
+        kind = chain[0][0].kind
+        if any(g.kind != kind for link in chain for g in link):
             raise DeviceError(f"chain {j} mixes device types")
         inner = "nsg13_lv_nmos" if kind == "n" else "nsg13_lv_pmos"
         top = "d" if kind == "n" else "dneg"
         nodes = [top] + [f"c{j}_{i}" for i in range(1, len(chain))] + ["0"]
-        for i, g in enumerate(chain):
-            lines.append(_instance(f"XC{j}_{i}", f"{nodes[i]} 0 {nodes[i + 1]} 0", g))
-        saves.append(f"@n.xc{j}_0.{inner}[ids]")
-        off.append(f"  let c{j}_chain = @n.xc{j}_0.{inner}[ids]")
+        for i, link in enumerate(chain):
+            for k, g in enumerate(link):
+                lines.append(_instance(f"XC{j}_{i}_{k}", f"{nodes[i]} 0 {nodes[i + 1]} 0", g))
+        far = [f"@n.xc{j}_0_{k}.{inner}[ids]" for k in range(len(chain[0]))]
+        saves += far
+        off.append(f"  let c{j}_chain = {' + '.join(far)}")
         off_names.append(f"c{j}_chain")
 
     fields = {
@@ -188,8 +203,9 @@ def read_columns(path: Path, names: list[str], rows: int) -> dict[str, np.ndarra
     return {n: data[:, k + 1] for k, n in enumerate(names)}
 
 
-def run_sweeps(process: str, geometries: list[Geometry], chains: list[tuple[Geometry, ...]],
-               temps: list[float], run_dir: Path, root: Path | None = None, offset: float = 0.0) -> dict:
+def run_sweeps(process: str, geometries: list[Geometry], chains: list[tuple[Link, ...]],
+               temps: list[float], run_dir: Path, root: Path | None = None, offset: float = 0.0,
+               cache: Path | None = None) -> dict:
     """Every sweep of every geometry and chain at every temperature, in one ngspice session."""
     text, expected = render_sweeps(process, geometries, chains, temps, offset)
     for stale in run_dir.glob("*.dat") if run_dir.is_dir() else []:
@@ -202,9 +218,7 @@ def run_sweeps(process: str, geometries: list[Geometry], chains: list[tuple[Geom
     n_d = len(sweep_values(WEAK_SUPPLY[0] + offset, VMAX, VSTEP))
     per_temp = 2 * n_v + n_x * n_d
     progress = Progress(f"device sweeps at mos_{process}", "sweeps_t", per_temp * len(temps), per_temp)
-    start = time.perf_counter()
-    values = run_deck(text, run_dir, ("sweeps_",), expected, root, progress)
-    session_s = time.perf_counter() - start
+    values = run_deck(text, run_dir, ("sweeps_",), expected, root, progress, cache, keep=("*.dat",))
     for i, t in enumerate(temps):
         if abs(values[f"sweeps_t{i}"] - t) > 1e-9:
             raise DeviceError(f"{run_dir}: sweep {i} ran at {values[f'sweeps_t{i}']} degC, not {t}")
@@ -219,7 +233,8 @@ def run_sweeps(process: str, geometries: list[Geometry], chains: list[tuple[Geom
         sweeps.append({"off": read_columns(run_dir / f"off_{i}.dat", off_names, n_v),
                        "gate": read_columns(run_dir / f"gate_{i}.dat", gate_names, n_v),
                        "weak": read_columns(run_dir / f"weak_{i}.dat", weak_names, n_x * n_d)})
-    return {"temps": list(temps), "sweeps": sweeps, "session_s": session_s, "run_dir": str(run_dir),
+    return {"temps": list(temps), "sweeps": sweeps, "session_s": values.seconds, "run": values.run,
+            "run_dir": str(run_dir),
             "offset": offset}
 
 
@@ -315,8 +330,8 @@ class Tables:
         except TableError as exc:
             raise TableError(f"mos_{self.process}: {key}: {exc}") from None
 
-    def missing(self, geometries: list[Geometry], chains: list[tuple[Geometry, ...]],
-                chain_kinds: list[str]) -> tuple[list[Geometry], list[tuple[Geometry, ...]]]:
+    def missing(self, geometries: list[Geometry], chains: list[tuple[Link, ...]],
+                chain_kinds: list[str]) -> tuple[list[Geometry], list[tuple[Link, ...]]]:
         """The geometries and chains whose entries the tables lack."""
         lack_g = []
         for g in geometries:
@@ -360,7 +375,7 @@ def _stack(per_width: dict[float, list[tuple[np.ndarray, np.ndarray]]], temps: l
     return Fitted(ParameterTable(np.array(temps), np.log(np.array(widths)), values), worst)
 
 
-def fit_tables(process: str, geometries: list[Geometry], chains: list[tuple[Geometry, ...]],
+def fit_tables(process: str, geometries: list[Geometry], chains: list[tuple[Link, ...]],
                chain_kinds: list[str], data: dict) -> dict[str, Fitted]:
     """Fit every component of every geometry and chain at every temperature of a sweep run."""
     temps = data["temps"]
@@ -385,19 +400,19 @@ def fit_tables(process: str, geometries: list[Geometry], chains: list[tuple[Geom
             sweep = data["sweeps"][i]["off"]
             where = f"mos_{process} chain {chain_key(ckind, chain)} at {t:g} degC"
             fit = fit_power(np.abs(sweep["vsweep"]), physical("chain", sweep[f"c{j}_chain"]), where)
-            fits.setdefault(chain_key(ckind, chain), {}).setdefault(chain[0].w, []).append(fit)
+            fits.setdefault(chain_key(ckind, chain), {}).setdefault(chain[0][0].w, []).append(fit)
     return {key: _stack(per_width, temps) for key, per_width in fits.items()}
 
 
-def characterise(process: str, geometries: list[Geometry], chains: list[tuple[str, tuple[Geometry, ...]]],
+def characterise(process: str, geometries: list[Geometry], chains: list[tuple[str, tuple[Link, ...]]],
                  run_dir: Path, tables: Tables | None = None, temps: tuple[float, ...] = FIT_TEMPS,
-                 root: Path | None = None) -> Tables:
+                 root: Path | None = None, cache: Path | None = None) -> Tables:
     """Sweep and fit what the tables lack, and return the tables with the new entries.
 
     A family that lacks a width is swept again whole, so that its table spans all its widths.
     """
     tables = tables or Tables(process)
-    check_families(geometries + [g for _, c in chains for g in c])
+    check_families(geometries + [g for _, c in chains for link in c for g in link])
     kinds = [k for k, _ in chains]
     lack_g, lack_c = tables.missing(geometries, [c for _, c in chains], kinds)
     if not lack_g and not lack_c:
@@ -411,9 +426,9 @@ def characterise(process: str, geometries: list[Geometry], chains: list[tuple[st
     sweep_c = [todo[key][1] for key in sorted(todo)]
 
     # sweep, fit and add
-    data = run_sweeps(process, sweep_g, sweep_c, list(temps), run_dir, root)
+    data = run_sweeps(process, sweep_g, sweep_c, list(temps), run_dir, root, cache=cache)
     entries = dict(tables.entries)
     entries.update(fit_tables(process, sweep_g, sweep_c, sweep_k, data))
-    runs = tables.runs + [{"run": run_id(), "run_dir": data["run_dir"], "session_s": data["session_s"],
+    runs = tables.runs + [{"run": data["run"], "run_dir": data["run_dir"], "session_s": data["session_s"],
                            "geometries": len(sweep_g), "chains": len(sweep_c), "temps": list(temps)}]
     return Tables(process, entries, runs)

@@ -1,17 +1,65 @@
 """One ngspice run in its own folder."""
 from __future__ import annotations
 
+import functools
+import hashlib
+import json
 import os
 import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 from . import kit
+from .runid import run_id
 
 
 class NgspiceError(Exception):
     pass
+
+
+class Values(dict):
+    """Result values of one run, with the run id that made them, its wall time in s and whether
+    they were reused."""
+
+    def __init__(self, values: dict[str, float], run: str, seconds: float, reused: bool):
+        super().__init__(values)
+        self.run = run
+        self.seconds = seconds
+        self.reused = reused
+
+
+@functools.lru_cache(maxsize=None)
+def ngspice_version() -> str:
+    """The first line of `ngspice --version` that names ngspice."""
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise NgspiceError("ngspice is not on PATH")
+    out = subprocess.run([exe, "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    for line in out.stdout.splitlines():
+        if "ngspice" in line.lower() and re.search(r"\d", line):
+            return line.strip()
+    raise NgspiceError(f"`ngspice --version` names no version: {out.stdout.strip()!r}")
+
+
+@functools.lru_cache(maxsize=None)
+def kit_fingerprint(root: Path) -> str:
+    """A hash over the files a deck reads from the kit: models, compiled devices, cell netlist, .spiceinit."""
+    digest = hashlib.sha256()
+    files = [kit.spiceinit_path(root), kit.netlist_path(root)]
+    for folder in ("libs.tech/ngspice/models", "libs.tech/ngspice/osdi"):
+        files += sorted(p for p in (root / folder).iterdir() if p.is_file())
+    for path in files:
+        digest.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def cache_key(deck: str, prefixes: tuple[str, ...], expected: set[str], keep: tuple[str, ...], root: Path) -> str:
+    """A hash over all that a run's results depend on: the deck, what is read back, the kit and ngspice."""
+    parts = [deck, "\n".join(prefixes), "\n".join(sorted(expected)), "\n".join(keep),
+             kit_fingerprint(root), ngspice_version()]
+    return hashlib.sha256("\0".join(parts).encode()).hexdigest()
 
 
 _RESULT = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -78,13 +126,27 @@ class Progress:
 
 
 def run_deck(deck: str, run_dir: Path, prefixes: tuple[str, ...], expected: set[str],
-             root: Path | None = None, progress: Progress | None = None) -> dict[str, float]:
+             root: Path | None = None, progress: Progress | None = None,
+             cache: Path | None = None, keep: tuple[str, ...] = ()) -> Values:
     """Every expected `name = value` line of the run, as floats. ngspice.log and the deck stay
-    in run_dir. Any error raises NgspiceError naming run_dir, and nothing is defaulted."""
+    in run_dir. Any error raises NgspiceError naming run_dir, and nothing is defaulted.
+
+    With a cache folder, a run whose key is stored is not run again. Its values come from the
+    store, and the files it wrote that match `keep` are put back in run_dir.
+    """
     root = kit.kit_root() if root is None else root
     exe = shutil.which("ngspice")
     if exe is None:
         raise NgspiceError("ngspice is not on PATH")
+
+    # reuse a stored run
+    entry = None
+    if cache is not None:
+        entry = cache / f"{cache_key(deck, prefixes, expected, keep, root)}.json"
+        if entry.is_file():
+            return _restore(entry, run_dir, expected)
+    run = run_id()
+    start = time.perf_counter()
 
     # lay out the deck beside the kit's .spiceinit
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -115,5 +177,32 @@ def run_deck(deck: str, run_dir: Path, prefixes: tuple[str, ...], expected: set[
     if proc.returncode != 0:
         raise NgspiceError(f"{run_dir}: ngspice exit status {proc.returncode}")
 
-    # read the results
-    return parse_results(stdout, prefixes, expected, run_dir)
+    # read the results and store them with the files kept
+    values = Values(parse_results(stdout, prefixes, expected, run_dir), run, time.perf_counter() - start, False)
+    if entry is not None:
+        files = {p.name: p.read_text() for pattern in keep for p in sorted(run_dir.glob(pattern))}
+        entry.parent.mkdir(parents=True, exist_ok=True)
+        temporary = entry.with_suffix(".part")
+        temporary.write_text(json.dumps({"run": run, "seconds": values.seconds, "values": values,
+                                         "files": files}))
+        temporary.replace(entry)
+    return values
+
+
+def _restore(entry: Path, run_dir: Path, expected: set[str]) -> Values:
+    """A stored run's values, its kept files written back to run_dir."""
+    try:
+        raw = json.loads(entry.read_text())
+        values = {str(k): float(v) for k, v in raw["values"].items()}
+        files = {str(k): str(v) for k, v in raw["files"].items()}
+        run = str(raw["run"])
+        seconds = float(raw["seconds"])
+    except (OSError, KeyError, TypeError, ValueError, AttributeError) as exc:
+        raise NgspiceError(f"{entry}: garbled stored run ({exc!r})") from None
+    if set(values) != expected:
+        raise NgspiceError(f"{entry}: stored values differ from the names expected")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for name, text in files.items():
+        (run_dir / name).write_text(text)
+    print(f"reused the ngspice run of {run} for {run_dir} ({entry.name[:12]})", flush=True)
+    return Values(values, run, seconds, True)

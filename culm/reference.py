@@ -4,7 +4,6 @@ from __future__ import annotations
 import json
 import math
 import re
-import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -18,7 +17,7 @@ DECKS = Path(__file__).resolve().parent.parent / "decks"
 
 TSTOP = 10e-3      # s, transient per point
 TMAX = 0.1e-3      # s, explicit maximum step
-TSTEP = 10e-12     # s
+TSTEP = 1e-9       # s, print step; ngspice starts at TSTEP / 100, 10 ps, before the first input change at 1 ns
 EDGE = 20e-12      # s, input rise and fall time
 GMIN = 1e-15       # S
 ABSTOL = 1e-16     # A
@@ -27,7 +26,7 @@ SETTLE_ABS = 0.01e-12  # 0.01 pW
 SETTLE_RETRIES = 2   # reruns of a point that has not settled
 SETTLE_FACTOR = 10   # transient of a rerun against the run before
 STATE_TOL = 0.10   # of the supply
-MAX_POINTS = 2000  # per session, bounding the work by points, never by seconds
+MAX_POINTS = 4000  # per session, bounding the work by points, never by seconds
 
 
 class ReferenceError(Exception):
@@ -174,11 +173,11 @@ def render_deck(cell: Cell, subckt: kit.Subckt, states: list[State], process: st
     return text, expected
 
 
-def _session(cell, subckt, states, process, points, run_dir, tstop, gmin, root, nodes):
+def _session(cell, subckt, states, process, points, run_dir, tstop, gmin, root, nodes, cache):
     # run one deck
     text, expected = render_deck(cell, subckt, states, process, points, tstop, gmin, nodes=nodes)
     progress = Progress(f"{cell.name} at mos_{process}", "p_", len(states) * len(points))
-    values = run_deck(text, run_dir, ("p_", "ph_", "vo_", "vn_", "pt_", "pv_"), expected, root, progress)
+    values = run_deck(text, run_dir, ("p_", "ph_", "vo_", "vn_", "pt_", "pv_"), expected, root, progress, cache)
 
     # check that ngspice read every point's temperature and supply
     for pi, (v, t) in enumerate(points):
@@ -194,20 +193,20 @@ def _session(cell, subckt, states, process, points, run_dir, tstop, gmin, root, 
             outs = {p.name: values[f"vo_{p.name.lower()}_{tag}"] for p in cell.outputs}
             volts = {n: values[f"vn_{n.lower()}_{tag}"] for n in nodes}
             out.append(Point(state.index, v, t, values[f"p_{tag}"], values[f"ph_{tag}"], tstop, outs, volts))
-    return out
+    return out, values
 
 
 def run_reference(cell_name: str, process: str, points: list[tuple[float, float]],
                   run_dir: Path, max_points: int = MAX_POINTS, gmin: float = GMIN,
                   state_indexes: list[int] | None = None, root: Path | None = None,
-                  nodes: tuple[str, ...] = (), tstop: float = TSTOP) -> dict:
+                  nodes: tuple[str, ...] = (), tstop: float = TSTOP, cache: Path | None = None) -> dict:
     """Every state at every (V, T) point in one ngspice session, with the settle and state checks.
 
     Each point holds the static power delivered by all sources at t_end and t_end/2 (W) and the
     outputs' voltages, with t_end = tstop (s) in the first run. A point that fails the settle
     check runs again with a transient ten times longer, at most twice. One that still fails,
     or that misses its state, raises ReferenceError naming cell, state, corner, V, T and the
-    run folder.
+    run folder. With a cache folder, a session already run on the same deck is reused.
     """
     # read the cell and its states
     root = kit.kit_root() if root is None else root
@@ -230,10 +229,8 @@ def run_reference(cell_name: str, process: str, points: list[tuple[float, float]
         raise ReferenceError(f"{cell_name} at {process}: {count} points exceed the limit of {max_points}")
 
     # run the session
-    start = time.perf_counter()
     print(f"{cell_name} at mos_{process}: {count} points in one ngspice session", flush=True)
-    results = _session(cell, subckt, states, process, points, run_dir, tstop, gmin, root, nodes)
-    session_s = time.perf_counter() - start
+    results, values = _session(cell, subckt, states, process, points, run_dir, tstop, gmin, root, nodes, cache)
 
     # rerun unsettled points, then check each state
     by_index = {s.index: s for s in states}
@@ -249,7 +246,7 @@ def run_reference(cell_name: str, process: str, points: list[tuple[float, float]
             tries += 1
             sub = run_dir / f"settle{tries}_s{pt.state}_v{pt.vdd}_t{pt.temp}"
             pt = _session(cell, subckt, [by_index[pt.state]], process, [(pt.vdd, pt.temp)], sub,
-                          rerun_length(pt.tstop), gmin, root, nodes)[0]
+                          rerun_length(pt.tstop), gmin, root, nodes, cache)[0][0]
         bad = state_problems(cell, by_index[pt.state], pt.vdd, pt.outputs)
         if bad:
             raise ReferenceError(
@@ -260,8 +257,8 @@ def run_reference(cell_name: str, process: str, points: list[tuple[float, float]
     # gather results
     return {
         "cell": cell_name, "process": process, "run_dir": str(run_dir),
-        "grid": [list(p) for p in points],
-        "session_s": session_s, "points_run": count,
+        "grid": [list(p) for p in points], "made_in": values.run, "reused": values.reused,
+        "session_s": values.seconds, "points_run": count,
         "states": [{"index": s.index, "when": when_string(cell, s), "label": s.label} for s in states],
         "points": [asdict(p) for p in final],
     }

@@ -65,16 +65,21 @@ def gate_section(summary: dict) -> list[str]:
     run = summary["run"]
     lines = [f"## Accuracy gate (qa run {run})", "",
              "The surrogate against direct ngspice at every state and every unseen point, bound "
-             "max(5 %, 5 pW). Extrapolated points (-55 and 150 degC) are reported and gate nothing.", "",
-             "| cell | process | reference run | items | misses | worst error | at | worst extrapolated | weak node |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "max(5 %, 5 pW). The extrapolated points, one at each end of the temperature range "
+             f"({', '.join(f'{v:g} V, {t:g} degC' for v, t in summary['extrapolated_points'])}), are "
+             "reported and gate nothing.", "",
+             "| cell | process | reference run | items | misses | worst error | at | extrapolated cold | "
+             "extrapolated hot | weak node |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for name, cell in summary["cells"].items():
-        w, x, node = cell["worst"], cell["extrapolated"], cell["weak_node"]
+        w, node = cell["worst"], cell["weak_node"]
+        ends = [cell["extrapolated"][end] for end in ("cold", "hot")]
+        shown = [f"{x['signed']:+.2f} % at {x['vdd']:g} V, {x['temp']:g} degC" if x else "none" for x in ends]
         name_cell, process = name.split("/")
         lines.append(f"| {name_cell} | mos_{process} | {cell['reference_run']} | {cell['gated']} | "
                      f"{cell['misses']} | {w['signed']:+.2f} % | `{w['when']}`, {w['vdd']:g} V, "
-                     f"{w['temp']:g} degC | {x['signed']:+.2f} % at {x['vdd']:g} V, {x['temp']:g} degC "
-                     f"(extrapolated) | {node['volts'] * 1e3:+.2f} mV, {node['effect'] * 100:+.2f} % |")
+                     f"{w['temp']:g} degC | {shown[0]} | {shown[1]} | "
+                     f"{node['volts'] * 1e3:+.2f} mV, {node['effect'] * 100:+.2f} % |")
     lines += ["", "The weak-node column gives the surrogate's weak-node voltage against the settled "
               "transistor-level voltage, and the change it makes in the leakage the node feeds.", ""]
 

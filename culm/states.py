@@ -16,7 +16,7 @@ class State:
     index: int
     inputs: tuple[tuple[str, int], ...]   # (pin, level) in the cell's input order
     iq: int                                # stored bit in the state (forced value if dropped)
-    iq_free: bool                          # False when clear or an open latch sets it
+    iq_free: bool                          # False when clear, preset or an open latch sets it
 
     def level(self, pin: str) -> int:
         return dict(self.inputs)[pin]
@@ -32,19 +32,17 @@ class State:
 def enumerate_states(cell: Cell) -> list[State]:
     """The cell's states in a fixed order, each assigning every input pin and the stored bit IQ.
 
-    IQ takes 0 and 1 where neither clear nor an open latch sets it. Where one does, IQ is as set
-    and drops out of the state: cleared, IQ = 0; transparent, IQ = the latch's data. So
-    sg13g2_dfrbp_1 has 4 cleared states + 8 = 12, and sg13g2_dlhq_1 2 transparent + 4 = 6.
+    IQ takes 0 and 1 where neither clear, preset nor an open latch sets it. Where one does, IQ is
+    as set and drops out of the state: cleared, IQ = 0; preset, IQ = 1; both, IQ =
+    clear_preset_var1; transparent, IQ = the latch's data. So sg13g2_dfrbp_1 has 4 cleared
+    states + 8 = 12, sg13g2_dlhq_1 2 transparent + 4 = 6, and sg13g2_sdfbbp_1 48 forced + 32 = 80.
     """
-    clear = cell.clear
     states = []
     for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
         inputs = tuple(zip(cell.inputs, levels))
-        values = dict(inputs)
-        if clear and values[clear[0]] == clear[1]:
-            states.append(State(len(states), inputs, 0, False))
-        elif cell.transparent(values):
-            states.append(State(len(states), inputs, cell.next_bit(values), False))
+        forced = cell.forced_bit(dict(inputs))
+        if forced is not None:
+            states.append(State(len(states), inputs, forced, False))
         else:
             for iq in (0, 1):
                 states.append(State(len(states), inputs, iq, True))
@@ -95,11 +93,14 @@ class Sequence:
 
 def write_sequence(cell: Cell, state: State) -> Sequence:
     """The inputs' events that bring the cell's transistors into the state, for the deck."""
-    # start with the clock or enable inactive and clear active
+    # Start with the clock or enable inactive and clear active. Start a preset inactive when a
+    # clear sets the bit, since both active at once is a state of its own, not a known start.
     strobe, active = cell.strobe
-    clear = cell.clear
+    clear, preset = cell.clear, cell.preset
     start = {p: 0 for p in cell.inputs}
     start[strobe] = 1 - active
+    if preset:
+        start[preset[0]] = 1 - preset[1] if clear else preset[1]
     if clear:
         start[clear[0]] = clear[1]
     now = dict(start)
@@ -113,10 +114,10 @@ def write_sequence(cell: Cell, state: State) -> Sequence:
             events.append((t, pin, level))
             now[pin] = level
 
-    # Release clear, set the data to the bit, and pulse the clock or open and close the latch.
-    # Every data pin takes the bit, which must then be the data function's value.
-    if clear:
-        change(clear[0], 1 - clear[1], WRITE_STEP)
+    # Release clear or preset, set the data to the bit, and pulse the clock or open and close
+    # the latch. Every data pin takes the bit, which must then be the data function's value.
+    for reset in filter(None, (clear, preset)):
+        change(reset[0], 1 - reset[1], WRITE_STEP)
     for pin in cell.data:
         change(pin, state.iq, WRITE_STEP)
     if cell.next_bit(now) != state.iq:

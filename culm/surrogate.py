@@ -8,7 +8,7 @@ import numpy as np
 
 from . import kit
 from .cells import Cell
-from .devices import (BOLTZMANN, FIT_RANGE, KELVIN, WEAK_SUPPLY, WEAK_X, Geometry, Tables,
+from .devices import (BOLTZMANN, FIT_RANGE, KELVIN, WEAK_SUPPLY, WEAK_X, Geometry, Link, Tables,
                       chain_key, characterise, geometry_of, table_key)
 from .states import State, enumerate_states, when_string
 from .switchlevel import chains, device_type, resolve
@@ -32,6 +32,7 @@ class Element:
     width: float               # m
     source: int                # node the current leaves: LOW, HIGH or an unknown's index
     sink: int                  # node it enters
+    shape: tuple[int, ...] = ()   # devices per link of a chain, from its far end
 
     @property
     def device(self) -> str:
@@ -66,6 +67,7 @@ def build_network(cell: Cell, subckt: kit.Subckt, state: State, geometries: dict
     resolved = resolve(cell, subckt, state)
     found = chains(resolved, subckt)
     in_chain = {n for c in found for n in c.devices}
+    bridged = {frozenset((d.drain, d.source)) for d in subckt.devices if d.name in resolved.on}
 
     # number the weak groups
     weak_groups = sorted({resolved.group[n] for n, k in resolved.strength.items() if k == "weak"})
@@ -146,8 +148,10 @@ def build_network(cell: Cell, subckt: kit.Subckt, state: State, geometries: dict
             toward_rail("gidl", e)
             toward_rail("junction", e)
 
-        # off: the channel, where no chain holds it
-        if d.name in in_chain or ends[0] == ends[1]:
+        # Leave out the channel where a chain holds it, and where an on device bridges it. A
+        # bridged channel's source sits at least a weak level off the rail, above its gate, so
+        # it carries decades less than the on device beside it.
+        if d.name in in_chain or ends[0] == ends[1] or frozenset((d.drain, d.source)) in bridged:
             continue
         if None in ends:
             raise SurrogateError(f"{where}: {d.name} ends on a floating node outside a chain")
@@ -161,16 +165,17 @@ def build_network(cell: Cell, subckt: kit.Subckt, state: State, geometries: dict
     for c in found:
         if not c.carries:
             continue
-        geos = tuple(geometries[n] for n in c.devices)
+        links = tuple(tuple(geometries[n] for n in link) for link in c.links)
+        shape = tuple(len(link) for link in c.links)
         far = node(resolved.members(c.far)[0])
         near = node(resolved.members(c.rail)[0])
         if near not in (LOW, HIGH) or far is None:
             raise SurrogateError(f"{where}: chain {', '.join(c.devices)} has no rail end")
-        key = chain_key(c.kind, geos)
+        key = chain_key(c.kind, links)
         if c.kind == "n":
-            elements.append(Element("chain", c.devices, key, geos[0].w, far, near))
+            elements.append(Element("chain", c.devices, key, links[0][0].w, far, near, shape))
         else:
-            elements.append(Element("chain", c.devices, key, geos[0].w, near, far))
+            elements.append(Element("chain", c.devices, key, links[0][0].w, near, far, shape))
 
     # name each unknown by its first net
     unknowns = []
@@ -182,10 +187,16 @@ def build_network(cell: Cell, subckt: kit.Subckt, state: State, geometries: dict
     return Network(cell.name, state, tuple(elements), tuple(unknowns))
 
 
-def network_chains(network: Network, geometries: dict[str, Geometry]) -> list[tuple[str, tuple[Geometry, ...]]]:
-    """(type, geometries) of each chain element of a network, for the sweeps."""
-    return [(geometries[e.device].kind, tuple(geometries[n] for n in e.devices))
-            for e in network.elements if e.component == "chain"]
+def network_chains(network: Network, geometries: dict[str, Geometry]) -> list[tuple[str, tuple[Link, ...]]]:
+    """(type, links) of each chain element of a network, for the sweeps."""
+    out = []
+    for e in network.elements:
+        if e.component != "chain":
+            continue
+        bounds = np.cumsum((0,) + e.shape)
+        links = tuple(tuple(geometries[n] for n in e.devices[a:b]) for a, b in zip(bounds[:-1], bounds[1:]))
+        out.append((geometries[e.device].kind, links))
+    return out
 
 
 # ---------------------------------------------------------------------------------------------
@@ -315,7 +326,7 @@ def cell_model(cell: Cell, root: Path) -> CellModel:
     return CellModel(cell, subckt, geometries, networks)
 
 
-def needs(models: list[CellModel]) -> tuple[list[Geometry], list[tuple[str, tuple[Geometry, ...]]]]:
+def needs(models: list[CellModel]) -> tuple[list[Geometry], list[tuple[str, tuple[Link, ...]]]]:
     """Every geometry and chain the cells' networks use."""
     geometries = sorted({g for m in models for g in m.geometries.values()}, key=lambda g: (g.family, g.w))
     found = {}
@@ -327,13 +338,13 @@ def needs(models: list[CellModel]) -> tuple[list[Geometry], list[tuple[str, tupl
 
 
 def load_tables(process: str, models: list[CellModel], path: Path, run_dir: Path,
-                root: Path | None = None) -> Tables:
+                root: Path | None = None, cache: Path | None = None) -> Tables:
     """The device tables of a process corner, characterising on demand what they lack."""
     tables = Tables.load(path) if path.is_file() else Tables(process)
     if tables.process != process:
         raise SurrogateError(f"{path}: tables of mos_{tables.process}, expected mos_{process}")
     geometries, found = needs(models)
-    grown = characterise(process, geometries, found, run_dir, tables, root=root)
+    grown = characterise(process, geometries, found, run_dir, tables, root=root, cache=cache)
     if grown is not tables:
         grown.save(path)
     return grown

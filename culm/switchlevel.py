@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from .cells import Cell
 from .kit import Device, Subckt
-from .states import State, write_sequence
+from .states import State, pin_values, write_sequence
 
 MAX_SWEEPS = 200   # relaxation passes per input change
 NMOS = "sg13_lv_nmos"
@@ -122,10 +122,14 @@ def resolve(cell: Cell, subckt: Subckt, state: State) -> Resolved:
         if levels[d.gate] is None:
             raise SwitchLevelError(f"{where}: gate node {d.gate} of {d.name} is undetermined")
 
-    # check the outputs
+    # check each output against its function in the state
+    want = pin_values(cell, state)
     for pin in cell.outputs:
         if levels[pin.name] is None:
             raise SwitchLevelError(f"{where}: output {pin.name} is undetermined")
+        if levels[pin.name] != want[pin.name]:
+            raise SwitchLevelError(f"{where}: output {pin.name} resolves to {levels[pin.name]}, "
+                                   f"where its function {pin.function} gives {want[pin.name]}")
 
     # join nets through devices that pass their level strongly
     on = _conducting(subckt.devices, levels)
@@ -156,11 +160,15 @@ def resolve(cell: Cell, subckt: Subckt, state: State) -> Resolved:
 
 @dataclass(frozen=True)
 class Chain:
-    kind: str                  # n or p
-    devices: tuple[str, ...]   # from the far end to the rail end
-    far: int                   # strong group at the far end
-    rail: int                  # strong group at the rail end
-    carries: bool              # False where both ends sit at the same level
+    kind: str                          # n or p
+    links: tuple[tuple[str, ...], ...]   # devices of each link, in parallel, from the far end
+    far: int                           # strong group at the far end
+    rail: int                          # strong group at the rail end
+    carries: bool                      # False where both ends sit at the same level
+
+    @property
+    def devices(self) -> tuple[str, ...]:
+        return tuple(n for link in self.links for n in link)
 
 
 def off_rail(kind: str) -> int:
@@ -169,45 +177,49 @@ def off_rail(kind: str) -> int:
 
 
 def chains(resolved: Resolved, subckt: Subckt) -> list[Chain]:
-    """Series paths of off devices through floating nodes that touch nothing else."""
-    by_name = {d.name: d for d in subckt.devices}
-    gates = {resolved.group[d.gate] for d in subckt.devices}
-    floating = {g for n, g in resolved.group.items() if resolved.strength[n] == "floating"}
+    """Series paths of off devices through floating nodes that touch nothing else.
 
-    # list the channels at each floating group
-    touching: dict[int, list[Device]] = {g: [] for g in floating}
+    A link of a chain is one device or several in parallel between the same two nodes. A
+    floating node must join exactly two links.
+    """
+    by_name = {d.name: d for d in subckt.devices}
+    gates = {d.gate for d in subckt.devices}
+    floating = {n for n, k in resolved.strength.items() if k == "floating"}
+
+    # Group the channels at each floating net by the net at their other end. Key by net, not by
+    # group, since a path that leaves a strong group and comes back to it is a chain too.
+    sides: dict[str, dict[str, list[str]]] = {n: {} for n in floating}
     for d in subckt.devices:
-        for end in (d.drain, d.source):
-            if resolved.group[end] in floating:
-                touching[resolved.group[end]].append(d)
-    for g, devices in touching.items():
-        names = ", ".join(resolved.members(g))
-        if g in gates:
-            raise SwitchLevelError(f"floating node {names} drives a gate; no chain covers it")
-        if len(devices) != 2 or any(d.name in resolved.on for d in devices):
-            raise SwitchLevelError(f"floating node {names} touches {len(devices)} channels "
-                                   f"({', '.join(d.name for d in devices)}); no chain covers it")
+        for here, there in ((d.drain, d.source), (d.source, d.drain)):
+            if here in floating:
+                sides[here].setdefault(there, []).append(d.name)
+    for net, links in sides.items():
+        devices = sorted({n for link in links.values() for n in link})
+        if net in gates:
+            raise SwitchLevelError(f"floating node {net} drives a gate; no chain covers it")
+        if len(links) != 2 or net in links or any(n in resolved.on for n in devices):
+            raise SwitchLevelError(f"floating node {net} touches {len(devices)} channels "
+                                   f"({', '.join(devices)}) in {len(links)} links; no chain covers it")
 
     # walk each chain from one end to the other
     out, seen = [], set()
-    for g in sorted(floating):
-        if g in seen:
+    for net in sorted(floating):
+        if net in seen:
             continue
         path, ends = [], []
-        for start in touching[g]:
-            side, node, device = [], g, start
+        for first in sorted(sides[net]):
+            side, node, nxt = [], net, first
             while True:
-                side.append(device.name)
-                nxt = resolved.group[device.source if resolved.group[device.drain] == node else device.drain]
+                side.append(tuple(sorted(sides[node][nxt])))
                 if nxt not in floating:
-                    ends.append(nxt)
+                    ends.append(resolved.group[nxt])
                     break
                 seen.add(nxt)
-                device = next(d for d in touching[nxt] if d.name != device.name)
-                node = nxt
+                node, nxt = nxt, next(k for k in sides[nxt] if k != node)
             path.append(side)
-        seen.add(g)
-        names = list(reversed(path[0])) + path[1]
+        seen.add(net)
+        links = list(reversed(path[0])) + path[1]
+        names = [n for link in links for n in link]
         kind = device_type(by_name[names[0]])
         if any(device_type(by_name[n]) != kind for n in names):
             raise SwitchLevelError(f"chain {', '.join(names)} mixes device types")
@@ -219,9 +231,9 @@ def chains(resolved: Resolved, subckt: Subckt) -> list[Chain]:
         first, last = ends
         level = {e: resolved.levels[resolved.members(e)[0]] for e in ends}
         if level[first] == level[last]:
-            out.append(Chain(kind, tuple(names), first, last, False))
+            out.append(Chain(kind, tuple(links), first, last, False))
         elif level[last] == off_rail(kind):
-            out.append(Chain(kind, tuple(names), first, last, True))
+            out.append(Chain(kind, tuple(links), first, last, True))
         else:
-            out.append(Chain(kind, tuple(reversed(names)), last, first, True))
+            out.append(Chain(kind, tuple(reversed(links)), last, first, True))
     return out

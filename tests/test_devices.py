@@ -5,8 +5,9 @@ import math
 import numpy as np
 import pytest
 
-from culm.devices import (FIT_RANGE, DeviceError, Geometry, Tables, characterise, check_families,
-                          fit_power, fit_weak, physical, read_columns, run_sweeps, table_key)
+from culm.devices import (FIT_RANGE, DeviceError, Geometry, Tables, chain_key, chain_label, characterise,
+                          check_families, fit_power, fit_weak, physical, read_columns, render_sweeps,
+                          run_sweeps, table_key)
 from culm.table import NotCharacterised
 
 N420 = Geometry("n", "sg13_lv_nmos", 420e-9, 130e-9, 1, 1.428e-13, 1.428e-13, 1.52e-6, 1.52e-6)
@@ -147,3 +148,24 @@ def test_talk_form_against_the_added_factor(swept, kind, component):
           f"A V^B e^(-C/V) worst {np.abs(residual).max() * 100:.2f} % over the fit range")
     assert np.abs(residual).max() < 0.01
     assert talk > (0.2 if component == "gidl" else 0.02)
+
+
+def test_chain_with_a_parallel_link_in_the_deck():
+    # two NMOS in parallel at the far end, one at the rail end
+    text, _ = render_sweeps("tt", [], [((N420, N420), (N420,))], [25.0])
+    lines = [line for line in text.splitlines() if line.startswith("XC0_")]
+    print("\n" + "\n".join(lines))
+    assert [line.split()[:5] for line in lines] == [["XC0_0_0", "d", "0", "c0_1", "0"],
+                                                    ["XC0_0_1", "d", "0", "c0_1", "0"],
+                                                    ["XC0_1_0", "c0_1", "0", "0", "0"]]
+    assert "let c0_chain = @n.xc0_0_0.nsg13_lv_nmos[ids] + @n.xc0_0_1.nsg13_lv_nmos[ids]" in text
+    assert chain_key("n", ((N420, N420), (N420,))) == "chain|n|4.2e-07:1.3e-07:1+4.2e-07:1.3e-07:1/4.2e-07:1.3e-07:1"
+    assert chain_label("n", ((N420, N420), (N420,))) == "NMOS chain of 3 devices in 2 links"
+    assert chain_label("p", ((P420,), (P420,))) == "PMOS chain of 2"
+
+
+@pytest.mark.parametrize("chain, match", [(((N420, P420), (N420,)), "mixes device types"),
+                                          (((), (N420,)), "empty link")])
+def test_bad_chain_refused(chain, match):
+    with pytest.raises(DeviceError, match=match):
+        render_sweeps("tt", [], [chain], [25.0])

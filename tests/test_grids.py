@@ -6,7 +6,7 @@ from culm.grids import FIT_TEMPS, FIT_VOLTS, POINTS, TEMP_RANGE, GridError, extr
 
 SUPPLIES = "supplies = [1.125, 1.275, 1.425, 1.575]"
 TEMPERATURES = "temperatures = [-34.0, -9.0, 16.0, 41.0, 66.0, 91.0, 116.0]"
-EXTRAPOLATED = "extrapolated = [-55.0, 150.0]"
+EXTRAPOLATED = "extrapolated = [[1.125, -55.0], [1.275, 150.0]]"
 
 
 def points(tmp_path, old: str, new: str):
@@ -53,23 +53,23 @@ def test_unseen_grid_off_the_fit_grid():
 def test_unseen_grid_extrapolated_outside_the_range():
     grid = unseen_grid()
     assert grid.extrapolated
-    assert all(extrapolated(t) for t in grid.extrapolated)
+    assert all(extrapolated(t) for _, t in grid.extrapolated)
     assert not any(extrapolated(t) for t in grid.temperatures)
 
 
 def test_unseen_grid_points():
     grid = unseen_grid()
     assert len(grid.gated) == len(grid.supplies) * len(grid.temperatures)
-    assert len(grid.reported) == len(grid.supplies) * len(grid.extrapolated)
     assert set(grid.gated) == {(v, t) for v in grid.supplies for t in grid.temperatures}
-    assert set(grid.reported) == {(v, t) for v in grid.supplies for t in grid.extrapolated}
+    assert grid.reported == [(1.125, -55.0), (1.275, 150.0)]
+    assert all(v in grid.supplies for v, _ in grid.reported)
 
 
 # test the limits on a copy
 
 @pytest.mark.parametrize("old, new", [
     (TEMPERATURES, "temperatures = [-40.0, 16.0, 125.0]"),
-    (EXTRAPOLATED, "extrapolated = [-40.01, 125.01]"),
+    (EXTRAPOLATED, "extrapolated = [[1.2, -40.01], [1.2, 125.01]]"),
     (EXTRAPOLATED, "extrapolated = []"),
 ])
 def test_limits_accepted(tmp_path, old, new):
@@ -80,10 +80,10 @@ def test_limits_accepted(tmp_path, old, new):
     (TEMPERATURES, "temperatures = [-40.01, 16.0]"),
     (TEMPERATURES, "temperatures = [16.0, 125.01]"),
     (TEMPERATURES, "temperatures = [16.0, 150.0]"),
-    (EXTRAPOLATED, "extrapolated = [-39.99, 150.0]"),
-    (EXTRAPOLATED, "extrapolated = [-55.0, 124.99]"),
-    (EXTRAPOLATED, "extrapolated = [-40.0, 150.0]"),
-    (EXTRAPOLATED, "extrapolated = [-55.0, 125.0]"),
+    (EXTRAPOLATED, "extrapolated = [[1.2, -39.99], [1.2, 150.0]]"),
+    (EXTRAPOLATED, "extrapolated = [[1.2, -55.0], [1.2, 124.99]]"),
+    (EXTRAPOLATED, "extrapolated = [[1.2, -40.0], [1.2, 150.0]]"),
+    (EXTRAPOLATED, "extrapolated = [[1.2, -55.0], [1.2, 125.0]]"),
 ])
 def test_temperature_on_the_wrong_side_fails(tmp_path, old, new):
     with pytest.raises(GridError, match="lie outside -40.0 to 125.0 degC"):
@@ -96,6 +96,9 @@ def test_temperature_on_the_wrong_side_fails(tmp_path, old, new):
     (SUPPLIES, "supplies = [1.125, 1.275", "garbled unseen grid"),
     (SUPPLIES, "", "garbled unseen grid .*KeyError"),
     (EXTRAPOLATED, "", "garbled unseen grid .*KeyError"),
+    (EXTRAPOLATED, "extrapolated = [-55.0, 150.0]", "garbled unseen grid .*TypeError"),
+    (EXTRAPOLATED, "extrapolated = [[1.2, -55.0, 3.0]]", "is not \\[V, T\\]"),
+    (EXTRAPOLATED, "extrapolated = [[1.2, -55.0], [1.2, -55.0]]", "given twice"),
     (TEMPERATURES, 'temperatures = ["warm"]', "garbled unseen grid .*ValueError"),
     (SUPPLIES, "supplies = 1.2", "garbled unseen grid .*TypeError"),
     (SUPPLIES, "supplies = []", "no supplies or no temperatures"),

@@ -207,3 +207,20 @@ def test_clock_gate_attributes_written(tmp_path):
                               load_cell("sg13g2_dlhq_1"), made_up_values(load_cell("sg13g2_dlhq_1")),
                               AREA).read_text()
     assert "clock_gat" not in text
+
+
+def test_ff_group_with_preset_written(tmp_path):
+    cell = load_cell("sg13g2_sdfbbp_1")
+    print("\nwriting sg13g2_sdfbbp_1")
+    path = write_cell_library(tmp_path / "sdfbbp.lib", HEADER, CORNER,
+                              "Test case: made-up values for sg13g2_sdfbbp_1.", cell, made_up_values(cell), AREA)
+    text = path.read_text()
+    parse_liberty(text)
+    lines = [line.strip() for line in text.splitlines()]
+    group = ['ff (IQ,IQN) {', 'clocked_on : "CLK";', 'next_state : "(SCE & SCD) | (!SCE & D)";',
+             'clear : "!RESET_B";', 'preset : "!SET_B";', 'clear_preset_var1 : "H";',
+             'clear_preset_var2 : "L";', '}']
+    start = lines.index(group[0])
+    assert lines[start:start + len(group)] == group
+    whens = read_leakage(path, "sg13g2_sdfbbp_1")
+    assert len(whens) == 80 and list(whens) == [when_string(cell, s) for s in enumerate_states(cell)]

@@ -13,18 +13,19 @@ from culm.states import enumerate_states
 from test_liberty import CORNER, HEADER
 
 CASES = Path(__file__).parent / "cases"
-ORDER = ["sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1"]
+ORDER = ["sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_sdfbbp_1", "sg13g2_slgcp_1"]
 # made-up pW base of each cell: state k is BASE + 10 * (k + 1) pW, so every value in the
 # library differs from every other; sg13g2_slgcp_1 holds 10, 20, ..., 120 pW
 BASE_PW = {"sg13g2_dfrbp_1": 1000, "sg13g2_dlhq_1": 2000, "sg13g2_dllrq_1": 3000,
-           "sg13g2_slgcp_1": 0}
+           "sg13g2_sdfbbp_1": 4000, "sg13g2_slgcp_1": 0}
 AREA = {"sg13g2_dfrbp_1": 50.0, "sg13g2_dlhq_1": 30.0, "sg13g2_dllrq_1": 35.0,
-        "sg13g2_slgcp_1": 32.0}   # um^2, made up for the test
+        "sg13g2_sdfbbp_1": 70.0, "sg13g2_slgcp_1": 32.0}   # um^2, made up for the test
 ICG = "sg13g2_slgcp_1"
 # the attributes that make clockgate take a cell as an ICG
 GATING_LINE = re.compile(r"^\s*(clock_gating_integrated_cell|clock_gate_\w+_pin)\s*:.*\n", re.M)
 # Yosys warnings that come from the Verilog, not from the library
-EXPECTED_WARNINGS = (re.compile(r"Latch inferred for signal `\\level_latch\.\\q'"),)
+EXPECTED_WARNINGS = (re.compile(r"Latch inferred for signal `\\level_latch\.\\q'"),
+                     re.compile(r"Complex async reset for dff `\\q'"))
 
 
 def made_up_values_w(cell_name: str) -> dict[int, float]:
@@ -34,7 +35,7 @@ def made_up_values_w(cell_name: str) -> dict[int, float]:
 
 
 def write_library(folder: Path) -> Path:
-    """The four cells, each written by write_cell_library, merged into one library."""
+    """The five cells, each written by write_cell_library, merged into one library."""
     paths = []
     for name in ORDER:
         comment = (f"Test case: made-up leakage_power values for {name} (state k is "
@@ -122,3 +123,18 @@ def test_clockgate_selects_no_icg_without_gating_attributes(tmp_path):
         check_gated(types)
     assert "$_MUX_" in types   # dfflibmap leaves the enable as a mux
     assert not unexpected_warnings(log)
+
+
+def test_dfflibmap_on_set_and_reset(tmp_path):
+    # Yosys 0.69's dfflibmap does not take sg13g2_sdfbbp_1 for a flip-flop with asynchronous
+    # set and reset. It lists $_DFFSR_PNP_ unmapped and emulates it with two flip-flops with
+    # reset, a latch with reset and a multiplexer. Show that, so that a change in Yosys shows.
+    lib = write_library(tmp_path)
+    script = (f"read_verilog {CASES / 'set_reset_register.v'}; synth -top set_reset_register; "
+              f"dfflibmap -liberty {lib}; opt_clean")
+    types, log = run_yosys(script, tmp_path, "dfflibmap on set_reset_register.v")
+    assert "sg13g2_sdfbbp_1" not in types
+    assert "unmapped dff/dlatch cell: $_DFFSR_PNP_" in log
+    assert "Emulating async set + reset with several FFs and a mux" in log
+    assert [t for t in types if t.startswith("sg13g2_")] == ["sg13g2_dfrbp_1", "sg13g2_dfrbp_1", "sg13g2_dllrq_1"]
+    assert "$_MUX_" in types

@@ -271,3 +271,22 @@ def test_weak_node_missing_from_the_run_fails():
     sol = _NodeSolution({"a": 0.2}, {"a": 1.0})
     with pytest.raises(QAError, match="no voltage of a"):
         _node_error(_NodeRun({"b": 0.2}), 3, 1.2, 25.0, sol, 0)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_cell_summary_worst_extrapolated_at_each_end(order):
+    # give -55 degC +2 % and -3 %, 150 degC +5 % and +4 %, and one gated item
+    from culm.qa.gate import GateItem
+    from culm.qa.run import _cell_summary
+
+    def item(vdd, temp, sur):
+        return GateItem("c", "tt", 0, "A", "a", vdd, temp, sur * 1e-12, 100e-12)
+    ends = [item(1.125, -55.0, 102.0), item(1.275, -55.0, 97.0), item(1.125, 150.0, 105.0),
+            item(1.275, 150.0, 104.0)]
+    items = [item(1.2, 25.0, 100.5)] + [ends[i] for i in order]
+    summary = _cell_summary(items, (0.0, "", 0.0), "run")
+    cold, hot = summary["extrapolated"]["cold"], summary["extrapolated"]["hot"]
+    print(f"\ncold {cold}, hot {hot}")
+    assert (cold["vdd"], cold["temp"], round(cold["signed"], 6)) == (1.275, -55.0, -3.0)
+    assert (hot["vdd"], hot["temp"], round(hot["signed"], 6)) == (1.125, 150.0, 5.0)
+    assert summary["gated"] == 1 and round(summary["worst"]["signed"], 6) == 0.5

@@ -193,7 +193,7 @@ def test_cell_not_in_kit_fails(tmp_path):
 
 
 def test_run_env_names_the_kit_and_one_thread(root, monkeypatch):
-    monkeypatch.setenv("PDK", "sky130A")
+    monkeypatch.setenv("PDK", "nokit")
     monkeypatch.setenv("OMP_NUM_THREADS", "8")
     env = ngspice.run_env(root)
     assert (env["PDK"], env["PDK_ROOT"], env["OMP_NUM_THREADS"]) == ("ihp-sg13g2", str(root.parent), "1")

@@ -149,6 +149,7 @@ RELEASE = {
     "sg13g2_dlhq_1": (6, ("D", "GATE", "Q")),
     "sg13g2_dllrq_1": (10, ("D", "GATE_N", "RESET_B", "Q")),
     "sg13g2_slgcp_1": (12, ("CLK", "GATE", "SCE", "GCLK")),
+    "sg13g2_sdfbbp_1": (80, ("CLK", "D", "RESET_B", "SCD", "SCE", "SET_B", "Q")),
 }
 
 
@@ -169,10 +170,12 @@ def test_when_strings_partition_each_cell(name):
 @pytest.mark.parametrize("name", RELEASE)
 def test_every_state_stores_its_bit(name):
     # Replay each write sequence on the cell's function: a strobe at its active level with clear
-    # inactive loads the data, clear forces 0, and an ff's clock loads only on its edge.
+    # and preset inactive loads the data, clear forces 0, preset 1, both clear_preset_var1, and
+    # an ff's clock loads only on its edge.
     cell = load_cell(name)
     strobe, active = cell.strobe
-    clear = cell.clear
+    clear, preset = cell.clear, cell.preset
+    both = {"L": 0, "H": 1}[cell.storage.clear_preset[0]] if cell.storage.clear_preset else None
     for s in enumerate_states(cell):
         seq = write_sequence(cell, s)
         level, bit = dict(seq.start), None
@@ -182,8 +185,14 @@ def test_every_state_stores_its_bit(name):
                 level[pin] = v
             else:
                 edge = False
-            if clear and level[clear[0]] == clear[1]:
+            cleared = bool(clear) and level[clear[0]] == clear[1]
+            preset_on = bool(preset) and level[preset[0]] == preset[1]
+            if cleared and preset_on:
+                bit = both
+            elif cleared:
                 bit = 0
+            elif preset_on:
+                bit = 1
             elif (cell.storage.group == "latch" and level[strobe] == active) or edge:
                 bit = cell.next_bit(level)
         assert {p: seq.level_at_end(p) for p in cell.inputs} == dict(s.inputs), s.label
@@ -359,3 +368,80 @@ def test_unknown_clock_gate_role_fails(tmp_path):
     text = text.replace("\n[latch]", '\n[[pin]]\nname = "TE"\ndirection = "input"\nclock_gate = "scan"\n\n[latch]')
     with pytest.raises(CellError, match="are not clock, enable, test, out"):
         load_cell("case_gate", write_case(tmp_path, "case_gate", GATE_HEAD + text))
+
+
+def test_scan_flip_flop_states():
+    cell = load_cell("sg13g2_sdfbbp_1")
+    states = enumerate_states(cell)
+    by_inputs = {}
+    for s in states:
+        by_inputs.setdefault((s.level("RESET_B"), s.level("SET_B")), []).append(s)
+    print("\nsg13g2_sdfbbp_1: " + ", ".join(f"RESET_B={r} SET_B={p}: {len(v)} states"
+                                             for (r, p), v in sorted(by_inputs.items())))
+
+    # force the bit under clear, preset and both, and keep it free otherwise
+    assert [len(by_inputs[k]) for k in ((0, 0), (0, 1), (1, 0), (1, 1))] == [16, 16, 16, 32]
+    assert all(not s.iq_free and s.iq == 1 for s in by_inputs[(0, 0)])
+    assert all(not s.iq_free and s.iq == 0 for s in by_inputs[(0, 1)])
+    assert all(not s.iq_free and s.iq == 1 for s in by_inputs[(1, 0)])
+    assert all(s.iq_free for s in by_inputs[(1, 1)])
+
+    # give Q high and Q_N low with clear and preset both active
+    for s in by_inputs[(0, 0)]:
+        assert pin_values(cell, s)["Q"] == 1 and pin_values(cell, s)["Q_N"] == 0, s.label
+
+    # start with clear active and preset released, then release clear
+    seq = write_sequence(cell, by_inputs[(0, 0)][0])
+    assert seq.start["RESET_B"] == 0 and seq.start["SET_B"] == 1
+    assert seq.events[0][1:] == ("RESET_B", 1)
+    assert cell.storage.attributes[2:] == [("clear", "!RESET_B"), ("preset", "!SET_B"),
+                                           ("clear_preset_var1", "H"), ("clear_preset_var2", "L")]
+
+
+SCAN_FF = '''kind = "ff"
+stored_pin = "Q"
+[[pin]]
+name = "CLK"
+direction = "input"
+[[pin]]
+name = "D"
+direction = "input"
+[[pin]]
+name = "RESET_B"
+direction = "input"
+[[pin]]
+name = "SET_B"
+direction = "input"
+[[pin]]
+name = "Q"
+direction = "output"
+function = "IQ"
+[ff]
+variables = ["IQ", "IQN"]
+clocked_on = "CLK"
+next_state = "D"
+clear = "!RESET_B"
+{extra}
+'''
+
+
+@pytest.mark.parametrize("extra, match", [
+    ('preset = "!SET_B"\nclear_preset_var1 = "L"\nclear_preset_var2 = "H"', None),
+    ('preset = "!SET_B"', "needed with clear and preset together"),
+    ('preset = "!SET_B"\nclear_preset_var1 = "H"', "needed with clear and preset together"),
+    ('clear_preset_var1 = "H"\nclear_preset_var2 = "L"', "needed with clear and preset together"),
+    ('preset = "!SET_B"\nclear_preset_var1 = "X"\nclear_preset_var2 = "L"', "must each be one of L, H"),
+    ('preset = "!SET_B"\nclear_preset_var1 = 1\nclear_preset_var2 = "L"', "must each be one of L, H"),
+    ('preset = "!SET_B"\nclear_preset_var1 = "H"\nclear_preset_var2 = "H"', "leave IQN equal to IQ"),
+    ('preset = "!RESET_B"\nclear_preset_var1 = "H"\nclear_preset_var2 = "L"', "share a pin"),
+    ('preset = "!SET"\nclear_preset_var1 = "H"\nclear_preset_var2 = "L"', "names no input pin"),
+    ('preset = "!SET_B & !CLK"\nclear_preset_var1 = "H"\nclear_preset_var2 = "L"', "not one pin"),
+])
+def test_preset_description_refused(tmp_path, extra, match):
+    folder = write_case(tmp_path, "case_ff", SCAN_FF.format(extra=extra))
+    if match is None:
+        cell = load_cell("case_ff", folder)
+        assert cell.preset == ("SET_B", 0) and len(enumerate_states(cell)) == 20
+        return
+    with pytest.raises(CellError, match=match):
+        load_cell("case_ff", folder)

@@ -43,7 +43,7 @@ def terminal(tables: Tables, g: Geometry, volts: float, temp: float) -> float:
 def test_two_high_stack_within_one_percent(direct, tt_tables, kind, temp):
     # chain element plus the far-end terminal of the far device
     g = N420 if kind == "n" else P420
-    chain = current(tt_tables, "chain", chain_key(kind, (g, g)), g.w, 1.2, temp)
+    chain = current(tt_tables, "chain", chain_key(kind, ((g,), (g,))), g.w, 1.2, temp)
     model = chain + terminal(tt_tables, g, 1.2, temp)
     measured = direct[f"stack_{kind}_t{temp}"]
     print(f"\n{kind} stack at {temp} degC: surrogate {model * 1e12:.4f} pA, ngspice {measured * 1e12:.4f} pA")

@@ -4,11 +4,11 @@ import dataclasses
 import pytest
 
 from culm import kit
-from culm.cells import load_cell
+from culm.cells import CELLS_DIR, load_cell
 from culm.reference import run_reference
 from culm.grids import CELLS
 from culm.states import enumerate_states, pin_values, when_string
-from culm.switchlevel import SwitchLevelError, resolve
+from culm.switchlevel import SwitchLevelError, chains, resolve
 
 CELL = "sg13g2_dfrbp_1"
 VDD = 1.2
@@ -108,3 +108,49 @@ def test_unknown_model_fails(cell, subckt):
     broken = dataclasses.replace(subckt, devices=(odd,) + subckt.devices[1:])
     with pytest.raises(SwitchLevelError, match="sg13_hv_nmos"):
         resolve(cell, broken, enumerate_states(cell)[0])
+
+
+SCAN = "sg13g2_sdfbbp_1"
+PRESET_ONLY = "!CLK & !D & RESET_B & !SCD & !SCE & !SET_B"
+
+
+def scan_state(cell, label):
+    (state,) = [s for s in enumerate_states(cell) if when_string(cell, s) == label]
+    return state
+
+
+def test_parallel_link_chain():
+    # net11 joins XN18 and XN20 in parallel from pre_q to XN19, off to VSS
+    cell = load_cell(SCAN)
+    subckt = kit.read_subckt(SCAN, kit.netlist_path(kit.kit_root()))
+    got = resolve(cell, subckt, scan_state(cell, PRESET_ONLY))
+    found = [c for c in chains(got, subckt) if "XN19" in c.devices]
+    print(f"\n{PRESET_ONLY}: {found}")
+    assert [(c.kind, c.links, c.carries) for c in found] == [("n", (("XN18", "XN20"), ("XN19",)), True)]
+    assert "pre_q" in got.members(found[0].far) and "VSS" in got.members(found[0].rail)
+
+
+def test_floating_node_in_three_links_fails():
+    # give net11 a third link, an off NMOS to Q_N
+    cell = load_cell(SCAN)
+    subckt = kit.read_subckt(SCAN, kit.netlist_path(kit.kit_root()))
+    (xn19,) = [d for d in subckt.devices if d.name == "XN19"]
+    third = dataclasses.replace(xn19, name="XCASE", drain="net11", gate="VSS", source="Q_N")
+    broken = dataclasses.replace(subckt, devices=subckt.devices + (third,))
+    got = resolve(cell, broken, scan_state(cell, PRESET_ONLY))
+    with pytest.raises(SwitchLevelError, match=r"floating node net11 touches 4 channels .* in 3 links"):
+        chains(got, broken)
+
+
+def test_wrong_clear_preset_values_fail(tmp_path):
+    # swap H and L: the transistors hold Q high with clear and preset both active
+    text = (CELLS_DIR / f"{SCAN}.toml").read_text()
+    swapped = text.replace('clear_preset_var1 = "H"', 'clear_preset_var1 = "L"') \
+                  .replace('clear_preset_var2 = "L"', 'clear_preset_var2 = "H"')
+    assert swapped != text
+    (tmp_path / f"{SCAN}.toml").write_text(swapped)
+    cell = load_cell(SCAN, tmp_path)
+    subckt = kit.read_subckt(SCAN, kit.netlist_path(kit.kit_root()))
+    both = scan_state(cell, "!CLK & !D & !RESET_B & !SCD & !SCE & !SET_B")
+    with pytest.raises(SwitchLevelError, match="output Q resolves to 1, where its function IQ gives 0"):
+        resolve(cell, subckt, both)

@@ -7,7 +7,7 @@ import pytest
 from culm.devices import Fitted, Geometry, Tables, table_key
 from culm.grids import unseen_grid
 from culm.qa.direct import QAError
-from culm.qa.terms import check_terms
+from culm.qa.terms import check_terms, worst_fit
 from culm.surrogate import element_current, solve
 
 N420 = Geometry("n", "sg13_lv_nmos", 420e-9, 130e-9, 1, 1.428e-13, 1.428e-13, 1.52e-6, 1.52e-6)
@@ -115,3 +115,17 @@ def test_term_allotment_row_and_garbled_figure():
     from culm.pending import PendingError
     with pytest.raises(PendingError):
         judge_terms({"weak": (0.02, "case point")}, "tt", set(), "case-run")
+
+
+@pytest.mark.parametrize("low, high", [(0.01, 0.05), (0.05, 0.01)])
+def test_worst_fit_reads_its_own_term(low, high):
+    # give each term unequal residuals, in both orders
+    entries = {"n|1.3e-07|1|sub": Fitted(None, np.array([low, low / 2])),
+               "n|1.3e-07|1|gidl": Fitted(None, np.array([high])),
+               "p|1.3e-07|1|sub": Fitted(None, np.array([low / 3])),
+               "chain|n|4.2e-07:1.3e-07:1/4.2e-07:1.3e-07:1": Fitted(None, np.array([0.3]))}
+    print(f"\nresiduals sub {low}, gidl {high}, chain 0.3")
+    assert worst_fit(entries, "sub") == low
+    assert worst_fit(entries, "gidl") == high
+    assert worst_fit(entries, "chain") == 0.3
+    assert np.isnan(worst_fit(entries, "junction"))

@@ -8,7 +8,7 @@ from pathlib import Path
 from .. import kit
 from ..cells import load_cell
 from ..corners import corner_from_header, libraries_of_process, parse_corner
-from ..grids import unseen_grid
+from ..grids import TEMP_RANGE, unseen_grid
 from ..header import read_header, shipped_liberty
 from ..liberty import read_cells
 from ..pending import PENDING, left_out, listed_figures, miss_row, read_rows
@@ -99,6 +99,7 @@ def check_gate(corners: list[str], cells: list[str], build: Path, run: str,
     summary: dict = {"cells": {}, "terms": {}, "speed": {}}
     every: list[GateItem] = []
     grid = unseen_grid()
+    summary["extrapolated_points"] = [list(p) for p in grid.reported]
     processes = sorted({parse_corner(k).process for k in corners})
     for process in processes:
         # build every state's network and load the device tables
@@ -106,7 +107,7 @@ def check_gate(corners: list[str], cells: list[str], build: Path, run: str,
         models = [cell_model(load_cell(name), root) for name in cells]
         build_s = time.perf_counter() - start
         tables = load_tables(process, models, build / "devices" / f"{process}.npz",
-                             build / "runs" / f"devices-{process}", root)
+                             build / "runs" / f"devices-{process}", root, build / "cache" / "ngspice")
         libraries = libraries_of_process(process, corners)
         gated = grid.gated
         reported = grid.reported
@@ -144,7 +145,7 @@ def check_gate(corners: list[str], cells: list[str], build: Path, run: str,
         # compare each term with a fresh sweep at the unseen temperatures
         geometries, chains = needs(models)
         terms = check_terms(process, tables, geometries, chains, grid.supplies, grid.temperatures,
-                            build / "runs" / f"terms-{process}")
+                            build / "runs" / f"terms-{process}", build / "cache" / "ngspice")
         summary["terms"][process] = [t.__dict__ for t in terms]
         for t in terms:
             lines.append(f"term {t.component} at mos_{process}: worst {t.worst * 100:+.2f} % at {t.where} "
@@ -199,14 +200,19 @@ def _cell_summary(items: list[GateItem], node_error: tuple, run: str) -> dict:
     gated = [i for i in items if i.gated]
     per_state = worst_per_state(items)
     worst = worst_gated(items)
-    report = max((i for i in items if not i.gated), key=lambda i: abs(i.signed), default=None)
+    # take the worst extrapolated item at each end of the temperature range
+    ends = {}
+    for end, side in (("cold", lambda t: t < TEMP_RANGE[0]), ("hot", lambda t: t > TEMP_RANGE[1])):
+        worst_end = max((i for i in items if not i.gated and side(i.temp)), key=lambda i: abs(i.signed),
+                        default=None)
+        ends[end] = None if worst_end is None else \
+            {"when": worst_end.when, "signed": worst_end.signed, "vdd": worst_end.vdd, "temp": worst_end.temp}
     return {
         "reference_run": run, "gated": len(gated), "misses": sum(not i.ok for i in gated),
         "worst": {"when": worst.when, "signed": worst.signed, "vdd": worst.vdd, "temp": worst.temp},
         "states": [{"when": w.when, "label": w.label, "signed": w.signed, "vdd": w.vdd, "temp": w.temp}
                    for w in per_state.values()],
-        "extrapolated": None if report is None else
-        {"when": report.when, "signed": report.signed, "vdd": report.vdd, "temp": report.temp},
+        "extrapolated": ends,
         "weak_node": {"volts": node_error[0], "where": node_error[1], "effect": node_error[2]},
     }
 

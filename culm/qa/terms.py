@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..devices import (GATE_COMPONENTS, OFF_COMPONENTS, VSTEP, Geometry, Tables, chain_key,
+from ..devices import (GATE_COMPONENTS, OFF_COMPONENTS, VSTEP, Geometry, Link, Tables, chain_key, chain_label,
                        physical, run_sweeps, table_key)
 from ..pending import figure_key
 from ..surrogate import Element, element_current
@@ -51,11 +51,12 @@ def _compare(errors: dict, component: str, label: str, temp: float, swept: np.nd
 
 
 def check_terms(process: str, tables: Tables, geometries: list[Geometry],
-                chains: list[tuple[str, tuple[Geometry, ...]]], supplies: tuple[float, ...],
-                temps: tuple[float, ...], run_dir: Path) -> list[TermError]:
+                chains: list[tuple[str, tuple[Link, ...]]], supplies: tuple[float, ...],
+                temps: tuple[float, ...], run_dir: Path, cache: Path | None = None) -> list[TermError]:
     """Sweep every geometry and chain at the unseen temperatures, half a step off the fit's
     voltages, and compare each table with its sweep at the unseen supplies."""
-    data = run_sweeps(process, geometries, [c for _, c in chains], list(temps), run_dir, offset=VSTEP / 2)
+    data = run_sweeps(process, geometries, [c for _, c in chains], list(temps), run_dir, offset=VSTEP / 2,
+                      cache=cache)
     errors: dict[str, tuple[float, str, int]] = {}
     for i, t in enumerate(temps):
         sweep = data["sweeps"][i]
@@ -84,17 +85,20 @@ def check_terms(process: str, tables: Tables, geometries: list[Geometry],
             key = chain_key(kind, chain)
             vv = v[pick]
             swept = physical("chain", sweep["off"][f"c{j}_chain"])[pick]
-            model = _evaluate(tables, "chain", key, chain[0].w, t, vv, vv)
-            _compare(errors, "chain", f"{'NMOS' if kind == 'n' else 'PMOS'} chain of {len(chain)}", t, swept, model, vv)
+            model = _evaluate(tables, "chain", key, chain[0][0].w, t, vv, vv)
+            _compare(errors, "chain", chain_label(kind, chain), t, swept, model, vv)
 
     # give each term's worst fit residual too
-    out = []
-    for component, (worst, where, count, current) in sorted(errors.items()):
-        fits = [f.residual.max() for key, f in tables.entries.items()
-                if key.split("|")[-1 if component != "chain" else 0] == component]
-        out.append(TermError(component, worst, where, count, float(max(fits)) if fits else float("nan"),
-                             current))
-    return out
+    return [TermError(component, worst, where, count, worst_fit(tables.entries, component), current)
+            for component, (worst, where, count, current) in sorted(errors.items())]
+
+
+def worst_fit(entries: dict, component: str) -> float:
+    """The largest fit residual over the table entries of one term, NaN where it has none.
+    A chain's key names the term first, every other key last."""
+    fits = [float(f.residual.max()) for key, f in entries.items()
+            if key.split("|")[-1 if component != "chain" else 0] == component]
+    return max(fits) if fits else float("nan")
 
 
 def judge_terms(figures: dict[str, tuple[float, str]], process: str, listed: set[str],
