@@ -15,6 +15,8 @@ PROCESS_fast_1p65V_m40C := ff
 PROCESSES := $(sort $(foreach k,$(CORNERS),$(PROCESS_$(k))))
 
 REFS    := $(foreach c,$(CELLS),$(foreach p,$(PROCESSES),build/ref/$(c)/$(p).json))
+# Start the longest reference sessions first, so that every core stays busy to the end.
+LONGEST := $(filter build/ref/sg13g2_sdfbbp_1/%,$(REFS))
 TABLES  := $(foreach p,$(PROCESSES),build/devices/$(p).npz)
 MERGED  := $(foreach k,$(CORNERS),build/lib/culm_$(k).lib)
 SOURCE  ?= surrogate
@@ -23,7 +25,7 @@ SRC     := $(wildcard culm/*.py) $(wildcard cells/*.toml)
 .PHONY: all venv lib test qa pending-check report clean
 # keep reference results and device tables, which make takes for intermediates
 .SECONDARY:
-all: $(MERGED) $(REFS)
+all: $(LONGEST) $(MERGED) $(REFS)
 	@for f in $(MERGED); do echo "library: $$f"; done
 
 venv: $(VENV)/.stamp

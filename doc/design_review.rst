@@ -3,7 +3,8 @@ Design review
 
 Each failing case found by the two reviews of the design, with its severity, the fix in this
 repository or the reason for none, and the test or run that covers it. Rows R1 to R14 are the
-first review, rows C1 to C3 the second. A case whose fix is not built yet names the row of
+first review, rows C1 to C3 the second, rows N1 and N2 the review of the next steps. A case
+whose fix is not built yet names the row of
 ``signoff/pending`` that holds it. Figures name the run that made them.
 
 .. list-table::
@@ -66,7 +67,7 @@ first review, rows C1 to C3 the second. A case whose fix is not built yet names 
        clock gate.
      - ``tests/test_states.py`` (``test_when_strings_name_the_bit_through_q``,
        ``test_when_strings_partition_the_space``, ``test_when_strings_partition_each_cell`` for
-       the five built cells). ``tests/test_clock_gate_when.py``: OpenSTA with CLK high, GATE and
+       the six built cells). ``tests/test_clock_gate_when.py``: OpenSTA with CLK high, GATE and
        SCE low and GCLK at duty 1 reads the value of the state whose stored enable is 1, at duty
        0 that of the other, and the library with GCLK and !GCLK swapped fails the check. Fault
        ``gclk_swap``. Probe ``sta/tied_reset_probe.tcl`` reads the state
@@ -93,15 +94,19 @@ first review, rows C1 to C3 the second. A case whose fix is not built yet names 
        mos_tt, -0.03 % at mos_ff. At mos_ss a two-high NMOS chain misses by +37.28 % at
        -34 °C on a current of 11 aA (``figure:term-chain/mos_ss``), while every state passes
        the gate. The review's case, dllrq_1 ``!D & GATE_N & !RESET_B``, passes the gate at
-       every unseen point, worst -0.23 % at mos_ff, -0.16 % at mos_ss and -0.20 % at mos_tt. The form valid down to 0 V is not built (``part:floating-nodes``), and no
-       built cell has a floating node outside a chain.
+       every unseen point, worst -0.23 % at mos_ff, -0.16 % at mos_ss and -0.20 % at mos_tt. The form valid down to 0 V is not built (``part:floating-nodes``). No
+       state of the six built cells has a floating node outside a chain. A chain's link may hold
+       devices in parallel, as at sg13g2_sdfbbp_1 net11 and net12:
+       ``tests/test_switchlevel.py`` (``test_parallel_link_chain``,
+       ``test_floating_node_in_three_links_fails``),
+       ``tests/test_devices.py::test_chain_with_a_parallel_link_in_the_deck``.
    * - R9
      - A node passed by a device of the wrong type sits a threshold off its rail. Set to the rail,
        its neighbour reads 14 to 18 % high.
      - medium
      - Mark such groups weak and solve them as unknowns with a near-threshold element.
      - ``tests/test_switchlevel.py`` (levels against the settled voltages of every state of the
-       five built cells, weak nodes 0.19 V and 1.03 V at 1.2 V, 25 °C, among them dlhq_1 net4 and
+       six built cells, weak nodes 0.19 V and 1.03 V at 1.2 V, 25 °C, among them dlhq_1 net4 and
        dllrq_1 net92), ``tests/test_surrogate.py``,
        ``tests/test_terms.py::test_weak_node_sensitivity_by_finite_difference``. QA run 20261222T1826Z-b1a3bf3,
        both flip-flops over the unseen grid: worst weak node -0.39 mV at mos_tt, +1.48 mV at

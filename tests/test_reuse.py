@@ -7,10 +7,13 @@ from pathlib import Path
 
 import pytest
 
-from culm import grids
+from culm import grids, kit
+from culm.cells import load_cell
 from culm.cli import CACHE
 from culm.corners import parse_corner
+from culm.devices import VSTEP, render_sweeps
 from culm.ngspice import NgspiceError, Values, cache_key, run_deck
+from culm.surrogate import cell_model, needs
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -27,13 +30,22 @@ exit 1
 
 
 def built_tree() -> list[Path]:
-    """The files of a built tree that the fault copy needs, each of which must exist."""
+    """The files of a built tree that the fault copy needs, each of which must exist: reference
+    results, device tables and the stored check sweeps of make qa."""
     processes = sorted({parse_corner(k).process for k in grids.CORNERS})
     need = [BUILD / "ref" / c / f"{p}.json" for c in grids.CELLS for p in processes]
     need += [BUILD / "devices" / f"{p}.npz" for p in processes]
+
+    # name the stored check sweep of each process corner by its hash
+    root = kit.kit_root()
+    geometries, chains = needs([cell_model(load_cell(c), root) for c in grids.CELLS])
+    temps = list(grids.unseen_grid().temperatures)
+    for process in processes:
+        text, expected = render_sweeps(process, geometries, [c for _, c in chains], temps, VSTEP / 2)
+        need.append(CACHE / f"{cache_key(text, ('sweeps_',), expected, ('*.dat',), root)}.json")
     missing = [p for p in need if not p.is_file()]
-    if missing or not CACHE.is_dir():
-        pytest.fail(f"no built tree: {missing[0] if missing else CACHE} is missing; run make first")
+    if missing:
+        pytest.fail(f"no built tree: {missing[0]} is missing; run make and make qa first")
     return need
 
 

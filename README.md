@@ -14,8 +14,9 @@ all sources. That is the
 supply times its current plus each driven input's voltage times its current. The library gives
 each state as one `leakage_power` group, with `related_pg_pin : VDD`.
 
-The stored bit IQ is free while nothing sets it. Clear sets it to 0, and an open latch sets it
-to its data. Where it is set, it drops out of the state.
+The stored bit IQ is free while nothing sets it. Clear sets it to 0, preset sets it to 1, and an
+open latch sets it to its data. With clear and preset both active, IQ is the group's
+`clear_preset_var1`. Where the bit is set, it drops out of the state.
 
 | cell | kind | Liberty group | the bit is set | states |
 |---|---|---|---|---|
@@ -23,6 +24,7 @@ to its data. Where it is set, it drops out of the state.
 | sg13g2_dlhq_1 | latch, open while GATE is high | `latch`, enable `GATE`, data_in `D` | to D while GATE is high | 6 |
 | sg13g2_dllrq_1 | latch, open while GATE_N is low | `latch`, enable `!GATE_N`, data_in `D`, clear `!RESET_B` | to 0 while RESET_B is low, else to D while GATE_N is low | 10 |
 | sg13g2_slgcp_1 | integrated clock gate, GCLK = CLK & IQ | `latch`, enable `!CLK`, data_in `GATE \| SCE` | to GATE \| SCE while CLK is low | 12 |
+| sg13g2_sdfbbp_1 | scan flip-flop with set and reset | `ff`, clocked_on `CLK`, next_state `(SCE & SCD) \| (!SCE & D)`, clear `!RESET_B`, preset `!SET_B`, clear_preset_var1 `H`, clear_preset_var2 `L` | to 0 while only RESET_B is low, to 1 while SET_B is low | 80 |
 
 A `when` string names the input pins and, where the stored bit is free, the bit through the
 output that carries it. That is `Q` (function `IQ`) for the flip-flops and latches, and `GCLK`
@@ -36,6 +38,14 @@ The clock gate carries `clock_gating_integrated_cell : "latch_posedge_precontrol
 pin attributes `clock_gate_clock_pin` (CLK), `clock_gate_enable_pin` (GATE),
 `clock_gate_test_pin` (SCE) and `clock_gate_out_pin` (GCLK). Without them Yosys's
 `clockgate -liberty` selects no clock gate from the library.
+
+The scan flip-flop sg13g2_sdfbbp_1 has an asynchronous clear and preset. Its `ff` group gives
+the state with both active through `clear_preset_var1` and `clear_preset_var2`, and Culm takes
+these from the transistors. In reference run @BOTH_RUN@ at mos_tt, 1.2 V and 25 °C, all 16 states
+with RESET_B and SET_B both low settled at Q = @BOTH_Q@ and Q_N = @BOTH_QN@. So IQ is H and IQN
+is L. The kit's Verilog primitive `ihp_dff_sr_1` agrees, because its set wins over its reset.
+Every reference run checks each output of these states against that, and the switch-level
+resolver refuses a description that gives other values.
 
 The library's units, operating conditions and cell_leakage_power rule come from the kit's own
 shipped Liberty file of the same corner. The rule is inferred from the shipped cells that have
@@ -61,7 +71,7 @@ voltage across it.
 | element | where | measured in the sweep as |
 |---|---|---|
 | sub | channel of an off device between its rail and a node off it | `ids`, drain swept, gate, source and bulk on the rail |
-| chain | a series chain of off devices through floating nodes, as one element | `ids` of the far device, far end swept |
+| chain | a series chain of off devices through floating nodes, as one element; a link may hold devices in parallel | `ids` of the far link, far end swept |
 | overlap | gate overlap of an off device, terminal to gate | `igd` of the off sweep |
 | gidl | band-to-band current of an off device, terminal to bulk | `igidl` of the off sweep |
 | junction | diffusion junction, terminal to bulk | `ijd` of the off sweep |
@@ -91,9 +101,14 @@ The weak nodes are the unknowns of the network. Newton's method with the analyti
 solves their currents, vectorised over all (V, T) points at once. A solve that does not
 converge, lands outside the rails or uses an element outside its fitted range is an error.
 The state's power is the supply times the current that leaves the high rail and the high
-inputs, as for the direct runs. A floating node that no chain covers, one that touches three or
-more channels or drives a gate, stops the surrogate with an error that names it. The element form
-for such a node is not built yet (`part:floating-nodes`), and no built cell has such a node.
+inputs, as for the direct runs. A floating node that no chain covers, one that joins three or
+more links or drives a gate, stops the surrogate with an error that names it. The element form
+for such a node is not built yet (`part:floating-nodes`). No state of the six built cells has
+such a node. In sg13g2_sdfbbp_1, net11 and net12 touch three channels, but two of them lie in
+parallel, so each is the inner node of a chain whose far link holds two devices.
+
+An off device that an on device bridges adds no channel element. Its source sits at least a
+weak level above its gate, so it carries decades less than the on device beside it.
 
 | sweep setting | value |
 |---|---|
@@ -134,10 +149,11 @@ and the sign-off command `signoff` on your PATH. The kit `ihp-sg13g2` must lie u
 One command builds the libraries, and one runs the tests:
 
     make           # device sweeps, reference runs, per-cell Liberty, one merged library per corner
-    make test      # unit tests
+    make test      # unit tests, which read the built tree
 
-`make` writes one library per kit corner, `build/lib/culm_<corner>.lib`, and prints the path of
-each. Run it as `make -j2` to share two cores between the ngspice sessions. Long sessions print
+Run `make` and `make qa` before `make test`. One test copies the built tree, plants a fault and
+checks that `make lib` and `make qa` start no ngspice session. `make` writes one library per kit corner, `build/lib/culm_<corner>.lib`, and prints the path of
+each. Run it as `make -j$(nproc)` to share every core between the ngspice sessions. Long sessions print
 how many points are done out of the points to run. Then, as you need them:
 
 | command | what it does |
@@ -190,8 +206,13 @@ sweep is within 1 %. The last line is `culm qa: PASS` or `culm qa: FAIL`.
 | term allotments | each term at each process corner | `pass` or `miss allotment <term> at mos_<process>`, the worst error and its point |
 
 The unseen points are the supplies 1.125, 1.275, 1.425 and 1.575 V at -34, -9, 16, 41, 66, 91
-and 116 °C (`qa/points.toml`). They share no voltage and no temperature with the fit. Points at
--55 and 150 °C are extrapolated, marked `report` and gated on nothing.
+and 116 °C (`qa/points.toml`). They share no voltage and no temperature with the fit. Two points
+outside -40 to 125 °C are extrapolated, marked `report` and gated on nothing. They are 1.125 V at
+-55 °C and 1.275 V at 150 °C, one at each end. QA run 20261222T2308Z-34ac0cf-dirty, on the
+working tree before this release's first commit, ran all four unseen supplies at both ends. Its
+extrapolated error was largest at 1.125 V at -55 °C at every process corner (+1.88 % at mos_ff).
+At 150 °C the error at 1.275 V lay within 0.03 percentage points of the largest at every process
+corner, and was the largest at mos_ss (+7.70 %).
 
 The terms are the elements of the surrogate. Each table is compared with a fresh sweep at the
 unseen temperatures and supplies, half a step off the fit's voltages (`term` lines). The weak
@@ -239,12 +260,33 @@ the supply of its expected level, or the run fails. A
 failed ngspice run, a missing result line or a line that does not parse is an error. No value
 is ever defaulted.
 
-The write sequence for a state starts with clear active and the clock or enable inactive. It
-releases clear, sets every data pin to the bit, pulses the clock or opens and closes the latch,
-then sets the remaining inputs to the state's levels one at a time, clock or enable first and
-data last. The clock gate's data pins are GATE and SCE, and its latch opens while CLK is low.
+The write sequence for a state starts with clear active, a preset inactive and the clock or
+enable inactive. It releases clear, sets every data pin to the bit, pulses the clock or opens and
+closes the latch, then sets the remaining inputs to the state's levels one at a time, clock or
+enable first and data last. The clock gate's data pins are GATE and SCE, and its latch opens
+while CLK is low. The scan flip-flop's data pins are D, SCD and SCE, so a write of 1 sets all
+three high and a write of 0 all three low.
+
+### Stored ngspice runs
+
+Every ngspice session that `make` and `make qa` start is stored in `build/cache/ngspice/` under
+a SHA-256 hash of what its results depend on. That is the rendered deck with its vectors and
+points, the result names read back, the files kept, the kit's model files, compiled device
+models, cell netlist and `.spiceinit`, and the `ngspice --version` line. A session whose hash is
+stored does not run again. Its values come from the store, and the reference results name the
+run that made them. So a change of code that leaves every deck as it was, such as a planted
+fault, starts no ngspice session. File times play no part. `make clean` removes the store.
 
 ## Special cases
+
+### Mapping a flip-flop with set and reset
+
+Yosys 0.69's `dfflibmap` does not use sg13g2_sdfbbp_1 for a flip-flop with asynchronous set and
+reset. It lists `$_DFFSR_PNP_` as unmapped and builds one from two sg13g2_dfrbp_1, one
+sg13g2_dllrq_1 and a multiplexer. `tests/test_mapping.py::test_dfflibmap_on_set_and_reset` shows
+this on `tests/cases/set_reset_register.v`, so that a change in Yosys shows. Instantiate
+sg13g2_sdfbbp_1 by name where you need it, and drive SCE and SCD from ports, since OpenSTA takes a
+tied pin at duty 0.5 (see below).
 
 ### Tied control pins
 
