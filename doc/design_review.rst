@@ -90,10 +90,10 @@ whose fix is not built yet names the row of
      - ``tests/test_surrogate.py::test_two_high_stack_within_one_percent``, which prints both
        figures on every run. At mos_tt and 1.2 V it read NMOS 2.1371 against 2.1431 pA at 25 °C
        and 139.2259 against 139.2269 pA at 125 °C, PMOS 5.7457 against 5.7602 pA and 395.5238
-       against 395.5133 pA. Each chain table against a fresh sweep, QA run 20261222T2023Z-2d040ce: -0.09 % at
-       mos_tt, -0.03 % at mos_ff. At mos_ss a two-high NMOS chain misses by +37.28 % at
-       -34 °C on a current of 11 aA (``figure:term-chain/mos_ss``), while every state passes
-       the gate. The review's case, dllrq_1 ``!D & GATE_N & !RESET_B``, passes the gate at
+       against 395.5133 pA. Each chain table against a fresh sweep, QA run 20261223T0014Z-26c35c3: -0.12 % at
+       mos_tt, -0.03 % at mos_ff. At mos_ss the chain of sg13g2_sdfbbp_1 with two NMOS in
+       parallel at its far end misses by +316.28 % at -34 °C on a current of 4.63e-18 A, below
+       the solver's abstol (``figure:term-chain/mos_ss``), while every state passes the gate. The review's case, dllrq_1 ``!D & GATE_N & !RESET_B``, passes the gate at
        every unseen point, worst -0.23 % at mos_ff, -0.16 % at mos_ss and -0.20 % at mos_tt. The form valid down to 0 V is not built (``part:floating-nodes``). No
        state of the six built cells has a floating node outside a chain. A chain's link may hold
        devices in parallel, as at sg13g2_sdfbbp_1 net11 and net12:
@@ -142,8 +142,10 @@ whose fix is not built yet names the row of
      - Extrapolated points cannot be held to the gate (+7.7 % at 150 °C for one NMOS).
      - medium
      - Flag points outside -40 to 125 °C as extrapolated and report them, ungated.
-     - QA run 20261222T1826Z-b1a3bf3: points at -55 and 150 °C are marked ``report`` and gate nothing. Worst at
-       150 °C: +4.51 % (mos_tt), +7.39 % (mos_ss), +3.30 % (mos_ff), all sg13g2_dfrbp_1.
+     - QA run 20261223T0014Z-26c35c3: one point at each end, 1.125 V at -55 °C and 1.275 V at
+       150 °C, is marked ``report`` and gates nothing. Worst at 150 °C: +4.62 % (mos_tt),
+       +7.70 % (mos_ss), +3.29 % (mos_ff), all sg13g2_slgcp_1; worst at -55 °C +1.88 %
+       (mos_ff, sg13g2_slgcp_1).
        ``tests/test_table.py::test_extension_past_each_end``, ``tests/test_gate.py``.
    * - R14
      - The device that dominates a state's leakage can be a tie, and doubling L moves a PMOS and
@@ -160,9 +162,9 @@ whose fix is not built yet names the row of
      - high
      - CI runs the whole unseen grid at every process corner built, and only a whole-grid run may
        call a row stale.
-     - ``.ci/run`` runs every state of both flip-flops at all 28 unseen points and 8 extrapolated
-       points at mos_tt, mos_ss and mos_ff (2016 gated items), and every state at each kit
-       corner's own V and T. ``tests/test_gate.py`` (a listed cell that passes the whole grid is
+     - ``.ci/run`` runs every state of the six built cells at all 28 unseen points and 2
+       extrapolated points at mos_tt, mos_ss and mos_ff (11088 gated items in QA run
+       20261223T0014Z-26c35c3), and every state at each kit corner's own V and T. ``tests/test_gate.py`` (a listed cell that passes the whole grid is
        a stale row).
    * - C2
      - A miss row keyed by the process corner would be missed by the writer and accepted by QA.
@@ -178,3 +180,31 @@ whose fix is not built yet names the row of
      - Probe ``sta/tied_reset_probe.tcl`` (run 20261222T1537Z-d146e78: -11.3 % tied,
        ``set_case_analysis`` no change, ``set_power_activity -pins`` right). Design case not
        built yet (``part:tied-pins``).
+   * - N1
+     - Fault copies would rebuild the whole reference grid. signoff copies the project keeping
+       file times, and ``patch`` touches ``culm/states.py`` for ``q_swap`` and ``gclk_swap``, so
+       a make rule over every ``culm/*.py`` would rerun every reference point, about 2200 s a
+       copy with sg13g2_sdfbbp_1.
+     - high
+     - Store every ngspice session under a SHA-256 hash of its rendered deck, the names read
+       back, the files kept, the kit's model files, compiled device models, netlist and
+       ``.spiceinit``, and the ngspice version. A stored session does not run again, and file
+       times play no part. ``make lib`` writes every cell at every corner in one process.
+     - ``tests/test_reuse.py``: ``test_fault_copy_starts_no_ngspice`` applies ``q_swap.patch``
+       to a copy of the built tree, where ``make lib`` and ``make qa`` start no ngspice
+       session, reuse the three check sweeps and catch the fault;
+       ``test_stored_run_is_reused_and_a_changed_deck_is_not``, ``test_garbled_stored_run_fails``.
+       CI run of commit 26c35c3: signoff's four faults took 287 s, against 898 s in the CI run
+       of commit 34ac0cf.
+   * - N2
+     - The whole grid at five process corners overruns CI unless each step is budgeted. 132
+       states at 38 points at five corners is about 24 800 points, 30 minutes on 2 cores.
+     - high
+     - Keep the whole unseen grid at every built process corner (C1). Take one extrapolated
+       point at each end in place of four, so a state runs 32 points, not 38. Print every
+       1 ns, which saves 2 % of the solver's steps and moves no value by more than 6.4e-6.
+       Store runs for the faults (N1), start the longest sessions first, and build on every
+       core. Give each CI step a measured time and an allotment in the README.
+     - CI run of commit 26c35c3 on 2 cores: 1354 s in all, the build 832 s, 132 states at 32
+       points at three process corners. The README's table of CI's steps gives each step's time
+       and allotment, 33 minutes for this release and 46 minutes with mos_sf and mos_fs.

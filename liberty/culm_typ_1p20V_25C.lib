@@ -1,5 +1,5 @@
-/* Generated file, not to be edited: written by `culm merge --corner typ_1p20V_25C --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_slgcp_1` (culm.liberty.merge)
-   from 5 per-cell file(s); 5 cell(s) written. */
+/* Generated file, not to be edited: written by `culm merge --corner typ_1p20V_25C --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_slgcp_1 sg13g2_sdfbbp_1` (culm.liberty.merge)
+   from 6 per-cell file(s); 6 cell(s) written. */
 library (culm_typ_1p20V_25C) {
   /* Culm state-dependent leakage models at typ_1p20V_25C. Each cell's comment names the source of its values. */
   delay_model : table_lookup;
@@ -21,7 +21,7 @@ library (culm_typ_1p20V_25C) {
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
   cell (sg13g2_dfrbp_1) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261222T2016Z-2d040ce; written in run 20261222T2016Z-2d040ce. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0001Z-26c35c3; written in run 20261223T0008Z-26c35c3. */
     area : 52.6176;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -31,7 +31,7 @@ library (culm_typ_1p20V_25C) {
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 527.8430;
+    cell_leakage_power : 527.8429;
     ff (IQ,IQN) {
       clocked_on : "CLK";
       next_state : "D";
@@ -39,7 +39,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & !D & !RESET_B";
-      value : 454.4108;
+      value : 454.4106;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -49,17 +49,17 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & !D & RESET_B & Q";
-      value : 610.7782;
+      value : 610.7781;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & !RESET_B";
-      value : 453.4331;
+      value : 453.4330;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & RESET_B & !Q";
-      value : 593.0529;
+      value : 593.0528;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -69,7 +69,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & !D & !RESET_B";
-      value : 453.7357;
+      value : 453.7355;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -84,17 +84,17 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & D & !RESET_B";
-      value : 452.7580;
+      value : 452.7579;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & RESET_B & !Q";
-      value : 561.7758;
+      value : 561.7757;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & RESET_B & Q";
-      value : 604.9217;
+      value : 604.9216;
       related_pg_pin : VDD;
     }
     pin (CLK) {
@@ -127,7 +127,7 @@ library (culm_typ_1p20V_25C) {
     }
   }
   cell (sg13g2_dfrbp_2) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261222T2016Z-2d040ce; written in run 20261222T2016Z-2d040ce. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0001Z-26c35c3; written in run 20261223T0008Z-26c35c3. */
     area : 54.432;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -137,7 +137,7 @@ library (culm_typ_1p20V_25C) {
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 641.3068;
+    cell_leakage_power : 641.3067;
     ff (IQ,IQN) {
       clocked_on : "CLK";
       next_state : "D";
@@ -145,7 +145,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & !D & !RESET_B";
-      value : 568.9408;
+      value : 568.9406;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -160,7 +160,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & D & !RESET_B";
-      value : 567.9632;
+      value : 567.9630;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -170,27 +170,27 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & D & RESET_B & Q";
-      value : 697.6522;
+      value : 697.6521;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & !RESET_B";
-      value : 568.2658;
+      value : 568.2655;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & RESET_B & !Q";
-      value : 601.0108;
+      value : 601.0107;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & RESET_B & Q";
-      value : 705.7307;
+      value : 705.7306;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & !RESET_B";
-      value : 567.2881;
+      value : 567.2879;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -200,7 +200,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & D & RESET_B & Q";
-      value : 716.2531;
+      value : 716.2530;
       related_pg_pin : VDD;
     }
     pin (CLK) {
@@ -233,7 +233,7 @@ library (culm_typ_1p20V_25C) {
     }
   }
   cell (sg13g2_dlhq_1) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261222T2016Z-2d040ce; written in run 20261222T2016Z-2d040ce. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0001Z-26c35c3; written in run 20261223T0008Z-26c35c3. */
     area : 30.8448;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -250,7 +250,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!D & !GATE & !Q";
-      value : 332.5903;
+      value : 332.5902;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -260,7 +260,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!D & GATE";
-      value : 360.5818;
+      value : 360.5817;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -270,12 +270,12 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "D & !GATE & Q";
-      value : 328.7843;
+      value : 328.7842;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & GATE";
-      value : 347.3830;
+      value : 347.3829;
       related_pg_pin : VDD;
     }
     pin (D) {
@@ -297,7 +297,7 @@ library (culm_typ_1p20V_25C) {
     }
   }
   cell (sg13g2_dllrq_1) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261222T2016Z-2d040ce; written in run 20261222T2016Z-2d040ce. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0001Z-26c35c3; written in run 20261223T0008Z-26c35c3. */
     area : 29.0304;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -307,7 +307,7 @@ library (culm_typ_1p20V_25C) {
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 376.4807;
+    cell_leakage_power : 376.4806;
     latch (IQ,IQN) {
       enable : "!GATE_N";
       data_in : "D";
@@ -315,22 +315,22 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!D & !GATE_N & !RESET_B";
-      value : 353.7861;
+      value : 353.7859;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & !GATE_N & RESET_B";
-      value : 374.0488;
+      value : 374.0487;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & GATE_N & !RESET_B";
-      value : 329.9812;
+      value : 329.9811;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & GATE_N & RESET_B & !Q";
-      value : 350.2440;
+      value : 350.2439;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -345,12 +345,12 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "D & !GATE_N & RESET_B";
-      value : 414.4305;
+      value : 414.4304;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & GATE_N & !RESET_B";
-      value : 396.6125;
+      value : 396.6124;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -360,7 +360,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "D & GATE_N & RESET_B & Q";
-      value : 398.0090;
+      value : 398.0089;
       related_pg_pin : VDD;
     }
     pin (D) {
@@ -386,8 +386,472 @@ library (culm_typ_1p20V_25C) {
       related_ground_pin : VSS;
     }
   }
+  cell (sg13g2_sdfbbp_1) {
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0001Z-26c35c3; written in run 20261223T0008Z-26c35c3. */
+    area : 63.504;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    cell_leakage_power : 724.5486;
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "(SCE & SCD) | (!SCE & D)";
+      clear : "!RESET_B";
+      preset : "!SET_B";
+      clear_preset_var1 : "H";
+      clear_preset_var2 : "L";
+    }
+    leakage_power () {
+      when : "!CLK & !D & !RESET_B & !SCD & !SCE & !SET_B";
+      value : 584.9396;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & !RESET_B & !SCD & !SCE & SET_B";
+      value : 671.0573;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & !RESET_B & !SCD & SCE & !SET_B";
+      value : 598.2882;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & !RESET_B & !SCD & SCE & SET_B";
+      value : 684.4059;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & !RESET_B & SCD & !SCE & !SET_B";
+      value : 591.5764;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & !RESET_B & SCD & !SCE & SET_B";
+      value : 677.6940;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & !RESET_B & SCD & SCE & !SET_B";
+      value : 648.1821;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & !RESET_B & SCD & SCE & SET_B";
+      value : 749.8976;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & RESET_B & !SCD & !SCE & !SET_B";
+      value : 633.2029;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & RESET_B & !SCD & !SCE & SET_B & !Q";
+      value : 758.1957;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & RESET_B & !SCD & !SCE & SET_B & Q";
+      value : 783.2494;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & RESET_B & !SCD & SCE & !SET_B";
+      value : 646.5515;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & RESET_B & !SCD & SCE & SET_B & !Q";
+      value : 771.5443;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & RESET_B & !SCD & SCE & SET_B & Q";
+      value : 796.5980;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & RESET_B & SCD & !SCE & !SET_B";
+      value : 639.8397;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & RESET_B & SCD & !SCE & SET_B & !Q";
+      value : 764.8324;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & RESET_B & SCD & !SCE & SET_B & Q";
+      value : 789.8861;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & RESET_B & SCD & SCE & !SET_B";
+      value : 687.2328;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & RESET_B & SCD & SCE & SET_B & !Q";
+      value : 765.0480;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & RESET_B & SCD & SCE & SET_B & Q";
+      value : 748.5602;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & !RESET_B & !SCD & !SCE & !SET_B";
+      value : 656.7077;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & !RESET_B & !SCD & !SCE & SET_B";
+      value : 758.4232;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & !RESET_B & !SCD & SCE & !SET_B";
+      value : 592.7439;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & !RESET_B & !SCD & SCE & SET_B";
+      value : 678.8615;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & !RESET_B & SCD & !SCE & !SET_B";
+      value : 631.2177;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & !RESET_B & SCD & !SCE & SET_B";
+      value : 732.9332;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & !RESET_B & SCD & SCE & !SET_B";
+      value : 639.7198;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & !RESET_B & SCD & SCE & SET_B";
+      value : 741.4353;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & RESET_B & !SCD & !SCE & !SET_B";
+      value : 695.7584;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & RESET_B & !SCD & !SCE & SET_B & !Q";
+      value : 773.5735;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & RESET_B & !SCD & !SCE & SET_B & Q";
+      value : 757.0857;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & RESET_B & !SCD & SCE & !SET_B";
+      value : 641.0071;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & RESET_B & !SCD & SCE & SET_B & !Q";
+      value : 765.9999;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & RESET_B & !SCD & SCE & SET_B & Q";
+      value : 791.0536;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & RESET_B & SCD & !SCE & !SET_B";
+      value : 670.2684;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & RESET_B & SCD & !SCE & SET_B & !Q";
+      value : 748.0835;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & RESET_B & SCD & !SCE & SET_B & Q";
+      value : 731.5957;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & RESET_B & SCD & SCE & !SET_B";
+      value : 678.7705;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & RESET_B & SCD & SCE & SET_B & !Q";
+      value : 756.5856;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & RESET_B & SCD & SCE & SET_B & Q";
+      value : 740.0978;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & !RESET_B & !SCD & !SCE & !SET_B";
+      value : 672.8421;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & !RESET_B & !SCD & !SCE & SET_B";
+      value : 684.5789;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & !RESET_B & !SCD & SCE & !SET_B";
+      value : 686.1907;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & !RESET_B & !SCD & SCE & SET_B";
+      value : 697.9275;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & !RESET_B & SCD & !SCE & !SET_B";
+      value : 679.4789;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & !RESET_B & SCD & !SCE & SET_B";
+      value : 691.2156;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & !RESET_B & SCD & SCE & !SET_B";
+      value : 679.3833;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & !RESET_B & SCD & SCE & SET_B";
+      value : 777.6090;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & RESET_B & !SCD & !SCE & !SET_B";
+      value : 711.8928;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & RESET_B & !SCD & !SCE & SET_B & !Q";
+      value : 771.7173;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & RESET_B & !SCD & !SCE & SET_B & Q";
+      value : 773.2201;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & RESET_B & !SCD & SCE & !SET_B";
+      value : 725.2414;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & RESET_B & !SCD & SCE & SET_B & !Q";
+      value : 785.0659;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & RESET_B & !SCD & SCE & SET_B & Q";
+      value : 786.5688;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & RESET_B & SCD & !SCE & !SET_B";
+      value : 718.5295;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & RESET_B & SCD & !SCE & SET_B & !Q";
+      value : 778.3540;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & RESET_B & SCD & !SCE & SET_B & Q";
+      value : 779.8569;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & RESET_B & SCD & SCE & !SET_B";
+      value : 718.4340;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & RESET_B & SCD & SCE & SET_B & !Q";
+      value : 864.7474;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & RESET_B & SCD & SCE & SET_B & Q";
+      value : 779.7613;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & !RESET_B & !SCD & !SCE & !SET_B";
+      value : 687.9088;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & !RESET_B & !SCD & !SCE & SET_B";
+      value : 786.1345;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & !RESET_B & !SCD & SCE & !SET_B";
+      value : 680.6463;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & !RESET_B & !SCD & SCE & SET_B";
+      value : 692.3831;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & !RESET_B & SCD & !SCE & !SET_B";
+      value : 662.4188;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & !RESET_B & SCD & !SCE & SET_B";
+      value : 760.6445;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & !RESET_B & SCD & SCE & !SET_B";
+      value : 670.9209;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & !RESET_B & SCD & SCE & SET_B";
+      value : 769.1466;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & RESET_B & !SCD & !SCE & !SET_B";
+      value : 726.9595;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & RESET_B & !SCD & !SCE & SET_B & !Q";
+      value : 873.2729;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & RESET_B & !SCD & !SCE & SET_B & Q";
+      value : 788.2869;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & RESET_B & !SCD & SCE & !SET_B";
+      value : 719.6970;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & RESET_B & !SCD & SCE & SET_B & !Q";
+      value : 779.5215;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & RESET_B & !SCD & SCE & SET_B & Q";
+      value : 781.0244;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & RESET_B & SCD & !SCE & !SET_B";
+      value : 701.4695;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & RESET_B & SCD & !SCE & SET_B & !Q";
+      value : 847.7829;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & RESET_B & SCD & !SCE & SET_B & Q";
+      value : 762.7969;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & RESET_B & SCD & SCE & !SET_B";
+      value : 709.9716;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & RESET_B & SCD & SCE & SET_B & !Q";
+      value : 856.2850;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & RESET_B & SCD & SCE & SET_B & Q";
+      value : 771.2990;
+      related_pg_pin : VDD;
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (RESET_B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (SCD) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (SCE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (SET_B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+  }
   cell (sg13g2_slgcp_1) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261222T2016Z-2d040ce; written in run 20261222T2016Z-2d040ce. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0001Z-26c35c3; written in run 20261223T0008Z-26c35c3. */
     area : 30.8448;
     clock_gating_integrated_cell : "latch_posedge_precontrol";
     pg_pin (VDD) {
@@ -405,7 +869,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & !GATE & !SCE";
-      value : 379.2018;
+      value : 379.2017;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -415,12 +879,12 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & GATE & !SCE";
-      value : 362.9911;
+      value : 362.9910;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & GATE & SCE";
-      value : 332.2897;
+      value : 332.2896;
       related_pg_pin : VDD;
     }
     leakage_power () {

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from culm.cells import load_cell
+from culm.cells import CELLS_DIR, load_cell
 from culm.liberty import merge, write_cell_library
 from culm.states import enumerate_states
 from test_liberty import CORNER, HEADER
@@ -138,3 +138,25 @@ def test_dfflibmap_on_set_and_reset(tmp_path):
     assert "Emulating async set + reset with several FFs and a mux" in log
     assert [t for t in types if t.startswith("sg13g2_")] == ["sg13g2_dfrbp_1", "sg13g2_dfrbp_1", "sg13g2_dllrq_1"]
     assert "$_MUX_" in types
+
+    # Drop SCD and SCE and make next_state D: then dfflibmap takes the cell, so the scan
+    # multiplexer is what keeps it out.
+    text = (CELLS_DIR / "sg13g2_sdfbbp_1.toml").read_text()
+    for pin in ("SCD", "SCE"):
+        block = f'[[pin]]\nname = "{pin}"\ndirection = "input"\n\n'
+        assert block in text
+        text = text.replace(block, "")
+    text = text.replace('next_state = "(SCE & SCD) | (!SCE & D)"', 'next_state = "D"')
+    folder = tmp_path / "plain"
+    folder.mkdir()
+    (folder / "sg13g2_sdfbbp_1.toml").write_text(text)
+    cell = load_cell("sg13g2_sdfbbp_1", folder)
+    values = {s.index: (4000 + 10 * (s.index + 1)) * 1e-12 for s in enumerate_states(cell)}
+    plain = write_cell_library(folder / "plain.lib", HEADER, CORNER,
+                               "Test case: made-up leakage_power values, not from any simulation.",
+                               cell, values, AREA["sg13g2_sdfbbp_1"])
+    script = (f"read_verilog {CASES / 'set_reset_register.v'}; synth -top set_reset_register; "
+              f"dfflibmap -liberty {plain}; opt_clean")
+    types, log = run_yosys(script, folder, "dfflibmap with the cell stripped of its scan pins")
+    assert "mapped 1 $_DFFSR_PNN_ cells to \\sg13g2_sdfbbp_1 cells" in log
+    assert types.count("sg13g2_sdfbbp_1") == 1

@@ -41,8 +41,8 @@ pin attributes `clock_gate_clock_pin` (CLK), `clock_gate_enable_pin` (GATE),
 
 The scan flip-flop sg13g2_sdfbbp_1 has an asynchronous clear and preset. Its `ff` group gives
 the state with both active through `clear_preset_var1` and `clear_preset_var2`, and Culm takes
-these from the transistors. In reference run @BOTH_RUN@ at mos_tt, 1.2 V and 25 °C, all 16 states
-with RESET_B and SET_B both low settled at Q = @BOTH_Q@ and Q_N = @BOTH_QN@. So IQ is H and IQN
+these from the transistors. In reference run 20261223T0007Z-26c35c3 at mos_tt, 1.2 V and 25 °C, all 16 states
+with RESET_B and SET_B both low settled at Q = 1.2 V and Q_N = 54 nV. So IQ is H and IQN
 is L. The kit's Verilog primitive `ihp_dff_sr_1` agrees, because its set wins over its reset.
 Every reference run checks each output of these states against that, and the switch-level
 resolver refuses a description that gives other values.
@@ -123,15 +123,15 @@ weak level above its gate, so it carries decades less than the on device beside 
 
 | item | built | source of the values |
 |---|---|---|
-| sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1 | yes | the surrogate, held against direct runs |
+| sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1, sg13g2_sdfbbp_1 | yes | the surrogate, held against direct runs |
 | kit corners typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C, typ_1p50V_25C, slow_1p35V_125C, fast_1p65V_m40C | yes | the surrogate at mos_tt, mos_ss and mos_ff |
-| sg13g2_sdfbbp_1 | no | |
 | the process corners sf and fs | no | |
 
-In QA run 20261222T2023Z-2d040ce, every state of the five built cells passed the accuracy gate
-at all 28 unseen points at mos_tt, mos_ss and mos_ff (4368 items, worst -0.24 %), and every
-written value lay within 0.2 % of its direct run at the six kit corners. The short report is
-`reports/20261222T2023Z-2d040ce.md`.
+In QA run 20261223T0014Z-26c35c3, every state of the six built cells passed the accuracy gate
+at all 28 unseen points at mos_tt, mos_ss and mos_ff (11088 items, worst -0.24 %), and every
+written value lay within 0.2 % of its direct run at the six kit corners. The 80 states of
+sg13g2_sdfbbp_1 passed with a worst error of -0.24 % (mos_ff), -0.18 % (mos_ss) and -0.20 %
+(mos_tt). The short report is `reports/20261223T0014Z-26c35c3.md`.
 
 Everything not built, and every figure not met, stands as a row in `signoff/pending`.
 
@@ -151,10 +151,12 @@ One command builds the libraries, and one runs the tests:
     make           # device sweeps, reference runs, per-cell Liberty, one merged library per corner
     make test      # unit tests, which read the built tree
 
-Run `make` and `make qa` before `make test`. One test copies the built tree, plants a fault and
-checks that `make lib` and `make qa` start no ngspice session. `make` writes one library per kit corner, `build/lib/culm_<corner>.lib`, and prints the path of
-each. Run it as `make -j$(nproc)` to share every core between the ngspice sessions. Long sessions print
-how many points are done out of the points to run. Then, as you need them:
+`make` writes one library per kit corner, `build/lib/culm_<corner>.lib`, and prints the path of
+each. Run it as `make -j$(nproc)` to share every core between the ngspice sessions. Long
+sessions print how many points are done out of the points to run. Run `make` and `make qa`
+before `make test`, because one test copies the built tree with the check sweeps that `make qa`
+stores, plants a fault and checks that `make lib` and `make qa` start no ngspice session. Then,
+as you need them:
 
 | command | what it does |
 |---|---|
@@ -169,13 +171,65 @@ how many points are done out of the points to run. Then, as you need them:
 
 `signoff` is a tool the project needs. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. It is
-not a sign-off. Today the verdict is OPEN, because the release cell sg13g2_sdfbbp_1 is not built and signoff's
-liberty `present` items fail for it.
+not a sign-off. With sg13g2_sdfbbp_1 built, every release cell is in every library. In the CI
+run of commit 26c35c3, every check passed or had nothing to judge, except `rebuilt`, which
+compared the sample committed before sg13g2_sdfbbp_1 was built. The sample under `liberty/` is
+now that run's library. `signoff/pending` still holds rows of parts not yet built, and no
+release is made while it holds one, whatever the verdict.
 
 The sign-off configuration is `signoff/culm.toml`. It includes `signoff/culm.limits.toml`, a
 locked copy of the specification's part (the kit, its six corners and the six release cells),
 and adds only what follows the build: the library of each built corner, the planted faults and
-the committed sample. Never edit the locked copy. `signoff run` compares it with the original.
+the committed sample. Never edit the locked copy. `signoff run` compares it with the
+specification's original where that lies beside the project. In a clone elsewhere, as CI makes,
+the lock check has nothing to compare and says N/A.
+
+### CI's steps and their time
+
+`.ci/run` builds afresh and must end within 60 minutes on 2 cores. The tables give each step's
+time in the CI run of commit 26c35c3 (`taskset -c 0,1`, an empty HOME, a fresh clone), and the
+time allotted to it. The allotments hold six cells at mos_tt, mos_ss and mos_ff in 33 minutes,
+and with mos_sf and mos_fs added in 46 minutes.
+
+| step | measured | allotment | allotment with mos_sf and mos_fs |
+|---|---|---|---|
+| set-up: apt packages, tools, `.venv`, pending check | 25 s | 2 min | 2 min |
+| build, `make -j2` | 832 s | 18 min | 28.5 min |
+| `make qa` | 58 s | 2 min | 3 min |
+| `make test` | 81 s | 3 min | 3 min |
+| `signoff run signoff/culm.toml` | 358 s | 8 min | 9.5 min |
+| all | 1354 s | 33 min | 46 min |
+
+The build and signoff run two jobs at a time, so their parts below are given in the time of one
+core, and each step's allotment is half the sum of its parts'. A reference session costs 0.15 s
+a point for sg13g2_sdfbbp_1 and 0.04 to 0.10 s for the other cells. The fault `l_doubled` takes
+longest, because the doubled length is a geometry the tables lack, so its copy sweeps it at
+every process corner.
+
+| part | measured, one core | allotment, one core | allotment with mos_sf and mos_fs |
+|---|---|---|---|
+| device sweeps at mos_tt, mos_ss, mos_ff | 13, 38 and 11 s | 2 min | 3 min |
+| reference runs at mos_tt, 132 states at 32 points | 494 s | 10 min | 10 min |
+| reference runs at mos_ss | 503 s | 10 min | 10 min |
+| reference runs at mos_ff | 494 s | 10 min | 10 min |
+| reference runs at mos_sf and mos_fs | not built | | 20 min |
+| per-cell writes, merges and the cores' idle time | 111 s | 4 min | 4 min |
+| signoff lock | N/A in a clone | 0.5 min | 0.5 min |
+| signoff liberty | 1 s | 0.5 min | 0.5 min |
+| signoff logic | 67 s | 2 min | 2.5 min |
+| signoff arcs | 70 s | 2 min | 2.5 min |
+| signoff reference | N/A | 0.5 min | 0.5 min |
+| signoff rebuilt | 0 s | 0.5 min | 0.5 min |
+| signoff faults, the clean copy's `make qa` | 31 s | 1.5 min | 1.5 min |
+| fault `nw_as_pw` | 56 s | 1.5 min | 1.5 min |
+| fault `q_swap` | 58 s | 1.5 min | 2 min |
+| fault `gclk_swap` | 58 s | 1.5 min | 2 min |
+| fault `l_doubled` | 197 s | 4 min | 5 min |
+
+The measured fault times run from each copy's patch to the end of its command. In the CI run
+of commit 34ac0cf the four faults took 898 s, because every fault's `make qa` swept each term afresh and
+`make lib` started one process for each cell and corner. Now each ngspice session is stored
+(see "Stored ngspice runs"), and `make lib` writes every cell at every corner in one process.
 
 ### Outputs
 
@@ -183,6 +237,7 @@ the committed sample. Never edit the locked copy. `signoff run` compares it with
 |---|---|---|
 | device tables with their fit residuals | `build/devices/<process>.npz` | no |
 | reference results, with internal net voltages | `build/ref/<cell>/<process>.json` | no |
+| stored ngspice runs, by hash | `build/cache/ngspice/<hash>.json` | no |
 | one Liberty file per corner and cell | `build/lib/<corner>/<cell>.lib` | no |
 | one library per corner, merged | `build/lib/culm_<corner>.lib` | a sample under `liberty/` |
 | QA report and its summary | `build/qa/<run>/report.md`, `summary.json` | no |
@@ -239,13 +294,14 @@ fails the same way. A listed cell or term that now passes fails as a stale row.
 ## Reference runs
 
 One ngspice session per cell and process corner runs every state at every (V, T) point: the
-unseen grid, its extrapolated points and each written corner's own V and T. Each point is a
+unseen grid, its two extrapolated points and each written corner's own V and T, 32 points in
+all. A session holds at most 4000 points. Each point is a
 10 ms transient with the write sequence at its start. The run also prints every internal net's
 voltage at the end, which the QA compares with the surrogate's weak nodes.
 
 | setting | value |
 |---|---|
-| transient per point | 10 ms, maximum step 0.1 ms |
+| transient per point | 10 ms, maximum step 0.1 ms, print step 1 ns |
 | integration | gear, gmin 1e-15 S, abstol 1e-16 A |
 | input edges | 20 ps |
 | gap between input changes | 1 ns in the write, 100 ps in the final settling of the inputs |
@@ -283,8 +339,10 @@ fault, starts no ngspice session. File times play no part. `make clean` removes 
 
 Yosys 0.69's `dfflibmap` does not use sg13g2_sdfbbp_1 for a flip-flop with asynchronous set and
 reset. It lists `$_DFFSR_PNP_` as unmapped and builds one from two sg13g2_dfrbp_1, one
-sg13g2_dllrq_1 and a multiplexer. `tests/test_mapping.py::test_dfflibmap_on_set_and_reset` shows
-this on `tests/cases/set_reset_register.v`, so that a change in Yosys shows. Instantiate
+sg13g2_dllrq_1 and a multiplexer. The same cell stripped of SCD and SCE, with next_state `D`,
+does map, so the scan multiplexer keeps it out.
+`tests/test_mapping.py::test_dfflibmap_on_set_and_reset` shows both on
+`tests/cases/set_reset_register.v`, so that a change in Yosys shows. Instantiate
 sg13g2_sdfbbp_1 by name where you need it, and drive SCE and SCD from ports, since OpenSTA takes a
 tied pin at duty 0.5 (see below).
 
