@@ -71,7 +71,7 @@ def table_key(family: str, component: str) -> str:
     return f"{family}|{component}"
 
 
-# A chain is a tuple of links from its far end, and a link a tuple of devices in parallel.
+# Hold a chain as links from its far end, each link the devices in parallel between two nodes.
 Link = tuple[Geometry, ...]
 
 

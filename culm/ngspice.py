@@ -8,6 +8,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 import time
 from pathlib import Path
 
@@ -44,6 +45,25 @@ def ngspice_version() -> str:
 
 
 @functools.lru_cache(maxsize=None)
+def program_fingerprint() -> str:
+    """A hash over the ngspice program: its executable, its version line and the spinit it reads."""
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise NgspiceError("ngspice is not on PATH")
+    binary = Path(exe).resolve()
+    digest = hashlib.sha256(binary.read_bytes() + b"\0" + ngspice_version().encode() + b"\0")
+    spinit = binary.parent.parent / "share" / "ngspice" / "scripts" / "spinit"
+    if spinit.is_file():
+        digest.update(spinit.read_bytes())
+    return digest.hexdigest()
+
+
+def spice_environment() -> str:
+    """The environment variables that ngspice reads, SPICE* and NGSPICE*, one per line."""
+    return "\n".join(f"{k}={v}" for k, v in sorted(os.environ.items()) if k.startswith(("SPICE", "NGSPICE")))
+
+
+@functools.lru_cache(maxsize=None)
 def kit_fingerprint(root: Path) -> str:
     """A hash over the files a deck reads from the kit: models, compiled devices, cell netlist, .spiceinit."""
     digest = hashlib.sha256()
@@ -56,9 +76,10 @@ def kit_fingerprint(root: Path) -> str:
 
 
 def cache_key(deck: str, prefixes: tuple[str, ...], expected: set[str], keep: tuple[str, ...], root: Path) -> str:
-    """A hash over all that a run's results depend on: the deck, what is read back, the kit and ngspice."""
+    """A hash over all that a run's results depend on: the deck, what is read back, the kit, the
+    ngspice program and its environment."""
     parts = [deck, "\n".join(prefixes), "\n".join(sorted(expected)), "\n".join(keep),
-             kit_fingerprint(root), ngspice_version()]
+             kit_fingerprint(root), program_fingerprint(), spice_environment()]
     return hashlib.sha256("\0".join(parts).encode()).hexdigest()
 
 
@@ -181,11 +202,13 @@ def run_deck(deck: str, run_dir: Path, prefixes: tuple[str, ...], expected: set[
     values = Values(parse_results(stdout, prefixes, expected, run_dir), run, time.perf_counter() - start, False)
     if entry is not None:
         files = {p.name: p.read_text() for pattern in keep for p in sorted(run_dir.glob(pattern))}
+        # Write to a file of this process's own, then rename, so that two jobs storing the same
+        # run never interleave and no reader sees half an entry.
         entry.parent.mkdir(parents=True, exist_ok=True)
-        temporary = entry.with_suffix(".part")
-        temporary.write_text(json.dumps({"run": run, "seconds": values.seconds, "values": values,
-                                         "files": files}))
-        temporary.replace(entry)
+        handle, temporary = tempfile.mkstemp(suffix=".part", dir=entry.parent)
+        with os.fdopen(handle, "w") as out:
+            out.write(json.dumps({"run": run, "seconds": values.seconds, "values": values, "files": files}))
+        os.replace(temporary, entry)
     return values
 
 

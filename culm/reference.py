@@ -257,7 +257,7 @@ def run_reference(cell_name: str, process: str, points: list[tuple[float, float]
     # gather results
     return {
         "cell": cell_name, "process": process, "run_dir": str(run_dir),
-        "grid": [list(p) for p in points], "made_in": values.run, "reused": values.reused,
+        "grid": [list(p) for p in points], "made_in": values.run,
         "session_s": values.seconds, "points_run": count,
         "states": [{"index": s.index, "when": when_string(cell, s), "label": s.label} for s in states],
         "points": [asdict(p) for p in final],

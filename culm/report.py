@@ -63,6 +63,8 @@ def corner_table(res_by_process: dict[str, Results], corners: list[str],
 def gate_section(summary: dict) -> list[str]:
     """Lines of the accuracy gate, histograms, worst states, each term's error and the speed."""
     run = summary["run"]
+    if "extrapolated_points" not in summary:
+        raise ValueError(f"qa run {run}: its summary names no extrapolated points; run make qa again")
     lines = [f"## Accuracy gate (qa run {run})", "",
              "The surrogate against direct ngspice at every state and every unseen point, bound "
              "max(5 %, 5 pW). The extrapolated points, one at each end of the temperature range "
@@ -102,7 +104,7 @@ def gate_section(summary: dict) -> list[str]:
 
     # give each term against its own sweep
     lines += [f"## Terms against their own sweeps (qa run {run})", "",
-              "Each table against a fresh sweep at the unseen temperatures and supplies, half a step off "
+              "Each table against its own sweep at the unseen temperatures and supplies, half a step off "
               "the fit's voltages. The error holds the fit and the interpolation in T together. The "
               "allotment is 1 % per term. The weak links are judged by the weak-node figure, their effect "
               "on the leakage the node feeds, and their follower current is given beside it.", "",

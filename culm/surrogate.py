@@ -67,7 +67,7 @@ def build_network(cell: Cell, subckt: kit.Subckt, state: State, geometries: dict
     resolved = resolve(cell, subckt, state)
     found = chains(resolved, subckt)
     in_chain = {n for c in found for n in c.devices}
-    bridged = {frozenset((d.drain, d.source)) for d in subckt.devices if d.name in resolved.on}
+    bridged = {(frozenset((d.drain, d.source)), device_type(d)) for d in subckt.devices if d.name in resolved.on}
 
     # number the weak groups
     weak_groups = sorted({resolved.group[n] for n, k in resolved.strength.items() if k == "weak"})
@@ -148,14 +148,17 @@ def build_network(cell: Cell, subckt: kit.Subckt, state: State, geometries: dict
             toward_rail("gidl", e)
             toward_rail("junction", e)
 
-        # Leave out the channel where a chain holds it, and where an on device bridges it. A
-        # bridged channel's source sits at least a weak level off the rail, above its gate, so
-        # it carries decades less than the on device beside it.
-        if d.name in in_chain or ends[0] == ends[1] or frozenset((d.drain, d.source)) in bridged:
+        # off: the channel, where no chain holds it
+        if d.name in in_chain or ends[0] == ends[1]:
             continue
         if None in ends:
             raise SurrogateError(f"{where}: {d.name} ends on a floating node outside a chain")
+
+        # Leave out a channel off its rail that an on device of its type bridges. Its source is
+        # the weak end, a weak level past its gate, so it carries decades less than the on device.
         if rail not in ends:
+            if (frozenset((d.drain, d.source)), kind) in bridged:
+                continue
             raise SurrogateError(f"{where}: {d.name} is off between two nodes off its rail "
                                  f"(source not at the rail); the network does not model it")
         far = ends[0] if ends[1] == rail else ends[1]

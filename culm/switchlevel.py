@@ -206,7 +206,7 @@ def chains(resolved: Resolved, subckt: Subckt) -> list[Chain]:
     for net in sorted(floating):
         if net in seen:
             continue
-        path, ends = [], []
+        path, ends, walked = [], [], {net}
         for first in sorted(sides[net]):
             side, node, nxt = [], net, first
             while True:
@@ -214,10 +214,13 @@ def chains(resolved: Resolved, subckt: Subckt) -> list[Chain]:
                 if nxt not in floating:
                     ends.append(resolved.group[nxt])
                     break
-                seen.add(nxt)
+                if nxt in walked:
+                    raise SwitchLevelError(f"floating nodes {', '.join(sorted(walked))} form a loop that "
+                                           "reaches no strong node; no chain covers them")
+                walked.add(nxt)
                 node, nxt = nxt, next(k for k in sides[nxt] if k != node)
             path.append(side)
-        seen.add(net)
+        seen |= walked
         links = list(reversed(path[0])) + path[1]
         names = [n for link in links for n in link]
         kind = device_type(by_name[names[0]])

@@ -90,7 +90,7 @@ whose fix is not built yet names the row of
      - ``tests/test_surrogate.py::test_two_high_stack_within_one_percent``, which prints both
        figures on every run. At mos_tt and 1.2 V it read NMOS 2.1371 against 2.1431 pA at 25 °C
        and 139.2259 against 139.2269 pA at 125 °C, PMOS 5.7457 against 5.7602 pA and 395.5238
-       against 395.5133 pA. Each chain table against a fresh sweep, QA run 20261223T0014Z-26c35c3: -0.12 % at
+       against 395.5133 pA. Each chain table against its own sweep, QA run 20261223T0014Z-26c35c3: -0.12 % at
        mos_tt, -0.03 % at mos_ff. At mos_ss the chain of sg13g2_sdfbbp_1 with two NMOS in
        parallel at its far end misses by +316.28 % at -34 °C on a current of 4.63e-18 A, below
        the solver's abstol (``figure:term-chain/mos_ss``), while every state passes the gate. The review's case, dllrq_1 ``!D & GATE_N & !RESET_B``, passes the gate at
@@ -188,22 +188,22 @@ whose fix is not built yet names the row of
      - high
      - Store every ngspice session under a SHA-256 hash of its rendered deck, the names read
        back, the files kept, the kit's model files, compiled device models, netlist and
-       ``.spiceinit``, and the ngspice version. A stored session does not run again, and file
+       ``.spiceinit``, the ngspice executable, its version and ``spinit``, and its environment
+       variables. A stored session does not run again, and file
        times play no part. ``make lib`` writes every cell at every corner in one process.
      - ``tests/test_reuse.py``: ``test_fault_copy_starts_no_ngspice`` applies ``q_swap.patch``
        to a copy of the built tree, where ``make lib`` and ``make qa`` start no ngspice
        session, reuse the three check sweeps and catch the fault;
        ``test_stored_run_is_reused_and_a_changed_deck_is_not``, ``test_garbled_stored_run_fails``.
-       CI run of commit 26c35c3: signoff's four faults took 287 s, against 898 s in the CI run
-       of commit 34ac0cf.
+       CI run of commit 26c35c3: signoff's faults check took 287 s for its four faults, run two
+       at a time, against 898 s in the CI run of commit 34ac0cf.
    * - N2
      - The whole grid at five process corners overruns CI unless each step is budgeted. 132
-       states at 38 points at five corners is about 24 800 points, 30 minutes on 2 cores.
+       states at 38 points at five corners is about 25 000 points, 30 minutes on 2 cores.
      - high
      - Keep the whole unseen grid at every built process corner (C1). Take one extrapolated
        point at each end in place of four, so a state runs 32 points, not 38. Print every
-       1 ns, which saves 2 % of the solver's steps and moves no value by more than 6.4e-6.
-       Store runs for the faults (N1), start the longest sessions first, and build on every
+       1 ns in place of every 10 ps, which takes fewer solver steps. Store runs for the faults (N1), start the longest sessions first, and build on every
        core. Give each CI step a measured time and an allotment in the README.
      - CI run of commit 26c35c3 on 2 cores: 1354 s in all, the build 832 s, 132 states at 32
        points at three process corners. The README's table of CI's steps gives each step's time

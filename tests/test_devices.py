@@ -151,7 +151,7 @@ def test_talk_form_against_the_added_factor(swept, kind, component):
 
 
 def test_chain_with_a_parallel_link_in_the_deck():
-    # two NMOS in parallel at the far end, one at the rail end
+    # place two NMOS in parallel at the far end, one at the rail end
     text, _ = render_sweeps("tt", [], [((N420, N420), (N420,))], [25.0])
     lines = [line for line in text.splitlines() if line.startswith("XC0_")]
     print("\n" + "\n".join(lines))
@@ -169,3 +169,8 @@ def test_chain_with_a_parallel_link_in_the_deck():
 def test_bad_chain_refused(chain, match):
     with pytest.raises(DeviceError, match=match):
         render_sweeps("tt", [], [chain], [25.0])
+
+
+def test_empty_chain_refused():
+    with pytest.raises(DeviceError, match="empty link"):
+        render_sweeps("tt", [], [()], [25.0])

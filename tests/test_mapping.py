@@ -126,9 +126,9 @@ def test_clockgate_selects_no_icg_without_gating_attributes(tmp_path):
 
 
 def test_dfflibmap_on_set_and_reset(tmp_path):
-    # Yosys 0.69's dfflibmap does not take sg13g2_sdfbbp_1 for a flip-flop with asynchronous
-    # set and reset. It lists $_DFFSR_PNP_ unmapped and emulates it with two flip-flops with
-    # reset, a latch with reset and a multiplexer. Show that, so that a change in Yosys shows.
+    # Show that Yosys 0.69's dfflibmap leaves sg13g2_sdfbbp_1 out for a flip-flop with
+    # asynchronous set and reset, so that a change in Yosys shows. It lists $_DFFSR_PNP_
+    # unmapped and builds it from two flip-flops with reset, a latch with reset and a mux.
     lib = write_library(tmp_path)
     script = (f"read_verilog {CASES / 'set_reset_register.v'}; synth -top set_reset_register; "
               f"dfflibmap -liberty {lib}; opt_clean")

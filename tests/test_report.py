@@ -67,3 +67,31 @@ def test_results_of_another_cell_or_process_fail(tmp_path):
         Results(res.path, "nocell", "tt")
     with pytest.raises(ReferenceError, match="process 'tt', expected 'ss'"):
         Results(res.path, "sg13g2_dfrbp_1", "ss")
+
+
+def _summary():
+    # give one cell with a cold end and no hot one, and nothing else
+    cell = {"reference_run": "r1", "gated": 2, "misses": 0,
+            "worst": {"when": "A", "signed": -0.2, "vdd": 1.2, "temp": 25.0},
+            "extrapolated": {"cold": {"when": "A", "signed": 1.5, "vdd": 1.125, "temp": -55.0}, "hot": None},
+            "weak_node": {"volts": 1e-3, "effect": 0.002}}
+    return {"run": "20261222T0000Z-test", "extrapolated_points": [[1.125, -55.0]],
+            "cells": {"c/tt": cell}, "terms": {}, "speed": {},
+            "speed_total": {"states": 0, "surrogate_s": 0.0, "direct_s": 0.0}}
+
+
+def test_gate_section_gives_each_end():
+    from culm.report import gate_section
+    lines = gate_section(_summary())
+    row = [line for line in lines if line.startswith("| c | mos_tt |")][0]
+    print(f"\n{row}")
+    assert "| +1.50 % at 1.125 V, -55 degC | none |" in row
+    assert "(1.125 V, -55 degC)" in lines[2]
+
+
+def test_gate_section_without_extrapolated_points_fails():
+    from culm.report import gate_section
+    summary = _summary()
+    del summary["extrapolated_points"]
+    with pytest.raises(ValueError, match="names no extrapolated points"):
+        gate_section(summary)

@@ -1,7 +1,5 @@
 """Stored ngspice runs in a fault copy."""
-import os
 import shutil
-import stat
 import subprocess
 from pathlib import Path
 
@@ -19,15 +17,6 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 FAULT = ROOT / "tests" / "faults" / "q_swap.patch"
 SAYS = "miss sg13g2_dfrbp_1/typ_1p20V_25C/!CLK & !D & RESET_B & Q"
-
-# Stand in for ngspice: pass --version to the real one and mark any other start.
-FAKE = '''#!/bin/sh
-if [ "$1" = "--version" ]; then exec "{real}" "$@"; fi
-touch "{marker}"
-echo "fake ngspice: a session was started" >&2
-exit 1
-'''
-
 
 def built_tree() -> list[Path]:
     """The files of a built tree that the fault copy needs, each of which must exist: reference
@@ -68,25 +57,19 @@ def test_fault_copy_starts_no_ngspice(tmp_path):
     # apply the fault
     subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=copy, check=True, capture_output=True)
 
-    # put the stand-in first on PATH
-    real = shutil.which("ngspice")
-    assert real, "ngspice is not on PATH"
-    marker = tmp_path / "ngspice-started"
-    fake = tmp_path / "bin" / "ngspice"
-    fake.parent.mkdir()
-    fake.write_text(FAKE.format(real=real, marker=marker))
-    fake.chmod(fake.stat().st_mode | stat.S_IXUSR)
-    env = {**os.environ, "PATH": f"{fake.parent}{os.pathsep}{os.environ['PATH']}"}
-
     # write the libraries, then run qa, which must catch the fault
     print("make lib in the copy")
-    lib = subprocess.run(["make", "lib"], cwd=copy, env=env, capture_output=True, text=True)
+    lib = subprocess.run(["make", "lib"], cwd=copy, capture_output=True, text=True)
     assert lib.returncode == 0, lib.stdout[-2000:] + lib.stderr[-2000:]
     print("make qa in the copy")
-    qa = subprocess.run(["make", "qa"], cwd=copy, env=env, capture_output=True, text=True)
+    qa = subprocess.run(["make", "qa"], cwd=copy, capture_output=True, text=True)
     reused = [line for line in qa.stdout.splitlines() if line.startswith("reused the ngspice run")]
     print("\n".join(reused))
-    assert not marker.exists(), "an ngspice session was started"
+
+    # Find no deck in the copy's run folders. A session writes its deck there, and a reused one
+    # writes back only the data files it kept.
+    decks = sorted((copy / "build" / "runs").rglob("deck.sp"))
+    assert decks == [], f"ngspice sessions were started: {decks}"
     assert qa.returncode != 0 and SAYS in qa.stdout, qa.stdout[-3000:]
     assert "NgspiceError" not in qa.stdout and "error:" not in qa.stdout, qa.stdout[-3000:]
     assert len(reused) == len({parse_corner(k).process for k in grids.CORNERS})
@@ -100,7 +83,8 @@ def test_stored_run_is_reused_and_a_changed_deck_is_not(root, tmp_path):
     print(f"\nfirst run {first.run}, reused {again.reused}")
     assert isinstance(again, Values) and again.reused and not first.reused
     assert dict(again) == dict(first) == {"r_one": 1.5} and again.run == first.run
-    assert not (tmp_path / "b" / "ngspice.log").exists()
+    assert (tmp_path / "a" / "deck.sp").is_file() and (tmp_path / "a" / "ngspice.log").is_file()
+    assert not (tmp_path / "b" / "deck.sp").exists() and not (tmp_path / "b" / "ngspice.log").exists()
 
     # change one character of the deck
     other = run_deck(deck.replace("1.5", "2.5"), tmp_path / "c", ("r_",), {"r_one"}, root, cache=cache)
@@ -114,7 +98,59 @@ def test_garbled_stored_run_fails(root, tmp_path):
     cache.mkdir()
     entry = cache / f"{cache_key(deck, ('r_',), {'r_one'}, (), root)}.json"
     for text in ("{", '{"run": "x", "seconds": 1, "values": {"r_one": "abc"}, "files": {}}',
-                 '{"run": "x", "seconds": 1, "values": {"r_two": 1}, "files": {}}'):
+                 '{"run": "x", "seconds": 1, "values": {"r_two": 1}, "files": {}}',
+                 '{"run": "x", "seconds": 1, "values": {"r_one": 1}, "files": ["out.dat"]}',
+                 '{"seconds": 1, "values": {"r_one": 1}, "files": {}}'):
         entry.write_text(text)
         with pytest.raises(NgspiceError, match="stored"):
             run_deck(deck, tmp_path / "d", ("r_",), {"r_one"}, root, cache=cache)
+
+
+@pytest.mark.parametrize("change", ["deck", "prefixes", "expected", "keep", "program", "environment"])
+def test_each_input_of_the_key_changes_it(root, monkeypatch, change):
+    # change one input at a time and see a new key
+    from culm import ngspice
+    args = {"deck": "a deck\n", "prefixes": ("r_",), "expected": {"r_one"}, "keep": ()}
+    before = cache_key(*args.values(), root)
+    if change == "deck":
+        args["deck"] = "a deck \n"
+    elif change == "prefixes":
+        args["prefixes"] = ("r_", "s_")
+    elif change == "expected":
+        args["expected"] = {"r_one", "r_two"}
+    elif change == "keep":
+        args["keep"] = ("*.dat",)
+    elif change == "program":
+        monkeypatch.setattr(ngspice, "program_fingerprint", lambda: "another build")
+    else:
+        monkeypatch.setenv("SPICE_SCRIPTS", "/nowhere")
+    after = cache_key(*args.values(), root)
+    print(f"\n{change}: {before[:12]} -> {after[:12]}")
+    assert after != before
+
+
+def test_kept_files_come_back(root, tmp_path):
+    # write a data file in the first run and find it again where the run is reused
+    deck = ("kept file check\n.control\nlet r_one = 1.5\nprint r_one\nwrdata out.dat r_one\nquit\n"
+            ".endc\n.end\n")
+    cache = tmp_path / "cache"
+    first = run_deck(deck, tmp_path / "a", ("r_",), {"r_one"}, root, cache=cache, keep=("*.dat",))
+    again = run_deck(deck, tmp_path / "b", ("r_",), {"r_one"}, root, cache=cache, keep=("*.dat",))
+    print(f"\nreused {again.reused}, out.dat {(tmp_path / 'b' / 'out.dat').is_file()}")
+    assert again.reused and not first.reused
+    assert (tmp_path / "b" / "out.dat").read_text() == (tmp_path / "a" / "out.dat").read_text() != ""
+
+
+def test_ngspice_without_a_version_fails(monkeypatch, tmp_path):
+    # stand in an ngspice whose --version names none
+    from culm import ngspice
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\necho hello\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    ngspice.ngspice_version.cache_clear()
+    try:
+        with pytest.raises(NgspiceError, match="names no version"):
+            ngspice.ngspice_version()
+    finally:
+        ngspice.ngspice_version.cache_clear()

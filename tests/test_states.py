@@ -330,7 +330,7 @@ LATCH_CASE = ('kind = "latch"\nstored_pin = "Q"\n[[pin]]\nname = "D"\ndirection 
 
 
 def test_data_that_no_write_can_set_fails(tmp_path):
-    # D & !E is 0 with both data pins at 1, so the write cannot store a 1
+    # refuse D & !E, which is 0 with both data pins at 1, so the write cannot store a 1
     folder = write_case(tmp_path, "case_latch", LATCH_CASE.format(function="IQ", data="D & !E"))
     cell = load_cell("case_latch", folder)
     (one,) = [s for s in enumerate_states(cell) if s.iq_free and s.iq == 1 and s.level("D") == 0
@@ -441,7 +441,23 @@ def test_preset_description_refused(tmp_path, extra, match):
     folder = write_case(tmp_path, "case_ff", SCAN_FF.format(extra=extra))
     if match is None:
         cell = load_cell("case_ff", folder)
-        assert cell.preset == ("SET_B", 0) and len(enumerate_states(cell)) == 20
+        states = enumerate_states(cell)
+        both = [s for s in states if s.level("RESET_B") == 0 and s.level("SET_B") == 0]
+        assert cell.preset == ("SET_B", 0) and len(states) == 20
+        assert len(both) == 4 and all(s.iq == 0 and not s.iq_free for s in both)
         return
     with pytest.raises(CellError, match=match):
         load_cell("case_ff", folder)
+
+
+def test_preset_without_clear_starts_preset(tmp_path):
+    # start with the preset active where no clear sets the bit, then release it
+    text = SCAN_FF.format(extra='preset = "!SET_B"').replace('clear = "!RESET_B"\n', "")
+    cell = load_cell("case_ff", write_case(tmp_path, "case_ff", text))
+    states = enumerate_states(cell)
+    print(f"\npreset only: {len(states)} states")
+    assert cell.clear is None and len(states) == 24
+    for s in states:
+        seq = write_sequence(cell, s)
+        assert seq.start["SET_B"] == 0 and seq.events[0][1:] == ("SET_B", 1)
+        assert {p: seq.level_at_end(p) for p in cell.inputs} == dict(s.inputs)

@@ -129,3 +129,37 @@ def test_unlike_source_diffusion_off_the_rail_refused(dfrbp_model):
     state = next(iter(dfrbp_model.networks.values())).state
     with pytest.raises(SurrogateError, match="XN0 has its source off the rail"):
         build_network(dfrbp_model.cell, dfrbp_model.subckt, state, geometries)
+
+
+def test_bridged_channel_left_out(root):
+    # With RESET_B and SET_B low, XN20 is on from pre_q to the weak net11 and bridges the off XN18
+    from culm import kit
+    from culm.cells import load_cell
+    from culm.surrogate import device_list
+    cell = load_cell("sg13g2_sdfbbp_1")
+    subckt = kit.read_subckt(cell.name, kit.netlist_path(root))
+    geometries = device_list(subckt)
+    (state,) = [s for s in enumerate_states(cell)
+                if when_string(cell, s) == "!CLK & !D & !RESET_B & !SCD & !SCE & !SET_B"]
+    network = build_network(cell, subckt, state, geometries)
+    xn18 = sorted(e.component for e in network.elements if e.devices == ("XN18",))
+    print(f"\nXN18 elements: {xn18}")
+    assert "sub" not in xn18 and {"overlap", "gidl", "junction"} <= set(xn18)
+    assert [e.component for e in network.elements if e.devices == ("XN20",)].count("weak") == 1
+
+
+def test_unbridged_channel_off_the_rail_refused(root):
+    # add an off NMOS from pre_q to the weak net12 that no on device bridges
+    from culm import kit
+    from culm.cells import load_cell
+    from culm.surrogate import device_list
+    cell = load_cell("sg13g2_sdfbbp_1")
+    subckt = kit.read_subckt(cell.name, kit.netlist_path(root))
+    (xn18,) = [d for d in subckt.devices if d.name == "XN18"]
+    extra = dataclasses.replace(xn18, name="XCASE", drain="pre_q", gate="VSS", source="net12")
+    broken = dataclasses.replace(subckt, devices=subckt.devices + (extra,))
+    geometries = {**device_list(subckt), "XCASE": device_list(subckt)["XN18"]}
+    (state,) = [s for s in enumerate_states(cell)
+                if when_string(cell, s) == "!CLK & !D & !RESET_B & !SCD & !SCE & !SET_B"]
+    with pytest.raises(SurrogateError, match="XCASE is off between two nodes off its rail"):
+        build_network(cell, broken, state, geometries)

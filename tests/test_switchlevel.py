@@ -120,7 +120,7 @@ def scan_state(cell, label):
 
 
 def test_parallel_link_chain():
-    # net11 joins XN18 and XN20 in parallel from pre_q to XN19, off to VSS
+    # find net11 between XN18 and XN20 in parallel from pre_q, and XN19 off to VSS
     cell = load_cell(SCAN)
     subckt = kit.read_subckt(SCAN, kit.netlist_path(kit.kit_root()))
     got = resolve(cell, subckt, scan_state(cell, PRESET_ONLY))
@@ -154,3 +154,31 @@ def test_wrong_clear_preset_values_fail(tmp_path):
     both = scan_state(cell, "!CLK & !D & !RESET_B & !SCD & !SCE & !SET_B")
     with pytest.raises(SwitchLevelError, match="output Q resolves to 1, where its function IQ gives 0"):
         resolve(cell, subckt, both)
+
+
+def test_floating_loop_fails():
+    # ring net11, net_a and net_b through XN18, XN19 and XN20, all off
+    cell = load_cell(SCAN)
+    subckt = kit.read_subckt(SCAN, kit.netlist_path(kit.kit_root()))
+    moved = {"XN18": {"drain": "net11", "source": "net_a"}, "XN19": {"drain": "net_a", "source": "net_b"},
+             "XN20": {"drain": "net_b", "source": "net11"}}
+    devices = tuple(dataclasses.replace(d, **moved.get(d.name, {})) for d in subckt.devices)
+    broken = dataclasses.replace(subckt, devices=devices)
+    got = resolve(cell, broken, scan_state(cell, PRESET_ONLY))
+    with pytest.raises(SwitchLevelError, match="form a loop that reaches no strong node"):
+        chains(got, broken)
+
+
+@pytest.mark.parametrize("change, match", [
+    ({"XN19": {"source": "pre_q"}}, r"floating node net11 touches 3 channels \(XN18, XN19, XN20\) in 1 links"),
+    ({"XN19": {"source": "net11"}}, r"floating node net11 touches 3 channels \(XN18, XN19, XN20\) in 2 links"),
+])
+def test_floating_node_with_one_other_end_fails(change, match):
+    # lead every link of net11 back to pre_q, or loop XN19 on net11 itself
+    cell = load_cell(SCAN)
+    subckt = kit.read_subckt(SCAN, kit.netlist_path(kit.kit_root()))
+    devices = tuple(dataclasses.replace(d, **change.get(d.name, {})) for d in subckt.devices)
+    broken = dataclasses.replace(subckt, devices=devices)
+    got = resolve(cell, broken, scan_state(cell, PRESET_ONLY))
+    with pytest.raises(SwitchLevelError, match=match):
+        chains(got, broken)

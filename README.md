@@ -107,8 +107,10 @@ for such a node is not built yet (`part:floating-nodes`). No state of the six bu
 such a node. In sg13g2_sdfbbp_1, net11 and net12 touch three channels, but two of them lie in
 parallel, so each is the inner node of a chain whose far link holds two devices.
 
-An off device that an on device bridges adds no channel element. Its source sits at least a
-weak level above its gate, so it carries decades less than the on device beside it.
+An off device whose channel lies between two nodes off its rail, bridged by an on device of its
+own type, adds no channel element. Its source is the weak end, a weak level past its gate, so it
+carries decades less than the on device beside it. In sg13g2_sdfbbp_1 with RESET_B and SET_B both
+low, XN20 bridges XN18 and XN11 bridges XN9 in this way.
 
 | sweep setting | value |
 |---|---|
@@ -265,11 +267,12 @@ and 116 °C (`qa/points.toml`). They share no voltage and no temperature with th
 outside -40 to 125 °C are extrapolated, marked `report` and gated on nothing. They are 1.125 V at
 -55 °C and 1.275 V at 150 °C, one at each end. QA run 20261222T2308Z-34ac0cf-dirty, on the
 working tree before this release's first commit, ran all four unseen supplies at both ends. Its
+report is not committed. Its
 extrapolated error was largest at 1.125 V at -55 °C at every process corner (+1.88 % at mos_ff).
 At 150 °C the error at 1.275 V lay within 0.03 percentage points of the largest at every process
 corner, and was the largest at mos_ss (+7.70 %).
 
-The terms are the elements of the surrogate. Each table is compared with a fresh sweep at the
+The terms are the elements of the surrogate. Each table is compared with its own sweep at the
 unseen temperatures and supplies, half a step off the fit's voltages (`term` lines). The weak
 links set a node's voltage rather than carry a leakage, so they are judged by the weak-node
 figure. That is the surrogate's weak-node voltage against the settled transistor-level voltage,
@@ -316,9 +319,10 @@ the supply of its expected level, or the run fails. A
 failed ngspice run, a missing result line or a line that does not parse is an error. No value
 is ever defaulted.
 
-The write sequence for a state starts with clear active, a preset inactive and the clock or
-enable inactive. It releases clear, sets every data pin to the bit, pulses the clock or opens and
-closes the latch, then sets the remaining inputs to the state's levels one at a time, clock or
+The write sequence for a state starts with the clock or enable inactive and clear active. A
+preset starts inactive where the cell has a clear, and active where it has none. The sequence
+releases clear or preset, sets every data pin to the bit, pulses the clock or opens and closes
+the latch, then sets the remaining inputs to the state's levels one at a time, clock or
 enable first and data last. The clock gate's data pins are GATE and SCE, and its latch opens
 while CLK is low. The scan flip-flop's data pins are D, SCD and SCE, so a write of 1 sets all
 three high and a write of 0 all three low.
@@ -328,7 +332,8 @@ three high and a write of 0 all three low.
 Every ngspice session that `make` and `make qa` start is stored in `build/cache/ngspice/` under
 a SHA-256 hash of what its results depend on. That is the rendered deck with its vectors and
 points, the result names read back, the files kept, the kit's model files, compiled device
-models, cell netlist and `.spiceinit`, and the `ngspice --version` line. A session whose hash is
+models, cell netlist and `.spiceinit`, the ngspice executable with its version line and
+`spinit`, and the environment variables whose names start with SPICE or NGSPICE. A session whose hash is
 stored does not run again. Its values come from the store, and the reference results name the
 run that made them. So a change of code that leaves every deck as it was, such as a planted
 fault, starts no ngspice session. File times play no part. `make clean` removes the store.
