@@ -194,8 +194,8 @@ def _check_clear_preset(cell: Cell) -> None:
     # require both values exactly when clear and preset are both given
     storage = cell.storage
     both = bool(storage.clear and storage.preset)
-    given = storage.clear_preset is not None and None not in storage.clear_preset
-    if both != given or (storage.clear_preset is not None and not given):
+    pair = storage.clear_preset
+    if (pair is not None) != both or (pair is not None and None in pair):
         raise CellError(f"{cell.source}: clear_preset_var1 and clear_preset_var2 are needed with clear "
                         "and preset together, and only then")
     if not both:

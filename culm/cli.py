@@ -10,7 +10,7 @@ from .runid import ROOT, run_id
 from .reference import MAX_POINTS
 
 BUILD = ROOT / "build"
-CACHE = BUILD / "cache" / "ngspice"   # stored ngspice runs, by a hash of deck, kit and version
+CACHE = BUILD / "cache" / "ngspice"   # stored ngspice runs, by a hash of all that a run reads
 
 
 def ref_path(cell: str, process: str) -> Path:

@@ -333,8 +333,8 @@ Every ngspice session that `make` and `make qa` start is stored in `build/cache/
 a SHA-256 hash of what its results depend on. That is the rendered deck with its vectors and
 points, the result names read back, the files kept, the kit's model files, compiled device
 models, cell netlist and `.spiceinit`, the ngspice executable with its version line and
-`spinit`, and the environment variables whose names start with SPICE or NGSPICE. A session whose hash is
-stored does not run again. Its values come from the store, and the reference results name the
+`spinit`, and the environment variables whose names start with SPICE or NGSPICE. A session
+whose hash is stored does not run again. Its values come from the store, and the reference results name the
 run that made them. So a change of code that leaves every deck as it was, such as a planted
 fault, starts no ngspice session. File times play no part. `make clean` removes the store.
 
