@@ -5,13 +5,16 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 CULM    := PYTHONPATH=$(CURDIR) PDK=ihp-sg13g2 OMP_NUM_THREADS=1 $(PY) -m culm
 CELLS   := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_slgcp_1 sg13g2_sdfbbp_1
-CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C typ_1p50V_25C slow_1p35V_125C fast_1p65V_m40C
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C typ_1p50V_25C slow_1p35V_125C fast_1p65V_m40C \
+           sf_1p20V_25C fs_1p20V_25C
 PROCESS_typ_1p20V_25C   := tt
 PROCESS_typ_1p50V_25C   := tt
 PROCESS_slow_1p08V_125C := ss
 PROCESS_slow_1p35V_125C := ss
 PROCESS_fast_1p32V_m40C := ff
 PROCESS_fast_1p65V_m40C := ff
+PROCESS_sf_1p20V_25C    := sf
+PROCESS_fs_1p20V_25C    := fs
 PROCESSES := $(sort $(foreach k,$(CORNERS),$(PROCESS_$(k))))
 
 REFS    := $(foreach c,$(CELLS),$(foreach p,$(PROCESSES),build/ref/$(c)/$(p).json))
@@ -20,6 +23,7 @@ LONGEST := $(filter build/ref/sg13g2_sdfbbp_1/%,$(REFS))
 TABLES  := $(foreach p,$(PROCESSES),build/devices/$(p).npz)
 MERGED  := $(foreach k,$(CORNERS),build/lib/culm_$(k).lib)
 SOURCE  ?= surrogate
+TESTS   ?=
 SRC     := $(wildcard culm/*.py) $(wildcard cells/*.toml)
 
 .PHONY: all venv lib test qa pending-check report clean
@@ -56,7 +60,7 @@ lib: | $(VENV)/.stamp
 	for k in $(CORNERS); do $(CULM) merge --corner $$k --cells $(CELLS) || exit 1; done
 
 test: $(VENV)/.stamp
-	PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY) -m pytest -v
+	PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY) -m pytest -v $(TESTS)
 
 qa: $(VENV)/.stamp
 	$(CULM) qa --corners $(CORNERS) --cells $(CELLS)

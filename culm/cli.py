@@ -80,8 +80,7 @@ def cmd_sweep(args) -> int:
 
 def cmd_write(args) -> int:
     from .cells import load_cell
-    from .corners import corner_from_header
-    from .header import read_header, shipped_liberty
+    from .corners import corner_header
     from .liberty import write_cell_library
     from .reference import Results
     from .states import enumerate_states
@@ -97,8 +96,7 @@ def cmd_write(args) -> int:
         return models[name]
 
     for corner_name in args.corner:
-        header = read_header(shipped_liberty(corner_name, root))
-        corner = corner_from_header(corner_name, header)
+        corner, header = corner_header(corner_name, root)
         where = f"{corner.vdd:g} V, {corner.temp:g} degC"
         for name in cells:
             cell = load_cell(name)
@@ -194,7 +192,7 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--process", required=True)
     p.add_argument("--cells", nargs="+", default=list(grids.CELLS))
     p.set_defaults(fn=cmd_sweep)
-    p = sub.add_parser("write", help="write each cell's Liberty at each kit corner")
+    p = sub.add_parser("write", help="write each cell's Liberty at each written corner")
     p.add_argument("--cell", nargs="+", required=True)
     p.add_argument("--corner", nargs="+", required=True)
     p.add_argument("--source", choices=("surrogate", "direct"), default="surrogate")

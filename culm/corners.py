@@ -2,13 +2,23 @@
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from .header import Header, OperatingConditions, read_header, shipped_liberty
 
 KIT_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C",
                "typ_1p50V_25C", "slow_1p35V_125C", "fast_1p65V_m40C")
-PROCESS_OF = {"typ": "tt", "slow": "ss", "fast": "ff"}   # kit corner prefix -> process corner
+
+# Write the skew corners under the header of the kit's typical file, since the kit ships no
+# library at mos_sf or mos_fs.
+SKEW_CORNERS = ("sf_1p20V_25C", "fs_1p20V_25C")
+SKEW_HEADER = "typ_1p20V_25C"
+WRITTEN_CORNERS = KIT_CORNERS + SKEW_CORNERS
+
+PROCESS_OF = {"typ": "tt", "slow": "ss", "fast": "ff", "sf": "sf", "fs": "fs"}   # name prefix -> process
 PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")   # cornerMOSlv.lib sections mos_<corner>
-_NAME = re.compile(r"^(typ|slow|fast)_(\d+)p(\d+)V_(m?)(\d+)C$")
+_NAME = re.compile(r"^(typ|slow|fast|sf|fs)_(\d+)p(\d+)V_(m?)(\d+)C$")
 
 
 class CornerError(Exception):
@@ -22,12 +32,17 @@ class Corner:
     vdd: float
     temp: float
 
+    @property
+    def shipped(self) -> bool:
+        """True where the kit ships a Liberty file of this corner."""
+        return self.name in KIT_CORNERS
+
 
 def parse_corner(name: str) -> Corner:
-    """A kit corner from its name; a name that is not a kit corner raises."""
+    """A written corner from its name; a name that is neither a kit corner nor a skew corner raises."""
     m = _NAME.match(name)
-    if name not in KIT_CORNERS or not m:
-        raise CornerError(f"{name!r} is not a kit corner ({', '.join(KIT_CORNERS)})")
+    if name not in WRITTEN_CORNERS or not m:
+        raise CornerError(f"{name!r} is not a written corner ({', '.join(WRITTEN_CORNERS)})")
     vdd = float(f"{m.group(2)}.{m.group(3)}")
     temp = -float(m.group(5)) if m.group(4) else float(m.group(5))
     return Corner(name, PROCESS_OF[m.group(1)], vdd, temp)
@@ -46,6 +61,35 @@ def corner_from_header(name: str, header) -> Corner:
         raise CornerError(f"{header.path}: operating_conditions {op.name} gives {op.voltage} V, "
                           f"{op.temperature} degC; the name {name} says {c.vdd} V, {c.temp} degC")
     return Corner(name, c.process, op.voltage, op.temperature)
+
+
+def skew_header(name: str, typical: Header) -> Header:
+    """A skew corner's header: the typical file's units, nom_* and rule, with its own
+    operating_conditions group and library name."""
+    c = parse_corner(name)
+    if c.shipped:
+        raise CornerError(f"{name} is a kit corner; its header is the shipped file's")
+
+    # check the typical header matches the skew corner's V and T
+    typ = corner_from_header(SKEW_HEADER, typical)
+    if (typ.vdd, typ.temp) != (c.vdd, c.temp):
+        raise CornerError(f"{typical.path}: {typ.vdd} V, {typ.temp} degC, not the {c.vdd} V, {c.temp} degC "
+                          f"of {name}")
+
+    # replace the operating conditions, keeping the typical file's process factor
+    (oc,) = typical.operating_conditions
+    own = OperatingConditions(name, oc.process, c.temp, c.vdd)
+    return replace(typical, library=f"culm_{name}", operating_conditions=(own,),
+                   default_operating_conditions=name, derived_from=typical.path.name)
+
+
+def corner_header(name: str, kit_root: Path) -> tuple[Corner, Header]:
+    """The corner and the header its library is written under."""
+    c = parse_corner(name)
+    if c.shipped:
+        header = read_header(shipped_liberty(name, kit_root))
+        return corner_from_header(name, header), header
+    return c, skew_header(name, read_header(shipped_liberty(SKEW_HEADER, kit_root)))
 
 
 def libraries_of_process(process: str, written: list[str]) -> list[str]:

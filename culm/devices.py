@@ -10,6 +10,7 @@ import lmfit
 import numpy as np
 
 from . import kit
+from .corners import PROCESS_CORNERS
 from .grids import FIT_TEMPS
 from .ngspice import Progress, run_deck
 from .reference import GMIN, _vec
@@ -115,6 +116,8 @@ def render_sweeps(process: str, geometries: list[Geometry], chains: list[tuple[L
 
     A check session passes an offset of half a step, so that its voltages lie between the fit's.
     """
+    if process not in PROCESS_CORNERS:
+        raise DeviceError(f"process corner {process!r} is not one of {', '.join(PROCESS_CORNERS)}")
     if not geometries and not chains:
         raise DeviceError("no geometry and no chain to sweep")
     if len(geometries) + len(chains) > MAX_GEOMETRIES:

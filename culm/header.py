@@ -46,6 +46,7 @@ class Header:
     operating_conditions: tuple[OperatingConditions, ...]
     default_operating_conditions: str | None
     leakage_rule: str
+    derived_from: str | None = None   # the shipped file a skew corner's header is taken from
 
 
 @dataclass(frozen=True)

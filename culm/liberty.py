@@ -205,8 +205,12 @@ def library_header(header: Header, corner: str) -> str:
 
     # write the attributes
     lines = [f"library (culm_{corner}) {{"]
-    lines += _comment(f"Culm state-dependent leakage models at {corner}. Each cell's comment names "
-                      "the source of its values.", "  ", "library comment")
+    note = (f"Culm state-dependent leakage models at {corner}. Each cell's comment names "
+            "the source of its values.")
+    if header.derived_from:
+        note += (f" The kit ships no library at this corner, so the units, nom_* values and "
+                 f"cell_leakage_power rule are those of {header.derived_from}.")
+    lines += _comment(note, "  ", "library comment")
     lines.append("  delay_model : table_lookup;")
     lines += [f'  {a} : "{header.units[a]}";' for a in UNIT_ATTRS]
     lines.append(f"  capacitive_load_unit ({header.units['capacitive_load_unit']});")
@@ -433,6 +437,35 @@ def read_leakage(path: Path, cell_name: str) -> dict[str, float]:
         if when in out:
             raise LibertyError(f"{where}: when {when!r} given twice")
         out[when] = value
+    return out
+
+
+def read_shipped_leakage(path: Path, cells: list[str]) -> dict[str, list[tuple[str | None, float]]]:
+    """Each named cell's leakage_power groups in file order, as (when or None, value in the file's
+    leakage_power_unit), from one parse of the file. A cell that is absent or a group without a
+    value raises; a group without when gives None."""
+    found = {}
+    for g in _library(path).get_groups("cell"):
+        if g.args and _name(g.args[0]) in cells:
+            name = _name(g.args[0])
+            if name in found:
+                raise LibertyError(f"{path}: cell {name} twice")
+            found[name] = g
+    missing = [c for c in cells if c not in found]
+    if missing:
+        raise LibertyError(f"{path}: no cell {', '.join(missing)}")
+
+    # read each group's when and value
+    out = {}
+    for name, group in found.items():
+        rows = []
+        for k, g in enumerate(group.get_groups("leakage_power")):
+            where = f"{path}: cell {name}: leakage_power group {k + 1}"
+            whens = g.get_attributes("when")
+            if len(whens) > 1:
+                raise LibertyError(f"{where}: when {len(whens)} times")
+            rows.append((_name(whens[0]) if whens else None, _float(_one(g, "value", where), f"{where}: value")))
+        out[name] = rows
     return out
 
 

@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .corners import KIT_CORNERS, PROCESS_CORNERS, CornerError, parse_corner
+from .corners import PROCESS_CORNERS, WRITTEN_CORNERS, CornerError, parse_corner
 
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
@@ -164,7 +164,7 @@ def left_out(rows: list[Row]) -> set[tuple[str, str]]:
         if not m:
             continue
         if m.group(2) == "*":
-            out |= {(m.group(1), k) for k in KIT_CORNERS}
+            out |= {(m.group(1), k) for k in WRITTEN_CORNERS}
         else:
             _corner(m.group(2), f"line {r.line}: {r.key}")
             out.add((m.group(1), m.group(2)))

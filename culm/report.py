@@ -137,6 +137,32 @@ def gate_section(summary: dict) -> list[str]:
     return lines
 
 
+def kit_section(summary: dict) -> list[str]:
+    """A table per kit corner of the written values against the shipped ones."""
+    run = summary["run"]
+    kit = summary.get("kit")
+    if not kit or "all" not in kit:
+        raise ValueError(f"qa run {run}: its summary holds no kit comparison; run make qa again")
+    lines = [f"## Against the kit's shipped tables (qa run {run})", "",
+             "Each shipped leakage_power when is evaluated on the project's states, every output by its "
+             "function. A when true on exactly one state pairs the shipped value with the written one. "
+             "The median |error| of each cell and corner must be at most 50 % over at least 3 pairs. "
+             "A when true on no state or on several makes no pair and is listed as a finding. "
+             f"Over all {kit['all']['pairs']} pairs the median |error| is {kit['all']['median'] * 100:.2f} %.", ""]
+    for corner, cells in kit.items():
+        if corner == "all":
+            continue
+        lines += [f"### {corner}", "", "| cell | pairs | median | worst pair | findings |", "|---|---|---|---|---|"]
+        for cell, s in cells.items():
+            median = "" if s["median"] is None else f"{s['median'] * 100:.2f} %"
+            worst = "" if s["worst"] is None else f"{s['worst']['rel'] * 100:+.2f} % at `{s['worst']['when']}`"
+            found = "; ".join(f"`{f['when']}` {f['text']}" if f["when"] is not None else f["text"]
+                              for f in s["findings"]) or "none"
+            lines.append(f"| {cell} | {s['pairs']} | {median} | {worst} | {found} |")
+        lines.append("")
+    return lines
+
+
 def write_report(cells: list[str], corners: list[str], out_dir: Path, build: Path, qa_run: str | None = None) -> Path:
     """Write <out_dir>/<run>.md for the newest culm qa run, or the one named."""
     # read each cell's reference results and written values
@@ -152,7 +178,7 @@ def write_report(cells: list[str], corners: list[str], out_dir: Path, build: Pat
             if lib.is_file() and cell in read_cells(lib):
                 scale = leakage_unit_watts(read_unit(lib)) * 1e12
                 written[k] = {w: v * scale for w, v in read_leakage(lib, cell).items()}
-        sections += [f"## {cell} at the kit corners", "",
+        sections += [f"## {cell} at the written corners", "",
                      "Written leakage_power values in pW, with the error against the direct run at the "
                      "corner's own V and T.", ""] + corner_table(res_by_process, corners, written) + [""]
     sections += ["## Reference sessions", ""] + session_rows(sessions) + [""]
@@ -166,7 +192,7 @@ def write_report(cells: list[str], corners: list[str], out_dir: Path, build: Pat
     summary = json.loads((build / "qa" / run / "summary.json").read_text())
     if summary.get("verdict") != "culm qa: PASS" or not summary.get("cells"):
         raise ValueError(f"qa run {run} did not pass whole ({summary.get('verdict')})")
-    sections = gate_section(summary) + sections
+    sections = gate_section(summary) + kit_section(summary) + sections
 
     # write the report, saying it is generated and by what
     out = Path(out_dir) / f"{run}.md"

@@ -41,8 +41,10 @@ whose fix is not built yet names the row of
        finding, and fewer than 3 pairs fails naming the cell.
      - ``tests/test_states.py::test_shipped_clock_gate_whens_by_output_function`` evaluates the
        kit's six slgcp_1 when strings on the project's states with GCLK = CLK & IQ. Four match one
-       state each and two match two states each. The median and the rule of 3 pairs are not
-       built yet (``part:kit-comparison``).
+       state each and two match two states each. ``culm/qa/kit.py`` pairs them in every
+       ``make qa``, and ``tests/test_kit_compare.py`` covers the median, the rule of 3 pairs, the
+       worst pair in both orders, findings and a hand check against the shipped
+       sg13g2_dfrbp_1 value. Fault ``kit_q_sense`` is caught by that hand check.
    * - R4
      - The library-against-direct check had no direct point at any written corner, so a swapped
        state would pass.

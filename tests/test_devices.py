@@ -174,3 +174,15 @@ def test_bad_chain_refused(chain, match):
 def test_empty_chain_refused():
     with pytest.raises(DeviceError, match="empty link"):
         render_sweeps("tt", [], [()], [25.0])
+
+
+@pytest.mark.parametrize("process", ["sf", "fs"])
+def test_skew_process_reaches_the_sweep_deck(process):
+    text, _ = render_sweeps(process, [N420], [], [25.0])
+    assert text.splitlines()[0] == f"Culm device sweeps at mos_{process}"
+    assert f".lib cornerMOSlv.lib mos_{process}" in text
+
+
+def test_unknown_process_refused_by_the_sweep_deck():
+    with pytest.raises(DeviceError, match="'nokit' is not one of tt, ss, ff, sf, fs"):
+        render_sweeps("nokit", [N420], [], [25.0])

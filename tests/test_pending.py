@@ -1,7 +1,7 @@
 """Pending list keys and rows."""
 import pytest
 
-from culm.corners import KIT_CORNERS, CornerError, libraries_of_process
+from culm.corners import KIT_CORNERS, WRITTEN_CORNERS, CornerError, libraries_of_process
 from culm.pending import (GATES, PARTS, PENDING, PendingError, Row, check_key, gate_rows,
                           left_out, miss_key, miss_row, read_rows, release_cells)
 
@@ -107,7 +107,7 @@ def test_left_out_and_miss_row(tmp_path):
                              "culm:liberty:sg13g2_dfrbp_2/*/present  not built yet\n"
                              "culm:liberty:slow_1p08V_125C/present  not built yet\n")
     assert rows[0].key == miss_key(CELL, "typ_1p20V_25C")
-    assert left_out(rows) == {(CELL, "typ_1p20V_25C")} | {("sg13g2_dfrbp_2", k) for k in KIT_CORNERS}
+    assert left_out(rows) == {(CELL, "typ_1p20V_25C")} | {("sg13g2_dfrbp_2", k) for k in WRITTEN_CORNERS}
 
 
 def test_library_is_a_kit_corner(tmp_path):

@@ -9,6 +9,7 @@ import pytest
 
 from culm import kit
 from culm.cells import load_cell
+from culm.corners import corner_from_header
 from culm.header import read_header, shipped_liberty
 from culm.liberty import LibertyError, merge, write_cell_library
 from culm.qa.direct import BOUND_ABS, Item, QAError, bound, check_cell, within, worst
@@ -186,7 +187,7 @@ def results(ref: dict[int, float], cell: str = CELL) -> dict:
     (False, False, True, 1, ROW + "6.00 % at !CLK & D & RESET_B & Q, 1.2 V, 25 degC (run case-run)"),
 ])
 def test_run_qa(tmp_path, header, monkeypatch, capsys, listed, left, miss, rc, says):
-    monkeypatch.setattr("culm.qa.run.read_header", lambda path: header)   # read once per module
+    monkeypatch.setattr("culm.qa.run.corner_header", lambda name, root: (corner_from_header(name, header), header))
 
     # build the libraries and the reference results
     build, ref = tmp_path / "build", direct()
@@ -214,7 +215,7 @@ def test_run_qa(tmp_path, header, monkeypatch, capsys, listed, left, miss, rc, s
     (lambda p: save_results(results(direct(), "sg13g2_dfrbp_2"), p, "case-ref-run"), "results of cell 'sg13g2_dfrbp_2', expected 'sg13g2_dfrbp_1'"),
 ])
 def test_run_qa_reference_refused(tmp_path, header, monkeypatch, capsys, damage, says):
-    monkeypatch.setattr("culm.qa.run.read_header", lambda path: header)
+    monkeypatch.setattr("culm.qa.run.corner_header", lambda name, root: (corner_from_header(name, header), header))
 
     # build the libraries, then damage the reference results
     build, ref = tmp_path / "build", direct()

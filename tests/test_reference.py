@@ -197,3 +197,17 @@ def test_run_env_names_the_kit_and_one_thread(root, monkeypatch):
     monkeypatch.setenv("OMP_NUM_THREADS", "8")
     env = ngspice.run_env(root)
     assert (env["PDK"], env["PDK_ROOT"], env["OMP_NUM_THREADS"]) == ("ihp-sg13g2", str(root.parent), "1")
+
+
+@pytest.mark.parametrize("process", ["sf", "fs"])
+def test_skew_process_reaches_the_state_deck(cell, root, process):
+    subckt = kit.read_subckt(CELL, kit.netlist_path(root))
+    text, _ = render_deck(cell, subckt, enumerate_states(cell)[:1], process, [(1.2, 25.0)])
+    assert text.splitlines()[0] == f"Culm leakage states of {CELL} at mos_{process}"
+    assert f".lib cornerMOSlv.lib mos_{process}" in text
+
+
+def test_unknown_process_refused_by_the_state_deck(cell, root):
+    subckt = kit.read_subckt(CELL, kit.netlist_path(root))
+    with pytest.raises(ReferenceError, match="'nokit' is not one of tt, ss, ff, sf, fs"):
+        render_deck(cell, subckt, enumerate_states(cell)[:1], "nokit", [(1.2, 25.0)])

@@ -4,7 +4,7 @@ import json
 import pytest
 
 from culm.reference import ReferenceError, Results
-from culm.report import _settle, corner_table, session_rows
+from culm.report import _settle, corner_table, kit_section, session_rows
 
 
 def _results(tmp_path, points):
@@ -95,3 +95,22 @@ def test_gate_section_without_extrapolated_points_fails():
     del summary["extrapolated_points"]
     with pytest.raises(ValueError, match="names no extrapolated points"):
         gate_section(summary)
+
+
+def test_kit_section_table():
+    summary = {"run": "case-run", "kit": {
+        "typ_1p20V_25C": {"case_cell": {"pairs": 3, "median": 0.0612, "findings": [],
+                                        "worst": {"when": "A&B", "rel": -0.1507}},
+                          "case_gate": {"pairs": 4, "median": 0.05, "worst": {"when": "C", "rel": 0.02},
+                                        "findings": [{"when": "!G&!GCLK", "text": "matches 2 project states"}]}},
+        "all": {"pairs": 7, "median": 0.055}}}
+    lines = kit_section(summary)
+    print("\n" + "\n".join(lines))
+    assert "| case_cell | 3 | 6.12 % | -15.07 % at `A&B` | none |" in lines
+    assert "| case_gate | 4 | 5.00 % | +2.00 % at `C` | `!G&!GCLK` matches 2 project states |" in lines
+    assert "Over all 7 pairs the median |error| is 5.50 %." in lines[2]
+
+
+def test_kit_section_without_a_comparison_fails():
+    with pytest.raises(ValueError, match="no kit comparison"):
+        kit_section({"run": "case-run", "kit": {}})

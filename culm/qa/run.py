@@ -7,9 +7,8 @@ from pathlib import Path
 
 from .. import kit
 from ..cells import load_cell
-from ..corners import corner_from_header, libraries_of_process, parse_corner
+from ..corners import corner_header, libraries_of_process, parse_corner
 from ..grids import TEMP_RANGE, unseen_grid
-from ..header import read_header, shipped_liberty
 from ..liberty import read_cells
 from ..pending import PENDING, left_out, listed_figures, miss_row, read_rows
 from ..reference import Results
@@ -18,6 +17,7 @@ from ..surrogate import cell_model, evaluate, load_tables, needs
 from .direct import Item, QAError, check_cell, worst
 from .figures import Miss, histogram_lines, histogram_png, worst_leaking, write_misses
 from .gate import GateItem, judge_gate, worst_gated, worst_per_state
+from .kit import compare_kit
 from .terms import check_terms, judge_terms
 
 
@@ -41,6 +41,18 @@ def judge_cell(items: list[Item], listed: bool, run: str, vdd: float, temp: floa
     return fails, lines
 
 
+def written_libraries(corners: list[str], cells: list[str], build: Path) -> dict[tuple[str, str], Path]:
+    """The file each cell is written in at each corner: the merged library, or for a cell left
+    out of it, the cell's own file."""
+    out = {}
+    for corner in corners:
+        merged = build / "lib" / f"culm_{corner}.lib"
+        in_merged = set(read_cells(merged))
+        for name in cells:
+            out[(name, corner)] = merged if name in in_merged else build / "lib" / corner / f"{name}.lib"
+    return out
+
+
 def check_libraries(corners: list[str], cells: list[str], build: Path, run: str,
                     listed: set[tuple[str, str]], root: Path) -> tuple[list[str], list[str], list[Miss], dict]:
     """Each written leakage value against the direct run of its state at the corner itself,
@@ -50,8 +62,8 @@ def check_libraries(corners: list[str], cells: list[str], build: Path, run: str,
     misses: list[Miss] = []
     leakiest: dict = {}
     for corner_name in corners:
-        # read the corner's V and T from the shipped header
-        corner = corner_from_header(corner_name, read_header(shipped_liberty(corner_name, root)))
+        # read the corner's V and T from its header
+        corner, _ = corner_header(corner_name, root)
         merged = build / "lib" / f"culm_{corner_name}.lib"
         in_merged = set(read_cells(merged))
         for name in cells:
@@ -63,7 +75,7 @@ def check_libraries(corners: list[str], cells: list[str], build: Path, run: str,
                 fails.append(f"{name}/{corner_name}: not listed, yet absent from {merged}")
 
             # read a left-out cell from its per-cell file
-            lib = merged if name in in_merged else build / "lib" / corner_name / f"{name}.lib"
+            lib = written_libraries([corner_name], [name], build)[(name, corner_name)]
 
             # compare each state with the direct run
             cell = load_cell(name)
@@ -218,8 +230,9 @@ def _cell_summary(items: list[GateItem], node_error: tuple, run: str) -> dict:
 
 
 def run_qa(corners: list[str], cells: list[str], build: Path, run: str, pending: Path = PENDING,
-           parts: tuple[str, ...] = ("library", "gate")) -> int:
-    """Run the library check and the accuracy gate, returning 0 only when nothing failed.
+           parts: tuple[str, ...] = ("library", "gate", "kit")) -> int:
+    """Run the library check, the accuracy gate and the kit comparison, returning 0 only when
+    nothing failed.
 
     Committed rows of signoff/pending decide which cells are left out, never the run, and a
     run never edits them. A listed cell must be absent from the merged library and an unlisted
@@ -241,6 +254,10 @@ def run_qa(corners: list[str], cells: list[str], build: Path, run: str, pending:
             f, l, found, leakiest = check_libraries(corners, cells, build, run, listed, root)
             fails, lines, misses = fails + f, lines + l, misses + found
             summary["worst_leaking"] = leakiest
+        if "kit" in parts:
+            f, l, summary["kit"] = compare_kit(corners, [load_cell(c) for c in cells],
+                                               written_libraries(corners, cells, build), root)
+            fails, lines = fails + f, lines + l
         if "gate" in parts:
             f, l, gate_summary, items = check_gate(corners, cells, build, run, listed, listed_figures(rows), root)
             fails, lines = fails + f, lines + l
@@ -261,7 +278,7 @@ def run_qa(corners: list[str], cells: list[str], build: Path, run: str, pending:
                 lines += [f"error histogram {name}, every state at every unseen point, 1 % bins:"] + text
 
         # write the misses, a header alone when there are none
-        if parts == ("library", "gate"):
+        if {"library", "gate"} <= set(parts):
             write_misses(folder / "misses.csv", misses)
             lines.append(f"misses: {len(misses)}, listed in {folder / 'misses.csv'}")
 

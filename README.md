@@ -51,6 +51,23 @@ The library's units, operating conditions and cell_leakage_power rule come from 
 shipped Liberty file of the same corner. The rule is inferred from the shipped cells that have
 two or more leakage states (today it is the mean of the states).
 
+Culm also writes a library at each skew corner of `cornerMOSlv.lib`, where a fast PMOS meets a
+slow NMOS (mos_sf) or the reverse (mos_fs). The kit ships no Liberty file there. A skew library
+takes its units, nom_* values and rule from the kit's typ_1p20V_25C file, and has its own
+operating_conditions group named after the corner, with the typical file's process factor, 1.20 V
+and 25 °C.
+
+| library | process corner | V | T | header from |
+|---|---|---|---|---|
+| `culm_typ_1p20V_25C.lib` | mos_tt | 1.20 V | 25 °C | the kit's file of the corner |
+| `culm_slow_1p08V_125C.lib` | mos_ss | 1.08 V | 125 °C | the kit's file of the corner |
+| `culm_fast_1p32V_m40C.lib` | mos_ff | 1.32 V | -40 °C | the kit's file of the corner |
+| `culm_typ_1p50V_25C.lib` | mos_tt | 1.50 V | 25 °C | the kit's file of the corner |
+| `culm_slow_1p35V_125C.lib` | mos_ss | 1.35 V | 125 °C | the kit's file of the corner |
+| `culm_fast_1p65V_m40C.lib` | mos_ff | 1.65 V | -40 °C | the kit's file of the corner |
+| `culm_sf_1p20V_25C.lib` | mos_sf | 1.20 V | 25 °C | the kit's typ_1p20V_25C file |
+| `culm_fs_1p20V_25C.lib` | mos_fs | 1.20 V | 25 °C | the kit's typ_1p20V_25C file |
+
 ### The surrogate
 
 A full ngspice transient per state, supply and temperature is slow, so the library's values come
@@ -127,7 +144,7 @@ low, XN20 bridges XN18 and XN11 bridges XN9 in this way.
 |---|---|---|
 | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1, sg13g2_sdfbbp_1 | yes | the surrogate, held against direct runs |
 | kit corners typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C, typ_1p50V_25C, slow_1p35V_125C, fast_1p65V_m40C | yes | the surrogate at mos_tt, mos_ss and mos_ff |
-| the process corners sf and fs | no | |
+| skew corners sf_1p20V_25C and fs_1p20V_25C | yes | the surrogate at mos_sf and mos_fs |
 
 In QA run 20261223T0014Z-26c35c3, every state of the six built cells passed the accuracy gate
 at all 28 unseen points at mos_tt, mos_ss and mos_ff (11088 items, worst -0.24 %), and every
@@ -153,7 +170,7 @@ One command builds the libraries, and one runs the tests:
     make           # device sweeps, reference runs, per-cell Liberty, one merged library per corner
     make test      # unit tests, which read the built tree
 
-`make` writes one library per kit corner, `build/lib/culm_<corner>.lib`, and prints the path of
+`make` writes one library per written corner, `build/lib/culm_<corner>.lib`, and prints the path of
 each. Run it as `make -j$(nproc)` to share every core between the ngspice sessions. Long
 sessions print how many points are done out of the points to run. Run `make` and `make qa`
 before `make test`, because one test copies the built tree with the check sweeps that `make qa`
@@ -252,15 +269,18 @@ documents names the run that made it.
 
 ### Reading the QA report
 
-`make qa` runs three checks and prints one line per item. A state value passes when its error is
+`make qa` runs four checks and prints one line per item. A state value passes when its error is
 within max(5 % of the direct value, 5 pW). A model term passes when its error against its own
-sweep is within 1 %. The last line is `culm qa: PASS` or `culm qa: FAIL`.
+sweep is within 1 %. A cell passes the kit comparison at a kit corner when the median of its
+pairs' |error| is at most 50 % over at least 3 pairs. The last line is `culm qa: PASS` or
+`culm qa: FAIL`.
 
 | check | items | a line gives |
 |---|---|---|
 | library against direct runs | each state at each written corner's own V and T | `pass` or `miss`, `<cell>/<corner>/<when>`, both values, the error |
-| accuracy gate | each state at each unseen point at mos_tt, mos_ss and mos_ff, and at the extrapolated points | `pass`, `miss` or `report`, `<cell>/mos_<process>/<when> at <V>, <T>`, both values, the signed error |
+| accuracy gate | each state at each unseen point at mos_tt, mos_ss, mos_ff, mos_sf and mos_fs, and at the extrapolated points | `pass`, `miss` or `report`, `<cell>/mos_<process>/<when> at <V>, <T>`, both values, the signed error |
 | term allotments | each term at each process corner | `pass` or `miss allotment <term> at mos_<process>`, the worst error and its point |
+| kit comparison | each shipped `leakage_power` group of each cell at each kit corner | `kit <cell>/<corner>: <when>`, the shipped and written values and the error, or a finding; then the cell's pairs, median and worst pair |
 
 The unseen points are the supplies 1.125, 1.275, 1.425 and 1.575 V at -34, -9, 16, 41, 66, 91
 and 116 °C (`qa/points.toml`). They share no voltage and no temperature with the fit. Two points
@@ -286,6 +306,16 @@ The run writes these files to `build/qa/<run>/`.
 | `summary.json` | the figures that `make report` reads |
 | `misses.csv` | one row per state and point past its bound, with its measured error; the header alone when there is none |
 | `hist_<cell>.png` | the cell's signed error over every state and unseen point, 1 % bins, one colour per process corner |
+
+The kit comparison reads the kit's shipped Liberty file of each kit corner in place. It
+evaluates each shipped `when` on the project's states, with every output given by its function
+(Q = IQ, Q_N = !IQ, GCLK = CLK & IQ). The parser takes the kit's operators as the kit mixes
+them: `&` and `*` (and), `|` and `+` (or), `!` and a trailing `'` (not), and parentheses. A
+`when` true on exactly one state pairs the shipped value with the written value of that state,
+and the error is the written value less the shipped one, over the shipped one. A `when` true on
+no state or on several, or one that does not parse, makes no pair and is printed as a finding.
+For example, sg13g2_slgcp_1's `!GATE&SCE&!GCLK` holds with CLK low and with CLK high and the
+stored bit 0, two states. The skew corners have no shipped file and are not compared.
 
 The printed lines also give the worst-leaking state of each cell at each corner, with its written
 and direct values, and the time of the surrogate against the direct runs.
@@ -377,7 +407,7 @@ built, one row a line: the key, two spaces, the reason. No release is made while
 |---|---|
 | `culm:liberty:<cell>/*/present` | a release cell not built at any corner |
 | `culm:liberty:<cell>/<corner>/present` | a cell left out of one library, with its measured error |
-| `culm:liberty:<corner>/present` | a kit corner with no library |
+| `culm:liberty:<corner>/present` | a written corner with no library |
 | `figure:term-<term>/mos_<process>` | a model term past its 1 % allotment, with its measured error |
 | `culm:<check>:<item>` | a fault of signoff itself; the reason starts with `tool:` |
 | `part:<name>` | an unbuilt part, from the list in `culm/pending.py` |
