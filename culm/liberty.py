@@ -440,12 +440,15 @@ def read_leakage(path: Path, cell_name: str) -> dict[str, float]:
     return out
 
 
-def read_shipped_leakage(path: Path, cells: list[str]) -> dict[str, list[tuple[str | None, float]]]:
-    """Each named cell's leakage_power groups in file order, as (when or None, value in the file's
-    leakage_power_unit), from one parse of the file. A cell that is absent or a group without a
-    value raises; a group without when gives None."""
+def read_shipped_leakage(path: Path, cells: list[str]) -> tuple[str, dict[str, list[tuple[str | None, float]]]]:
+    """The file's leakage_power_unit, and each named cell's leakage_power groups in file order as
+    (when or None, value in that unit), from one parse of the file. A cell that is absent or
+    given twice, or a group without a value, raises. A group without when gives None."""
+    lib = _library(path)
+    unit = _name(_one(lib, "leakage_power_unit", str(path)))
+    leakage_unit_watts(unit)
     found = {}
-    for g in _library(path).get_groups("cell"):
+    for g in lib.get_groups("cell"):
         if g.args and _name(g.args[0]) in cells:
             name = _name(g.args[0])
             if name in found:
@@ -466,7 +469,7 @@ def read_shipped_leakage(path: Path, cells: list[str]) -> dict[str, list[tuple[s
                 raise LibertyError(f"{where}: when {len(whens)} times")
             rows.append((_name(whens[0]) if whens else None, _float(_one(g, "value", where), f"{where}: value")))
         out[name] = rows
-    return out
+    return unit, out
 
 
 def read_cell_leakage_power(path: Path, cell_name: str) -> float:

@@ -15,17 +15,8 @@ CONFIG = "culm"
 
 # Project keys name one unbuilt part each; a built part leaves the list with its row.
 PARTS = {
-    "process-ss": "reference runs and device sweeps at mos_ss",
-    "process-ff": "reference runs and device sweeps at mos_ff",
-    "process-sf": "reference runs and device sweeps at mos_sf",
-    "process-fs": "reference runs and device sweeps at mos_fs",
     "floating-nodes": "elements valid down to 0 V at a floating node that no chain covers",
-    "histograms": "signed error histogram per cell",
-    "misses-list": "misses.csv with each miss and its measured error",
-    "worst-state": "worst-leaking state per cell and corner",
-    "kit-comparison": "shipped when strings paired with the project's states, and the kit median",
     "budget": "culm budget, the state x V x T table",
-    "progress": "progress shown during long runs",
     "pin-capacitance": "pin capacitance from the project's own runs",
     "design-check": "Yosys mapping and OpenSTA report_power against ngspice on a small design",
     "tied-pins": "the design case with tied control pins",

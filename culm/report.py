@@ -7,6 +7,7 @@ from pathlib import Path
 from .corners import parse_corner
 from .header import leakage_unit_watts
 from .liberty import read_cells, read_leakage, read_unit
+from .qa.kit import MEDIAN_LIMIT, MIN_PAIRS
 from .reference import Results
 
 
@@ -146,8 +147,9 @@ def kit_section(summary: dict) -> list[str]:
     lines = [f"## Against the kit's shipped tables (qa run {run})", "",
              "Each shipped leakage_power when is evaluated on the project's states, every output by its "
              "function. A when true on exactly one state pairs the shipped value with the written one. "
-             "The median |error| of each cell and corner must be at most 50 % over at least 3 pairs. "
-             "A when true on no state or on several makes no pair and is listed as a finding. "
+             f"The median |error| of each cell and corner must be at most {MEDIAN_LIMIT * 100:g} % over "
+             f"at least {MIN_PAIRS} pairs. A when true on no state or on several, or one that cannot be "
+             "evaluated on the cell's pins, makes no pair and is listed as a finding. "
              f"Over all {kit['all']['pairs']} pairs the median |error| is {kit['all']['median'] * 100:.2f} %.", ""]
     for corner, cells in kit.items():
         if corner == "all":

@@ -44,7 +44,8 @@ whose fix is not built yet names the row of
        state each and two match two states each. ``culm/qa/kit.py`` pairs them in every
        ``make qa``, and ``tests/test_kit_compare.py`` covers the median, the rule of 3 pairs, the
        worst pair in both orders, findings and a hand check against the shipped
-       sg13g2_dfrbp_1 value. Fault ``kit_q_sense`` is caught by that hand check.
+       sg13g2_dfrbp_1 value. Fault ``kit_q_sense`` is caught by that hand check. ``make qa`` alone
+       passes under that fault, because its swapped pairs lie 20 to 26 % off, inside the 50 % median.
    * - R4
      - The library-against-direct check had no direct point at any written corner, so a swapped
        state would pass.
@@ -92,10 +93,13 @@ whose fix is not built yet names the row of
      - ``tests/test_surrogate.py::test_two_high_stack_within_one_percent``, which prints both
        figures on every run. At mos_tt and 1.2 V it read NMOS 2.1371 against 2.1431 pA at 25 °C
        and 139.2259 against 139.2269 pA at 125 °C, PMOS 5.7457 against 5.7602 pA and 395.5238
-       against 395.5133 pA. Each chain table against its own sweep, QA run 20261223T0014Z-26c35c3: -0.12 % at
-       mos_tt, -0.03 % at mos_ff. At mos_ss the chain of sg13g2_sdfbbp_1 with two NMOS in
-       parallel at its far end misses by +316.28 % at -34 °C on a current of 4.63e-18 A, below
-       the solver's abstol (``figure:term-chain/mos_ss``), while every state passes the gate. The review's case, dllrq_1 ``!D & GATE_N & !RESET_B``, passes the gate at
+       against 395.5133 pA. Each chain table against its own sweep, QA run 20261223T0307Z-ab8b3c0: -0.12 % at
+       mos_tt, -0.03 % at mos_ff, +0.04 % at mos_fs. At mos_ss the chain of sg13g2_sdfbbp_1 with
+       two NMOS in parallel at its far end misses by +316.28 % at -34 °C on a current of
+       4.63e-18 A (``figure:term-chain/mos_ss``), and at mos_sf an NMOS chain of 3 misses by
+       -3.07 % on 2.18e-15 A (``figure:term-chain/mos_sf``). Below about 1 fA the chain's DC
+       sweep jumps between solutions from one step to the next, with abstol 1e-20 A or gmin
+       1e-18 S as with the deck's own settings. Every state passes the gate there. The review's case, dllrq_1 ``!D & GATE_N & !RESET_B``, passes the gate at
        every unseen point, worst -0.23 % at mos_ff, -0.16 % at mos_ss and -0.20 % at mos_tt. The form valid down to 0 V is not built (``part:floating-nodes``). No
        state of the six built cells has a floating node outside a chain. A chain's link may hold
        devices in parallel, as at sg13g2_sdfbbp_1 net11 and net12:
@@ -165,8 +169,8 @@ whose fix is not built yet names the row of
      - CI runs the whole unseen grid at every process corner built, and only a whole-grid run may
        call a row stale.
      - ``.ci/run`` runs every state of the six built cells at all 28 unseen points and 2
-       extrapolated points at mos_tt, mos_ss and mos_ff (11088 gated items in QA run
-       20261223T0014Z-26c35c3), and every state at each kit corner's own V and T. ``tests/test_gate.py`` (a listed cell that passes the whole grid is
+       extrapolated points at all five process corners (18480 gated items in QA run
+       20261223T0307Z-ab8b3c0), and every state at each written corner's own V and T. ``tests/test_gate.py`` (a listed cell that passes the whole grid is
        a stale row).
    * - C2
      - A miss row keyed by the process corner would be missed by the writer and accepted by QA.
@@ -207,6 +211,6 @@ whose fix is not built yet names the row of
        point at each end in place of four, so a state runs 32 points, not 38. Print every
        1 ns in place of every 10 ps, which takes fewer solver steps. Store runs for the faults (N1), start the longest sessions first, and build on every
        core. Give each CI step a measured time and an allotment in the README.
-     - CI run of commit 26c35c3 on 2 cores: 1354 s in all, the build 832 s, 132 states at 32
-       points at three process corners. The README's table of CI's steps gives each step's time
-       and allotment, 33 minutes for this release and 46 minutes with mos_sf and mos_fs.
+     - CI run of commit ab8b3c0 on 2 cores: 2110 s in all, the build 1342 s, 132 states at 32
+       points at three process corners and 31 at mos_sf and mos_fs. The README's table of CI's
+       steps gives each step's time and allotment, 47 minutes in all.

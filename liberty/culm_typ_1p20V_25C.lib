@@ -21,7 +21,7 @@ library (culm_typ_1p20V_25C) {
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
   cell (sg13g2_dfrbp_1) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0001Z-26c35c3; written in run 20261223T0008Z-26c35c3. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0245Z-ab8b3c0; written in run 20261223T0258Z-ab8b3c0. */
     area : 52.6176;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -127,7 +127,7 @@ library (culm_typ_1p20V_25C) {
     }
   }
   cell (sg13g2_dfrbp_2) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0001Z-26c35c3; written in run 20261223T0008Z-26c35c3. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0245Z-ab8b3c0; written in run 20261223T0258Z-ab8b3c0. */
     area : 54.432;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -233,7 +233,7 @@ library (culm_typ_1p20V_25C) {
     }
   }
   cell (sg13g2_dlhq_1) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0001Z-26c35c3; written in run 20261223T0008Z-26c35c3. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0245Z-ab8b3c0; written in run 20261223T0258Z-ab8b3c0. */
     area : 30.8448;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -297,7 +297,7 @@ library (culm_typ_1p20V_25C) {
     }
   }
   cell (sg13g2_dllrq_1) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0001Z-26c35c3; written in run 20261223T0008Z-26c35c3. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0245Z-ab8b3c0; written in run 20261223T0258Z-ab8b3c0. */
     area : 29.0304;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -387,7 +387,7 @@ library (culm_typ_1p20V_25C) {
     }
   }
   cell (sg13g2_sdfbbp_1) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0001Z-26c35c3; written in run 20261223T0008Z-26c35c3. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0245Z-ab8b3c0; written in run 20261223T0258Z-ab8b3c0. */
     area : 63.504;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -851,7 +851,7 @@ library (culm_typ_1p20V_25C) {
     }
   }
   cell (sg13g2_slgcp_1) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0001Z-26c35c3; written in run 20261223T0008Z-26c35c3. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0245Z-ab8b3c0; written in run 20261223T0258Z-ab8b3c0. */
     area : 30.8448;
     clock_gating_integrated_cell : "latch_posedge_precontrol";
     pg_pin (VDD) {

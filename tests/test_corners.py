@@ -43,10 +43,10 @@ def test_non_written_name_raises(name):
         parse_corner(name)
 
 
-def typical(v=1.2, t=25.0):
+def typical(v=1.2):
     return Header(path=Path("typical_header_built_in_test"), library="case_typ_1p20V_25C",
                   units={"leakage_power_unit": "1pW"}, nom_process=1.0, nom_temperature=25.0,
-                  nom_voltage=1.2, operating_conditions=(OperatingConditions("case_typ", 1.0, t, v),),
+                  nom_voltage=1.2, operating_conditions=(OperatingConditions("case_typ", 1.0, 25.0, v),),
                   default_operating_conditions="case_typ", leakage_rule="mean")
 
 
@@ -59,7 +59,7 @@ def test_skew_header_keeps_units_and_names_its_corner(name):
     assert h.derived_from == "typical_header_built_in_test"
 
 
-def test_skew_header_refuses_a_kit_corner_and_another_typical():
+def test_skew_header_refuses_a_kit_corner_and_a_header_off_the_typical_corner():
     with pytest.raises(CornerError, match="kit corner"):
         skew_header("typ_1p20V_25C", typical())
     with pytest.raises(CornerError, match="says 1.2 V"):

@@ -8,6 +8,7 @@ import pytest
 from culm import kit, logic
 from culm.cells import load_cell
 from culm.header import shipped_liberty
+from culm.liberty import LibertyError, read_shipped_leakage
 from culm.qa.direct import QAError
 from culm.qa.kit import (MEDIAN_LIMIT, MIN_PAIRS, Pair, compare_kit, judge_kit, median_error, pair_states,
                          worst_pair)
@@ -132,3 +133,37 @@ def test_hand_check_against_the_shipped_table():
 
     # check the state with Q lies nearer the shipped value than the swapped one
     assert abs(high / shipped - 1) < 0.20 < abs(low / shipped - 1)
+
+
+KIT_HEAD = 'library (case_kit) {\n  leakage_power_unit : "1pW";\n'
+
+
+@pytest.mark.parametrize("body, says", [
+    ("", "no cell sg13g2_dlhq_1"),
+    ("  cell (sg13g2_dlhq_1) {\n  }\n  cell (sg13g2_dlhq_1) {\n  }\n", "cell sg13g2_dlhq_1 twice"),
+    ("  cell (sg13g2_dlhq_1) {\n    leakage_power () {\n      when : \"D\";\n    }\n  }\n", "no value"),
+    ("  cell (sg13g2_dlhq_1) {\n    leakage_power () {\n      when : \"D\";\n      when : \"!D\";\n"
+     "      value : 1;\n    }\n  }\n", "when 2 times"),
+    ("  cell (sg13g2_dlhq_1) {\n    leakage_power () {\n      when : \"D\";\n      value : x;\n    }\n  }\n",
+     "not a finite number"),
+])
+def test_shipped_reader_refuses(tmp_path, body, says):
+    path = tmp_path / "case_kit.lib"
+    path.write_text(KIT_HEAD + body + "}\n")
+    with pytest.raises(LibertyError, match=says):
+        read_shipped_leakage(path, ["sg13g2_dlhq_1"])
+
+
+def test_shipped_reader_keeps_order_and_a_missing_when(tmp_path):
+    path = tmp_path / "case_kit.lib"
+    path.write_text(KIT_HEAD + "  cell (sg13g2_dlhq_1) {\n    leakage_power () {\n      value : 2;\n    }\n"
+                    "    leakage_power () {\n      when : \"D*GATE\";\n      value : 1.5;\n    }\n  }\n}\n")
+    assert read_shipped_leakage(path, ["sg13g2_dlhq_1"]) == ("1pW", {"sg13g2_dlhq_1": [(None, 2.0), ("D*GATE", 1.5)]})
+
+
+def test_compare_refuses_a_skew_corner_and_nothing_to_compare():
+    cell = load_cell("sg13g2_dfrbp_1")
+    with pytest.raises(QAError, match="ships no library"):
+        compare_kit(["sf_1p20V_25C"], [cell], {}, kit.kit_root())
+    with pytest.raises(QAError, match="no kit corner or no cell"):
+        compare_kit([], [cell], {}, kit.kit_root())

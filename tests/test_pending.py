@@ -45,7 +45,7 @@ def test_missing_file_fails(tmp_path):
     (f"culm:liberty:{CELL}/typ_1p20V_25C/present", "cell"),
     ("culm:liberty:sg13g2_dfrbp_2/*/present", "cell"),
     ("culm:liberty:slow_1p08V_125C/present", "corner"),
-    ("part:kit-comparison", "part"),
+    ("part:pin-capacitance", "part"),
     ("part:budget", "part"),
 ])
 def test_known_keys_pass(key, kind):
@@ -58,6 +58,8 @@ def test_known_keys_pass(key, kind):
     "plan:surrogate",                         # unknown project
     "culm-plan:part2:device-sweeps",          # the old keys
     "part:surrogate",                         # built, so no longer a part to list
+    "part:kit-comparison",                    # built
+    "part:process-sf",                        # built
     "part:",
     "culm:liberty:sg13g2_nocell_1/*/present",
     "culm:liberty:sg13g2_dfrbp_1/tt/present",  # a process corner, not a written library
@@ -84,7 +86,7 @@ def test_part_row_must_be_unbuilt():
     with pytest.raises(PendingError, match="part row's reason"):
         check_key(row("part:design-check", "built; misses 3 points"), CELLS)
     with pytest.raises(PendingError, match="part row's reason"):
-        check_key(row("part:kit-comparison", "Not built yet"), CELLS)
+        check_key(row("part:benchmark", "Not built yet"), CELLS)
 
 
 def test_signoff_item_needs_tool_reason():

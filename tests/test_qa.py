@@ -291,3 +291,19 @@ def test_cell_summary_worst_extrapolated_at_each_end(order):
     assert (cold["vdd"], cold["temp"], round(cold["signed"], 6)) == (1.275, -55.0, -3.0)
     assert (hot["vdd"], hot["temp"], round(hot["signed"], 6)) == (1.125, 150.0, 5.0)
     assert summary["gated"] == 1 and round(summary["worst"]["signed"], 6) == 0.5
+
+
+@pytest.mark.parametrize("scale, rc, says", [
+    (1.0, 0, f"kit {CELL}/{CORNER}: 12 pairs, median |error| "),
+    (1.7, 1, f"FAIL kit comparison {CELL}/{CORNER}: median |error| "),
+])
+def test_run_qa_kit_comparison(tmp_path, header, capsys, scale, rc, says):
+    # write the library at the direct values, or 1.7 times them, and compare with the kit
+    build = tmp_path / "build"
+    per = write(build / "lib" / CORNER / f"{CELL}.lib", header, {i: p * scale for i, p in direct().items()})
+    merge([per], build / "lib" / f"culm_{CORNER}.lib", [CELL], generator="test")
+    (tmp_path / "pending").write_text("# case\n")
+    assert run_qa([CORNER, "sf_1p20V_25C"], [CELL], build, "case-run", tmp_path / "pending", parts=("kit",)) == rc
+    out = capsys.readouterr().out
+    print(out)
+    assert says in out and "kit comparison over 12 pairs" in out

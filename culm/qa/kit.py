@@ -7,9 +7,10 @@ from pathlib import Path
 
 from .. import logic
 from ..cells import Cell
+from ..corners import parse_corner
 from ..header import leakage_unit_watts, shipped_liberty
 from ..liberty import read_leakage, read_shipped_leakage, read_unit
-from ..states import State, pin_values
+from ..states import State, enumerate_states, pin_values
 from .direct import QAError, match_states
 
 # gate the median |relative error| of each cell and kit corner, over at least three pairs
@@ -80,7 +81,7 @@ def pair_states(cell: Cell, states: list[State], corner: str, shipped: list[tupl
         try:
             hits = [s for s, v in levels if logic.evaluate(when, v)]
         except logic.LogicError as exc:
-            findings.append(Finding(cell.name, corner, when, f"does not parse on the cell's pins: {exc}"))
+            findings.append(Finding(cell.name, corner, when, f"cannot be evaluated on the cell's pins: {exc}"))
             continue
 
         # pair it with the one state it matches
@@ -125,22 +126,23 @@ def judge_kit(cell: str, corner: str, pairs: list[Pair], findings: list[Finding]
 
 def compare_kit(corners: list[str], cells: list[Cell], libraries: dict[tuple[str, str], Path],
                 root: Path) -> tuple[list[str], list[str], dict]:
-    """Every cell at every kit corner among `corners` against the shipped file of that corner.
+    """Every cell at every kit corner against the shipped file of that corner.
 
     `libraries` gives the written file of each (cell, corner). The shipped files are read in place.
+    A corner the kit ships no file of, or no corner or cell at all, raises.
     """
-    from ..corners import parse_corner
-    from ..states import enumerate_states
+    if not corners or not cells:
+        raise QAError("the kit comparison has no kit corner or no cell to compare")
     fails, lines, summary = [], [], {}
     every: list[Pair] = []
     for corner in corners:
         if not parse_corner(corner).shipped:
-            continue
+            raise QAError(f"{corner}: the kit ships no library at this corner to compare with")
 
         # read the shipped groups of every cell in one parse
         kit_file = shipped_liberty(corner, root)
-        shipped = read_shipped_leakage(kit_file, [c.name for c in cells])
-        kit_scale = leakage_unit_watts(read_unit(kit_file))
+        unit, shipped = read_shipped_leakage(kit_file, [c.name for c in cells])
+        kit_scale = leakage_unit_watts(unit)
         lines.append(f"kit comparison at {corner}: {kit_file}")
         summary[corner] = {}
         for cell in cells:
@@ -161,8 +163,10 @@ def compare_kit(corners: list[str], cells: list[Cell], libraries: dict[tuple[str
             every += pairs
 
     # give the median over every pair of every cell and corner
-    if every:
-        overall = median_error(every)
-        summary["all"] = {"pairs": len(every), "median": overall}
-        lines.append(f"kit comparison over {len(every)} pairs: median |error| {overall * 100:.2f} %")
+    if not every:
+        fails.append("kit comparison: no pair at any corner")
+        return fails, lines, summary
+    overall = median_error(every)
+    summary["all"] = {"pairs": len(every), "median": overall}
+    lines.append(f"kit comparison over {len(every)} pairs: median |error| {overall * 100:.2f} %")
     return fails, lines, summary

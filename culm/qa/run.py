@@ -66,6 +66,7 @@ def check_libraries(corners: list[str], cells: list[str], build: Path, run: str,
         corner, _ = corner_header(corner_name, root)
         merged = build / "lib" / f"culm_{corner_name}.lib"
         in_merged = set(read_cells(merged))
+        files = written_libraries([corner_name], cells, build)
         for name in cells:
             # check the cell is in the merged library exactly when no row lists it
             is_listed = (name, corner_name) in listed
@@ -75,7 +76,7 @@ def check_libraries(corners: list[str], cells: list[str], build: Path, run: str,
                 fails.append(f"{name}/{corner_name}: not listed, yet absent from {merged}")
 
             # read a left-out cell from its per-cell file
-            lib = written_libraries([corner_name], [name], build)[(name, corner_name)]
+            lib = files[(name, corner_name)]
 
             # compare each state with the direct run
             cell = load_cell(name)
@@ -255,8 +256,9 @@ def run_qa(corners: list[str], cells: list[str], build: Path, run: str, pending:
             fails, lines, misses = fails + f, lines + l, misses + found
             summary["worst_leaking"] = leakiest
         if "kit" in parts:
-            f, l, summary["kit"] = compare_kit(corners, [load_cell(c) for c in cells],
-                                               written_libraries(corners, cells, build), root)
+            shipped = [k for k in corners if parse_corner(k).shipped]
+            f, l, summary["kit"] = compare_kit(shipped, [load_cell(c) for c in cells],
+                                               written_libraries(shipped, cells, build), root)
             fails, lines = fails + f, lines + l
         if "gate" in parts:
             f, l, gate_summary, items = check_gate(corners, cells, build, run, listed, listed_figures(rows), root)
@@ -297,8 +299,9 @@ def run_qa(corners: list[str], cells: list[str], build: Path, run: str, pending:
     # write build/qa/<run>/report.md and the summary the short report reads
     out = build / "qa" / run / "report.md"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(f"# culm qa, run {run}\n\nLibrary against direct runs at each corner, and the "
-                   f"surrogate against direct runs at unseen points; bound max(5 %, 5 pW).\n\n"
+    out.write_text(f"# culm qa, run {run}\n\nLibrary against direct runs at each corner, the "
+                   f"surrogate against direct runs at unseen points, bound max(5 %, 5 pW), and the "
+                   f"written values against the kit's shipped tables.\n\n"
                    + "".join(f"    {l}\n" for l in lines + ["FAIL " + f for f in fails] + [verdict]))
     (out.parent / "summary.json").write_text(json.dumps({"run": run, "verdict": verdict, **summary},
                                                         indent=1) + "\n")

@@ -146,11 +146,23 @@ low, XN20 bridges XN18 and XN11 bridges XN9 in this way.
 | kit corners typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C, typ_1p50V_25C, slow_1p35V_125C, fast_1p65V_m40C | yes | the surrogate at mos_tt, mos_ss and mos_ff |
 | skew corners sf_1p20V_25C and fs_1p20V_25C | yes | the surrogate at mos_sf and mos_fs |
 
-In QA run 20261223T0014Z-26c35c3, every state of the six built cells passed the accuracy gate
-at all 28 unseen points at mos_tt, mos_ss and mos_ff (11088 items, worst -0.24 %), and every
-written value lay within 0.2 % of its direct run at the six kit corners. The 80 states of
-sg13g2_sdfbbp_1 passed with a worst error of -0.24 % (mos_ff), -0.18 % (mos_ss) and -0.20 %
-(mos_tt). The short report is `reports/20261223T0014Z-26c35c3.md`.
+In QA run 20261223T0307Z-ab8b3c0, every state of the six built cells passed the accuracy gate
+at all 28 unseen points at all five process corners (18480 items, worst -0.26 %). Every written
+value lay within 0.18 % of its direct run at the eight written corners, and within 0.08 % at the
+two skew corners.
+
+| process corner | worst error at an unseen point | cell and state |
+|---|---|---|
+| mos_tt | -0.21 % | sg13g2_dllrq_1 `!D & !GATE_N & RESET_B`, 1.425 V, -34 °C |
+| mos_ss | -0.19 % | sg13g2_slgcp_1 `CLK & !GATE & SCE & !GCLK`, 1.425 V, -34 °C |
+| mos_ff | -0.24 % | sg13g2_dllrq_1 `!D & GATE_N & RESET_B & !Q`, 1.425 V, -34 °C |
+| mos_sf | +0.23 % | sg13g2_slgcp_1 `CLK & GATE & !SCE & !GCLK`, 1.425 V, 91 °C |
+| mos_fs | -0.26 % | sg13g2_sdfbbp_1 `!CLK & D & RESET_B & SCD & SCE & SET_B & Q`, 1.425 V, -34 °C |
+
+Against the kit's shipped tables, the written values of the six cells at the six kit corners
+make 384 pairs, with a median |error| of 3.06 % (QA run 20261223T0307Z-ab8b3c0). The median of
+each cell and corner lies between 0.91 % and 6.88 %. The short report,
+`reports/20261223T0307Z-ab8b3c0.md`, gives the table of each kit corner.
 
 Everything not built, and every figure not met, stands as a row in `signoff/pending`.
 
@@ -190,34 +202,35 @@ as you need them:
 
 `signoff` is a tool the project needs. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. It is
-not a sign-off. With sg13g2_sdfbbp_1 built, every release cell is in every library. In the CI
-run of commit 26c35c3, every check passed or had nothing to judge, except `rebuilt`, which
-compared the sample committed before sg13g2_sdfbbp_1 was built. The sample under `liberty/` is
-now that run's library. `signoff/pending` still holds rows of parts not yet built, and no
-release is made while it holds one, whatever the verdict.
+not a sign-off. Every release cell is in every library. In the CI run of commit ab8b3c0, every
+check passed or had nothing to judge, and the verdict was `SIGNOFF PASS`, with both skew
+libraries judged as the kit corners' are. The samples under `liberty/`, typ_1p20V_25C and
+sf_1p20V_25C, are that run's libraries. `signoff/pending` still holds rows of parts not yet
+built and of unmet figures, and no release is made while it holds one, whatever the verdict.
 
 The sign-off configuration is `signoff/culm.toml`. It includes `signoff/culm.limits.toml`, a
 locked copy of the specification's part (the kit, its six corners and the six release cells),
-and adds only what follows the build: the library of each built corner, the planted faults and
-the committed sample. Never edit the locked copy. `signoff run` compares it with the
+and adds only what follows the build: the library of each built corner, the two skew corners
+with their process, supply and temperature, the planted faults and the committed samples.
+signoff simulates the skew corners as it does the kit's, at mos_sf and mos_fs. Never edit the locked copy. `signoff run` compares it with the
 specification's original where that lies beside the project. In a clone elsewhere, as CI makes,
 the lock check has nothing to compare and says N/A.
 
 ### CI's steps and their time
 
 `.ci/run` builds afresh and must end within 60 minutes on 2 cores. The tables give each step's
-time in the CI run of commit 26c35c3 (`taskset -c 0,1`, an empty HOME, a fresh clone), and the
-time allotted to it. The allotments hold six cells at mos_tt, mos_ss and mos_ff in 33 minutes,
-and with mos_sf and mos_fs added in 46 minutes.
+time in the CI run of commit ab8b3c0 (`taskset -c 0,1`, an empty HOME, a fresh clone), and the
+time allotted to it. The allotments hold six cells at all five process corners in 47 minutes.
+That CI run took 2110 s.
 
-| step | measured | allotment | allotment with mos_sf and mos_fs |
-|---|---|---|---|
-| set-up: apt packages, tools, `.venv`, pending check | 25 s | 2 min | 2 min |
-| build, `make -j2` | 832 s | 18 min | 28.5 min |
-| `make qa` | 58 s | 2 min | 3 min |
-| `make test` | 81 s | 3 min | 3 min |
-| `signoff run signoff/culm.toml` | 358 s | 8 min | 9.5 min |
-| all | 1354 s | 33 min | 46 min |
+| step | measured | allotment |
+|---|---|---|
+| set-up: apt packages, tools, `.venv`, pending check | 27 s | 2 min |
+| build, `make -j2` | 1342 s | 28.5 min |
+| `make qa` | 92 s | 3 min |
+| `make test` | 112 s | 3 min |
+| `signoff run signoff/culm.toml` | 537 s | 10.5 min |
+| all | 2110 s | 47 min |
 
 The build and signoff run two jobs at a time, so their parts below are given in the time of one
 core, and each step's allotment is half the sum of its parts'. A reference session costs 0.15 s
@@ -225,30 +238,30 @@ a point for sg13g2_sdfbbp_1 and 0.04 to 0.10 s for the other cells. The fault `l
 longest, because the doubled length is a geometry the tables lack, so its copy sweeps it at
 every process corner.
 
-| part | measured, one core | allotment, one core | allotment with mos_sf and mos_fs |
-|---|---|---|---|
-| device sweeps at mos_tt, mos_ss, mos_ff | 13, 38 and 11 s | 2 min | 3 min |
-| reference runs at mos_tt, 132 states at 32 points | 494 s | 10 min | 10 min |
-| reference runs at mos_ss | 503 s | 10 min | 10 min |
-| reference runs at mos_ff | 494 s | 10 min | 10 min |
-| reference runs at mos_sf and mos_fs | not built | | 20 min |
-| per-cell writes, merges and the cores' idle time | 111 s | 4 min | 4 min |
-| signoff lock | N/A in a clone | 0.5 min | 0.5 min |
-| signoff liberty | 1 s | 0.5 min | 0.5 min |
-| signoff logic | 67 s | 2 min | 2.5 min |
-| signoff arcs | 70 s | 2 min | 2.5 min |
-| signoff reference | N/A | 0.5 min | 0.5 min |
-| signoff rebuilt | 0 s | 0.5 min | 0.5 min |
-| signoff faults, the clean copy's `make qa` | 31 s | 1.5 min | 1.5 min |
-| fault `nw_as_pw` | 56 s | 1.5 min | 1.5 min |
-| fault `q_swap` | 58 s | 1.5 min | 2 min |
-| fault `gclk_swap` | 58 s | 1.5 min | 2 min |
-| fault `l_doubled` | 197 s | 4 min | 5 min |
+| part | measured, one core | allotment, one core |
+|---|---|---|
+| device sweeps at mos_tt, mos_ss, mos_ff, mos_sf, mos_fs | 13, 37, 11, 12 and 12 s | 3 min |
+| reference runs at mos_tt, 132 states at 32 points | 498 s | 10 min |
+| reference runs at mos_ss | 500 s | 10 min |
+| reference runs at mos_ff | 493 s | 10 min |
+| reference runs at mos_sf, 132 states at 31 points | 481 s | 10 min |
+| reference runs at mos_fs | 466 s | 10 min |
+| per-cell writes, merges and the cores' idle time | 161 s | 4 min |
+| signoff lock | N/A in a clone | 0.5 min |
+| signoff liberty | 1 s | 0.5 min |
+| signoff logic | 101 s | 2.5 min |
+| signoff arcs | 104 s | 2.5 min |
+| signoff reference | N/A | 0.5 min |
+| signoff rebuilt | 0 s | 0.5 min |
+| signoff faults, the clean copy's `make qa` | 57 s | 1.5 min |
+| signoff faults, the clean copy's `make test TESTS=tests/test_kit_compare.py` | 6 s | 0.5 min |
+| fault `nw_as_pw` | 73 s | 1.5 min |
+| fault `q_swap` | 97 s | 2 min |
+| fault `gclk_swap` | 96 s | 2 min |
+| fault `l_doubled` | 274 s | 6 min |
+| fault `kit_q_sense` | 7 s | 0.5 min |
 
-The measured fault times run from each copy's patch to the end of its command. In the CI run
-of commit 34ac0cf the four faults took 898 s, because every fault's `make qa` swept each term afresh and
-`make lib` started one process for each cell and corner. Now each ngspice session is stored
-(see "Stored ngspice runs"), and `make lib` writes every cell at every corner in one process.
+The measured fault times run from each copy's patch to the end of its command.
 
 ### Outputs
 
@@ -258,7 +271,7 @@ of commit 34ac0cf the four faults took 898 s, because every fault's `make qa` sw
 | reference results, with internal net voltages | `build/ref/<cell>/<process>.json` | no |
 | stored ngspice runs, by hash | `build/cache/ngspice/<hash>.json` | no |
 | one Liberty file per corner and cell | `build/lib/<corner>/<cell>.lib` | no |
-| one library per corner, merged | `build/lib/culm_<corner>.lib` | a sample under `liberty/` |
+| one library per corner, merged | `build/lib/culm_<corner>.lib` | samples of typ_1p20V_25C and sf_1p20V_25C under `liberty/` |
 | QA report and its summary | `build/qa/<run>/report.md`, `summary.json` | no |
 | misses list and error histograms | `build/qa/<run>/misses.csv`, `hist_<cell>.png` | no; the text histograms go in the short report |
 | short report of a run | `reports/<run>.md` | yes |
@@ -327,8 +340,9 @@ fails the same way. A listed cell or term that now passes fails as a stale row.
 ## Reference runs
 
 One ngspice session per cell and process corner runs every state at every (V, T) point: the
-unseen grid, its two extrapolated points and each written corner's own V and T, 32 points in
-all. A session holds at most 4000 points. Each point is a
+unseen grid, its two extrapolated points and each written corner's own V and T. That makes 32
+points at mos_tt, mos_ss and mos_ff, which each have two written corners, and 31 at mos_sf and
+mos_fs, which have one. A session holds at most 4000 points. Each point is a
 10 ms transient with the write sequence at its start. The run also prints every internal net's
 voltage at the end, which the QA compares with the surrogate's weak nodes.
 
