@@ -424,18 +424,30 @@ def _float(v, where: str) -> float:
     return float(v)
 
 
+def _leakage_groups(group, where: str) -> list[tuple[str | None, float]]:
+    """(when or None, value) of each leakage_power group of a cell group, in file order."""
+    rows = []
+    for k, g in enumerate(group.get_groups("leakage_power")):
+        at = f"{where}: leakage_power group {k + 1}"
+        whens = g.get_attributes("when")
+        if len(whens) > 1:
+            raise LibertyError(f"{at}: when {len(whens)} times")
+        rows.append((_name(whens[0]) if whens else None, _float(_one(g, "value", at), f"{at}: value")))
+    return rows
+
+
 def read_leakage(path: Path, cell_name: str) -> dict[str, float]:
     """when -> value (in the file's leakage_power_unit) of each leakage_power group of the cell.
 
     A group without when or value, or a when given twice, raises.
     """
     out: dict[str, float] = {}
-    for k, g in enumerate(_cell(path, cell_name).get_groups("leakage_power")):
-        where = f"{path}: cell {cell_name}: leakage_power group {k + 1}"
-        when = _name(_one(g, "when", where))
-        value = _float(_one(g, "value", where), f"{where}: value")
+    where = f"{path}: cell {cell_name}"
+    for k, (when, value) in enumerate(_leakage_groups(_cell(path, cell_name), where)):
+        if when is None:
+            raise LibertyError(f"{where}: leakage_power group {k + 1}: no when")
         if when in out:
-            raise LibertyError(f"{where}: when {when!r} given twice")
+            raise LibertyError(f"{where}: leakage_power group {k + 1}: when {when!r} given twice")
         out[when] = value
     return out
 
@@ -459,17 +471,7 @@ def read_shipped_leakage(path: Path, cells: list[str]) -> tuple[str, dict[str, l
         raise LibertyError(f"{path}: no cell {', '.join(missing)}")
 
     # read each group's when and value
-    out = {}
-    for name, group in found.items():
-        rows = []
-        for k, g in enumerate(group.get_groups("leakage_power")):
-            where = f"{path}: cell {name}: leakage_power group {k + 1}"
-            whens = g.get_attributes("when")
-            if len(whens) > 1:
-                raise LibertyError(f"{where}: when {len(whens)} times")
-            rows.append((_name(whens[0]) if whens else None, _float(_one(g, "value", where), f"{where}: value")))
-        out[name] = rows
-    return unit, out
+    return unit, {name: _leakage_groups(group, f"{path}: cell {name}") for name, group in found.items()}
 
 
 def read_cell_leakage_power(path: Path, cell_name: str) -> float:

@@ -106,23 +106,28 @@ def match_states(cell: Cell, states: list[State], whens: list[str], where: str) 
     return out
 
 
+def written_values(cell: Cell, states: list[State], lib: Path) -> dict[int, tuple[str, float]]:
+    """State index -> (when, W) of each written value, read back with liberty-parser."""
+    values = read_leakage(lib, cell.name)
+    scale = leakage_unit_watts(read_unit(lib))
+    mapping = match_states(cell, states, list(values), f"{lib} cell {cell.name}")
+    return {i: (w, values[w] * scale) for i, w in mapping.items()}
+
+
 def check_cell(cell: Cell, states: list[State], corner: str, lib: Path,
                p_ref: dict[int, float]) -> list[Item]:
     """Items for one cell at one corner, each written value read back with liberty-parser.
 
     p_ref maps state index -> W of the direct run at the corner's own V and T.
     """
-    # read the values back and match them to states
-    where = f"{lib} cell {cell.name}"
-    values = read_leakage(lib, cell.name)
-    scale = leakage_unit_watts(read_unit(lib))
-    mapping = match_states(cell, states, list(values), where)
+    # read the values back, matched to states
+    written = written_values(cell, states, lib)
 
     # pair each state's value with its direct run
     items = []
     for s in states:
         if s.index not in p_ref:
-            raise QAError(f"{where}: no direct run for state {s.label}")
-        when = mapping[s.index]
-        items.append(Item(cell.name, corner, s.index, when, s.label, values[when] * scale, p_ref[s.index]))
+            raise QAError(f"{lib} cell {cell.name}: no direct run for state {s.label}")
+        when, watts = written[s.index]
+        items.append(Item(cell.name, corner, s.index, when, s.label, watts, p_ref[s.index]))
     return items

@@ -9,9 +9,9 @@ from .. import logic
 from ..cells import Cell
 from ..corners import parse_corner
 from ..header import leakage_unit_watts, shipped_liberty
-from ..liberty import read_leakage, read_shipped_leakage, read_unit
+from ..liberty import read_shipped_leakage
 from ..states import State, enumerate_states, pin_values
-from .direct import QAError, match_states
+from .direct import QAError, written_values
 
 # gate the median |relative error| of each cell and kit corner, over at least three pairs
 MEDIAN_LIMIT = 0.50
@@ -147,12 +147,9 @@ def compare_kit(corners: list[str], cells: list[Cell], libraries: dict[tuple[str
         summary[corner] = {}
         for cell in cells:
             # read the written value of every state
-            lib = libraries[(cell.name, corner)]
             states = enumerate_states(cell)
-            values = read_leakage(lib, cell.name)
-            mapping = match_states(cell, states, list(values), f"{lib} cell {cell.name}")
-            scale = leakage_unit_watts(read_unit(lib))
-            written = {i: values[w] * scale for i, w in mapping.items()}
+            written = {i: watts for i, (_, watts) in
+                       written_values(cell, states, libraries[(cell.name, corner)]).items()}
 
             # pair and judge
             pairs, findings = pair_states(cell, states, corner, shipped[cell.name], kit_scale, written)

@@ -65,8 +65,8 @@ def check_libraries(corners: list[str], cells: list[str], build: Path, run: str,
         # read the corner's V and T from its header
         corner, _ = corner_header(corner_name, root)
         merged = build / "lib" / f"culm_{corner_name}.lib"
-        in_merged = set(read_cells(merged))
         files = written_libraries([corner_name], cells, build)
+        in_merged = {name for (name, _), path in files.items() if path == merged}
         for name in cells:
             # check the cell is in the merged library exactly when no row lists it
             is_listed = (name, corner_name) in listed
