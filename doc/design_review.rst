@@ -213,4 +213,4 @@ whose fix is not built yet names the row of
        core. Give each CI step a measured time and an allotment in the README.
      - CI run of commit ab8b3c0 on 2 cores: 2110 s in all, the build 1342 s, 132 states at 32
        points at three process corners and 31 at mos_sf and mos_fs. The README's table of CI's
-       steps gives each step's time and allotment, 47 minutes in all.
+       steps gives each step's time and allotment, 47.5 minutes in all.

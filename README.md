@@ -220,8 +220,9 @@ the lock check has nothing to compare and says N/A.
 
 `.ci/run` builds afresh and must end within 60 minutes on 2 cores. The tables give each step's
 time in the CI run of commit ab8b3c0 (`taskset -c 0,1`, an empty HOME, a fresh clone), and the
-time allotted to it. The allotments hold six cells at all five process corners in 47 minutes.
-That CI run took 2110 s.
+time allotted to it. The allotments hold six cells at all five process corners in 47.5 minutes.
+That CI run took 2110 s. The same run of commits c2feced and 84f6838 on the same machine took
+2233 s and 2573 s. In the slowest, the build took 1601 s and the fault `l_doubled` 374 s.
 
 | step | measured | allotment |
 |---|---|---|
@@ -229,8 +230,8 @@ That CI run took 2110 s.
 | build, `make -j2` | 1342 s | 28.5 min |
 | `make qa` | 92 s | 3 min |
 | `make test` | 112 s | 3 min |
-| `signoff run signoff/culm.toml` | 537 s | 10.5 min |
-| all | 2110 s | 47 min |
+| `signoff run signoff/culm.toml` | 537 s | 11 min |
+| all | 2110 s | 47.5 min |
 
 The build and signoff run two jobs at a time, so their parts below are given in the time of one
 core, and each step's allotment is half the sum of its parts'. A reference session costs 0.15 s
@@ -258,7 +259,7 @@ every process corner.
 | fault `nw_as_pw` | 73 s | 1.5 min |
 | fault `q_swap` | 97 s | 2 min |
 | fault `gclk_swap` | 96 s | 2 min |
-| fault `l_doubled` | 274 s | 6 min |
+| fault `l_doubled` | 274 s | 7 min |
 | fault `kit_q_sense` | 7 s | 0.5 min |
 
 The measured fault times run from each copy's patch to the end of its command.
