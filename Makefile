@@ -20,16 +20,18 @@ PROCESSES := $(sort $(foreach k,$(CORNERS),$(PROCESS_$(k))))
 REFS    := $(foreach c,$(CELLS),$(foreach p,$(PROCESSES),build/ref/$(c)/$(p).json))
 # Start the longest reference sessions first, so that every core stays busy to the end.
 LONGEST := $(filter build/ref/sg13g2_sdfbbp_1/%,$(REFS))
+CAPS    := $(foreach c,$(CELLS),$(foreach p,$(PROCESSES),build/cap/$(c)/$(p).json))
 TABLES  := $(foreach p,$(PROCESSES),build/devices/$(p).npz)
 MERGED  := $(foreach k,$(CORNERS),build/lib/culm_$(k).lib)
 SOURCE  ?= surrogate
 TESTS   ?=
+BUDGET  ?=
 SRC     := $(wildcard culm/*.py) $(wildcard cells/*.toml)
 
-.PHONY: all venv lib test qa pending-check report clean
-# keep reference results and device tables, which make takes for intermediates
+.PHONY: all venv lib test qa budget pending-check report clean
+# keep reference results, capacitance results and device tables, which make takes for intermediates
 .SECONDARY:
-all: $(LONGEST) $(MERGED) $(REFS)
+all: $(LONGEST) $(MERGED) $(REFS) $(CAPS)
 	@for f in $(MERGED); do echo "library: $$f"; done
 
 venv: $(VENV)/.stamp
@@ -42,19 +44,22 @@ $(VENV)/.stamp: pyproject.toml
 build/ref/%.json: decks/cell_states.sp qa/points.toml $(SRC) | $(VENV)/.stamp
 	$(CULM) reference --cell $(word 1,$(subst /, ,$*)) --process $(word 2,$(subst /, ,$*)) --corners $(CORNERS)
 
+build/cap/%.json: decks/pin_capacitance.sp $(SRC) | $(VENV)/.stamp
+	$(CULM) capacitance --cell $(word 1,$(subst /, ,$*)) --process $(word 2,$(subst /, ,$*))
+
 build/devices/%.npz: decks/device_sweeps.sp $(SRC) | $(VENV)/.stamp
 	$(CULM) sweep --process $* --cells $(CELLS)
 
 # write one file per corner and cell, then merge
 define corner_rules
-build/lib/$(1)/%.lib: build/devices/$(PROCESS_$(1)).npz $(SRC) | $(VENV)/.stamp
+build/lib/$(1)/%.lib: build/devices/$(PROCESS_$(1)).npz build/cap/%/$(PROCESS_$(1)).json $(SRC) | $(VENV)/.stamp
 	$(CULM) write --cell $$* --corner $(1) --source $(SOURCE)
 build/lib/culm_$(1).lib: $(foreach c,$(CELLS),build/lib/$(1)/$(c).lib) signoff/pending
 	$(CULM) merge --corner $(1) --cells $(CELLS)
 endef
 $(foreach k,$(CORNERS),$(eval $(call corner_rules,$(k))))
 
-# write every cell at every corner in one process, then merge
+# write every cell at every corner in one process from the built results, then merge
 lib: | $(VENV)/.stamp
 	$(CULM) write --cell $(CELLS) --corner $(CORNERS) --source $(SOURCE)
 	for k in $(CORNERS); do $(CULM) merge --corner $$k --cells $(CELLS) || exit 1; done
@@ -64,6 +69,9 @@ test: $(VENV)/.stamp
 
 qa: $(VENV)/.stamp
 	$(CULM) qa --corners $(CORNERS) --cells $(CELLS)
+
+budget: $(VENV)/.stamp
+	$(CULM) budget $(CELLS) $(BUDGET)
 
 pending-check: $(VENV)/.stamp
 	$(CULM) pending

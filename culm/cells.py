@@ -26,6 +26,7 @@ class Pin:
     clock: bool = False
     function: str | None = None
     gate_role: str | None = None   # clock, enable, test or out on a clock gate
+    three_state: str | None = None   # three_state expression of a tristate output
 
 
 @dataclass(frozen=True)
@@ -123,7 +124,7 @@ class Cell:
 
 def _pins(raw: list[dict]) -> tuple[Pin, ...]:
     return tuple(Pin(p["name"], p["direction"], bool(p.get("clock", False)), p.get("function"),
-                     p.get("clock_gate")) for p in raw)
+                     p.get("clock_gate"), p.get("three_state")) for p in raw)
 
 
 def load_cell(name: str, cells_dir: Path = CELLS_DIR) -> Cell:

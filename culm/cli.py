@@ -6,8 +6,10 @@ import sys
 from pathlib import Path
 
 from . import grids, kit
-from .runid import ROOT, run_id
+from .capacitance import MAX_TRANSIENTS
+from .corners import PROCESS_CORNERS
 from .reference import MAX_POINTS
+from .runid import ROOT, run_id
 
 BUILD = ROOT / "build"
 CACHE = BUILD / "cache" / "ngspice"   # stored ngspice runs, by a hash of all that a run reads
@@ -15,6 +17,10 @@ CACHE = BUILD / "cache" / "ngspice"   # stored ngspice runs, by a hash of all th
 
 def ref_path(cell: str, process: str) -> Path:
     return BUILD / "ref" / cell / f"{process}.json"
+
+
+def cap_path(cell: str, process: str) -> Path:
+    return BUILD / "cap" / cell / f"{process}.json"
 
 
 def cell_lib_path(corner: str, cell: str) -> Path:
@@ -58,6 +64,19 @@ def cmd_reference(args) -> int:
     return 0
 
 
+def cmd_capacitance(args) -> int:
+    from .capacitance import run_capacitance, save_results
+    results = run_capacitance(args.cell, args.process, BUILD / "runs" / f"cap-{args.cell}-{args.process}",
+                              cache=CACHE, max_transients=args.max_transients)
+
+    # name the run that made the values, an earlier one where the session was reused
+    run = results["made_in"]
+    save_results(results, cap_path(args.cell, args.process), run)
+    print(f"{args.cell} at mos_{args.process}: {results['transients']} transients in "
+          f"{results['session_s']:.2f} s, run {run}: {cap_path(args.cell, args.process)}")
+    return 0
+
+
 def tables_path(process: str) -> Path:
     return BUILD / "devices" / f"{process}.npz"
 
@@ -73,12 +92,14 @@ def cmd_sweep(args) -> int:
     tables = load_tables(args.process, models, path, BUILD / "runs" / f"devices-{args.process}", root, CACHE)
     for key, entry in sorted(tables.entries.items()):
         print(f"{key}: worst fit residual {entry.residual.max() * 100:.3f} %")
+    lowest, highest = tables.supply_range()
     print(f"wrote {path}: {len(tables.entries)} tables from {len(tables.runs)} sweep session(s), "
-          f"{sum(r['session_s'] for r in tables.runs):.2f} s")
+          f"{sum(r['session_s'] for r in tables.runs):.2f} s, serving {lowest:.3f} to {highest:.3f} V")
     return 0
 
 
 def cmd_write(args) -> int:
+    from .capacitance import CapacitanceResults
     from .cells import load_cell
     from .corners import corner_header
     from .liberty import write_cell_library
@@ -118,9 +139,11 @@ def cmd_write(args) -> int:
                 values = {s.index: res.power(s.index, corner.vdd, corner.temp) for s in enumerate_states(cell)}
                 comment = (f"leakage_power values: direct ngspice results (culm reference, mos_{corner.process}, "
                            f"{where}), run {res.run}; not the surrogate.")
+            # take each input pin's charges from the capacitance run of the process
+            charges = CapacitanceResults(cap_path(name, corner.process), name, corner.process).charges(corner_name)
             out = cell_lib_path(corner_name, name)
             write_cell_library(out, header, corner_name, comment, cell, values,
-                               kit.cell_area(name, kit.lef_path(root)))
+                               kit.cell_area(name, kit.lef_path(root)), charges)
             print(f"wrote {out} ({args.source})")
     return 0
 
@@ -169,6 +192,80 @@ def cmd_pending(args) -> int:
     return 1 if failed else 0
 
 
+def cmd_budget(args) -> int:
+    import time
+    from .budget import (BudgetError, format_budget, library_unit, over_limit, parse_power, parse_range,
+                         plot_budgets, run_budget, write_csv)
+    from .cells import CellError, load_cell
+    from .surrogate import cell_model, load_tables
+    started = time.process_time()
+    print(f"culm budget: run {run_id()}", flush=True)
+
+    # read the grid, the limit and the process corners before any work
+    supplies = parse_range(args.vdd, "supply range", "V")
+    temps = parse_range(args.temp, "temperature range", "degC")
+    limit = parse_power(args.limit) if args.limit is not None else None
+    root = kit.kit_root()
+    units = {p: library_unit(p, root) for p in args.process}
+    if len(set(units.values())) != 1:
+        raise BudgetError(f"the libraries of {', '.join(args.process)} use different leakage units")
+    unit, scale = next(iter(units.values()))
+
+    # read the cells; one without a description is not built
+    models = []
+    for name in kit.confirm_cells(args.cells, root):
+        try:
+            models.append(cell_model(load_cell(name), root))
+        except CellError as exc:
+            raise BudgetError(f"cell {name} is not built ({exc})") from None
+
+    # load each process corner's tables, characterising only what a cell lacks
+    tables = {}
+    for process in args.process:
+        path = tables_path(process)
+        tables[process] = load_tables(process, models, path, BUILD / "runs" / f"devices-{process}", root, CACHE)
+        lowest, highest = tables[process].supply_range()
+        runs = ", ".join(r["run"] for r in tables[process].runs)
+        print(f"mos_{process}: device tables {path.relative_to(ROOT)} of sweep run {runs}, serving "
+              f"{lowest:.3f} to {highest:.3f} V over {tables[process].served['temps'][0]:g} to "
+              f"{tables[process].served['temps'][1]:g} degC", flush=True)
+
+    # solve every state on the grid
+    solve_start = time.process_time()
+    budgets = run_budget(models, tables, supplies, temps)
+    solve_time = time.process_time() - solve_start
+    points = sum(b.power.size for b in budgets)
+    for b in budgets:
+        print()
+        print(format_budget(b, unit, scale))
+    print(f"\nsolved {points} state-points ({len(supplies)} supplies x {len(temps)} temperatures, "
+          f"{sum(len(b.whens) for b in budgets)} cell states over {len(args.process)} process corner(s)) "
+          f"in {solve_time:.2f} s of CPU, {solve_time / points * 1e6:.2f} us a state-point")
+
+    # write the CSV and the plot on request
+    if args.csv:
+        begun = time.process_time()
+        rows = write_csv(budgets, args.csv, unit, scale)
+        print(f"wrote {args.csv}: {rows} rows in {time.process_time() - begun:.2f} s of CPU")
+    if args.plot:
+        begun = time.process_time()
+        plot_budgets(budgets, args.plot, unit, scale)
+        print(f"wrote {args.plot} in {time.process_time() - begun:.2f} s of CPU")
+
+    # list every state and point over the limit
+    status = 0
+    if limit is not None:
+        over = over_limit(budgets, limit)
+        for row in over:
+            print(f"over {args.limit}: {row.cell} mos_{row.process} {row.when} at {row.supply:g} V, "
+                  f"{row.temp:g} degC: {row.power / scale:.6g} {unit}"
+                  + (" (extrapolated)" if row.extrapolated else ""))
+        print(f"limit {args.limit}: {len(over)} state-point(s) over it: " + ("FAIL" if over else "PASS"))
+        status = 1 if over else 0
+    print(f"culm budget: {time.process_time() - started:.2f} s of CPU in all")
+    return status
+
+
 def cmd_report(args) -> int:
     from .report import write_report
     out = write_report(args.cells, args.corners, args.out_dir, BUILD)
@@ -177,6 +274,7 @@ def cmd_report(args) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
+    from .budget import DEFAULT_SUPPLY, DEFAULT_TEMP
     ap = argparse.ArgumentParser(prog="culm", description="Leakage models for SG13G2 sequential cells")
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("cells", help="confirm cell names against the kit's cell list")
@@ -188,6 +286,11 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--corners", nargs="*", default=list(grids.CORNERS))
     p.add_argument("--max-points", type=int, default=MAX_POINTS)
     p.set_defaults(fn=cmd_reference)
+    p = sub.add_parser("capacitance", help="input pin capacitance at every written corner of a process, one session")
+    p.add_argument("--cell", required=True)
+    p.add_argument("--process", required=True)
+    p.add_argument("--max-transients", type=int, default=MAX_TRANSIENTS)
+    p.set_defaults(fn=cmd_capacitance)
     p = sub.add_parser("sweep", help="sweep and fit the devices of the cells at one process corner")
     p.add_argument("--process", required=True)
     p.add_argument("--cells", nargs="+", default=list(grids.CELLS))
@@ -207,6 +310,15 @@ def main(argv: list[str] | None = None) -> int:
     p.set_defaults(fn=cmd_qa)
     p = sub.add_parser("pending", help="read signoff/pending; fail on an unknown key or an accuracy gate")
     p.set_defaults(fn=cmd_pending)
+    p = sub.add_parser("budget", help="every state's leakage over supply, temperature and process corner")
+    p.add_argument("cells", nargs="*", default=list(grids.CELLS))
+    p.add_argument("--process", nargs="+", default=list(PROCESS_CORNERS))
+    p.add_argument("--vdd", default=DEFAULT_SUPPLY, help="supplies as start:stop:step, V")
+    p.add_argument("--temp", default=DEFAULT_TEMP, help="temperatures as start:stop:step, degC")
+    p.add_argument("--limit", help="list every state and point over this power, e.g. 5nW; exit 1 if any")
+    p.add_argument("--csv", type=Path, help="write every state at every point")
+    p.add_argument("--plot", type=Path, help="write heat maps of the worst state, PNG")
+    p.set_defaults(fn=cmd_budget)
     p = sub.add_parser("report", help="short report of the reference runs and the QA")
     p.add_argument("--corners", nargs="+", default=list(grids.CORNERS))
     p.add_argument("--cells", nargs="+", default=list(grids.CELLS))

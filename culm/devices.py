@@ -315,10 +315,19 @@ class Fitted:
 class Tables:
     """Fitted parameter tables of one process corner, keyed by family and component."""
 
-    def __init__(self, process: str, entries: dict[str, Fitted] | None = None, runs: list | None = None):
+    def __init__(self, process: str, entries: dict[str, Fitted] | None = None, runs: list | None = None,
+                 served: dict | None = None):
         self.process = process
         self.entries: dict[str, Fitted] = entries or {}
         self.runs = runs or []
+        self.served = served    # supply range every element of the listed cells stays fitted in
+
+    def supply_range(self) -> tuple[float, float]:
+        """Lowest and highest served supply, V."""
+        if self.served is None:
+            raise DeviceError(f"mos_{self.process}: the tables hold no served supply range; "
+                              "build them again with culm sweep")
+        return self.served["lowest"], self.served["highest"]
 
     def get(self, key: str) -> Fitted:
         if key not in self.entries:
@@ -354,7 +363,7 @@ class Tables:
             arrays[f"w{n}"] = f.table.log_widths
             arrays[f"v{n}"] = f.table.values
             arrays[f"r{n}"] = f.residual
-        meta = json.dumps({"process": self.process, "keys": index, "runs": self.runs})
+        meta = json.dumps({"process": self.process, "keys": index, "runs": self.runs, "served": self.served})
         np.savez(path, meta=np.array(meta), **arrays)
 
     @classmethod
@@ -366,9 +375,16 @@ class Tables:
                 meta = json.loads(str(data["meta"]))
                 entries = {key: Fitted(ParameterTable(data[f"t{n}"], data[f"w{n}"], data[f"v{n}"]),
                                        data[f"r{n}"]) for n, key in enumerate(meta["keys"])}
-        except (KeyError, ValueError, OSError, TableError) as exc:
+            served = meta.get("served")
+            if served is not None:
+                served = {"lowest": float(served["lowest"]), "highest": float(served["highest"]),
+                          "temps": [float(t) for t in served["temps"]],
+                          "cells": [str(c) for c in served["cells"]]}
+                if not served["lowest"] <= served["highest"] or len(served["temps"]) != 2:
+                    raise ValueError(f"served range {served} is not a range")
+        except (KeyError, ValueError, TypeError, OSError, TableError) as exc:
             raise DeviceError(f"{path}: garbled device tables ({exc!r})") from None
-        return cls(meta["process"], entries, meta["runs"])
+        return cls(meta["process"], entries, meta["runs"], served)
 
 
 def _stack(per_width: dict[float, list[tuple[np.ndarray, np.ndarray]]], temps: list[float]) -> Fitted:

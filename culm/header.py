@@ -20,6 +20,7 @@ _UNIT_FORM = {
     "pulling_resistance_unit": r"(1|10|100)(m|k|M|)ohm",
 }
 _POWER_PREFIX = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+_CAPACITANCE_PREFIX = {"ff": 1e-15, "pf": 1e-12}
 _NUMBER = re.compile(r"[+-]?(\d*)(?:\.(\d*))?(?:[eE]([+-]?\d+))?")
 
 
@@ -62,6 +63,27 @@ def leakage_unit_watts(unit: str) -> float:
     if not m:
         raise HeaderError(f"leakage_power_unit {unit!r} is not a Liberty power unit")
     return int(m.group(1)) * _POWER_PREFIX[m.group(2)]
+
+
+def read_leakage_unit(path: Path) -> str:
+    """leakage_power_unit from the text before the first cell, without parsing the whole file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise HeaderError(f"{path}: cannot be read ({exc})") from None
+    head = text[:m.start()] if (m := re.search(r"\bcell\s*\(", text)) else text
+    found = re.findall(r'\bleakage_power_unit\s*:\s*"?([^";\s]*)"?\s*;', head)
+    if len(found) != 1 or not re.fullmatch(_UNIT_FORM["leakage_power_unit"], found[0]):
+        raise HeaderError(f"{path}: leakage_power_unit {', '.join(found) or 'missing'} is malformed")
+    return found[0]
+
+
+def capacitive_unit_farads(unit: str) -> float:
+    """F in one capacitive_load_unit as the header holds it, e.g. '1,pf' or '10,ff'."""
+    m = re.fullmatch(r"(\d+(?:\.\d*)?),(ff|pf)", unit)
+    if not m or float(m.group(1)) <= 0:
+        raise HeaderError(f"capacitive_load_unit {unit!r} is not a Liberty capacitance unit")
+    return float(m.group(1)) * _CAPACITANCE_PREFIX[m.group(2)]
 
 
 def shipped_liberty(corner: str, kit_root: Path) -> Path:

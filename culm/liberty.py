@@ -11,17 +11,24 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import logic
+from .capacitance import CellCharges, edge_capacitances
 from .cells import Cell
-from .header import RULES, Header, leakage_unit_watts
+from .header import RULES, Header, capacitive_unit_farads, leakage_unit_watts
 from .states import enumerate_states, when_string
 
 DECIMALS = 4   # decimals of every printed leakage number, in the file's leakage_power_unit
+DIGITS = 6     # significant digits of every printed capacitance, in the file's capacitive_load_unit
 UNIT_ATTRS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
               "leakage_power_unit")
 
 
 class LibertyError(Exception):
     pass
+
+
+def to_capacitive_unit(farads: float, unit: str) -> float:
+    """F to the capacitive_load_unit `unit` (e.g. '1,pf'); a unit of another form raises."""
+    return farads / capacitive_unit_farads(unit)
 
 
 def to_leakage_unit(watts: float, unit: str) -> float:
@@ -91,14 +98,57 @@ def _state_values(cell: Cell, states, values_w: dict[int, float], unit: str) -> 
     return out
 
 
+def _significant(value: float) -> str:
+    # print DIGITS significant digits without an exponent
+    return format(Decimal(f"{value:.{DIGITS}g}"), "f")
+
+
+def _pin_capacitances(cell: Cell, charges: CellCharges, unit: str) -> dict[str, tuple[str, str, str]]:
+    """Printed capacitance, rise_capacitance and fall_capacitance of each input pin.
+
+    A three-state or bidirectional pin, a missing or extra pin, or a charge or swing that is not
+    a finite positive number raises, naming the cell and the pin. Nothing defaults.
+    """
+    # Refuse three-state and bidirectional pins, since their capacitance would be taken with the
+    # driver off, which Culm does not build.
+    for p in cell.pins:
+        if p.direction not in ("input", "output") or p.three_state:
+            raise LibertyError(f"cell {cell.name}: pin {p.name} is three-state or bidirectional "
+                               f"(direction {p.direction}, three_state {p.three_state!r}); its "
+                               "capacitance would be taken with the driver off, which is not built")
+
+    # refuse charges of a pin that is no input
+    extra = sorted(set(charges.pins) - set(cell.inputs), key=repr)
+    if extra:
+        raise LibertyError(f"cell {cell.name}: charges for pin {extra[0]!r}, which is no input")
+
+    # check each input's charges and swing
+    out = {}
+    for pin in cell.inputs:
+        where = f"cell {cell.name}: pin {pin}"
+        if pin not in charges.pins:
+            raise LibertyError(f"{where}: no charges")
+        charge = charges.pins[pin]
+        for what, x in (("rise charge", charge.rise), ("fall charge", charge.fall), ("swing", charge.swing)):
+            if isinstance(x, bool) or not isinstance(x, Real) or not math.isfinite(x) or x <= 0:
+                raise LibertyError(f"{where}: {what} {x!r} is not a finite positive number")
+
+        # turn charge and swing into capacitance, and print it in the file's unit
+        rise, fall, mean = edge_capacitances(charge.rise, charge.fall, charge.swing)
+        out[pin] = tuple(_significant(to_capacitive_unit(f, unit)) for f in (mean, rise, fall))
+    return out
+
+
 def cell_group(cell: Cell, header: Header, values_w: dict[int, float], area_um2: float,
-               comment: str | None = None) -> str:
+               charges: CellCharges, comment: str | None = None) -> str:
     """The text of one `cell (NAME) { ... }` group, indented for a library group.
 
-    values_w maps State.index to the state's static power in W. area_um2 is the LEF SIZE. The
-    comment, which names the source of the values, opens the group.
+    values_w maps State.index to the state's static power in W. area_um2 is the LEF SIZE.
+    charges holds each input pin's charges and swing from one capacitance run. The comment,
+    which names the source of the values, opens the group, followed by the capacitance run.
     """
-    # print the state values
+    # print the pin capacitances and the state values
+    capacitances = _pin_capacitances(cell, charges, header.units["capacitive_load_unit"])
     unit = header.units["leakage_power_unit"]
     states = enumerate_states(cell)
     printed = _state_values(cell, states, values_w, unit)
@@ -113,8 +163,10 @@ def cell_group(cell: Cell, header: Header, values_w: dict[int, float], area_um2:
     storage = cell.storage
     variables = set(storage.variables)
     lines = [f"  cell ({cell.name}) {{"]
-    if comment is not None:
-        lines += _comment(comment, "    ", "cell comment")
+    note = (f"Pin capacitances are charge over swing from culm capacitance run {charges.run}, each pin "
+            f"edging alone from the held state {charges.held}, and capacitance is the mean of "
+            "rise_capacitance and fall_capacitance.")
+    lines += _comment(note if comment is None else f"{comment}\n{note}", "    ", "cell comment")
     lines.append(f"    area : {area};")
     if cell.gating:
         lines.append(f'    clock_gating_integrated_cell : "{cell.gating}";')
@@ -146,9 +198,14 @@ def cell_group(cell: Cell, header: Header, values_w: dict[int, float], area_um2:
                   "      related_pg_pin : VDD;",
                   "    }"]
 
-    # write pins, with no capacitance or timing groups yet
+    # write pins, inputs with their capacitances, and no timing groups yet
     for p in cell.pins:
         lines += [f"    pin ({p.name}) {{", f"      direction : {p.direction};"]
+        if p.direction == "input":
+            mean, rise, fall = capacitances[p.name]
+            lines += [f"      capacitance : {mean};",
+                      f"      rise_capacitance : {rise};",
+                      f"      fall_capacitance : {fall};"]
         if p.clock:
             lines.append("      clock : true;")
         if p.gate_role:
@@ -202,6 +259,7 @@ def library_header(header: Header, corner: str) -> str:
     if missing:
         raise LibertyError(f"header {header.path}: no {', '.join(missing)}")
     leakage_unit_watts(header.units["leakage_power_unit"])   # the unit must be a power unit
+    capacitive_unit_farads(header.units["capacitive_load_unit"])   # and this one a capacitance unit
 
     # write the attributes
     lines = [f"library (culm_{corner}) {{"]
@@ -237,9 +295,10 @@ def _write(path: Path, text: str) -> None:
 
 
 def write_cell_library(path: Path, header: Header, corner: str, comment: str, cell: Cell,
-                       values_w: dict[int, float], area_um2: float) -> Path:
+                       values_w: dict[int, float], area_um2: float, charges: CellCharges) -> Path:
     """One library file holding one cell, e.g. build/lib/<corner>/<cell>.lib."""
-    text = library_header(header, corner) + cell_group(cell, header, values_w, area_um2, comment) + "}\n"
+    text = (library_header(header, corner) + cell_group(cell, header, values_w, area_um2, charges, comment)
+            + "}\n")
     path = Path(path)
     _write(path, text)
     return path

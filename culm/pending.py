@@ -16,8 +16,6 @@ CONFIG = "culm"
 # Project keys name one unbuilt part each; a built part leaves the list with its row.
 PARTS = {
     "floating-nodes": "elements valid down to 0 V at a floating node that no chain covers",
-    "budget": "culm budget, the state x V x T table",
-    "pin-capacitance": "pin capacitance from the project's own runs",
     "design-check": "Yosys mapping and OpenSTA report_power against ngspice on a small design",
     "tied-pins": "the design case with tied control pins",
     "benchmark": "surrogate against direct runs, scaling with states and points",

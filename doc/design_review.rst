@@ -3,7 +3,7 @@ Design review
 
 Each failing case found by the two reviews of the design, with its severity, the fix in this
 repository or the reason for none, and the test or run that covers it. Rows R1 to R14 are the
-first review, rows C1 to C3 the second, rows N1 and N2 the review of the next steps. A case
+first review, rows C1 to C3 the second, rows N1, N2, N4 and N5 the review of the next steps. A case
 whose fix is not built yet names the row of
 ``signoff/pending`` that holds it. Figures name the run that made them.
 
@@ -214,3 +214,34 @@ whose fix is not built yet names the row of
      - CI run of commit ab8b3c0 on 2 cores: 2110 s in all, the build 1342 s, 132 states at 32
        points at three process corners and 31 at mos_sf and mos_fs. The README's table of CI's
        steps gives each step's time and allotment, 47.5 minutes in all.
+   * - N4
+     - ``culm budget`` over its defaults could not finish in a minute. Its 1.3 million
+       state-points, at the 52 µs a state-point measured at review on sg13g2_dfrbp_1, take 67 s
+       before sg13g2_sdfbbp_1's larger networks.
+     - high
+     - Profiled on sg13g2_sdfbbp_1 at mos_tt, the solve spent 53 % of its time in the table
+       look-up, which evaluated each element's spline at every point, and most of the rest in
+       element currents taken one element at a time. Look each table up once per distinct
+       temperature and share it between the states of a cell. Take the elements from VDD to the
+       low rail once per grid, and evaluate only the elements that touch a weak node as arrays
+       in Newton's steps. On a grid of many supplies, start Newton from a first solve at three
+       supplies.
+     - ``tests/test_budget.py`` (``test_vector_solve_against_element_sums``,
+       ``test_warm_start_reads_as_a_cold_start``,
+       ``test_lookup_rows_follow_their_temperatures``, ``test_budget_against_direct``).
+       RUN_N4
+   * - N5
+     - A range check on the tables could not refuse what the solve refuses. At 1.0 V, XP11's
+       junction faces a weak node 0.176 V off its rail and sees 0.824 V, below the 0.85 V fit,
+       while 1.0 V lies inside every table's range.
+     - medium
+     - ``culm sweep`` finds each process corner's served supply range when it builds the
+       tables: every state of the six cells, 10 mV steps over -55 to 150 °C in 5 °C steps, each
+       end refined to 1 mV. The tables keep it, and ``culm budget`` refuses a supply or
+       temperature outside it before any solve, with the range in the message. The range 1.08
+       to 1.65 V is served at all five process corners, so no fit was widened.
+     - ``tests/test_budget.py`` (``test_refusal_just_past_each_end``,
+       ``test_budget_refuses_before_any_solve``, ``test_budget_solves_just_inside``,
+       ``test_served_ends_solve_and_just_past_them_fail``,
+       ``test_search_refines_each_end_to_a_millivolt``,
+       ``test_search_refuses_a_gap_and_an_empty_range``). RUN_N5

@@ -93,3 +93,26 @@ def test_shipped_typ_header():
     (oc,) = h.operating_conditions
     assert (oc.name, oc.voltage) == ("sg13g2_stdcell_typ_1p20V_25C", 1.2)
     assert h.leakage_rule == "mean"
+
+
+def test_light_unit_reader_agrees_with_the_parse(root):
+    from culm.corners import KIT_CORNERS
+    from culm.header import read_leakage_unit
+    for corner in KIT_CORNERS:
+        path = shipped_liberty(corner, root)
+        print(f"\n{corner}: leakage_power_unit {read_leakage_unit(path)}")
+        assert read_leakage_unit(path) == read_header(path).units["leakage_power_unit"]
+
+
+@pytest.mark.parametrize("unit", ['"1qW"', '"1pW" ;\n  leakage_power_unit : "1nW"', '""'])
+def test_light_unit_reader_refuses(tmp_path, unit):
+    from culm.header import read_leakage_unit
+    bad = tmp_path / "bad_unit.lib"
+    text = SDFRBPQ.read_text()
+    assert text.count('leakage_power_unit : "1pW"') == 1
+    bad.write_text(text.replace('leakage_power_unit : "1pW"', f"leakage_power_unit : {unit}"))
+    print(f"\nleakage_power_unit : {unit} must fail")
+    with pytest.raises(HeaderError, match="leakage_power_unit .*malformed"):
+        read_leakage_unit(bad)
+    with pytest.raises(HeaderError, match="cannot be read"):
+        read_leakage_unit(tmp_path / "absent.lib")

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+from culm.capacitance import CellCharges, PinCharge, held_state
 from culm.cells import load_cell
 from culm.header import Header, HeaderError, OperatingConditions
 from culm.liberty import (LibertyError, cell_group, merge, read_cell_leakage_power,
@@ -34,9 +35,16 @@ def values_w() -> dict[int, float]:
     return {int(k): float(v) for k, v in raw["values"].items()}
 
 
+def made_up_charges(cell) -> CellCharges:
+    # give input k a made-up rise charge of 2 + k fC and fall charge of 2.5 + k fC at 1.2 V
+    pins = {p: PinCharge((2 + k) * 1e-15, (2.5 + k) * 1e-15, 1.2) for k, p in enumerate(cell.inputs)}
+    return CellCharges("test case", when_string(cell, held_state(cell)), pins)
+
+
 def write(path: Path, comment: str = COMMENT, values=None) -> Path:
-    return write_cell_library(path, HEADER, CORNER, comment, load_cell(CELL),
-                              values_w() if values is None else values, AREA)
+    cell = load_cell(CELL)
+    return write_cell_library(path, HEADER, CORNER, comment, cell,
+                              values_w() if values is None else values, AREA, made_up_charges(cell))
 
 
 def test_to_leakage_unit():
@@ -66,7 +74,12 @@ def test_dfrbp_1_library_reads_back(tmp_path):
     assert read_unit(path) == "1pW"
     assert "area : 50;" in text and "pg_pin (VDD)" in text and "pg_pin (VSS)" in text
     assert text.count("related_pg_pin : VDD;") == 12
-    assert "capacitance" not in text and "timing" not in text
+    assert "timing" not in text
+    pins = {str(g.args[0]): g for g in parse_liberty(text).get_groups("cell")[0].get_groups("pin")}
+    for name in ("Q", "Q_N"):
+        assert not [a for a in ("capacitance", "rise_capacitance", "fall_capacitance")
+                    if pins[name].get_attributes(a)]
+    assert float(pins["CLK"]["rise_capacitance"]) == pytest.approx(2e-15 / 1.2 / 1e-12, rel=1e-5)
 
 
 @pytest.mark.parametrize("change, match", [
@@ -79,7 +92,7 @@ def test_bad_state_values_raise(change, match):
     v = values_w()
     change(v)
     with pytest.raises(LibertyError, match=f"{CELL}.*{match}"):
-        cell_group(load_cell(CELL), HEADER, v, AREA)
+        cell_group(load_cell(CELL), HEADER, v, AREA, made_up_charges(load_cell(CELL)))
 
 
 def test_merge_order_and_leave_out(tmp_path):
@@ -113,8 +126,9 @@ def test_merge_keeps_each_cell_comment(tmp_path):
     # write two cells whose values came from different runs
     print("\nmerge: two cells, each with its own source comment")
     one = write(tmp_path / "a.lib", comment="Values of run A.")
+    other = load_cell("sg13g2_dfrbp_2")
     two = write_cell_library(tmp_path / "b.lib", HEADER, CORNER, "Values of run B.",
-                             load_cell("sg13g2_dfrbp_2"), values_w(), AREA)
+                             other, values_w(), AREA, made_up_charges(other))
     out = tmp_path / "out.lib"
     assert merge([one, two], out, [CELL, "sg13g2_dfrbp_2"], generator="make lib") == [CELL, "sg13g2_dfrbp_2"]
     text = out.read_text()
@@ -175,7 +189,8 @@ def test_latch_group_written(tmp_path, name, group):
     cell = load_cell(name)
     print(f"\nwriting {name}")
     path = write_cell_library(tmp_path / f"{name}.lib", HEADER, CORNER,
-                              f"Test case: made-up values for {name}.", cell, made_up_values(cell), AREA)
+                              f"Test case: made-up values for {name}.", cell, made_up_values(cell), AREA,
+                              made_up_charges(cell))
     text = path.read_text()
     parse_liberty(text)
     lines = [line.strip() for line in text.splitlines()]
@@ -190,7 +205,7 @@ def test_latch_group_written(tmp_path, name, group):
 def test_clock_gate_attributes_written(tmp_path):
     cell = load_cell("sg13g2_slgcp_1")
     path = write_cell_library(tmp_path / "slgcp.lib", HEADER, CORNER, "Test case: made-up values.",
-                              cell, made_up_values(cell), AREA)
+                              cell, made_up_values(cell), AREA, made_up_charges(cell))
     (group,) = parse_liberty(path.read_text()).get_groups("cell")
     assert str(group.get_attributes("clock_gating_integrated_cell")[0]).strip('"') == "latch_posedge_precontrol"
     roles = {}
@@ -203,9 +218,9 @@ def test_clock_gate_attributes_written(tmp_path):
     assert str(gclk.get_attributes("function")[0]).strip('"') == "CLK & IQ"
 
     # no clock gate attribute on a latch
+    latch = load_cell("sg13g2_dlhq_1")
     text = write_cell_library(tmp_path / "dlhq.lib", HEADER, CORNER, "Test case: made-up values.",
-                              load_cell("sg13g2_dlhq_1"), made_up_values(load_cell("sg13g2_dlhq_1")),
-                              AREA).read_text()
+                              latch, made_up_values(latch), AREA, made_up_charges(latch)).read_text()
     assert "clock_gat" not in text
 
 
@@ -213,7 +228,8 @@ def test_ff_group_with_preset_written(tmp_path):
     cell = load_cell("sg13g2_sdfbbp_1")
     print("\nwriting sg13g2_sdfbbp_1")
     path = write_cell_library(tmp_path / "sdfbbp.lib", HEADER, CORNER,
-                              "Test case: made-up values for sg13g2_sdfbbp_1.", cell, made_up_values(cell), AREA)
+                              "Test case: made-up values for sg13g2_sdfbbp_1.", cell, made_up_values(cell), AREA,
+                              made_up_charges(cell))
     text = path.read_text()
     parse_liberty(text)
     lines = [line.strip() for line in text.splitlines()]

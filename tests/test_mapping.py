@@ -10,7 +10,7 @@ import pytest
 from culm.cells import CELLS_DIR, load_cell
 from culm.liberty import merge, write_cell_library
 from culm.states import enumerate_states
-from test_liberty import CORNER, HEADER
+from test_liberty import CORNER, HEADER, made_up_charges
 
 CASES = Path(__file__).parent / "cases"
 ORDER = ["sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_sdfbbp_1", "sg13g2_slgcp_1"]
@@ -41,7 +41,8 @@ def write_library(folder: Path) -> Path:
         comment = (f"Test case: made-up leakage_power values for {name} (state k is "
                    f"{BASE_PW[name]} + 10 * (k + 1) pW), not from any simulation.")
         paths.append(write_cell_library(folder / CORNER / f"{name}.lib", HEADER, CORNER, comment,
-                                        load_cell(name), made_up_values_w(name), AREA[name]))
+                                        load_cell(name), made_up_values_w(name), AREA[name],
+                                        made_up_charges(load_cell(name))))
     out = folder / f"culm_{CORNER}.lib"
     assert merge(paths, out, ORDER, generator="pytest tests") == ORDER
     return out
@@ -154,7 +155,7 @@ def test_dfflibmap_on_set_and_reset(tmp_path):
     values = {s.index: (4000 + 10 * (s.index + 1)) * 1e-12 for s in enumerate_states(cell)}
     plain = write_cell_library(folder / "plain.lib", HEADER, CORNER,
                                "Test case: made-up leakage_power values, not from any simulation.",
-                               cell, values, AREA["sg13g2_sdfbbp_1"])
+                               cell, values, AREA["sg13g2_sdfbbp_1"], made_up_charges(cell))
     script = (f"read_verilog {CASES / 'set_reset_register.v'}; synth -top set_reset_register; "
               f"dfflibmap -liberty {plain}; opt_clean")
     types, log = run_yosys(script, folder, "dfflibmap with the cell stripped of its scan pins")

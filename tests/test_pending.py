@@ -45,8 +45,8 @@ def test_missing_file_fails(tmp_path):
     (f"culm:liberty:{CELL}/typ_1p20V_25C/present", "cell"),
     ("culm:liberty:sg13g2_dfrbp_2/*/present", "cell"),
     ("culm:liberty:slow_1p08V_125C/present", "corner"),
-    ("part:pin-capacitance", "part"),
-    ("part:budget", "part"),
+    ("part:design-check", "part"),
+    ("part:benchmark", "part"),
 ])
 def test_known_keys_pass(key, kind):
     print(f"\n{key}: {kind}")
@@ -60,6 +60,8 @@ def test_known_keys_pass(key, kind):
     "part:surrogate",                         # built, so no longer a part to list
     "part:kit-comparison",                    # built
     "part:process-sf",                        # built
+    "part:budget",                            # built
+    "part:pin-capacitance",                   # built
     "part:",
     "culm:liberty:sg13g2_nocell_1/*/present",
     "culm:liberty:sg13g2_dfrbp_1/tt/present",  # a process corner, not a written library
@@ -78,7 +80,7 @@ def test_unknown_key_fails(key):
 def test_each_gate_key_fails(key):
     for reason in ("not built yet: case", "tool: case", "misses 12 %"):
         assert check_key(row(key, reason), CELLS) == "gate"
-        assert gate_rows([row("part:budget"), row(key, reason)], CELLS) == [row(key, reason)]
+        assert gate_rows([row("part:benchmark"), row(key, reason)], CELLS) == [row(key, reason)]
 
 
 def test_part_row_must_be_unbuilt():

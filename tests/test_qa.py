@@ -16,6 +16,7 @@ from culm.qa.direct import BOUND_ABS, Item, QAError, bound, check_cell, within, 
 from culm.qa.run import judge_cell, run_qa
 from culm.reference import save_results
 from culm.states import enumerate_states, when_string
+from test_liberty import made_up_charges
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sg13g2_dfrbp_1"
@@ -40,8 +41,9 @@ def direct() -> dict[int, float]:
 
 
 def write(path: Path, header, values: dict[int, float]) -> Path:
+    cell = load_cell(CELL)
     return write_cell_library(path, header, CORNER, "Test case: values of tests/cases/qa_dfrbp_1_tt.toml.",
-                              load_cell(CELL), values, AREA)
+                              cell, values, AREA, made_up_charges(cell))
 
 
 def item(p_lib_pw: float, p_ref_pw: float, state: int = 0, when: str = "case_when") -> Item:

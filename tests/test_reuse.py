@@ -20,9 +20,10 @@ SAYS = "miss sg13g2_dfrbp_1/typ_1p20V_25C/!CLK & !D & RESET_B & Q"
 
 def built_tree() -> list[Path]:
     """The files of a built tree that the fault copy needs, each of which must exist: reference
-    results, device tables and the stored check sweeps of make qa."""
+    results, capacitance results, device tables and the stored check sweeps of make qa."""
     processes = sorted({parse_corner(k).process for k in grids.CORNERS})
     need = [BUILD / "ref" / c / f"{p}.json" for c in grids.CELLS for p in processes]
+    need += [BUILD / "cap" / c / f"{p}.json" for c in grids.CELLS for p in processes]
     need += [BUILD / "devices" / f"{p}.npz" for p in processes]
 
     # name the stored check sweep of each process corner by its hash

@@ -124,6 +124,12 @@ for such a node is not built yet (`part:floating-nodes`). No state of the six bu
 such a node. In sg13g2_sdfbbp_1, net11 and net12 touch three channels, but two of them lie in
 parallel, so each is the inner node of a chain whose far link holds two devices.
 
+The solve is vectorised over elements as well as points. It looks up each table once per
+distinct temperature and shares the result between the states of a cell. An element from VDD to
+the low rail sees the supply in every state, so its current is taken once per grid, and Newton's
+steps evaluate only the elements that touch a weak node. On a grid of many supplies, Newton
+starts from a first solve at three supplies, interpolated in V. RUN_SPEED
+
 An off device whose channel lies between two nodes off its rail, bridged by an on device of its
 own type, adds no channel element. Its source is the weak end, a weak level past its gate, so it
 carries decades less than the on device beside it. In sg13g2_sdfbbp_1 with RESET_B and SET_B both
@@ -145,6 +151,8 @@ low, XN20 bridges XN18 and XN11 bridges XN9 in this way.
 | sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1, sg13g2_sdfbbp_1 | yes | the surrogate, held against direct runs |
 | kit corners typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C, typ_1p50V_25C, slow_1p35V_125C, fast_1p65V_m40C | yes | the surrogate at mos_tt, mos_ss and mos_ff |
 | skew corners sf_1p20V_25C and fs_1p20V_25C | yes | the surrogate at mos_sf and mos_fs |
+| input pin capacitance, rise and fall, at every written corner | yes | charge over swing from ngspice transients |
+| `culm budget`, every state over supply, temperature and process corner | yes | the surrogate |
 
 In QA run 20261223T0307Z-ab8b3c0, every state of the six built cells passed the accuracy gate
 at all 28 unseen points at all five process corners (18480 items, worst -0.26 %). Every written
@@ -179,7 +187,7 @@ and the sign-off command `signoff` on your PATH. The kit `ihp-sg13g2` must lie u
 
 One command builds the libraries, and one runs the tests:
 
-    make           # device sweeps, reference runs, per-cell Liberty, one merged library per corner
+    make           # device sweeps, reference and capacitance runs, per-cell Liberty, merged libraries
     make test      # unit tests, which read the built tree
 
 `make` writes one library per written corner, `build/lib/culm_<corner>.lib`, and prints the path of
@@ -194,9 +202,68 @@ as you need them:
 | `make qa` | the accuracy gate at unseen points, and each written value against its direct run |
 | `signoff run signoff/culm.toml` | the project's sign-off (minutes, writes `build/signoff/culm/`) |
 | `make pending-check` | reads `signoff/pending` and fails on an unknown key or an accuracy gate |
+| `make budget` | every state's leakage over supply, temperature and process corner, from the surrogate |
 | `make report` | writes `reports/<run>.md` from `build/` |
 | `make lib SOURCE=direct` | writes the libraries from the direct runs in place of the surrogate |
 | `.ci/run` | what CI runs, from a fresh build |
+
+### The leakage budget
+
+`culm budget` gives every state's leakage over a grid of supplies and temperatures at each
+process corner. It solves the surrogate on the device tables that `make` built, and
+characterises a geometry only when a cell needs one the tables lack. It prints which tables and
+which sweep run it used. `make budget` runs it for the six cells at the defaults, and passes
+`BUDGET` on as options.
+
+    make budget BUDGET="--limit 5nW --csv build/budget.csv --plot build/budget.png"
+    .venv/bin/culm budget sg13g2_dfrbp_1 --process tt ss --vdd 1.1:1.3:0.05 --temp -40:125:15
+
+| option | default | meaning |
+|---|---|---|
+| cells | the six built cells | cells to budget, by full name |
+| `--process` | `tt ss ff sf fs` | process corners |
+| `--vdd` | `1.08:1.65:0.01` | supplies in V, as start:stop:step with the stop included, or one value |
+| `--temp` | `-40:125:5` | temperatures in °C, in the same form |
+| `--limit` | none | a power with its unit (fW, pW, nW, uW, mW or W), such as `5nW` |
+| `--csv` | none | writes every state at every point to this file |
+| `--plot` | none | writes heat maps of the worst state to this PNG file |
+
+For each cell and process corner, the command prints the worst state's leakage over V × T in
+the library's unit. Each value carries a letter, and the legend below the table gives each
+letter's `when` string. A grid larger than 12 temperatures by 8 supplies is shown at 12 and 8
+values spread over it, both ends included. The CSV holds every point. A temperature outside
+-40 to 125 °C is marked `*` in the table, `yes` in the CSV's `extrapolated` column and
+`(extrapolated)` in a limit line. The last line of each table names the greatest value of the
+grid, with its point and state.
+
+RUN_BUDGET_EXAMPLE
+
+| CSV column | holds |
+|---|---|
+| `cell`, `process`, `when` | the cell, the process corner (tt, ss, ff, sf or fs) and the state's `when` string |
+| `supply_V`, `temperature_degC` | the point |
+| `leakage_pW` | the state's leakage, in the library's unit (the column name carries it) |
+| `extrapolated` | `yes` outside -40 to 125 °C, else `no` |
+
+The PNG has one row per cell and one panel per process corner. Each panel is a heat map of the
+worst state's leakage on a log colour scale shared along the row, with contour lines at each
+decade and at three times each decade. Extrapolated temperatures are hatched.
+
+With `--limit`, the command lists every cell, process corner, state, supply and temperature
+whose leakage lies over the limit, and exits with status 1 when there is one. A garbled range,
+limit, cell or process corner fails with status 2 and a message that quotes it. A cell with no
+description under `cells/` is not built, and the command names it.
+
+The surrogate serves a supply only where every element of every state stays inside its fit.
+When `culm sweep` builds a process corner's tables, it scans every state of the six cells in
+10 mV steps over -55 to 150 °C in 5 °C steps, refines each end of the served range to 1 mV and
+keeps the range in the tables. A junction that faces a weak node sees the supply less the
+node's distance from its rail, so the lowest served supply lies above the 0.85 V fit range,
+and furthest above it at mos_ss. `culm budget` refuses a supply or temperature outside the
+served range before any solve, and the message gives the range. The default range of 1.08 to
+1.65 V over -40 to 125 °C is served at all five process corners.
+
+RUN_SERVED_TABLE
 
 ### Sign-off
 
@@ -268,14 +335,16 @@ The measured fault times run from each copy's patch to the end of its command.
 
 | output | path | committed |
 |---|---|---|
-| device tables with their fit residuals | `build/devices/<process>.npz` | no |
+| device tables with their fit residuals and served supply range | `build/devices/<process>.npz` | no |
 | reference results, with internal net voltages | `build/ref/<cell>/<process>.json` | no |
+| pin capacitance results, charges and capacitances | `build/cap/<cell>/<process>.json` | no |
 | stored ngspice runs, by hash | `build/cache/ngspice/<hash>.json` | no |
 | one Liberty file per corner and cell | `build/lib/<corner>/<cell>.lib` | no |
 | one library per corner, merged | `build/lib/culm_<corner>.lib` | samples of typ_1p20V_25C and sf_1p20V_25C under `liberty/` |
 | QA report and its summary | `build/qa/<run>/report.md`, `summary.json` | no |
 | misses list and error histograms | `build/qa/<run>/misses.csv`, `hist_<cell>.png` | no; the text histograms go in the short report |
 | short report of a run | `reports/<run>.md` | yes |
+| budget table and plot | where `--csv` and `--plot` name them; CI writes `build/budget/` | no |
 
 `<run>` names a run by its UTC date and time and the short commit, for example
 `20261222T1537Z-d146e78`. A tree with uncommitted changes adds `-dirty`. Every figure in the
@@ -383,6 +452,56 @@ whose hash is stored does not run again. Its values come from the store, and the
 run that made them. So a change of code that leaves every deck as it was, such as a planted
 fault, starts no ngspice session. File times play no part. `make clean` removes the store.
 
+## Pin capacitance
+
+Each input pin's `capacitance`, `rise_capacitance` and `fall_capacitance` come from the project's
+own ngspice runs, as charge over swing. One session per cell and process corner runs one
+transient at each written corner of that process. The deck, `decks/pin_capacitance.sp`, places
+one copy of the cell per input pin, each on its own sources, so that one pin's edges never
+disturb another pin's measurement.
+
+Each copy is written into the cell's held state by the reference runs' write sequence and held
+for 10 ns. Then its pin makes an edge away from its held level, holds for 5 ns, and returns with
+a second edge. A pin held at 1, such as RESET_B, falls first. The charge that the pin's source
+delivers over each 5 ns window, less the window's end current times the window, over the
+supply, is that edge's capacitance. `capacitance` is the mean of the rise and fall values. The
+writer prints them in the header's `capacitive_load_unit` to 6 significant digits, and the
+cell's comment names the run and the held state.
+
+| setting | value |
+|---|---|
+| held state | storage closed (clock or enable inactive), clear and preset inactive, every other input 0, stored bit 0 |
+| input edges | 100 ps, 0 to 100 % |
+| hold before the first edge | 10 ns |
+| window per edge | 5 ns from the edge's start |
+| maximum step | 10 ps |
+| settled window | the pin current's change over the last quarter of the window, times the window, is at most 1 % of the window's charge |
+| transients per session | at most 8 |
+
+A node that an edge leaves floating keeps leaking after the window, with a current that falls
+about as 1/t, so a longer window does not meet a tighter settle rule. That is why the rule
+allows 1 % and not 0.1 %.
+
+| cell | held state |
+|---|---|
+| sg13g2_dfrbp_1, sg13g2_dfrbp_2 | `!CLK & !D & RESET_B & !Q` |
+| sg13g2_dlhq_1 | `!D & !GATE & !Q` |
+| sg13g2_dllrq_1 | `!D & GATE_N & RESET_B & !Q` |
+| sg13g2_slgcp_1 | `CLK & !GATE & !SCE & !GCLK` |
+| sg13g2_sdfbbp_1 | `!CLK & !D & RESET_B & !SCD & !SCE & SET_B & !Q` |
+
+The clock gate's latch is closed while CLK is high, so its held state has CLK high and its CLK
+falls first. In sg13g2_sdfbbp_1 the fall of SET_B sets the stored bit, so its rise and fall
+values differ more than any other pin's.
+
+RUN_CAP_TABLE
+
+signoff's `arcs` check simulates each pin's charge over swing again and allows a factor of 1.35.
+It is the accuracy check of these values, and the project does not repeat it. The fault
+`cap_half_swing` writes every capacitance at twice its measured value, and the `arcs` check
+must fail on it. A three-state or bidirectional pin would take its capacitance with the driver
+off. No release cell has one, and the writer refuses such a pin.
+
 ## Special cases
 
 ### Mapping a flip-flop with set and reset
@@ -441,6 +560,7 @@ fails on an unknown key and on any gate key (`gate:unseen-points`, `gate:kit-med
 | `.spiceinit`, `cornerMOSlv.lib` | `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/` |
 | pins, functions, the `ff` or `latch` group and the clock-gate attributes | `cells/<cell>.toml`, written from the kit's Verilog model |
 | deck template of the reference runs | `decks/cell_states.sp` |
+| deck template of the pin capacitance runs | `decks/pin_capacitance.sp` |
 
 Every run sets `PDK=ihp-sg13g2` itself. Nothing of the kit is copied into the repository.
 
