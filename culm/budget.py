@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import csv
 import math
+from decimal import Decimal
 import re
 import time
 from dataclasses import dataclass
@@ -15,14 +16,14 @@ from .devices import Tables
 from .grids import TEMP_RANGE
 from .header import leakage_unit_watts, read_leakage_unit, shipped_liberty
 from .states import when_string
-from .surrogate import SERVED_TEMPS, CellModel, Lookup, solve
+from .surrogate import CellModel, Lookup, solve
 
 DEFAULT_SUPPLY = "1.08:1.65:0.01"   # V
 DEFAULT_TEMP = "-40:125:5"          # degC
 MAX_GRID = 20000                    # V x T points a budget may ask for
 TABLE_COLUMNS = 8                   # supplies shown in the printed table
 TABLE_ROWS = 12                     # temperatures shown in the printed table
-POWER_UNITS = {"fW": 1e-15, "pW": 1e-12, "nW": 1e-9, "uW": 1e-6, "\u00b5W": 1e-6, "mW": 1e-3, "W": 1.0}
+POWER_UNITS = {"fW": "1e-15", "pW": "1e-12", "nW": "1e-9", "uW": "1e-6", "\u00b5W": "1e-6", "mW": "1e-3", "W": "1"}
 
 
 class BudgetError(Exception):
@@ -75,7 +76,8 @@ def parse_power(text: str) -> float:
     m = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([A-Za-z\u00b5]+)\s*", text)
     if not m or m.group(2) not in POWER_UNITS:
         raise BudgetError(f"limit {text!r} is not a number and a unit ({', '.join(POWER_UNITS)})")
-    value = float(m.group(1)) * POWER_UNITS[m.group(2)]
+    # Scale in decimal, so that 0.1nW and 100pW give one double.
+    value = float(Decimal(m.group(1)) * Decimal(POWER_UNITS[m.group(2)]))
     if not value > 0:
         raise BudgetError(f"limit {text!r} is not a positive power")
     return value
@@ -134,15 +136,15 @@ def run_budget(models: list[CellModel], tables: dict[str, Tables], supplies: np.
         check_served(t, supplies, temps, [m.cell.name for m in models])
 
     # solve each state on the grid, temperatures as rows
-    vv, tt = np.meshgrid(supplies, temps)
-    vv, tt = vv.ravel(), tt.ravel()
+    grid_supply, grid_temps = (a.ravel() for a in np.meshgrid(supplies, temps))
     out = []
     for process, t in tables.items():
-        lookup = Lookup(t, vv, tt)
+        lookup = Lookup(t, grid_supply, grid_temps)
         for m in models:
             begun = time.process_time()
             states = [net.state for net in m.networks.values()]
-            power = np.stack([solve(net, t, vv, tt, lookup).power for net in m.networks.values()])
+            power = np.stack([solve(net, t, grid_supply, grid_temps, lookup).power
+                              for net in m.networks.values()])
             out.append(Budget(m.cell.name, process, [when_string(m.cell, s) for s in states],
                               supplies, temps, power.reshape(len(states), len(temps), len(supplies)),
                               time.process_time() - begun))
@@ -233,18 +235,18 @@ def plot_budgets(budgets: list[Budget], path: Path, unit: str, scale: float) -> 
 
     cells = list(dict.fromkeys(b.cell for b in budgets))
     processes = list(dict.fromkeys(b.process for b in budgets))
-    by = {(b.cell, b.process): b for b in budgets}
+    by_key = {(b.cell, b.process): b for b in budgets}
     fig, axes = plt.subplots(len(cells), len(processes), squeeze=False, sharex=True, sharey=True,
                              figsize=(3.2 * len(processes) + 1.2, 2.9 * len(cells)), constrained_layout=True)
 
     # share one log colour scale along each cell's row
     for r, cell in enumerate(cells):
-        worst = {p: by[(cell, p)].worst()[1] / scale for p in processes}
+        worst = {p: by_key[(cell, p)].worst()[1] / scale for p in processes}
         low = min(float(w.min()) for w in worst.values())
         high = max(float(w.max()) for w in worst.values())
         norm = LogNorm(vmin=low, vmax=high if high > low else low * 1.01)
         for c, process in enumerate(processes):
-            b, ax = by[(cell, process)], axes[r, c]
+            b, ax = by_key[(cell, process)], axes[r, c]
             mesh = ax.pcolormesh(b.supplies, b.temps, worst[process], norm=norm, shading="nearest",
                                  cmap="viridis")
 
@@ -258,9 +260,9 @@ def plot_budgets(budgets: list[Budget], path: Path, unit: str, scale: float) -> 
                     ax.clabel(lines, fmt=lambda x: f"{x:g}", fontsize=7)
 
             # hatch the extrapolated temperatures
-            for lo, hi in ((b.temps.min(), TEMP_RANGE[0]), (TEMP_RANGE[1], b.temps.max())):
-                if hi > lo:
-                    ax.axhspan(lo, hi, facecolor="none", edgecolor="0.85", hatch="//", linewidth=0)
+            for start, stop in ((b.temps.min(), TEMP_RANGE[0]), (TEMP_RANGE[1], b.temps.max())):
+                if stop > start:
+                    ax.axhspan(start, stop, facecolor="none", edgecolor="0.85", hatch="//", linewidth=0)
             ax.set_title(f"{cell} at mos_{process}", fontsize=9)
             if r == len(cells) - 1:
                 ax.set_xlabel("supply (V)")

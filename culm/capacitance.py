@@ -53,8 +53,8 @@ class CellCharges:
 
 
 # Hold the storage closed (clock or enable inactive), clear and preset inactive, every other
-# input at 0 and the stored bit at 0. Every pin is then read with the cell idle and holding 0,
-# and an active-low control held at 1 falls first.
+# input at 0 and the stored bit at 0. An active-low control held at 1 falls first. A preset's
+# first edge sets the bit, so its second edge starts with the bit at 1.
 def held_state(cell: Cell) -> State:
     strobe, active = cell.strobe
     levels = {p: 0 for p in cell.inputs}
@@ -185,12 +185,13 @@ def render_deck(cell: Cell, ports: tuple[str, ...], process: str, points: list[t
 
         # integrate the copy's pin current over both windows, and read it at each end and a quarter earlier
         tag = f"{measured.lower()}_k{{$pi}}"
-        measures.append(f"  let ip = i(Vc{k}_{measured})")
+        measures.append(f"  let pin_current = i(Vc{k}_{measured})")
         for w, (start, stop) in enumerate(((first, second), (second, end)), 1):
-            measures += [f"  meas tran m_q integ ip from={start!r} to={stop!r}", f"  let qi_{w}_{tag} = m_q"]
+            measures += [f"  meas tran m_q integ pin_current from={start!r} to={stop!r}", f"  let qi_{w}_{tag} = m_q"]
         for w, (stop, length) in enumerate(((first, HOLD), (second, WINDOW), (end, WINDOW))):
-            measures += [f"  meas tran m_i find ip at={stop!r}", f"  let ie_{w}_{tag} = m_i",
-                         f"  meas tran m_i find ip at={_round(stop - length / 4)!r}", f"  let iq_{w}_{tag} = m_i"]
+            measures += [f"  meas tran m_i find pin_current at={stop!r}", f"  let ie_{w}_{tag} = m_i",
+                         f"  meas tran m_i find pin_current at={_round(stop - length / 4)!r}",
+                         f"  let iq_{w}_{tag} = m_i"]
         measures.append("  print " + " ".join(f"{kind}_{w}_{tag}" for kind, ws in
                                               (("qi", (1, 2)), ("ie", (0, 1, 2)), ("iq", (0, 1, 2))) for w in ws))
 
@@ -339,6 +340,7 @@ class CapacitanceResults:
             self.process = raw["process"]
             self.held = raw["held"]
             corners = {str(k): dict(v["pins"]) for k, v in raw["corners"].items()}
+            points = {str(k): (float(v["vdd"]), float(v["temp"])) for k, v in raw["corners"].items()}
         except (KeyError, TypeError, ValueError, AttributeError) as exc:
             raise CapacitanceError(f"{path}: garbled capacitance results ({exc!r})") from None
         if not isinstance(self.held, str) or not self.held:
@@ -358,6 +360,10 @@ class CapacitanceResults:
         for k in want_corners:
             if k not in corners:
                 raise CapacitanceError(f"{path}: no corner {k}")
+            c = parse_corner(k)
+            if points[k] != (c.vdd, c.temp):
+                raise CapacitanceError(f"{path}: {k} ran at {points[k][0]} V, {points[k][1]} degC, "
+                                       f"not {c.vdd} V, {c.temp} degC")
             self.corners[k] = {pin: self._pin(corners[k], k, pin) for pin in described.inputs}
             extra = sorted(set(corners[k]) - set(described.inputs))
             if extra:
@@ -374,6 +380,9 @@ class CapacitanceResults:
             written = [_positive(record[a], a, where) for a in ("rise_capacitance", "fall_capacitance", "capacitance")]
         except (KeyError, TypeError, ValueError) as exc:
             raise CapacitanceError(f"{where}: garbled ({exc!r})") from None
+        supply = parse_corner(corner).vdd
+        if abs(charge.swing - supply) > 1e-12:
+            raise CapacitanceError(f"{where}: swing {charge.swing!r} V is not the corner's supply {supply!r} V")
         for got, want in zip(written, edge_capacitances(charge.rise, charge.fall, charge.swing)):
             if abs(got - want) > 1e-9 * want:
                 raise CapacitanceError(f"{where}: capacitance {got!r} F is not its charge over the swing")

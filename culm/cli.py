@@ -238,8 +238,9 @@ def cmd_budget(args) -> int:
     for b in budgets:
         print()
         print(format_budget(b, unit, scale))
-    print(f"\nsolved {points} state-points ({len(supplies)} supplies x {len(temps)} temperatures, "
-          f"{sum(len(b.whens) for b in budgets)} cell states over {len(args.process)} process corner(s)) "
+    states = sum(len(m.networks) for m in models)
+    print(f"\nsolved {points} state-points ({len(supplies)} supplies x {len(temps)} temperatures x {states} "
+          f"states of {len(models)} cell(s) x {len(args.process)} process corner(s)) "
           f"in {solve_time:.2f} s of CPU, {solve_time / points * 1e6:.2f} us a state-point")
 
     # write the CSV and the plot on request
@@ -324,6 +325,12 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--cells", nargs="+", default=list(grids.CELLS))
     p.add_argument("--out-dir", type=Path, default=ROOT / "reports")
     p.set_defaults(fn=cmd_report)
+    # Join a value that starts with a minus sign to its option, since argparse takes
+    # `--temp -40:125:5` for two options.
+    argv = list(sys.argv[1:] if argv is None else argv)
+    for k in range(len(argv) - 2, -1, -1):
+        if argv[k] in ("--vdd", "--temp", "--limit") and argv[k + 1].startswith("-"):
+            argv[k:k + 2] = [f"{argv[k]}={argv[k + 1]}"]
     args = ap.parse_args(argv)
 
     # turn every failure into exit 2 with its message

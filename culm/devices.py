@@ -379,7 +379,8 @@ class Tables:
             if served is not None:
                 served = {"lowest": float(served["lowest"]), "highest": float(served["highest"]),
                           "temps": [float(t) for t in served["temps"]],
-                          "cells": [str(c) for c in served["cells"]]}
+                          "cells": [str(c) for c in served["cells"]],
+                          "rule": None if served.get("rule") is None else dict(served["rule"])}
                 if not served["lowest"] <= served["highest"] or len(served["temps"]) != 2:
                     raise ValueError(f"served range {served} is not a range")
         except (KeyError, ValueError, TypeError, OSError, TableError) as exc:

@@ -112,10 +112,13 @@ def _pin_capacitances(cell: Cell, charges: CellCharges, unit: str) -> dict[str, 
     # Refuse three-state and bidirectional pins, since their capacitance would be taken with the
     # driver off, which Culm does not build.
     for p in cell.pins:
-        if p.direction not in ("input", "output") or p.three_state:
+        if p.direction == "inout" or p.three_state:
             raise LibertyError(f"cell {cell.name}: pin {p.name} is three-state or bidirectional "
                                f"(direction {p.direction}, three_state {p.three_state!r}); its "
                                "capacitance would be taken with the driver off, which is not built")
+        if p.direction not in ("input", "output"):
+            raise LibertyError(f"cell {cell.name}: pin {p.name} has direction {p.direction}; "
+                               "only input and output pins are written")
 
     # refuse charges of a pin that is no input
     extra = sorted(set(charges.pins) - set(cell.inputs), key=repr)
@@ -164,8 +167,10 @@ def cell_group(cell: Cell, header: Header, values_w: dict[int, float], area_um2:
     variables = set(storage.variables)
     lines = [f"  cell ({cell.name}) {{"]
     note = (f"Pin capacitances are charge over swing from culm capacitance run {charges.run}, each pin "
-            f"edging alone from the held state {charges.held}, and capacitance is the mean of "
-            "rise_capacitance and fall_capacitance.")
+            f"edging alone from the held state {charges.held} and back, and capacitance is the mean "
+            "of rise_capacitance and fall_capacitance.")
+    if cell.preset:
+        note += " The preset's first edge sets the stored bit, so its second edge starts with the bit at 1."
     lines += _comment(note if comment is None else f"{comment}\n{note}", "    ", "cell comment")
     lines.append(f"    area : {area};")
     if cell.gating:

@@ -267,6 +267,8 @@ class Lookup:
 
     def coarse(self, supply: np.ndarray, temps: np.ndarray) -> "Lookup":
         """A look-up at other points of the same temperatures, sharing what is found."""
+        if not np.array_equal(np.unique(temps), self.distinct):
+            raise SurrogateError("a coarser look-up must hold the same temperatures")
         tag = (supply.tobytes(), temps.tobytes())
         if tag not in self.coarser:
             self.coarser[tag] = Lookup(self.tables, supply, temps, self.at_distinct)
@@ -408,7 +410,7 @@ def solve(network: Network, tables: Tables, supply, temps, lookup: Lookup | None
 
     # solve KCL at the weak nodes by Newton's method
     unsettled = np.zeros(n, dtype=bool)
-    for step in range(MAX_NEWTON + 1):
+    for _ in range(MAX_NEWTON + 1):
         if m == 0:
             break
         current, slope = currents(potentials[shape.source] - potentials[shape.sink])
@@ -513,6 +515,13 @@ def needs(models: list[CellModel]) -> tuple[list[Geometry], list[tuple[str, tupl
     return geometries, [found[k] for k in sorted(found)]
 
 
+def served_rule() -> dict:
+    """What the served range depends on besides the tables, kept with it."""
+    return {"temps": list(SERVED_TEMPS), "temp_step": SERVED_TEMP_STEP, "scan": SERVED_SCAN,
+            "step": SERVED_STEP, "fit_range": list(FIT_RANGE), "weak_x": list(WEAK_X),
+            "weak_supply": list(WEAK_SUPPLY)}
+
+
 def served_range(models: list[CellModel], tables: Tables) -> dict:
     """The lowest and highest supply at which every element of every state of the cells stays
     inside its fit over SERVED_TEMPS, found on a 10 mV scan and refined to 1 mV at each end.
@@ -527,12 +536,12 @@ def served_range(models: list[CellModel], tables: Tables) -> dict:
 
     def served(supplies):
         """Whether every state is served at each supply, at every temperature."""
-        vv, tt = np.repeat(supplies, len(temps)), np.tile(temps, len(supplies))
-        lookup = Lookup(tables, vv, tt)
-        good = np.ones(len(vv), dtype=bool)
+        point_supply, point_temps = np.repeat(supplies, len(temps)), np.tile(temps, len(supplies))
+        lookup = Lookup(tables, point_supply, point_temps)
+        good = np.ones(len(point_supply), dtype=bool)
         for m in models:
             for net in m.networks.values():
-                good &= ~solve(net, tables, vv, tt, lookup, strict=False).unserved
+                good &= ~solve(net, tables, point_supply, point_temps, lookup, strict=False).unserved
         return good.reshape(len(supplies), len(temps)).all(axis=1)
 
     # scan in 10 mV steps; the served supplies must form one range
@@ -559,7 +568,7 @@ def served_range(models: list[CellModel], tables: Tables) -> dict:
         bad = np.flatnonzero(~np.insert(served(candidates[1:]), 0, True))
         highest = float(candidates[bad[0] - 1] if len(bad) else candidates[-1])
     return {"lowest": round(lowest, 6), "highest": round(highest, 6), "temps": list(SERVED_TEMPS),
-            "cells": sorted(m.cell.name for m in models)}
+            "cells": sorted(m.cell.name for m in models), "rule": served_rule()}
 
 
 def load_tables(process: str, models: list[CellModel], path: Path, run_dir: Path,
@@ -572,9 +581,10 @@ def load_tables(process: str, models: list[CellModel], path: Path, run_dir: Path
     geometries, found = needs(models)
     grown = characterise(process, geometries, found, run_dir, tables, root=root, cache=cache)
 
-    # find the served range again for new entries or cells, over every cell it held before
+    # find the served range again for new entries, new cells or a new rule, over every cell it held
     names = {m.cell.name for m in models}
-    if grown is not tables or tables.served is None or not names <= set(tables.served["cells"]):
+    if grown is not tables or tables.served is None or not names <= set(tables.served["cells"]) \
+            or tables.served["rule"] != served_rule():
         earlier = set(tables.served["cells"]) if tables.served else set()
         known = {m.cell.name: m for m in models}
         root = kit.kit_root() if root is None else root

@@ -59,6 +59,7 @@ def test_garbled_limit_fails_with_its_text(text):
 
 
 def test_unit_names():
+    print("\nunit names: 1pW as pW, 10pW as it is")
     assert unit_name("1pW") == "pW" and unit_name("1nW") == "nW" and unit_name("10pW") == "10pW"
 
 
@@ -81,6 +82,12 @@ def test_limit_just_over_and_just_under():
     assert over_limit([b], value * (1 + 1e-9)) == []
     (row,) = over_limit([b], value * (1 - 1e-9))
     assert (row.when, row.supply, row.temp, row.power) == ("state0", 1.1, 25.0, value)
+
+
+def test_limit_in_any_unit_is_one_number():
+    print("\nlimits from 0.1 to 9.9 nW read as the same watts in pW")
+    for k in range(1, 100):
+        assert parse_power(f"{k / 10:g}nW") == parse_power(f"{k * 100}pW")
 
 
 def test_limit_in_nanowatts_and_picowatts_gives_one_list():
@@ -120,6 +127,7 @@ def test_table_names_the_worst_states_and_the_greatest():
 
 
 def test_table_shows_both_ends_of_a_long_grid():
+    print("\ntable of 34 temperatures by 58 supplies, both ends shown")
     supplies = np.round(1.08 + 0.01 * np.arange(58), 3)
     temps = np.arange(-40.0, 126.0, 5.0)
     b = made_up(np.ones((1, len(temps), len(supplies))) * 1e-9, tuple(supplies), tuple(temps))
@@ -164,6 +172,7 @@ def test_refusal_just_past_each_end(supply, temp, refused):
 
 
 def test_refusal_of_a_cell_outside_the_range():
+    print("\na cell the served range does not cover is refused")
     with pytest.raises(BudgetError, match="does not cover sg13g2_dlhq_1"):
         check_served(Served(), np.array([1.2]), np.array([25.0]), ["sg13g2_dlhq_1"])
 
@@ -218,11 +227,18 @@ def test_served_ends_solve_and_just_past_them_fail(dfrbp_model, tt_tables):
 
 
 def test_budget_refuses_before_any_solve(monkeypatch, dfrbp_model, tt_tables):
+    # serve 1.2 V at mos_tt and refuse it at a second corner, named after it
+    class Slow(Served):
+        process = "ss"
+        served = {**Served.served, "lowest": 1.3}
+    print("\nsupplies past either end at mos_tt, and 1.2 V at a second corner that does not serve it")
     lowest, highest = tt_tables.supply_range()
-    monkeypatch.setattr(budget_module, "solve", lambda *a, **k: pytest.fail("solved a refused supply"))
+    monkeypatch.setattr(budget_module, "solve", lambda *a, **k: pytest.fail("solved before refusing"))
     for supply in (lowest - 0.001, highest + 0.001):
         with pytest.raises(BudgetError, match=f"serves {lowest:.3f} to {highest:.3f} V"):
             run_budget([dfrbp_model], {"tt": tt_tables}, np.array([1.2, supply]), np.array([25.0]))
+    with pytest.raises(BudgetError, match="mos_ss: supply 1.2 V is not served; the surrogate serves 1.300"):
+        run_budget([dfrbp_model], {"tt": tt_tables, "ss": Slow()}, np.array([1.2]), np.array([25.0]))
 
 
 def test_budget_solves_just_inside(dfrbp_model, tt_tables):
@@ -302,21 +318,33 @@ def test_vector_solve_against_element_sums(root, tt_tables, cell, tmp_path):
         assert np.allclose(sum(sol.by_device.values()), sunk, rtol=1e-12, atol=0)
 
 
-def test_warm_start_reads_as_a_cold_start(dfrbp_model, tt_tables):
-    # Supplies lie off the three first-solve levels, in both intervals and the last one, and
-    # temperatures off the fit grid; every corner of the grid gives another answer.
-    supplies = np.array([1.081, 1.2345, 1.5, 1.6499])
+def test_warm_start_reads_as_a_cold_start(monkeypatch, dfrbp_model, tt_tables):
+    # Eight supplies per temperature take the warm start. Five of them lie between its three
+    # first-solve levels, in both intervals, and the temperatures lie off the fit grid.
+    supplies = np.array([1.081, 1.1, 1.2345, 1.3, 1.4, 1.5, 1.6499, 1.65])
     temps = np.array([-37.0, 3.3, 61.0, 118.0])
-    vv, tt = (a.ravel() for a in np.meshgrid(supplies, temps))
-    print(f"\nwarm against cold start on {len(vv)} points")
-    lookup = Lookup(tt_tables, vv, tt)
+    grid_supply, grid_temps = (a.ravel() for a in np.meshgrid(supplies, temps))
+    print(f"\nwarm against cold start on {len(grid_supply)} points")
+    first_solves = []
+    inner = surrogate.solve
+
+    def counting(*args, **kwargs):
+        if kwargs.get("warm") is False and kwargs.get("strict") is False:
+            first_solves.append(len(args[2]))
+        return inner(*args, **kwargs)
+    monkeypatch.setattr(surrogate, "solve", counting)
+    lookup = Lookup(tt_tables, grid_supply, grid_temps)
     for net in dfrbp_model.networks.values():
-        warm = solve(net, tt_tables, vv, tt, lookup)
-        cold = solve(net, tt_tables, vv, tt, lookup, warm=False)
-        assert len(set(np.round(warm.power, 20))) == len(vv)
+        before = len(first_solves)
+        warm = surrogate.solve(net, tt_tables, grid_supply, grid_temps, lookup)
+        assert len(first_solves) == before + (1 if net.unknowns else 0)
+        cold = surrogate.solve(net, tt_tables, grid_supply, grid_temps, lookup, warm=False)
+        assert len(set(np.round(warm.power, 20))) == len(grid_supply)
         assert np.allclose(warm.power, cold.power, rtol=1e-9, atol=0)
         for name in warm.nodes:
             assert np.allclose(warm.nodes[name], cold.nodes[name], rtol=0, atol=1e-9)
+    print(f"{len(first_solves)} first solves of {set(first_solves)} points")
+    assert first_solves and set(first_solves) == {3 * len(temps)}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -346,7 +374,15 @@ def test_command_refuses_an_unbuilt_cell_and_a_made_up_process(capsys):
     assert "'nokit' is not one of tt, ss, ff, sf, fs" in capsys.readouterr().err
 
 
+def test_command_takes_a_negative_range(capsys):
+    print("\nculm budget --temp -41:126:167 reads the range, not an option")
+    assert main(["budget", "sg13g2_dfrbp_1", "--process", "tt", "--vdd", "1.2", "--temp", "-41:126:167"]) == 0
+    out = capsys.readouterr().out
+    assert "\n      -41* " in out and "\n      126* " in out
+
+
 @pytest.mark.parametrize("args, text", [(["--limit", "5 parsecs"], "limit '5 parsecs'"),
+                                        (["--temp", "-40:x:5"], "temperature range '-40:x:5'"),
                                         (["--vdd", "1.2:1.1:0.01"], "supply range '1.2:1.1:0.01'"),
                                         (["--temp", "cold"], "temperature range 'cold'")])
 def test_command_fails_on_garbled_arguments(capsys, args, text):

@@ -8,9 +8,9 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from culm.capacitance import (CapacitanceError, CapacitanceResults, CellCharges, PinCharge, edge_order,
-                              gather, held_state, label_charges, pin_charges, render_deck, run_session,
-                              save_results)
+from culm.capacitance import (WINDOW, CapacitanceError, CapacitanceResults, CellCharges, PinCharge,
+                              edge_order, gather, held_state, label_charges, pin_charges, render_deck,
+                              run_session, save_results, window_charge)
 from culm.cells import Pin, load_cell
 from culm.corners import WRITTEN_CORNERS, libraries_of_process, parse_corner
 from culm.header import HeaderError
@@ -124,6 +124,14 @@ def test_unsettled_or_negative_window_fails():
         pin_charges(cell, values, 0, "case")
 
 
+def test_static_current_is_taken_off():
+    # A source that also feeds 0.3 fC of static current over the window, on each edge
+    static = -0.3e-15 / WINDOW
+    print(f"\nstatic pin current {static:g} A over a {WINDOW:g} s window, on 2 fC edges")
+    assert window_charge("rise", -2e-15 + static * WINDOW, static) == pytest.approx(2e-15, rel=1e-12)
+    assert window_charge("fall", 2e-15 + static * WINDOW, static) == pytest.approx(2e-15, rel=1e-12)
+
+
 def test_session_bound_by_transients(tmp_path):
     cell = load_cell("sg13g2_dlhq_1")
     points = [(1.2, 25.0), (1.5, 25.0), (1.8, 25.0)]
@@ -176,6 +184,10 @@ def edit(path: Path, change) -> Path:
      "typ_1p50V_25C pin GATE: rise_charge nan is not a finite positive number"),
     (lambda r: r["corners"]["typ_1p20V_25C"]["pins"]["D"].update(rise_capacitance=4e-15),
      "typ_1p20V_25C pin D: capacitance 4e-15 F is not its charge over the swing"),
+    (lambda r: r["corners"]["typ_1p20V_25C"]["pins"]["D"].update(swing=1.5),
+     "typ_1p20V_25C pin D: swing 1.5 V is not the corner's supply 1.2 V"),
+    (lambda r: r["corners"]["typ_1p50V_25C"].update(temp=125.0),
+     "typ_1p50V_25C ran at 1.5 V, 125.0 degC, not 1.5 V, 25.0 degC"),
     (lambda r: r.pop("run"), "garbled capacitance results"),
     (lambda r: r.update(held=None), "garbled capacitance results \\(held state None\\)"),
 ])
@@ -216,7 +228,7 @@ def test_results_read_back(tmp_path):
 
 @pytest.mark.parametrize("pin, match", [
     (Pin("Q", "inout", function="IQ"), "pin Q is three-state or bidirectional \\(direction inout"),
-    (Pin("Q", "internal", function="IQ"), "pin Q is three-state or bidirectional \\(direction internal"),
+    (Pin("Q", "internal", function="IQ"), "pin Q has direction internal; only input and output"),
     (Pin("Q", "output", function="IQ", three_state="!GATE"), "pin Q is three-state or bidirectional "
                                                              "\\(direction output, three_state '!GATE'"),
 ])
@@ -244,5 +256,7 @@ def test_held_state_of_each_cell(tmp_path, name):
     charges = CapacitanceResults(path, name, "tt").charges(CORNER)
     text = write_cell_library(tmp_path / f"{name}.lib", HEADER, CORNER, "Test case.", cell,
                               made_up_values(cell), AREA, charges).read_text()
-    assert (f"culm capacitance run test case, each pin edging alone from the held state {HELD[name]}, "
-            "and capacitance is the mean") in " ".join(line.strip(" */") for line in text.splitlines())
+    comment = " ".join(line.strip(" */") for line in text.splitlines())
+    assert (f"culm capacitance run test case, each pin edging alone from the held state {HELD[name]} "
+            "and back, and capacitance is the mean") in comment
+    assert ("The preset's first edge sets the stored bit" in comment) == (cell.preset is not None)

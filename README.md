@@ -228,6 +228,8 @@ which sweep run it used. `make budget` runs it for the six cells at the defaults
 | `--csv` | none | writes every state at every point to this file |
 | `--plot` | none | writes heat maps of the worst state to this PNG file |
 
+A grid holds at most 20 000 points, supplies times temperatures.
+
 For each cell and process corner, the command prints the worst state's leakage over V × T in
 the library's unit. Each value carries a letter, and the legend below the table gives each
 letter's `when` string. A grid larger than 12 temperatures by 8 supplies is shown at 12 and 8
@@ -257,9 +259,10 @@ description under `cells/` is not built, and the command names it.
 The surrogate serves a supply only where every element of every state stays inside its fit.
 When `culm sweep` builds a process corner's tables, it scans every state of the six cells in
 10 mV steps over -55 to 150 °C in 5 °C steps, refines each end of the served range to 1 mV and
-keeps the range in the tables. A junction that faces a weak node sees the supply less the
-node's distance from its rail, so the lowest served supply lies above the 0.85 V fit range,
-and furthest above it at mos_ss. `culm budget` refuses a supply or temperature outside the
+keeps the range in the tables, with the rule it was found by. The scan runs from 1.0 V, the
+lowest supply of the follower fit, to 1.7 V, the top of the fit range. A junction that faces a
+weak node sees the supply less the node's distance from its rail, so the lowest served supply
+lies above 1.0 V, and furthest above it at mos_ss. `culm budget` refuses a supply or temperature outside the
 served range before any solve, and the message gives the range. The default range of 1.08 to
 1.65 V over -40 to 125 °C is served at all five process corners.
 
