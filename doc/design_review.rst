@@ -229,7 +229,9 @@ whose fix is not built yet names the row of
      - ``tests/test_budget.py`` (``test_vector_solve_against_element_sums``,
        ``test_warm_start_reads_as_a_cold_start``,
        ``test_lookup_rows_follow_their_temperatures``, ``test_budget_against_direct``).
-       RUN_N4
+       CI run of commit 8f018cc: ``make budget`` over the defaults solved 1 301 520 state-points
+       in 4.95 s of CPU, 3.80 µs a state-point, and took 13.2 s of CPU in all with its CSV and
+       plot (budget run 20261223T0759Z-8f018cc).
    * - N5
      - A range check on the tables could not refuse what the solve refuses. At 1.0 V, XP11's
        junction faces a weak node 0.176 V off its rail and sees 0.824 V, below the 0.85 V fit,
@@ -244,4 +246,6 @@ whose fix is not built yet names the row of
        ``test_budget_refuses_before_any_solve``, ``test_budget_solves_just_inside``,
        ``test_served_ends_solve_and_just_past_them_fail``,
        ``test_search_refines_each_end_to_a_millivolt``,
-       ``test_search_refuses_a_gap_and_an_empty_range``). RUN_N5
+       ``test_search_refuses_a_gap_and_an_empty_range``). The tables of the CI run of commit
+       8f018cc serve from 1.037 V (mos_tt), 1.075 V (mos_ss), 1.034 V (mos_ff), 1.045 V (mos_sf)
+       and 1.048 V (mos_fs) to 1.700 V.

@@ -21,7 +21,8 @@ library (culm_sf_1p20V_25C) {
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
   cell (sg13g2_dfrbp_1) {
-    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261223T0245Z-ab8b3c0; written in run 20261223T0259Z-ab8b3c0. */
+    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261223T0730Z-8f018cc; written in run 20261223T0757Z-8f018cc.
+       Pin capacitances are charge over swing from culm capacitance run 20261223T0749Z-8f018cc, each pin edging alone from the held state !CLK & !D & RESET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
     area : 52.6176;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -99,17 +100,26 @@ library (culm_sf_1p20V_25C) {
     }
     pin (CLK) {
       direction : input;
+      capacitance : 0.00372287;
+      rise_capacitance : 0.00371969;
+      fall_capacitance : 0.00372604;
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (D) {
       direction : input;
+      capacitance : 0.00171126;
+      rise_capacitance : 0.00171559;
+      fall_capacitance : 0.00170693;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (RESET_B) {
       direction : input;
+      capacitance : 0.00378574;
+      rise_capacitance : 0.0037835;
+      fall_capacitance : 0.00378798;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -127,7 +137,8 @@ library (culm_sf_1p20V_25C) {
     }
   }
   cell (sg13g2_dfrbp_2) {
-    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261223T0245Z-ab8b3c0; written in run 20261223T0259Z-ab8b3c0. */
+    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261223T0730Z-8f018cc; written in run 20261223T0757Z-8f018cc.
+       Pin capacitances are charge over swing from culm capacitance run 20261223T0749Z-8f018cc, each pin edging alone from the held state !CLK & !D & RESET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
     area : 54.432;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -205,17 +216,26 @@ library (culm_sf_1p20V_25C) {
     }
     pin (CLK) {
       direction : input;
+      capacitance : 0.00372292;
+      rise_capacitance : 0.00371987;
+      fall_capacitance : 0.00372596;
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (D) {
       direction : input;
+      capacitance : 0.00171126;
+      rise_capacitance : 0.00171559;
+      fall_capacitance : 0.00170693;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (RESET_B) {
       direction : input;
+      capacitance : 0.00378573;
+      rise_capacitance : 0.00378349;
+      fall_capacitance : 0.00378798;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -233,7 +253,8 @@ library (culm_sf_1p20V_25C) {
     }
   }
   cell (sg13g2_dlhq_1) {
-    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261223T0245Z-ab8b3c0; written in run 20261223T0259Z-ab8b3c0. */
+    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261223T0730Z-8f018cc; written in run 20261223T0757Z-8f018cc.
+       Pin capacitances are charge over swing from culm capacitance run 20261223T0749Z-8f018cc, each pin edging alone from the held state !D & !GATE & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
     area : 30.8448;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -280,11 +301,17 @@ library (culm_sf_1p20V_25C) {
     }
     pin (D) {
       direction : input;
+      capacitance : 0.00276775;
+      rise_capacitance : 0.00275573;
+      fall_capacitance : 0.00277976;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (GATE) {
       direction : input;
+      capacitance : 0.00317472;
+      rise_capacitance : 0.00315534;
+      fall_capacitance : 0.0031941;
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -297,7 +324,8 @@ library (culm_sf_1p20V_25C) {
     }
   }
   cell (sg13g2_dllrq_1) {
-    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261223T0245Z-ab8b3c0; written in run 20261223T0259Z-ab8b3c0. */
+    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261223T0730Z-8f018cc; written in run 20261223T0757Z-8f018cc.
+       Pin capacitances are charge over swing from culm capacitance run 20261223T0749Z-8f018cc, each pin edging alone from the held state !D & GATE_N & RESET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
     area : 29.0304;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -365,17 +393,26 @@ library (culm_sf_1p20V_25C) {
     }
     pin (D) {
       direction : input;
+      capacitance : 0.00277699;
+      rise_capacitance : 0.00277405;
+      fall_capacitance : 0.00277993;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (GATE_N) {
       direction : input;
+      capacitance : 0.00318454;
+      rise_capacitance : 0.00317229;
+      fall_capacitance : 0.00319679;
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (RESET_B) {
       direction : input;
+      capacitance : 0.00261405;
+      rise_capacitance : 0.00261325;
+      fall_capacitance : 0.00261486;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -387,7 +424,8 @@ library (culm_sf_1p20V_25C) {
     }
   }
   cell (sg13g2_sdfbbp_1) {
-    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261223T0245Z-ab8b3c0; written in run 20261223T0300Z-ab8b3c0. */
+    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261223T0730Z-8f018cc; written in run 20261223T0757Z-8f018cc.
+       Pin capacitances are charge over swing from culm capacitance run 20261223T0749Z-8f018cc, each pin edging alone from the held state !CLK & !D & RESET_B & !SCD & !SCE & SET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. The preset's first edge sets the stored bit, so its second edge starts with the bit at 1. */
     area : 63.504;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -808,32 +846,50 @@ library (culm_sf_1p20V_25C) {
     }
     pin (CLK) {
       direction : input;
+      capacitance : 0.00372247;
+      rise_capacitance : 0.00372224;
+      fall_capacitance : 0.00372269;
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (D) {
       direction : input;
+      capacitance : 0.00214002;
+      rise_capacitance : 0.002139;
+      fall_capacitance : 0.00214104;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (RESET_B) {
       direction : input;
+      capacitance : 0.00212907;
+      rise_capacitance : 0.00212924;
+      fall_capacitance : 0.0021289;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (SCD) {
       direction : input;
+      capacitance : 0.00157131;
+      rise_capacitance : 0.00159404;
+      fall_capacitance : 0.00154859;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (SCE) {
       direction : input;
+      capacitance : 0.00344703;
+      rise_capacitance : 0.00339912;
+      fall_capacitance : 0.00349495;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (SET_B) {
       direction : input;
+      capacitance : 0.005757;
+      rise_capacitance : 0.00556397;
+      fall_capacitance : 0.00595003;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -851,7 +907,8 @@ library (culm_sf_1p20V_25C) {
     }
   }
   cell (sg13g2_slgcp_1) {
-    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261223T0245Z-ab8b3c0; written in run 20261223T0300Z-ab8b3c0. */
+    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261223T0730Z-8f018cc; written in run 20261223T0757Z-8f018cc.
+       Pin capacitances are charge over swing from culm capacitance run 20261223T0749Z-8f018cc, each pin edging alone from the held state CLK & !GATE & !SCE & !GCLK and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
     area : 30.8448;
     clock_gating_integrated_cell : "latch_posedge_precontrol";
     pg_pin (VDD) {
@@ -929,6 +986,9 @@ library (culm_sf_1p20V_25C) {
     }
     pin (CLK) {
       direction : input;
+      capacitance : 0.0053929;
+      rise_capacitance : 0.00540303;
+      fall_capacitance : 0.00538276;
       clock : true;
       clock_gate_clock_pin : true;
       related_power_pin : VDD;
@@ -936,12 +996,18 @@ library (culm_sf_1p20V_25C) {
     }
     pin (GATE) {
       direction : input;
+      capacitance : 0.00276932;
+      rise_capacitance : 0.00275164;
+      fall_capacitance : 0.002787;
       clock_gate_enable_pin : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (SCE) {
       direction : input;
+      capacitance : 0.00268448;
+      rise_capacitance : 0.00265198;
+      fall_capacitance : 0.00271699;
       clock_gate_test_pin : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;

@@ -21,7 +21,8 @@ library (culm_typ_1p20V_25C) {
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
   cell (sg13g2_dfrbp_1) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0245Z-ab8b3c0; written in run 20261223T0258Z-ab8b3c0. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0729Z-8f018cc; written in run 20261223T0757Z-8f018cc.
+       Pin capacitances are charge over swing from culm capacitance run 20261223T0746Z-8f018cc, each pin edging alone from the held state !CLK & !D & RESET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
     area : 52.6176;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -99,17 +100,26 @@ library (culm_typ_1p20V_25C) {
     }
     pin (CLK) {
       direction : input;
+      capacitance : 0.00371027;
+      rise_capacitance : 0.00370237;
+      fall_capacitance : 0.00371817;
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (D) {
       direction : input;
+      capacitance : 0.00171382;
+      rise_capacitance : 0.00171103;
+      fall_capacitance : 0.00171662;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (RESET_B) {
       direction : input;
+      capacitance : 0.00379618;
+      rise_capacitance : 0.00379643;
+      fall_capacitance : 0.00379593;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -127,7 +137,8 @@ library (culm_typ_1p20V_25C) {
     }
   }
   cell (sg13g2_dfrbp_2) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0245Z-ab8b3c0; written in run 20261223T0258Z-ab8b3c0. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0729Z-8f018cc; written in run 20261223T0757Z-8f018cc.
+       Pin capacitances are charge over swing from culm capacitance run 20261223T0746Z-8f018cc, each pin edging alone from the held state !CLK & !D & RESET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
     area : 54.432;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -205,17 +216,26 @@ library (culm_typ_1p20V_25C) {
     }
     pin (CLK) {
       direction : input;
+      capacitance : 0.00371032;
+      rise_capacitance : 0.00370248;
+      fall_capacitance : 0.00371817;
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (D) {
       direction : input;
+      capacitance : 0.00171382;
+      rise_capacitance : 0.00171103;
+      fall_capacitance : 0.00171662;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (RESET_B) {
       direction : input;
+      capacitance : 0.00379617;
+      rise_capacitance : 0.00379642;
+      fall_capacitance : 0.00379593;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -233,7 +253,8 @@ library (culm_typ_1p20V_25C) {
     }
   }
   cell (sg13g2_dlhq_1) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0245Z-ab8b3c0; written in run 20261223T0258Z-ab8b3c0. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0729Z-8f018cc; written in run 20261223T0757Z-8f018cc.
+       Pin capacitances are charge over swing from culm capacitance run 20261223T0746Z-8f018cc, each pin edging alone from the held state !D & !GATE & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
     area : 30.8448;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -280,11 +301,17 @@ library (culm_typ_1p20V_25C) {
     }
     pin (D) {
       direction : input;
+      capacitance : 0.00275897;
+      rise_capacitance : 0.0027514;
+      fall_capacitance : 0.00276655;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (GATE) {
       direction : input;
+      capacitance : 0.00317698;
+      rise_capacitance : 0.00315994;
+      fall_capacitance : 0.00319403;
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -297,7 +324,8 @@ library (culm_typ_1p20V_25C) {
     }
   }
   cell (sg13g2_dllrq_1) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0245Z-ab8b3c0; written in run 20261223T0258Z-ab8b3c0. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0729Z-8f018cc; written in run 20261223T0757Z-8f018cc.
+       Pin capacitances are charge over swing from culm capacitance run 20261223T0746Z-8f018cc, each pin edging alone from the held state !D & GATE_N & RESET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
     area : 29.0304;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -365,17 +393,26 @@ library (culm_typ_1p20V_25C) {
     }
     pin (D) {
       direction : input;
+      capacitance : 0.00276825;
+      rise_capacitance : 0.00277143;
+      fall_capacitance : 0.00276507;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (GATE_N) {
       direction : input;
+      capacitance : 0.00318598;
+      rise_capacitance : 0.00317779;
+      fall_capacitance : 0.00319416;
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (RESET_B) {
       direction : input;
+      capacitance : 0.00261062;
+      rise_capacitance : 0.0026117;
+      fall_capacitance : 0.00260955;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -387,7 +424,8 @@ library (culm_typ_1p20V_25C) {
     }
   }
   cell (sg13g2_sdfbbp_1) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0245Z-ab8b3c0; written in run 20261223T0258Z-ab8b3c0. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0729Z-8f018cc; written in run 20261223T0757Z-8f018cc.
+       Pin capacitances are charge over swing from culm capacitance run 20261223T0746Z-8f018cc, each pin edging alone from the held state !CLK & !D & RESET_B & !SCD & !SCE & SET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. The preset's first edge sets the stored bit, so its second edge starts with the bit at 1. */
     area : 63.504;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -808,32 +846,50 @@ library (culm_typ_1p20V_25C) {
     }
     pin (CLK) {
       direction : input;
+      capacitance : 0.00371093;
+      rise_capacitance : 0.0037066;
+      fall_capacitance : 0.00371527;
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (D) {
       direction : input;
+      capacitance : 0.00213354;
+      rise_capacitance : 0.00213279;
+      fall_capacitance : 0.00213429;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (RESET_B) {
       direction : input;
+      capacitance : 0.00212238;
+      rise_capacitance : 0.00212045;
+      fall_capacitance : 0.00212432;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (SCD) {
       direction : input;
+      capacitance : 0.00156102;
+      rise_capacitance : 0.00158428;
+      fall_capacitance : 0.00153777;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (SCE) {
       direction : input;
+      capacitance : 0.00341982;
+      rise_capacitance : 0.0033784;
+      fall_capacitance : 0.00346125;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (SET_B) {
       direction : input;
+      capacitance : 0.00574826;
+      rise_capacitance : 0.00555291;
+      fall_capacitance : 0.0059436;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -851,7 +907,8 @@ library (culm_typ_1p20V_25C) {
     }
   }
   cell (sg13g2_slgcp_1) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0245Z-ab8b3c0; written in run 20261223T0258Z-ab8b3c0. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0729Z-8f018cc; written in run 20261223T0757Z-8f018cc.
+       Pin capacitances are charge over swing from culm capacitance run 20261223T0746Z-8f018cc, each pin edging alone from the held state CLK & !GATE & !SCE & !GCLK and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
     area : 30.8448;
     clock_gating_integrated_cell : "latch_posedge_precontrol";
     pg_pin (VDD) {
@@ -929,6 +986,9 @@ library (culm_typ_1p20V_25C) {
     }
     pin (CLK) {
       direction : input;
+      capacitance : 0.00539391;
+      rise_capacitance : 0.00541146;
+      fall_capacitance : 0.00537636;
       clock : true;
       clock_gate_clock_pin : true;
       related_power_pin : VDD;
@@ -936,12 +996,18 @@ library (culm_typ_1p20V_25C) {
     }
     pin (GATE) {
       direction : input;
+      capacitance : 0.00277488;
+      rise_capacitance : 0.00276341;
+      fall_capacitance : 0.00278635;
       clock_gate_enable_pin : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (SCE) {
       direction : input;
+      capacitance : 0.00266746;
+      rise_capacitance : 0.00263655;
+      fall_capacitance : 0.00269837;
       clock_gate_test_pin : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;

@@ -128,7 +128,11 @@ The solve is vectorised over elements as well as points. It looks up each table 
 distinct temperature and shares the result between the states of a cell. An element from VDD to
 the low rail sees the supply in every state, so its current is taken once per grid, and Newton's
 steps evaluate only the elements that touch a weak node. On a grid of many supplies, Newton
-starts from a first solve at three supplies, interpolated in V. RUN_SPEED
+starts from a first solve at three supplies, interpolated in V. In the CI run of commit 8f018cc,
+`make budget` solved its default grid of 1 301 520 state-points in 4.95 s of CPU, 3.80 µs a
+state-point (budget run 20261223T0759Z-8f018cc). The cells took from 2.02 µs (sg13g2_slgcp_1 at
+mos_ff) to 5.09 µs (sg13g2_sdfbbp_1 at mos_fs) a state-point. Row N4 of `doc/design_review.rst`
+gives the figures before the change.
 
 An off device whose channel lies between two nodes off its rail, bridged by an on device of its
 own type, adds no channel element. Its source is the weak end, a weak level past its gate, so it
@@ -238,7 +242,27 @@ values spread over it, both ends included. The CSV holds every point. A temperat
 `(extrapolated)` in a limit line. The last line of each table names the greatest value of the
 grid, with its point and state.
 
-RUN_BUDGET_EXAMPLE
+In the CI run of commit 8f018cc, `make budget` (budget run 20261223T0759Z-8f018cc) printed this
+table for sg13g2_dfrbp_1 at mos_tt.
+
+    sg13g2_dfrbp_1 at mos_tt: worst state's leakage in pW (23664 state-points in 0.07 s of CPU, 2.93 us each)
+      (12 of 34 temperatures and 8 of 58 supplies shown; --csv writes every point)
+      degC \ V          1.080         1.160         1.240         1.320         1.410         1.490         1.570         1.650
+          -40         90.11 b       137.2 b       207.1 b         310 b       483.1 b       710.5 b        1037 b        1504 b
+          -25         110.9 b       165.3 b       245.7 b       363.7 b       561.8 b       822.1 b        1196 b        1731 b
+          -10         147.1 b       211.5 b       305.4 b       441.9 b       669.9 b       968.5 b        1397 b        2008 b
+            5         215.8 b       295.1 b       408.1 b       569.8 b       836.2 b        1182 b        1676 b        2378 b
+           20           354 a       455.3 a         596 b       794.8 b        1115 b        1524 b        2102 b        2918 b
+           35         629.9 a       776.3 a         967 a        1220 a        1610 a        2105 b        2798 b        3763 b
+           50          1154 a        1380 a        1662 a        2019 a        2546 a        3173 a        4012 a        5152 b
+           65          2119 a        2488 a        2928 a        3462 a        4217 a        5077 a        6188 a        7647 a
+           80          3848 a        4463 a        5175 a        6010 a        7143 a        8384 a        9926 a   1.188e+04 a
+           95          6866 a        7900 a        9072 a   1.041e+04 a   1.217e+04 a   1.403e+04 a   1.626e+04 a     1.9e+04 a
+          110     1.202e+04 a   1.375e+04 a   1.569e+04 a   1.787e+04 a   2.065e+04 a   2.352e+04 a   2.686e+04 a   3.082e+04 a
+          125     2.065e+04 a   2.355e+04 a   2.675e+04 a   3.028e+04 a   3.474e+04 a   3.922e+04 a   4.432e+04 a   5.021e+04 a
+      a: !CLK & !D & RESET_B & Q
+      b: CLK & D & RESET_B & Q
+      greatest: 5.021e+04 pW at 1.65 V, 125 degC, !CLK & !D & RESET_B & Q
 
 | CSV column | holds |
 |---|---|
@@ -261,22 +285,33 @@ When `culm sweep` builds a process corner's tables, it scans every state of the 
 10 mV steps over -55 to 150 °C in 5 °C steps, refines each end of the served range to 1 mV and
 keeps the range in the tables, with the rule it was found by. The scan runs from 1.0 V, the
 lowest supply of the follower fit, to 1.7 V, the top of the fit range. A junction that faces a
-weak node sees the supply less the node's distance from its rail, so the lowest served supply
-lies above 1.0 V, and furthest above it at mos_ss. `culm budget` refuses a supply or temperature outside the
-served range before any solve, and the message gives the range. The default range of 1.08 to
-1.65 V over -40 to 125 °C is served at all five process corners.
+weak node sees the supply less the node's distance from its rail, and must see at least 0.85 V,
+the bottom of the fit range. So the lowest served supply lies above 1.0 V, and furthest above it
+at mos_ss. `culm budget` refuses a supply or temperature outside the served range before any
+solve, and the message gives the range. The default range of 1.08 to 1.65 V over -40 to 125 °C
+is served at all five process corners, so no fit was widened for it.
 
-RUN_SERVED_TABLE
+The tables of the CI run of commit 8f018cc (sweep runs 20261223T0729Z-8f018cc and
+20261223T0730Z-8f018cc) serve these supplies over -55 to 150 °C.
+
+| process corner | served supplies |
+|---|---|
+| mos_tt | 1.037 to 1.700 V |
+| mos_ss | 1.075 to 1.700 V |
+| mos_ff | 1.034 to 1.700 V |
+| mos_sf | 1.045 to 1.700 V |
+| mos_fs | 1.048 to 1.700 V |
 
 ### Sign-off
 
 `signoff` is a tool the project needs. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. It is
-not a sign-off. Every release cell is in every library. In the CI run of commit ab8b3c0, every
-check passed or had nothing to judge, and the verdict was `SIGNOFF PASS`, with both skew
-libraries judged as the kit corners' are. The samples under `liberty/`, typ_1p20V_25C and
-sf_1p20V_25C, are that run's libraries. `signoff/pending` still holds rows of parts not yet
-built and of unmet figures, and no release is made while it holds one, whatever the verdict.
+not a sign-off. Every release cell is in every library. In the CI run of commit 8f018cc, liberty
+(176 items), logic (72), arcs (344, with 160 pin capacitances) and the seven faults passed. Its
+`rebuilt` check failed, because the samples under `liberty/` were still those of an earlier
+run, without pin capacitance. The samples, typ_1p20V_25C and sf_1p20V_25C, are now that run's
+libraries. `signoff/pending` still holds rows of parts not yet built and of unmet figures, and no
+release is made while it holds one, whatever the verdict.
 
 The sign-off configuration is `signoff/culm.toml`. It includes `signoff/culm.limits.toml`, a
 locked copy of the specification's part (the kit, its six corners and the six release cells),
@@ -289,50 +324,58 @@ the lock check has nothing to compare and says N/A.
 ### CI's steps and their time
 
 `.ci/run` builds afresh and must end within 60 minutes on 2 cores. The tables give each step's
-time in the CI run of commit ab8b3c0 (`taskset -c 0,1`, an empty HOME, a fresh clone), and the
-time allotted to it. The allotments hold six cells at all five process corners in 47.5 minutes.
-That CI run took 2110 s. The same run of commits c2feced and 84f6838 on the same machine took
-2233 s and 2573 s. In the slowest, the build took 1601 s and the fault `l_doubled` 374 s.
+time in the CI run of commit 8f018cc (`taskset -c 2,3`, an empty HOME, a fresh clone), and the
+time allotted to it. The allotments hold six cells at all five process corners, with their pin
+capacitance, the budget and seven faults, in 56.5 minutes. That CI run took 2739 s. The CI run
+of commit 8c1ad5d on cores 0 and 1 took 2876 s, with the build at 1791 s. The machine ran about
+a quarter slower than in the CI run of commit ab8b3c0, whose reference sessions took 466 to
+498 s of one core per process corner.
 
 | step | measured | allotment |
 |---|---|---|
-| set-up: apt packages, tools, `.venv`, pending check | 27 s | 2 min |
-| build, `make -j2` | 1342 s | 28.5 min |
-| `make qa` | 92 s | 3 min |
-| `make test` | 112 s | 3 min |
-| `signoff run signoff/culm.toml` | 537 s | 11 min |
-| all | 2110 s | 47.5 min |
+| set-up: apt packages, tools, `.venv`, pending check | 39 s | 2 min |
+| build, `make -j2` | 1708 s | 31.5 min |
+| `make qa` | 71 s | 3 min |
+| `make budget`, with its CSV and plot | 15 s | 1 min |
+| `make test` | 114 s | 3 min |
+| `signoff run signoff/culm.toml` | 792 s | 16 min |
+| all | 2739 s | 56.5 min |
 
 The build and signoff run two jobs at a time, so their parts below are given in the time of one
-core, and each step's allotment is half the sum of its parts'. A reference session costs 0.15 s
-a point for sg13g2_sdfbbp_1 and 0.04 to 0.10 s for the other cells. The fault `l_doubled` takes
-longest, because the doubled length is a geometry the tables lack, so its copy sweeps it at
-every process corner.
+core, and each step's allotment is half the sum of its parts'. A reference session costs 0.15 to
+0.19 s a point for sg13g2_sdfbbp_1 and 0.05 to 0.12 s for the other cells. The faults
+`cap_half_swing` and `nw_as_pw` each run signoff's `arcs` check on their copy, which simulates
+every pin's capacitance. The fault `l_doubled` sweeps the doubled length, a geometry the tables
+lack, at every process corner.
 
 | part | measured, one core | allotment, one core |
 |---|---|---|
-| device sweeps at mos_tt, mos_ss, mos_ff, mos_sf, mos_fs | 13, 37, 11, 12 and 12 s | 3 min |
-| reference runs at mos_tt, 132 states at 32 points | 498 s | 10 min |
-| reference runs at mos_ss | 500 s | 10 min |
-| reference runs at mos_ff | 493 s | 10 min |
-| reference runs at mos_sf, 132 states at 31 points | 481 s | 10 min |
-| reference runs at mos_fs | 466 s | 10 min |
-| per-cell writes, merges and the cores' idle time | 161 s | 4 min |
+| device sweeps and served ranges at mos_tt, mos_ss, mos_ff, mos_sf, mos_fs | sweeps of 15, 49, 15, 16 and 16 s | 2.5 min |
+| reference runs at mos_tt, 132 states at 32 points | 522 s | 10.5 min |
+| reference runs at mos_ss | 608 s | 10.5 min |
+| reference runs at mos_ff | 607 s | 10.5 min |
+| reference runs at mos_sf, 132 states at 31 points | 580 s | 10.5 min |
+| reference runs at mos_fs | 584 s | 10.5 min |
+| pin capacitance, 30 sessions | 123 s | 3 min |
+| per-cell writes, merges and the cores' idle time | 251 s | 5 min |
 | signoff lock | N/A in a clone | 0.5 min |
 | signoff liberty | 1 s | 0.5 min |
-| signoff logic | 101 s | 2.5 min |
-| signoff arcs | 104 s | 2.5 min |
+| signoff logic | 118 s | 2.5 min |
+| signoff arcs | 147 s | 3 min |
 | signoff reference | N/A | 0.5 min |
 | signoff rebuilt | 0 s | 0.5 min |
-| signoff faults, the clean copy's `make qa` | 57 s | 1.5 min |
-| signoff faults, the clean copy's `make test TESTS=tests/test_kit_compare.py` | 6 s | 0.5 min |
-| fault `nw_as_pw` | 73 s | 1.5 min |
-| fault `q_swap` | 97 s | 2 min |
-| fault `gclk_swap` | 96 s | 2 min |
-| fault `l_doubled` | 274 s | 7 min |
-| fault `kit_q_sense` | 7 s | 0.5 min |
+| signoff faults, the clean copy's `make qa` | 43 s | 1.5 min |
+| signoff faults, the clean copies' `make test TESTS=...` | 5 and 6 s | 1 min |
+| fault `nw_as_pw` | 187 s | 4 min |
+| fault `q_swap` | 100 s | 2 min |
+| fault `gclk_swap` | 93 s | 2 min |
+| fault `l_doubled` | 300 s | 6 min |
+| fault `kit_q_sense` | 8 s | 0.5 min |
+| fault `cap_half_swing` | 386 s | 7 min |
+| fault `worst_least` | 5 s | 0.5 min |
 
-The measured fault times run from each copy's patch to the end of its command.
+The measured fault times run from each copy's patch to the end of its command. The line for
+the writes is the build's two cores of wall time less the sessions above it.
 
 ### Outputs
 
@@ -482,8 +525,7 @@ cell's comment names the run and the held state.
 | transients per session | at most 8 |
 
 A node that an edge leaves floating keeps leaking after the window, with a current that falls
-about as 1/t, so a longer window does not meet a tighter settle rule. That is why the rule
-allows 1 % and not 0.1 %.
+off slowly, so the settle rule allows 1 % of the window's charge.
 
 | cell | held state |
 |---|---|
@@ -497,7 +539,31 @@ The clock gate's latch is closed while CLK is high, so its held state has CLK hi
 falls first. In sg13g2_sdfbbp_1 the fall of SET_B sets the stored bit, so its rise and fall
 values differ more than any other pin's.
 
-RUN_CAP_TABLE
+In the CI run of commit 8f018cc, the sessions at mos_tt (capacitance run 20261223T0746Z-8f018cc)
+measured these values at typ_1p20V_25C.
+
+| cell | pin | held at | rise (fF) | fall (fF) | capacitance (fF) |
+|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | CLK | 0 | 3.702 | 3.718 | 3.710 |
+| sg13g2_dfrbp_1 | D | 0 | 1.711 | 1.717 | 1.714 |
+| sg13g2_dfrbp_1 | RESET_B | 1 | 3.796 | 3.796 | 3.796 |
+| sg13g2_dfrbp_2 | CLK | 0 | 3.702 | 3.718 | 3.710 |
+| sg13g2_dfrbp_2 | D | 0 | 1.711 | 1.717 | 1.714 |
+| sg13g2_dfrbp_2 | RESET_B | 1 | 3.796 | 3.796 | 3.796 |
+| sg13g2_dlhq_1 | D | 0 | 2.751 | 2.767 | 2.759 |
+| sg13g2_dlhq_1 | GATE | 0 | 3.160 | 3.194 | 3.177 |
+| sg13g2_dllrq_1 | D | 0 | 2.771 | 2.765 | 2.768 |
+| sg13g2_dllrq_1 | GATE_N | 1 | 3.178 | 3.194 | 3.186 |
+| sg13g2_dllrq_1 | RESET_B | 1 | 2.612 | 2.610 | 2.611 |
+| sg13g2_slgcp_1 | CLK | 1 | 5.411 | 5.376 | 5.394 |
+| sg13g2_slgcp_1 | GATE | 0 | 2.763 | 2.786 | 2.775 |
+| sg13g2_slgcp_1 | SCE | 0 | 2.637 | 2.698 | 2.667 |
+| sg13g2_sdfbbp_1 | CLK | 0 | 3.707 | 3.715 | 3.711 |
+| sg13g2_sdfbbp_1 | D | 0 | 2.133 | 2.134 | 2.134 |
+| sg13g2_sdfbbp_1 | RESET_B | 1 | 2.120 | 2.124 | 2.122 |
+| sg13g2_sdfbbp_1 | SCD | 0 | 1.584 | 1.538 | 1.561 |
+| sg13g2_sdfbbp_1 | SCE | 0 | 3.378 | 3.461 | 3.420 |
+| sg13g2_sdfbbp_1 | SET_B | 1 | 5.553 | 5.944 | 5.748 |
 
 signoff's `arcs` check simulates each pin's charge over swing again and allows a factor of 1.35.
 It is the accuracy check of these values, and the project does not repeat it. The fault
