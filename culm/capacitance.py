@@ -3,14 +3,13 @@ from __future__ import annotations
 
 import json
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
 from .cells import Cell, CellError, load_cell
 from .corners import PROCESS_CORNERS, WRITTEN_CORNERS, CornerError, libraries_of_process, parse_corner
-from .ngspice import Progress, run_deck
+from .ngspice import Progress, fill_template, run_deck
 from .reference import _vec
 from .states import Sequence, State, enumerate_states, when_string, write_sequence
 
@@ -205,12 +204,7 @@ def render_deck(cell: Cell, ports: tuple[str, ...], process: str, points: list[t
         "ALTERS": "\n".join(alters), "MEASURES": "\n".join(measures),
         "TSTEP": repr(TSTEP), "TSTOP": repr(end), "TMAX": repr(TMAX),
     }
-    text = template.read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", value)
-    left = re.findall(r"@[A-Z_]+@", text)
-    if left:
-        raise CapacitanceError(f"{template}: field {left[0]} is left unfilled")
+    text = fill_template(template, fields, CapacitanceError)
     return text, result_names(cell, len(points))
 
 

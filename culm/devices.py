@@ -12,7 +12,7 @@ import numpy as np
 from . import kit
 from .corners import PROCESS_CORNERS
 from .grids import FIT_TEMPS
-from .ngspice import Progress, run_deck
+from .ngspice import Progress, fill_template, run_deck
 from .reference import GMIN, _vec
 from .switchlevel import device_type
 from .table import NotCharacterised, ParameterTable, TableError
@@ -178,11 +178,7 @@ def render_sweeps(process: str, geometries: list[Geometry], chains: list[tuple[L
         "GATE_LETS": "\n".join(gate), "GATE_NAMES": " ".join(gate_names),
         "WEAK_LETS": "\n".join(weak), "WEAK_NAMES": " ".join(weak_names),
     }
-    text = template.read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", value)
-    if "@" in text.replace("@n.", ""):
-        raise DeviceError(f"{template}: a field is left unfilled")
+    text = fill_template(template, fields, DeviceError)
     return text, {f"sweeps_t{i}" for i in range(len(temps))}
 
 

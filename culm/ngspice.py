@@ -31,6 +31,17 @@ class Values(dict):
         self.reused = reused
 
 
+def fill_template(template: Path, fields: dict[str, str], error: type[Exception]) -> str:
+    """A deck template with each @FIELD@ replaced. A field left unfilled raises `error`."""
+    text = template.read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", value)
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise error(f"{template}: field {left[0]} is left unfilled")
+    return text
+
+
 @functools.lru_cache(maxsize=None)
 def ngspice_version() -> str:
     """The first line of `ngspice --version` that names ngspice."""

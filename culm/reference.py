@@ -3,14 +3,13 @@ from __future__ import annotations
 
 import json
 import math
-import re
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from . import kit
 from .cells import Cell, load_cell
 from .corners import PROCESS_CORNERS
-from .ngspice import Progress, run_deck
+from .ngspice import Progress, fill_template, run_deck
 from .states import State, enumerate_states, pin_values, when_string, write_sequence
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -159,12 +158,7 @@ def render_deck(cell: Cell, subckt: kit.Subckt, states: list[State], process: st
         "ALTERS": "\n".join(alters), "OUTPUTS": "\n".join(outputs), "POWER": power,
         "TSTEP": repr(TSTEP), "TSTOP": repr(tstop), "THALF": repr(tstop / 2), "TMAX": repr(min(TMAX, tstop / 50)),
     }
-    text = template.read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", value)
-    left = re.findall(r"@[A-Z_]+@", text)
-    if left:
-        raise ReferenceError(f"{template}: field {left[0]} is left unfilled")
+    text = fill_template(template, fields, ReferenceError)
 
     # list the result names
     expected = {n for si in range(len(states)) for pi in range(len(points))

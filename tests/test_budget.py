@@ -286,7 +286,7 @@ def test_lookup_rows_follow_their_temperatures(dfrbp_model, tt_tables):
 
 @pytest.mark.parametrize("cell", ["sg13g2_dfrbp_1", "sg13g2_sdfbbp_1"])
 def test_vector_solve_against_element_sums(root, tt_tables, cell, tmp_path):
-    # Take each element's current one at a time at the solved nodes, and sum KCL and power by hand.
+    # Take each element's current one at a time at the solved nodes, and sum KCL and power from them.
     from culm.cells import load_cell
     from culm.surrogate import HIGH, LOW, cell_model, element_current, load_tables
     model = cell_model(load_cell(cell), root)

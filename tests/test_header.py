@@ -58,12 +58,17 @@ def test_garbled_file_fails():
         read_header(CASES / "header_garbled.lib")
 
 
+def edited_fixture(path: Path, old: str, new: str) -> Path:
+    """The sdfrbpq_1 fixture with its one `old` replaced by `new`."""
+    text = SDFRBPQ.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    return path
+
+
 @pytest.mark.parametrize("token", ["abc", "inf", "4595.69.1", "nan"])
 def test_garbled_state_value_fails(tmp_path, token):
-    bad = tmp_path / "bad_value.lib"
-    text = SDFRBPQ.read_text()
-    assert text.count("value : 4595.69;") == 1
-    bad.write_text(text.replace("value : 4595.69;", f"value : {token};"))
+    bad = edited_fixture(tmp_path / "bad_value.lib", "value : 4595.69;", f"value : {token};")
     print(f"\nstate value {token!r}")
     with pytest.raises(HeaderError, match=f"{bad.name}.*(not a printed number|cannot parse)"):
         read_header(bad)
@@ -107,10 +112,7 @@ def test_light_unit_reader_agrees_with_the_parse(root):
 @pytest.mark.parametrize("unit", ['"1qW"', '"1pW" ;\n  leakage_power_unit : "1nW"', '""'])
 def test_light_unit_reader_refuses(tmp_path, unit):
     from culm.header import read_leakage_unit
-    bad = tmp_path / "bad_unit.lib"
-    text = SDFRBPQ.read_text()
-    assert text.count('leakage_power_unit : "1pW"') == 1
-    bad.write_text(text.replace('leakage_power_unit : "1pW"', f"leakage_power_unit : {unit}"))
+    bad = edited_fixture(tmp_path / "bad_unit.lib", 'leakage_power_unit : "1pW"', f"leakage_power_unit : {unit}")
     print(f"\nleakage_power_unit : {unit} must fail")
     with pytest.raises(HeaderError, match="leakage_power_unit .*malformed"):
         read_leakage_unit(bad)

@@ -211,3 +211,14 @@ def test_unknown_process_refused_by_the_state_deck(cell, root):
     subckt = kit.read_subckt(CELL, kit.netlist_path(root))
     with pytest.raises(ReferenceError, match="'nokit' is not one of tt, ss, ff, sf, fs"):
         render_deck(cell, subckt, enumerate_states(cell)[:1], "nokit", [(1.2, 25.0)])
+
+
+def test_template_fields_filled_or_refused(tmp_path):
+    from culm.ngspice import fill_template
+    print("\na deck template with every field given, and one with a field left")
+    template = tmp_path / "case.sp"
+    template.write_text("Case deck\nV1 a 0 dc @VOLTS@\n.save @n.x1.m1[ids]\n.tran @STEP@ 1n\n.end\n")
+    text = fill_template(template, {"VOLTS": "1.2", "STEP": "1p"}, ReferenceError)
+    assert "dc 1.2" in text and ".tran 1p 1n" in text and "@n.x1.m1[ids]" in text
+    with pytest.raises(ReferenceError, match="case.sp: field @STEP@ is left unfilled"):
+        fill_template(template, {"VOLTS": "1.2"}, ReferenceError)
