@@ -11,10 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .corners import PROCESS_CORNERS, SKEW_HEADER, WRITTEN_CORNERS, parse_corner
+from .corners import PROCESS_CORNERS, WRITTEN_CORNERS, header_file, libraries_of_process
 from .devices import Tables
 from .grids import TEMP_RANGE
-from .header import leakage_unit_watts, read_leakage_unit, shipped_liberty
+from .header import leakage_unit_watts, read_leakage_unit
 from .states import when_string
 from .surrogate import CellModel, Lookup, solve
 
@@ -92,10 +92,8 @@ def library_unit(process: str, root: Path) -> tuple[str, float]:
     """The leakage_power_unit of the libraries written at a process corner, and its size in W."""
     if process not in PROCESS_CORNERS:
         raise BudgetError(f"process corner {process!r} is not one of {', '.join(PROCESS_CORNERS)}")
-    units = set()
-    for name in WRITTEN_CORNERS:
-        if parse_corner(name).process == process:
-            units.add(read_leakage_unit(shipped_liberty(name if parse_corner(name).shipped else SKEW_HEADER, root)))
+    units = {read_leakage_unit(header_file(name, root))
+             for name in libraries_of_process(process, list(WRITTEN_CORNERS))}
     if len(units) != 1:
         raise BudgetError(f"mos_{process}: the written libraries use {len(units)} leakage units "
                           f"({', '.join(sorted(units))}); one is needed")

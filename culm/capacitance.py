@@ -10,7 +10,7 @@ from . import kit
 from .cells import Cell, CellError, load_cell
 from .corners import PROCESS_CORNERS, WRITTEN_CORNERS, CornerError, libraries_of_process, parse_corner
 from .ngspice import Progress, fill_template, run_deck
-from .reference import _vec
+from .reference import compose_values
 from .states import Sequence, State, enumerate_states, when_string, write_sequence
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -167,7 +167,7 @@ def render_deck(cell: Cell, ports: tuple[str, ...], process: str, points: list[t
     first, second, end = edge_times(sequence)
     supplies = [v for v, _ in points] * (2 if len(points) == 1 else 1)
     temps = [t for _, t in points] * (2 if len(points) == 1 else 1)
-    vectors = [f"compose supplies values {_vec(supplies)}", f"compose temps values {_vec(temps)}"]
+    vectors = [f"compose supplies values {compose_values(supplies)}", f"compose temps values {compose_values(temps)}"]
     sources, copies, alters, saves, measures = [], [], [], [], []
     for k, measured in enumerate(cell.inputs):
         for pin in cell.inputs:
@@ -175,7 +175,7 @@ def render_deck(cell: Cell, ports: tuple[str, ...], process: str, points: list[t
             corners = pwl_points(sequence, pin, pin == measured, state.level(pin))
             times = [x for t, _ in corners for x in (t, 0.0)]
             levels = [x for _, v in corners for x in (0.0, float(v))]
-            vectors += [f"compose t_{name} values {_vec(times)}", f"compose l_{name} values {_vec(levels)}"]
+            vectors += [f"compose t_{name} values {compose_values(times)}", f"compose l_{name} values {compose_values(levels)}"]
             sources.append(f"V{name} {name} 0 pwl(0 0 1 0)")
             alters += [f"  let pw = t_{name} + vc * l_{name}", f"  alter @V{name}[pwl] = [ $&pw ]"]
         nodes = [p if p in RAILS else f"c{k}_{p}" for p in ports]

@@ -80,13 +80,18 @@ def skew_header(name: str, typical: Header) -> Header:
                    default_operating_conditions=name, derived_from=typical.path.name)
 
 
+def header_file(name: str, kit_root: Path) -> Path:
+    """The shipped file whose header a written corner's library takes: its own, or the typical one."""
+    return shipped_liberty(name if parse_corner(name).shipped else SKEW_HEADER, kit_root)
+
+
 def corner_header(name: str, kit_root: Path) -> tuple[Corner, Header]:
     """The corner and the header its library is written under."""
     c = parse_corner(name)
+    header = read_header(header_file(name, kit_root))
     if c.shipped:
-        header = read_header(shipped_liberty(name, kit_root))
         return corner_from_header(name, header), header
-    return c, skew_header(name, read_header(shipped_liberty(SKEW_HEADER, kit_root)))
+    return c, skew_header(name, header)
 
 
 def libraries_of_process(process: str, written: list[str]) -> list[str]:

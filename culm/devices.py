@@ -13,7 +13,7 @@ from . import kit
 from .corners import PROCESS_CORNERS
 from .grids import FIT_TEMPS
 from .ngspice import Progress, fill_template, run_deck
-from .reference import GMIN, _vec
+from .reference import GMIN, compose_values
 from .switchlevel import device_type
 from .table import NotCharacterised, ParameterTable, TableError
 
@@ -169,7 +169,7 @@ def render_sweeps(process: str, geometries: list[Geometry], chains: list[tuple[L
 
     fields = {
         "PROCESS": process, "DEVICES": "\n".join(lines), "GMIN": repr(GMIN),
-        "VECTORS": f"compose temps values {_vec(list(temps) * (2 if len(temps) == 1 else 1))}",
+        "VECTORS": f"compose temps values {compose_values(list(temps) * (2 if len(temps) == 1 else 1))}",
         "SAVES": " ".join(saves), "TEMP_INDEXES": " ".join(str(i) for i in range(len(temps))),
         "VSTART": repr(offset), "VMAX": repr(VMAX), "VSTEP": repr(VSTEP),
         "XSTART": repr(offset * XSTEP / VSTEP), "XMAX": repr(XMAX), "XSTEP": repr(XSTEP),

@@ -69,7 +69,7 @@ def state_problems(cell: Cell, state: State, vdd: float, outputs: dict[str, floa
     return bad
 
 
-def _vec(values) -> str:
+def compose_values(values) -> str:
     """Values for ngspice's compose. Wrap a negative value in parentheses, since compose reads
     `-34.0 -34.0` as one difference."""
     return " ".join(f"({float(v)!r})" if float(v) < 0 else repr(float(v)) for v in values)
@@ -121,11 +121,11 @@ def render_deck(cell: Cell, subckt: kit.Subckt, states: list[State], process: st
     # Write a lone value twice, since ngspice makes a one-value compose a scalar it cannot index.
     supplies = [v for v, _ in points] * (2 if len(points) == 1 else 1)
     temps = [t for _, t in points] * (2 if len(points) == 1 else 1)
-    vectors = [f"compose supplies values {_vec(supplies)}", f"compose temps values {_vec(temps)}"]
+    vectors = [f"compose supplies values {compose_values(supplies)}", f"compose temps values {compose_values(temps)}"]
     for k, state in enumerate(states):
         for pin, (times, levels) in pwl_vectors(cell, state).items():
-            vectors.append(f"compose t_{pin}_s{k} values {_vec(times)}")
-            vectors.append(f"compose l_{pin}_s{k} values {_vec(levels)}")
+            vectors.append(f"compose t_{pin}_s{k} values {compose_values(times)}")
+            vectors.append(f"compose l_{pin}_s{k} values {compose_values(levels)}")
 
     # set each input's PWL for the state and supply
     alters = []

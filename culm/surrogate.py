@@ -9,7 +9,7 @@ import numpy as np
 from . import kit
 from .cells import Cell, load_cell
 from .devices import (BOLTZMANN, FIT_RANGE, KELVIN, WEAK_SUPPLY, WEAK_X, Geometry, Link, Tables,
-                      chain_key, characterise, geometry_of, sweep_values, table_key)
+                      chain_key, characterise, check_families, geometry_of, sweep_values, table_key)
 from .states import State, enumerate_states, when_string
 from .switchlevel import chains, device_type, resolve
 
@@ -578,23 +578,30 @@ def load_tables(process: str, models: list[CellModel], path: Path, run_dir: Path
     tables = Tables.load(path) if path.is_file() else Tables(process)
     if tables.process != process:
         raise SurrogateError(f"{path}: tables of mos_{tables.process}, expected mos_{process}")
+
+    # keep the tables as they are when they hold every entry and a current served range
+    names = {m.cell.name for m in models}
     geometries, found = needs(models)
+    check_families(geometries + [g for _, c in found for link in c for g in link])
+    lack_g, lack_c = tables.missing(geometries, [c for _, c in found], [k for k, _ in found])
+    if not lack_g and not lack_c and tables.served is not None \
+            and names <= set(tables.served["cells"]) and tables.served["rule"] == served_rule():
+        return tables
+
+    # Sweep what the cells asked for and the cells of the earlier range lack, in one pass, since
+    # a family short of a width is swept again whole over the geometries given.
+    earlier = set(tables.served["cells"]) if tables.served else set()
+    known = {m.cell.name: m for m in models}
+    root = kit.kit_root() if root is None else root
+    everyone = [known.get(name) or cell_model(load_cell(name), root) for name in sorted(names | earlier)]
+    geometries, found = needs(everyone)
     grown = characterise(process, geometries, found, run_dir, tables, root=root, cache=cache)
 
-    # find the served range again for new entries, new cells or a new rule, over every cell it held
-    names = {m.cell.name for m in models}
-    if grown is not tables or tables.served is None or not names <= set(tables.served["cells"]) \
-            or tables.served["rule"] != served_rule():
-        earlier = set(tables.served["cells"]) if tables.served else set()
-        known = {m.cell.name: m for m in models}
-        root = kit.kit_root() if root is None else root
-        everyone = [known.get(name) or cell_model(load_cell(name), root) for name in sorted(names | earlier)]
-        geometries, found = needs(everyone)
-        grown = characterise(process, geometries, found, run_dir, grown, root=root, cache=cache)
-        grown.served = served_range(everyone, grown)
-        print(f"mos_{process}: served supplies {grown.served['lowest']:.3f} to {grown.served['highest']:.3f} V "
-              f"over {SERVED_TEMPS[0]:g} to {SERVED_TEMPS[1]:g} degC for {len(everyone)} cell(s)", flush=True)
-        grown.save(path)
+    # find the served range over every cell, and keep it with the tables
+    grown.served = served_range(everyone, grown)
+    print(f"mos_{process}: served supplies {grown.served['lowest']:.3f} to {grown.served['highest']:.3f} V "
+          f"over {SERVED_TEMPS[0]:g} to {SERVED_TEMPS[1]:g} degC for {len(everyone)} cell(s)", flush=True)
+    grown.save(path)
     return grown
 
 

@@ -267,6 +267,21 @@ def test_served_range_kept_with_the_tables(tmp_path, tt_tables):
         Tables("tt").supply_range()
 
 
+def test_tables_kept_or_found_again(monkeypatch, tmp_path, root, dfrbp_model, tt_tables):
+    print("\nload_tables keeps current tables, and finds the range again under a new rule")
+    path = tmp_path / "tt.npz"
+    tt_tables.save(path)
+    monkeypatch.setattr(surrogate, "characterise", lambda *a, **k: pytest.fail("characterised again"))
+    kept = surrogate.load_tables("tt", [dfrbp_model], path, tmp_path / "run", root)
+    assert kept.served == tt_tables.served
+
+    # a new rule finds the range again, without a sweep, since no entry is missing
+    monkeypatch.setattr(surrogate, "characterise", lambda process, g, f, run_dir, tables, **k: tables)
+    monkeypatch.setattr(surrogate, "SERVED_TEMP_STEP", 15.0)
+    found = surrogate.load_tables("tt", [dfrbp_model], path, tmp_path / "run", root)
+    assert found.served["rule"]["temp_step"] == 15.0 and Tables.load(path).served == found.served
+
+
 # ---------------------------------------------------------------------------------------------
 # Vector solve
 
