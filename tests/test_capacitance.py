@@ -10,7 +10,7 @@ from liberty.parser import parse_liberty
 
 from culm.capacitance import (WINDOW, CapacitanceError, CapacitanceResults, CellCharges, PinCharge,
                               edge_order, gather, held_state, label_charges, pin_charges, render_deck,
-                              run_session, save_results, window_charge)
+                              run_session, save_results, settled, window_charge)
 from culm.cells import Pin, load_cell
 from culm.corners import WRITTEN_CORNERS, libraries_of_process, parse_corner
 from culm.header import HeaderError
@@ -122,6 +122,19 @@ def test_unsettled_or_negative_window_fails():
     values = window_values(ones, {**ones, "CLK": -2e-15})
     with pytest.raises(CapacitanceError, match="case: pin CLK draws -2e-15 C over its fall edge"):
         pin_charges(cell, values, 0, "case")
+
+
+@pytest.mark.parametrize("share, ok", [(0.0099, True), (0.0101, False), (-0.0099, True), (-0.0101, False)])
+def test_settle_rule_just_inside_and_just_past(share, ok):
+    # a change over the last quarter window worth a share of a 2 fC charge, in both senses
+    print(f"\ncurrent change of {share * 100:+.2f} % of the charge: {'settled' if ok else 'not settled'}")
+    assert settled(1e-9 + share * 2e-15 / WINDOW, 1e-9, 2e-15) is ok
+
+
+def test_settle_rule_refuses_a_missing_value():
+    print("\na NaN or infinite current or charge is never settled")
+    for end, earlier, charge in ((math.nan, 0.0, 2e-15), (0.0, math.inf, 2e-15), (0.0, 0.0, math.nan)):
+        assert settled(end, earlier, charge) is False
 
 
 def test_static_current_is_taken_off():
