@@ -26,9 +26,13 @@ MERGED  := $(foreach k,$(CORNERS),build/lib/culm_$(k).lib)
 SOURCE  ?= surrogate
 TESTS   ?=
 BUDGET  ?=
+JOBS    ?= $(shell nproc)
+DESIGN_CORNERS := typ_1p20V_25C slow_1p35V_125C
+# the library synth/map.ys maps with; every written library holds the same cells and pins
+MAP_LIB := build/lib/culm_typ_1p20V_25C.lib
 SRC     := $(wildcard culm/*.py) $(wildcard cells/*.toml)
 
-.PHONY: all venv lib test qa budget pending-check report clean
+.PHONY: all venv lib test qa budget design pending-check report clean
 # keep reference results, capacitance results and device tables, which make takes for intermediates
 .SECONDARY:
 all: $(LONGEST) $(MERGED) $(REFS) $(CAPS)
@@ -72,6 +76,21 @@ qa: $(VENV)/.stamp
 
 budget: $(VENV)/.stamp
 	$(CULM) budget $(CELLS) $(BUDGET)
+
+# map the shift register as it is and with its pins tied
+# Yosys's abc can hang under a long TMPDIR, so set a short one.
+build/design/shift_register.json: synth/map.ys designs/shift_register.v $(MAP_LIB)
+	mkdir -p build/design
+	TMPDIR=/tmp yosys -q -l build/design/shift_register.log -s synth/map.ys
+build/design/shift_register_tied.json: synth/map_tied.ys designs/shift_register.v $(MAP_LIB)
+	mkdir -p build/design
+	TMPDIR=/tmp yosys -q -l build/design/shift_register_tied.log -s synth/map_tied.ys
+
+# compare OpenSTA's leakage with ngspice's at each design corner
+
+design: build/design/shift_register.json build/design/shift_register_tied.json \
+        $(foreach k,$(DESIGN_CORNERS),build/lib/culm_$(k).lib) | $(VENV)/.stamp
+	$(CULM) design --corners $(DESIGN_CORNERS) --jobs $(JOBS)
 
 pending-check: $(VENV)/.stamp
 	$(CULM) pending

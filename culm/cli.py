@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -267,6 +268,12 @@ def cmd_budget(args) -> int:
     return status
 
 
+def cmd_design(args) -> int:
+    from .design import run_design
+    from .pending import PENDING
+    return run_design(args.corners, BUILD, run_id(), args.jobs, PENDING, CACHE)
+
+
 def cmd_report(args) -> int:
     from .report import write_report
     out = write_report(args.cells, args.corners, args.out_dir, BUILD)
@@ -276,6 +283,7 @@ def cmd_report(args) -> int:
 
 def main(argv: list[str] | None = None) -> int:
     from .budget import DEFAULT_SUPPLY, DEFAULT_TEMP
+    from .design import CORNERS as DESIGN_CORNERS
     ap = argparse.ArgumentParser(prog="culm", description="Leakage models for SG13G2 sequential cells")
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("cells", help="confirm cell names against the kit's cell list")
@@ -320,6 +328,10 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--csv", type=Path, help="write every state at every point")
     p.add_argument("--plot", type=Path, help="write heat maps of the worst state, PNG")
     p.set_defaults(fn=cmd_budget)
+    p = sub.add_parser("design", help="OpenSTA's leakage of the mapped shift register against ngspice")
+    p.add_argument("--corners", nargs="+", default=list(DESIGN_CORNERS))
+    p.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at a time")
+    p.set_defaults(fn=cmd_design)
     p = sub.add_parser("report", help="short report of the reference runs and the QA")
     p.add_argument("--corners", nargs="+", default=list(grids.CORNERS))
     p.add_argument("--cells", nargs="+", default=list(grids.CELLS))

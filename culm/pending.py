@@ -16,8 +16,6 @@ CONFIG = "culm"
 # Project keys name one unbuilt part each; a built part leaves the list with its row.
 PARTS = {
     "floating-nodes": "elements valid down to 0 V at a floating node that no chain covers",
-    "design-check": "Yosys mapping and OpenSTA report_power against ngspice on a small design",
-    "tied-pins": "the design case with tied control pins",
     "benchmark": "surrogate against direct runs, scaling with states and points",
     "hv-devices": "high-voltage devices (cornerMOShv.lib)",
     "ageing-derate": "threshold-shift ageing derate",
@@ -35,6 +33,7 @@ _CELL_PRESENT = re.compile(rf"^{CONFIG}:liberty:([A-Za-z0-9_]+)/([A-Za-z0-9_]+|\
 _CORNER_PRESENT = re.compile(rf"^{CONFIG}:liberty:([A-Za-z0-9_]+)/present$")
 _SIGNOFF_KEY = re.compile(rf"^{CONFIG}:([a-z]+)(:\S+)?$")
 _FIGURE = re.compile(r"^figure:term-([a-z-]+)/mos_([a-z]+)$")
+_TIED = re.compile(r"^figure:tied-pins/([A-Za-z0-9_]+)$")
 _GATE_SIGNOFF_KEY = re.compile(rf"^{CONFIG}:reference(:.*)?$|^{CONFIG}:goals:kit_median")
 
 
@@ -111,6 +110,13 @@ def check_key(row: Row, cells: tuple[str, ...]) -> str:
             raise PendingError(f"{where}: {m.group(1)} is not a model term ({', '.join(TERMS)})")
         if m.group(2) not in PROCESS_CORNERS:
             raise PendingError(f"{where}: {m.group(2)} is not a process corner")
+        if not row.reason.startswith(FIGURE_REASON):
+            raise PendingError(f"{where}: a figure row's reason starts with {FIGURE_REASON!r}")
+        return "figure"
+
+    # read the design with tied pins, missing at one corner
+    if m := _TIED.match(row.key):
+        _corner(m.group(1), where)
         if not row.reason.startswith(FIGURE_REASON):
             raise PendingError(f"{where}: a figure row's reason starts with {FIGURE_REASON!r}")
         return "figure"

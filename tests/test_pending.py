@@ -45,12 +45,12 @@ def test_missing_file_fails(tmp_path):
     (f"culm:liberty:{CELL}/typ_1p20V_25C/present", "cell"),
     ("culm:liberty:sg13g2_dfrbp_2/*/present", "cell"),
     ("culm:liberty:slow_1p08V_125C/present", "corner"),
-    ("part:design-check", "part"),
     ("part:benchmark", "part"),
+    ("figure:tied-pins/typ_1p20V_25C", "figure"),
 ])
 def test_known_keys_pass(key, kind):
     print(f"\n{key}: {kind}")
-    assert check_key(row(key), CELLS) == kind
+    assert check_key(row(key, "misses: case" if kind == "figure" else "not built yet: case"), CELLS) == kind
 
 
 @pytest.mark.parametrize("key", [
@@ -62,6 +62,10 @@ def test_known_keys_pass(key, kind):
     "part:process-sf",                        # built
     "part:budget",                            # built
     "part:pin-capacitance",                   # built
+    "part:design-check",                      # built
+    "part:tied-pins",                         # built
+    "figure:tied-pins/tt",                    # a process corner, not a written library
+    "figure:tied-pins/nokit_1p20V_25C",
     "part:",
     "culm:liberty:sg13g2_nocell_1/*/present",
     "culm:liberty:sg13g2_dfrbp_1/tt/present",  # a process corner, not a written library
@@ -86,9 +90,15 @@ def test_each_gate_key_fails(key):
 def test_part_row_must_be_unbuilt():
     assert check_key(row("part:hv-devices", "later release: case"), CELLS) == "part"
     with pytest.raises(PendingError, match="part row's reason"):
-        check_key(row("part:design-check", "built; misses 3 points"), CELLS)
+        check_key(row("part:benchmark", "built; misses 3 points"), CELLS)
     with pytest.raises(PendingError, match="part row's reason"):
         check_key(row("part:benchmark", "Not built yet"), CELLS)
+
+
+def test_tied_pins_row_gives_its_figure():
+    assert check_key(row("figure:tied-pins/slow_1p35V_125C", "misses: worst -12 %"), CELLS) == "figure"
+    with pytest.raises(PendingError, match="figure row's reason"):
+        check_key(row("figure:tied-pins/slow_1p35V_125C", "not built yet: case"), CELLS)
 
 
 def test_signoff_item_needs_tool_reason():
