@@ -9,13 +9,17 @@ import re
 import shutil
 import subprocess
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit, logic
 from .cells import Cell, load_cell
 from .corners import parse_corner
+from .grids import CELLS
 from .ngspice import fill_template, run_deck
+from .pending import read_rows
+from .qa.direct import QAError, written_values
 from .reference import (ABSTOL, EDGE, GMIN, SETTLE_RETRIES, STATE_TOL, TMAX, TSTEP, TSTOP, rerun_length,
                         settled)
 from .states import State, enumerate_states, pin_values, when_string
@@ -671,7 +675,6 @@ class Design:
 
 def library_values(lib: Path, cells: dict[str, Cell], names: set[str]) -> dict[str, dict[int, tuple[str, float]]]:
     """cell -> state index -> (when, W) of the written library, read back with liberty-parser."""
-    from .qa.direct import QAError, written_values
     try:
         return {n: written_values(cells[n], enumerate_states(cells[n]), lib) for n in sorted(names)}
     except QAError as exc:
@@ -849,9 +852,6 @@ def report_lines(outcomes: list[Outcome], run: str, lines: list[str], failures: 
 
 def run_design(corners: list[str], build: Path, run: str, jobs: int, pending: Path, cache: Path | None) -> int:
     """Check every vector of both designs at each corner; 0 when all pass, 1 otherwise."""
-    from concurrent.futures import ThreadPoolExecutor
-    from .grids import CELLS
-    from .pending import read_rows
     root = kit.kit_root()
     for corner in corners:
         parse_corner(corner)
@@ -898,4 +898,5 @@ def run_design(corners: list[str], build: Path, run: str, jobs: int, pending: Pa
     (out_dir / "report.md").write_text(text)
     print(f"wrote {out_dir / 'report.md'}\n")
     print(text)
+    print(f"culm design: {'FAIL' if failures else 'PASS'}")
     return 1 if failures else 0

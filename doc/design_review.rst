@@ -3,7 +3,7 @@ Design review
 
 Each failing case found by the two reviews of the design, with its severity, the fix in this
 repository or the reason for none, and the test or run that covers it. Rows R1 to R14 are the
-first review, rows C1 to C3 the second, rows N1, N2, N4 and N5 the review of the next steps. A case
+first review, rows C1 to C3 the second, rows N1 to N5 the review of the next steps. A case
 whose fix is not built yet names the row of
 ``signoff/pending`` that holds it. Figures name the run that made them.
 
@@ -59,9 +59,14 @@ whose fix is not built yet names the row of
      - high
      - Bring every control pin to a port, fail on a tied cell input, annotate Q and gated-clock
        pins with ``set_power_activity -pins``.
-     - Not built yet (``part:design-check``, ``part:tied-pins``). Probe
-       ``sta/tied_reset_probe.tcl`` on the library of run 20261222T1537Z-d146e78 reads
-       519.7122 pW tied against 586.1048 pW from a port. The README warns.
+     - ``make design`` in CI. In design run 20261223T1644Z-03ee30a (CI run of commit 03ee30a),
+       the shift register, every control pin on a port, read OpenSTA's total within +0.03 to
+       +0.04 % of ngspice at typ_1p20V_25C and +0.09 to +0.11 % at slow_1p35V_125C in all four
+       vectors. ``culm design`` requires every pin of every instance at its vector's level in
+       OpenSTA and prints the per-instance table. ``tests/test_design.py`` (``test_mapping``:
+       no input tied, SCE on ``scan_en``; ``test_activities``; ``test_limit_each_side``). Fault
+       ``no_annotation`` (stored outputs and gated-clock pins left to OpenSTA's propagation) is
+       caught by the pin check. The tied design: row C3.
    * - R6
      - OpenSTA 3.1 counts both IQ states in report_power when a when string names IQ and the bit
        is 0.
@@ -83,8 +88,10 @@ whose fix is not built yet names the row of
        sg13g2_slgcp_1 for a gated register and no ``$_`` cell remains, ``dfflibmap`` maps a
        positive-level latch to sg13g2_dlhq_1, and the same library without the attributes
        selects no clock gate and leaves ``$_MUX_`` cells.
-       ``tests/test_liberty.py::test_clock_gate_attributes_written``. The design check is not
-       built yet (``part:design-check``).
+       ``tests/test_liberty.py::test_clock_gate_attributes_written``. In the design check,
+       ``clockgate -liberty`` maps the shift register's enable to sg13g2_slgcp_1 and no ``$_``
+       cell remains (``tests/test_design.py::test_mapping``, design run
+       20261223T1644Z-03ee30a).
    * - R8
      - The talk's A·V^B element alone reads a two-high off stack 40 to 81 % low.
      - high
@@ -184,8 +191,12 @@ whose fix is not built yet names the row of
      - medium
      - A design case with tied pins stands as a miss while it fails, and the README warns.
      - Probe ``sta/tied_reset_probe.tcl`` (run 20261222T1537Z-d146e78: -11.3 % tied,
-       ``set_case_analysis`` no change, ``set_power_activity -pins`` right). Design case not
-       built yet (``part:tied-pins``).
+       ``set_case_analysis`` no change, ``set_power_activity -pins`` right). The design with
+       RESET_B and SCE tied (``synth/map_tied.ys``), design run 20261223T1644Z-03ee30a: worst
+       -8.88 % at typ_1p20V_25C and -8.77 % at slow_1p35V_125C, inside 10 %, so no row
+       ``figure:tied-pins/<corner>`` stands. Each flip-flop with a tied RESET_B reads 1.96 to
+       13.63 % low. ``tests/test_design.py::test_judge_design_and_tied_rows`` (a listed miss
+       passes, an unlisted one fails, a listed pass is stale).
    * - N1
      - Fault copies would rebuild the whole reference grid. signoff copies the project keeping
        file times, and ``patch`` touches ``culm/states.py`` for ``q_swap`` and ``gclk_swap``, so
@@ -214,6 +225,17 @@ whose fix is not built yet names the row of
      - CI run of commit ab8b3c0 on 2 cores: 2110 s in all, the build 1342 s, 132 states at 32
        points at three process corners and 31 at mos_sf and mos_fs. The README's table of CI's
        steps gives each step's time and allotment, 47.5 minutes in all.
+   * - N3
+     - ``clockgate -liberty`` always ties the clock gate's test pin SCE low, so the tie check
+       would fail on every run, and OpenSTA would take SCE at duty 0.5 where ngspice holds 0.
+     - medium
+     - ``synth/map.ys`` connects each clock gate's SCE to the ``scan_en`` port after
+       ``clockgate``, then fails on any input tied to a constant and on any ``$_`` cell.
+     - ``tests/test_design.py::test_mapping`` asserts SCE on ``scan_en`` and no tied input. In
+       design run 20261223T1644Z-03ee30a, the tied design, whose clock gate keeps SCE tied,
+       reads ``clock_gate_0`` at -5.10 to +6.54 % of ngspice at typ_1p20V_25C and -4.72 to
+       +20.01 % at slow_1p35V_125C, where the design with SCE on ``scan_en`` reads it within
+       0.12 %.
    * - N4
      - ``culm budget`` over its defaults could not finish in a minute. Its 1.3 million
        state-points, at the 52 µs a state-point measured at review on sg13g2_dfrbp_1, take 67 s

@@ -157,6 +157,7 @@ low, XN20 bridges XN18 and XN11 bridges XN9 in this way.
 | skew corners sf_1p20V_25C and fs_1p20V_25C | yes | the surrogate at mos_sf and mos_fs |
 | input pin capacitance, rise and fall, at every written corner | yes | charge over swing from ngspice transients |
 | `culm budget`, every state over supply, temperature and process corner | yes | the surrogate |
+| the design check, OpenSTA's `report_power` on a mapped shift register against ngspice | yes | ngspice on the flattened transistor netlist |
 
 In QA run 20261223T0307Z-ab8b3c0, every state of the six built cells passed the accuracy gate
 at all 28 unseen points at all five process corners (18480 items, worst -0.26 %). Every written
@@ -196,10 +197,10 @@ One command builds the libraries, and one runs the tests:
 
 `make` writes one library per written corner, `build/lib/culm_<corner>.lib`, and prints the path of
 each. Run it as `make -j$(nproc)` to share every core between the ngspice sessions. Long
-sessions print how many points are done out of the points to run. Run `make` and `make qa`
-before `make test`, because one test copies the built tree with the check sweeps that `make qa`
-stores, plants a fault and checks that `make lib` and `make qa` start no ngspice session. Then,
-as you need them:
+sessions print how many points are done out of the points to run. Run `make`, `make qa` and
+`make design` before `make test`. One test copies the built tree with the check sweeps that
+`make qa` stores, plants a fault and checks that `make lib` and `make qa` start no ngspice
+session, and the design check's tests read the mapped netlists. Then, as you need them:
 
 | command | what it does |
 |---|---|
@@ -207,6 +208,7 @@ as you need them:
 | `signoff run signoff/culm.toml` | the project's sign-off (minutes, writes `build/signoff/culm/`) |
 | `make pending-check` | reads `signoff/pending` and fails on an unknown key or an accuracy gate |
 | `make budget` | every state's leakage over supply, temperature and process corner, from the surrogate |
+| `make design` | maps the shift register with Yosys and holds OpenSTA's leakage against ngspice's |
 | `make report` | writes `reports/<run>.md` from `build/` |
 | `make lib SOURCE=direct` | writes the libraries from the direct runs in place of the surrogate |
 | `.ci/run` | what CI runs, from a fresh build |
@@ -306,12 +308,11 @@ The tables of the CI run of commit 8f018cc (sweep runs 20261223T0729Z-8f018cc an
 
 `signoff` is a tool the project needs. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. It is
-not a sign-off. Every release cell is in every library. In the CI run of commit 8f018cc, liberty
-(176 items), logic (72), arcs (344, with 160 pin capacitances) and the seven faults passed. Its
-`rebuilt` check failed, because the samples under `liberty/` were still those of an earlier
-run, without pin capacitance. The samples, typ_1p20V_25C and sf_1p20V_25C, are now that run's
-libraries. `signoff/pending` still holds rows of parts not yet built and of unmet figures, and no
-release is made while it holds one, whatever the verdict.
+not a sign-off. Every release cell is in every library. In the CI run of commit 03ee30a, liberty
+(176 items), logic (72), arcs (344, with 160 pin capacitances), rebuilt (2) and the eight
+faults passed, and the verdict was `SIGNOFF PASS`. `signoff/pending` still holds rows of parts
+not yet built and of unmet figures, which are the project's own and which signoff does not
+judge. No release is made while the list holds a row, whatever the verdict.
 
 The sign-off configuration is `signoff/culm.toml`. It includes `signoff/culm.limits.toml`, a
 locked copy of the specification's part (the kit, its six corners and the six release cells),
@@ -324,55 +325,59 @@ the lock check has nothing to compare and says N/A.
 ### CI's steps and their time
 
 `.ci/run` builds afresh and must end within 60 minutes on 2 cores. The tables give each step's
-time in the CI run of commit 8f018cc (`taskset -c 2,3`, an empty HOME, a fresh clone), and the
+time in the CI run of commit 03ee30a (`taskset -c 2,3`, an empty HOME, a fresh clone), and the
 time allotted to it. The allotments hold six cells at all five process corners, with their pin
-capacitance, the budget and seven faults, in 56.5 minutes. That CI run took 2739 s. The CI run
-of commit 8c1ad5d on cores 0 and 1 took 2876 s, with the build at 1791 s. The machine ran about
-a quarter slower than in the CI run of commit ab8b3c0, whose reference sessions took 466 to
-498 s of one core per process corner.
+capacitance, the budget, the design check and eight faults, in 59 minutes. That CI run took
+2750 s.
 
 | step | measured | allotment |
 |---|---|---|
-| set-up: apt packages, tools, `.venv`, pending check | 39 s | 2 min |
-| build, `make -j2` | 1708 s | 31.5 min |
-| `make qa` | 71 s | 3 min |
-| `make budget`, with its CSV and plot | 15 s | 1 min |
-| `make test` | 114 s | 3 min |
-| `signoff run signoff/culm.toml` | 792 s | 16 min |
-| all | 2739 s | 56.5 min |
+| set-up: apt packages, tools, `.venv`, pending check | 30 s | 2 min |
+| build, `make -j2` | 1621 s | 31.5 min |
+| `make qa` | 85 s | 3 min |
+| `make design` | 64 s | 2 min |
+| `make budget`, with its CSV and plot | 17 s | 1 min |
+| `make test` | 143 s | 3 min |
+| `signoff run signoff/culm.toml` | 790 s | 16.5 min |
+| all | 2750 s | 59 min |
 
-The build and signoff run two jobs at a time, so their parts below are given in the time of one
-core, and each step's allotment is half the sum of its parts'. A reference session costs 0.15 to
-0.19 s a point for sg13g2_sdfbbp_1 and 0.05 to 0.12 s for the other cells. The faults
-`cap_half_swing` and `nw_as_pw` each run signoff's `arcs` check on their copy, which simulates
-every pin's capacitance. The fault `l_doubled` sweeps the doubled length, a geometry the tables
-lack, at every process corner.
+The build, the design check and signoff run two jobs at a time, so their parts below are given
+in the time of one core, and each step's allotment is half the sum of its parts'. A reference
+session costs 0.15 to 0.19 s a point for sg13g2_sdfbbp_1 and 0.05 to 0.12 s for the other
+cells. The faults `cap_half_swing` and `nw_as_pw` each run signoff's `arcs` check on their copy,
+which simulates every pin's capacitance. The fault `l_doubled` sweeps the doubled length, a
+geometry the tables lack, at every process corner. The fault `no_annotation` and the clean
+copy's `make design` reuse the stored ngspice runs of the design check.
 
 | part | measured, one core | allotment, one core |
 |---|---|---|
-| device sweeps and served ranges at mos_tt, mos_ss, mos_ff, mos_sf, mos_fs | sweeps of 15, 49, 15, 16 and 16 s | 2.5 min |
-| reference runs at mos_tt, 132 states at 32 points | 522 s | 10.5 min |
-| reference runs at mos_ss | 608 s | 10.5 min |
-| reference runs at mos_ff | 607 s | 10.5 min |
-| reference runs at mos_sf, 132 states at 31 points | 580 s | 10.5 min |
-| reference runs at mos_fs | 584 s | 10.5 min |
-| pin capacitance, 30 sessions | 123 s | 3 min |
-| per-cell writes, merges and the cores' idle time | 251 s | 5 min |
+| device sweeps and served ranges at mos_tt, mos_ss, mos_ff, mos_sf, mos_fs | sweeps of 13, 40, 12, 14 and 14 s | 2.5 min |
+| reference runs at mos_tt, 132 states at 32 points | 561 s | 10.5 min |
+| reference runs at mos_ss | 568 s | 10.5 min |
+| reference runs at mos_ff | 533 s | 10.5 min |
+| reference runs at mos_sf, 132 states at 31 points | 543 s | 10.5 min |
+| reference runs at mos_fs | 512 s | 10.5 min |
+| pin capacitance, 30 sessions | 133 s | 3 min |
+| per-cell writes, merges and the cores' idle time | 299 s | 5 min |
+| design check, 16 ngspice transients | 114 s | 3 min |
+| design check, mapping, 16 OpenSTA runs and the cores' idle time | 14 s | 0.5 min |
 | signoff lock | N/A in a clone | 0.5 min |
-| signoff liberty | 1 s | 0.5 min |
-| signoff logic | 118 s | 2.5 min |
-| signoff arcs | 147 s | 3 min |
+| signoff liberty | 2 s | 0.5 min |
+| signoff logic | 127 s | 2.5 min |
+| signoff arcs | 152 s | 3 min |
 | signoff reference | N/A | 0.5 min |
 | signoff rebuilt | 0 s | 0.5 min |
-| signoff faults, the clean copy's `make qa` | 43 s | 1.5 min |
-| signoff faults, the clean copies' `make test TESTS=...` | 5 and 6 s | 1 min |
-| fault `nw_as_pw` | 187 s | 4 min |
-| fault `q_swap` | 100 s | 2 min |
-| fault `gclk_swap` | 93 s | 2 min |
-| fault `l_doubled` | 300 s | 6 min |
-| fault `kit_q_sense` | 8 s | 0.5 min |
-| fault `cap_half_swing` | 386 s | 7 min |
+| signoff faults, the clean copy's `make qa` | 42 s | 1.5 min |
+| signoff faults, the clean copies' `make test TESTS=...` | 6 and 7 s | 1 min |
+| signoff faults, the clean copy's `make design` | 12 s | 0.5 min |
+| fault `nw_as_pw` | 188 s | 4 min |
+| fault `q_swap` | 96 s | 2 min |
+| fault `gclk_swap` | 101 s | 2 min |
+| fault `l_doubled` | 284 s | 6 min |
+| fault `kit_q_sense` | 6 s | 0.5 min |
+| fault `cap_half_swing` | 377 s | 7 min |
 | fault `worst_least` | 5 s | 0.5 min |
+| fault `no_annotation` | 6 s | 0.5 min |
 
 The measured fault times run from each copy's patch to the end of its command. The line for
 the writes is the build's two cores of wall time less the sessions above it.
@@ -390,6 +395,8 @@ the writes is the build's two cores of wall time less the sessions above it.
 | QA report and its summary | `build/qa/<run>/report.md`, `summary.json` | no |
 | misses list and error histograms | `build/qa/<run>/misses.csv`, `hist_<cell>.png` | no; the text histograms go in the short report |
 | short report of a run | `reports/<run>.md` | yes |
+| mapped netlists of the design | `build/design/shift_register.v`, `.json`, and the same with `_tied` | no |
+| design check report | `build/design/<run>/report.md` | its copy under `reports/` |
 | budget table and plot | where `--csv` and `--plot` name them; CI writes `build/budget/` | no |
 
 `<run>` names a run by its UTC date and time and the short commit, for example
@@ -571,6 +578,159 @@ It is the accuracy check of these values, and the project does not repeat it. Th
 must fail on it. A three-state or bidirectional pin would take its capacitance with the driver
 off. No release cell has one, and the writer refuses such a pin.
 
+## The design check
+
+The design check tells you whether the written libraries give a design's leakage in a real
+flow. Yosys maps a small shift register with the written library, OpenSTA's `report_power`
+gives its leakage in a fixed state, and ngspice simulates the same design at transistor level
+in the same state. For every vector at typ_1p20V_25C and slow_1p35V_125C, the two totals must
+agree within 10 % of the ngspice value, or `make design` fails. This is an accuracy gate, and it
+never stands in `signoff/pending`.
+
+### The design
+
+`designs/shift_register.v` chains eight stages with an asynchronous clear. Two stages take the
+one before through Q_N, so a pattern held in the chain is not uniform. A latch pair sits behind
+the last stage, and two stages on an enable take a gated clock. Every control pin of every cell
+comes from a port.
+
+| port | direction | drives |
+|---|---|---|
+| `clk` | input | CLK of every stage and of the clock gate, GATE of `la_reg`, GATE_N of `lb_reg` |
+| `rst_n` | input | RESET_B of every flip-flop and of `lb_reg` |
+| `set_n` | input | SET_B of `u_s7` |
+| `din` | input | D of `s0_reg` and of `g0_reg` |
+| `en` | input | GATE of `clock_gate_0` |
+| `scan_en` | input | SCE of `u_s7` and of `clock_gate_0` |
+| `scan_in` | input | SCD of `u_s7` |
+| `dout` | output | Q of `u_s7` |
+| `gated_out` | output | Q of `g1_reg` |
+| `latch_out` | output | Q of `lb_reg` |
+
+| instance | cell | placed by | D or data |
+|---|---|---|---|
+| `s0_reg`, `s1_reg`, `s2_reg` | sg13g2_dfrbp_1 | `dfflibmap` | `din`, then the stage before |
+| `u_s3` | sg13g2_dfrbp_1 | the Verilog | `s2` |
+| `u_s4` | sg13g2_dfrbp_2 | the Verilog | Q_N of `u_s3` |
+| `s5_reg`, `s6_reg` | sg13g2_dfrbp_1 | `dfflibmap` | Q_N of `u_s4`, then `s5` |
+| `u_s7` | sg13g2_sdfbbp_1 | the Verilog | `s6`, or `scan_in` while `scan_en` is high |
+| `la_reg` | sg13g2_dlhq_1 | `dfflibmap` | `dout`, open while `clk` is high |
+| `lb_reg` | sg13g2_dllrq_1 | `dfflibmap` | `la`, open while `clk` is low |
+| `clock_gate_0` | sg13g2_slgcp_1 | `clockgate` | `en`, or `scan_en` |
+| `g0_reg`, `g1_reg` | sg13g2_dfrbp_1 | `dfflibmap` | `din`, then `g0`, on the gated clock |
+
+The gated stages take `din`, not an ungated stage, because the gated clock rises after the
+clock, and a gated stage that took an ungated one would race it.
+
+`synth/map.ys` maps the design with `build/lib/culm_typ_1p20V_25C.lib`. Every written library
+holds the same cells and pins, so one mapping serves every corner. The script runs `synth`,
+names each register after the net it drives, then runs `clockgate -liberty` and
+`dfflibmap -liberty`. `clockgate` always ties the clock gate's test pin SCE low, and OpenSTA
+takes a tied pin at duty 0.5, so the script connects SCE to `scan_en`. It then fails if any `$_`
+cell remains or any cell input is tied to a constant. It writes `build/design/shift_register.v`
+for OpenSTA and `build/design/shift_register.json` for ngspice.
+
+### The vectors
+
+`designs/vectors.toml` gives the ports' levels at the start, with the clear active, and while a
+pattern is clocked in. Each vector clocks its bits in through `din`, one a period of 10 ns,
+then moves every input to its hold level, one every nanosecond, the clock first and `din` last.
+
+| vector | bits clocked in | held | the registers hold |
+|---|---|---|---|
+| `ones` | `11101111` | `clk` low, `en` high | 1 in every register |
+| `alternating` | `01000101` | `clk` low, `en` high | 1 and 0 in turn along the chain, from `s0_reg` |
+| `clock_high` | `1101001110`, `en` low for the last two | `clk` high, `en` low, `scan_en` high | a mixed pattern, taken one stage further by the clock's rise |
+| `cleared` | `10110010` | `rst_n` and `set_n` low | 0 in every flip-flop but `u_s7`, whose clear and preset are both active |
+
+### How the check runs
+
+For each vector, `culm design` does three things.
+
+1. It simulates the mapped netlist at logic level, with each cell's function from
+   `cells/<cell>.toml`, to find every instance's state at the hold. A flip-flop takes its data
+   as it stood before its clock edge. Data that moves in the same step as the edge is a race,
+   and so is a stored bit still unknown at the hold. Either fails the run.
+2. It runs `decks/design_state.sp` in ngspice on the flattened transistor netlist. Each
+   instance is the kit's subcircuit, with its ports in the order of its `.subckt` line, on a VDD
+   source of its own, and each of its signal pins sits behind a 0 V ammeter. The inputs have the
+   reference runs' 20 ps edges, the transient holds to 10 ms, and the settle rule is the
+   reference runs' (see Reference runs). Every pin of every instance must end within 10 % of the
+   supply of its level. The design's power is the sum over all sources, the instances' VDD
+   sources, the input ports and any tied level. An instance's power is its VDD source's power
+   plus each signal pin's voltage times the current into the pin, which is the definition of a
+   state's leakage in the library. The instances' powers must add up to the design's within the
+   settle rule's tolerance.
+3. It runs `sta/leakage.tcl` in OpenSTA 3.1 on the library of the corner and the mapped netlist.
+   The script sets each input port with `set_power_activity -input_port -duty 0|1 -density 0`
+   and creates no clock. OpenSTA propagates D's level to a register's Q and takes a gated
+   flip-flop's CLK at duty 0.5, so the script annotates each stored output (Q, Q_N, GCLK) and
+   each gated-clock pin with `set_power_activity -pins` wherever OpenSTA's level differs from
+   the vector's, and looks again until none differs. `culm design` then requires every pin of
+   every instance at its vector's level with density 0, and reads the Leakage column of
+   `report_power`'s Total row and of each instance's row.
+
+`make design` writes `build/design/<run>/report.md`. For each corner it gives each vector's
+totals and error, and for each vector a table of the instances.
+
+| column | holds |
+|---|---|
+| state | the instance's state as a `when` string |
+| library | the written `leakage_power` value of that state |
+| OpenSTA | OpenSTA's leakage of the instance |
+| ngspice VDD | the power of the instance's VDD source |
+| ngspice | the instance's power, VDD and pins |
+| OpenSTA against ngspice | the difference over the ngspice value |
+
+### Results
+
+In the CI run of commit 03ee30a (design run 20261223T1644Z-03ee30a), every vector passed at
+both corners. The short report, `reports/20261223T1644Z-03ee30a.md`, gives every instance's
+table.
+
+| corner | vector | OpenSTA (pW) | ngspice (pW) | error | pins annotated |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | `ones` | 7274.93 | 7272.28 | +0.04 % | 12 |
+| typ_1p20V_25C | `alternating` | 7245.18 | 7242.89 | +0.03 % | 24 |
+| typ_1p20V_25C | `clock_high` | 7008.38 | 7006.13 | +0.03 % | 17 |
+| typ_1p20V_25C | `cleared` | 5844.09 | 5842.43 | +0.03 % | 24 |
+| slow_1p35V_125C | `ones` | 56853.15 | 56790.72 | +0.11 % | 12 |
+| slow_1p35V_125C | `alternating` | 57371.31 | 57313.70 | +0.10 % | 24 |
+| slow_1p35V_125C | `clock_high` | 55071.36 | 55019.57 | +0.09 % | 17 |
+| slow_1p35V_125C | `cleared` | 45152.93 | 45113.71 | +0.09 % | 24 |
+
+In every vector OpenSTA gave each instance the written value of the state that the logic
+simulation found, to the seven digits it prints. Each instance's OpenSTA leakage lay within
+0.05 % of its ngspice power at typ_1p20V_25C and within +0.05 to +0.12 % at slow_1p35V_125C,
+over 52 instance rows at each corner. The ngspice runs took 5.3 to 9.7 s each.
+
+### The design with tied pins
+
+A synthesis that has no clear or scan enable leaves RESET_B tied 1'b1 and SCE tied 0, and
+OpenSTA 3.1 takes a tied pin at duty 0.5 without a warning. `synth/map_tied.ys` maps the same
+design with the parameter `TIED_PINS` set, which ties RESET_B of every flip-flop and SCE of
+`u_s7`, and leaves the clock gate's SCE as `clockgate` ties it. The second latch keeps its
+clear on `rst_n`, because without one `dfflibmap` maps it to sg13g2_dlhq_1 behind an
+inverter, and the library holds no inverter. `culm design` runs the same vectors on it. It lists
+the duty OpenSTA gives each tied pin, and judges the other pins as for the design.
+
+In the same run, the tied design's totals lay within 10 % at both corners, so no row stands in
+`signoff/pending`. Each instance with a tied pin still reads off, most of all the flip-flops,
+whose tied RESET_B OpenSTA weighs at duty 0.5.
+
+| corner | worst vector | OpenSTA (pW) | ngspice (pW) | error | flip-flops with RESET_B tied | `clock_gate_0` | `u_s7` |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | `alternating` | 6599.64 | 7242.89 | -8.88 % | -12.77 to -2.68 % | -5.10 to +6.54 % | -3.76 to +0.71 % |
+| slow_1p35V_125C | `alternating` | 52286.51 | 57313.70 | -8.77 % | -13.63 to -1.96 % | -4.72 to +20.01 % | -1.77 to +8.62 % |
+
+The totals pass because the latches carry no tied pin and the instances' errors partly cancel.
+A design of tied flip-flops alone would read as they do, up to 13.63 % low at slow_1p35V_125C.
+Drive RESET_B and SCE from ports, or set each tied pin's level with `set_power_activity -pins`.
+
+If the worst vector at a corner misses 10 %, that corner stands in `signoff/pending` as
+`figure:tied-pins/<corner>` with its figure. `culm design` fails on a miss that no row lists
+and on a listed corner that passes.
+
 ## Special cases
 
 ### Mapping a flip-flop with set and reset
@@ -599,7 +759,8 @@ shows it for one dfrbp_1 holding Q = 1.
 | tied, with `set_power_activity -pins u0/RESET_B -duty 1` | 586.1048 pW |
 
 The tool gives no warning. Bring each control pin to a port, or set its level with
-`set_power_activity -pins`. The design case stands in `signoff/pending` as `part:tied-pins`.
+`set_power_activity -pins`. The design check measures the same on a whole design (see The
+design with tied pins).
 
 ### The pending list
 
@@ -612,6 +773,7 @@ built, one row a line: the key, two spaces, the reason. No release is made while
 | `culm:liberty:<cell>/<corner>/present` | a cell left out of one library, with its measured error |
 | `culm:liberty:<corner>/present` | a written corner with no library |
 | `figure:term-<term>/mos_<process>` | a model term past its 1 % allotment, with its measured error |
+| `figure:tied-pins/<corner>` | the design with tied pins past 10 % at a design corner, with its measured error |
 | `culm:<check>:<item>` | a fault of signoff itself; the reason starts with `tool:` |
 | `part:<name>` | an unbuilt part, from the list in `culm/pending.py` |
 
@@ -630,6 +792,9 @@ fails on an unknown key and on any gate key (`gate:unseen-points`, `gate:kit-med
 | pins, functions, the `ff` or `latch` group and the clock-gate attributes | `cells/<cell>.toml`, written from the kit's Verilog model |
 | deck template of the reference runs | `decks/cell_states.sp` |
 | deck template of the pin capacitance runs | `decks/pin_capacitance.sp` |
+| the design, its vectors and its mapping | `designs/shift_register.v`, `designs/vectors.toml`, `synth/map.ys`, `synth/map_tied.ys` |
+| deck template of the design check | `decks/design_state.sp` |
+| OpenSTA's script of the design check | `sta/leakage.tcl` |
 
 Every run sets `PDK=ihp-sg13g2` itself. Nothing of the kit is copied into the repository.
 
