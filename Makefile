@@ -26,13 +26,14 @@ MERGED  := $(foreach k,$(CORNERS),build/lib/culm_$(k).lib)
 SOURCE  ?= surrogate
 TESTS   ?=
 BUDGET  ?=
+BENCH   ?=
 JOBS    ?= $(shell nproc)
 DESIGN_CORNERS := typ_1p20V_25C slow_1p35V_125C
 # the library synth/map.ys maps with; every written library holds the same cells and pins
 MAP_LIB := build/lib/culm_typ_1p20V_25C.lib
 SRC     := $(wildcard culm/*.py) $(wildcard cells/*.toml)
 
-.PHONY: all venv lib test qa budget design pending-check report clean
+.PHONY: all venv lib test qa budget design bench pending-check report clean
 # keep reference results, capacitance results and device tables, which make takes for intermediates
 .SECONDARY:
 all: $(LONGEST) $(MERGED) $(REFS) $(CAPS)
@@ -91,6 +92,10 @@ build/design/shift_register_tied.json: synth/map_tied.ys designs/shift_register.
 design: build/design/shift_register.json build/design/shift_register_tied.json \
         $(foreach k,$(DESIGN_CORNERS),build/lib/culm_$(k).lib) | $(VENV)/.stamp
 	$(CULM) design --corners $(DESIGN_CORNERS) --jobs $(JOBS)
+
+# time the surrogate against direct ngspice runs on one core
+bench: $(VENV)/.stamp
+	$(CULM) bench $(BENCH)
 
 pending-check: $(VENV)/.stamp
 	$(CULM) pending

@@ -281,8 +281,40 @@ def cmd_report(args) -> int:
     return 0
 
 
+def cmd_bench(args) -> int:
+    from .bench import (CELLS, BenchError, format_report, pin_one_core, plot, run_bench, save_timings,
+                        summarise)
+    run = run_id()
+    core = pin_one_core()
+    print(f"culm bench: run {run} on core {core}", flush=True)
+    kit.confirm_cells(args.cells, kit.kit_root())
+    if args.cells != list(CELLS):
+        print(f"culm bench: cells {', '.join(args.cells)} in place of {', '.join(CELLS)}", flush=True)
+
+    # time every measurement, then keep the timings
+    run_dir = BUILD / "bench" / run
+    timings = run_bench(run, run_dir, args.cells, args.process, tuple(args.direct), tuple(args.dense))
+    save_timings(timings, run_dir / "timings.json")
+
+    # work out the figures, then write the report and its plot
+    summary = summarise(run, args.process, timings, args.cells, tuple(args.direct), tuple(args.dense))
+    args.out_dir.mkdir(parents=True, exist_ok=True)
+    picture = args.out_dir / f"{run}-bench.png"
+    plot(summary, picture)
+    text = format_report(summary, picture.name)
+    report = args.out_dir / f"{run}-bench.md"
+    report.write_text(text)
+    print()
+    print(text)
+    print(f"wrote {report} and {picture}")
+    if not picture.is_file() or picture.stat().st_size == 0:
+        raise BenchError(f"no plot {picture}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     from .budget import DEFAULT_SUPPLY, DEFAULT_TEMP
+    from .bench import CELLS as BENCH_CELLS, DENSE_COUNTS, DIRECT_COUNTS, PROCESS as BENCH_PROCESS
     from .design import CORNERS as DESIGN_CORNERS
     ap = argparse.ArgumentParser(prog="culm", description="Leakage models for SG13G2 sequential cells")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -332,6 +364,15 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--corners", nargs="+", default=list(DESIGN_CORNERS))
     p.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at a time")
     p.set_defaults(fn=cmd_design)
+    p = sub.add_parser("bench", help="time the surrogate against direct ngspice runs on one core")
+    p.add_argument("--cells", nargs="+", default=list(BENCH_CELLS))
+    p.add_argument("--process", default=BENCH_PROCESS, choices=PROCESS_CORNERS)
+    p.add_argument("--direct", nargs="+", type=int, default=list(DIRECT_COUNTS),
+                   help="points per state of the direct runs and the surrogate")
+    p.add_argument("--dense", nargs="+", type=int, default=list(DENSE_COUNTS),
+                   help="points per state of the surrogate alone")
+    p.add_argument("--out-dir", type=Path, default=ROOT / "reports")
+    p.set_defaults(fn=cmd_bench)
     p = sub.add_parser("report", help="short report of the reference runs and the QA")
     p.add_argument("--corners", nargs="+", default=list(grids.CORNERS))
     p.add_argument("--cells", nargs="+", default=list(grids.CELLS))

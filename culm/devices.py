@@ -233,6 +233,7 @@ def run_sweeps(process: str, geometries: list[Geometry], chains: list[tuple[Link
                        "gate": read_columns(run_dir / f"gate_{i}.dat", gate_names, n_v),
                        "weak": read_columns(run_dir / f"weak_{i}.dat", weak_names, n_x * n_d)})
     return {"temps": list(temps), "sweeps": sweeps, "session_s": values.seconds, "run": values.run,
+            "peak_bytes": values.peak,
             "run_dir": str(run_dir),
             "offset": offset}
 
@@ -446,5 +447,6 @@ def characterise(process: str, geometries: list[Geometry], chains: list[tuple[st
     entries = dict(tables.entries)
     entries.update(fit_tables(process, sweep_g, sweep_c, sweep_k, data))
     runs = tables.runs + [{"run": data["run"], "run_dir": data["run_dir"], "session_s": data["session_s"],
+                           "peak_bytes": data["peak_bytes"],
                            "geometries": len(sweep_g), "chains": len(sweep_c), "temps": list(temps)}]
     return Tables(process, entries, runs)

@@ -21,14 +21,38 @@ class NgspiceError(Exception):
 
 
 class Values(dict):
-    """Result values of one run, with the run id that made them, its wall time in s and whether
-    they were reused."""
+    """Result values of one run, with the run id that made them, its wall time in s, whether
+    they were reused and ngspice's peak resident set size in bytes (None when reused)."""
 
-    def __init__(self, values: dict[str, float], run: str, seconds: float, reused: bool):
+    def __init__(self, values: dict[str, float], run: str, seconds: float, reused: bool,
+                 peak: int | None = None):
         super().__init__(values)
         self.run = run
         self.seconds = seconds
         self.reused = reused
+        self.peak = peak
+
+
+def parse_peak(text: str) -> int:
+    """Bytes of the VmHWM line of a /proc status file, which gives kB."""
+    m = re.search(r"^VmHWM:\s+(\d+) kB$", text, re.MULTILINE)
+    if not m:
+        raise NgspiceError("no VmHWM line in the process status")
+    return int(m.group(1)) * 1024
+
+
+def resident_peak(pid: int | str = "self") -> int | None:
+    """Peak resident set size of a live process, bytes; None once it has exited.
+
+    Read VmHWM, not ru_maxrss, since a child's ru_maxrss counts its parent's memory from
+    before the exec.
+    """
+    try:
+        text = Path(f"/proc/{pid}/status").read_text()
+    except OSError:
+        return None
+    # A zombie's status holds no memory lines.
+    return parse_peak(text) if "VmHWM:" in text else None
 
 
 def fill_template(template: Path, fields: dict[str, str], error: type[Exception]) -> str:
@@ -187,12 +211,16 @@ def run_deck(deck: str, run_dir: Path, prefixes: tuple[str, ...], expected: set[
 
     # Run with no time limit. Callers bound the work by their count of points. Keep stderr in a
     # file while stdout streams, so that neither pipe can fill and stall ngspice.
-    out = []
+    # Sample ngspice's peak memory at each output line.
+    out, peak = [], None
     with open(run_dir / "stderr.txt", "w+") as err:
         with subprocess.Popen([exe, "-b", "deck.sp"], cwd=run_dir, env=run_env(root), text=True,
                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=err) as proc:
             for text in proc.stdout:
                 out.append(text)
+                sample = resident_peak(proc.pid)
+                if sample is not None:
+                    peak = max(peak or 0, sample)
                 shown = progress.line(text) if progress else None
                 if shown:
                     print(shown, flush=True)
@@ -210,7 +238,8 @@ def run_deck(deck: str, run_dir: Path, prefixes: tuple[str, ...], expected: set[
         raise NgspiceError(f"{run_dir}: ngspice exit status {proc.returncode}")
 
     # read the results and store them with the files kept
-    values = Values(parse_results(stdout, prefixes, expected, run_dir), run, time.perf_counter() - start, False)
+    values = Values(parse_results(stdout, prefixes, expected, run_dir), run, time.perf_counter() - start, False,
+                    peak)
     if entry is not None:
         files = {p.name: p.read_text() for pattern in keep for p in sorted(run_dir.glob(pattern))}
         # Write to a file of this process's own, then rename, so that two jobs storing the same

@@ -225,6 +225,7 @@ def run_reference(cell_name: str, process: str, points: list[tuple[float, float]
     # run the session
     print(f"{cell_name} at mos_{process}: {count} points in one ngspice session", flush=True)
     results, values = _session(cell, subckt, states, process, points, run_dir, tstop, gmin, root, nodes, cache)
+    peaks = [values.peak]
 
     # rerun unsettled points, then check each state
     by_index = {s.index: s for s in states}
@@ -239,8 +240,10 @@ def run_reference(cell_name: str, process: str, points: list[tuple[float, float]
                     f"at half time); run folder {run_dir}")
             tries += 1
             sub = run_dir / f"settle{tries}_s{pt.state}_v{pt.vdd}_t{pt.temp}"
-            pt = _session(cell, subckt, [by_index[pt.state]], process, [(pt.vdd, pt.temp)], sub,
-                          rerun_length(pt.tstop), gmin, root, nodes, cache)[0][0]
+            rerun, again = _session(cell, subckt, [by_index[pt.state]], process, [(pt.vdd, pt.temp)], sub,
+                                    rerun_length(pt.tstop), gmin, root, nodes, cache)
+            pt = rerun[0]
+            peaks.append(again.peak)
         bad = state_problems(cell, by_index[pt.state], pt.vdd, pt.outputs)
         if bad:
             raise ReferenceError(
@@ -253,6 +256,7 @@ def run_reference(cell_name: str, process: str, points: list[tuple[float, float]
         "cell": cell_name, "process": process, "run_dir": str(run_dir),
         "grid": [list(p) for p in points], "made_in": values.run,
         "session_s": values.seconds, "points_run": count,
+        "peak_bytes": None if None in peaks else max(peaks),
         "states": [{"index": s.index, "when": when_string(cell, s), "label": s.label} for s in states],
         "points": [asdict(p) for p in final],
     }

@@ -45,7 +45,7 @@ def test_missing_file_fails(tmp_path):
     (f"culm:liberty:{CELL}/typ_1p20V_25C/present", "cell"),
     ("culm:liberty:sg13g2_dfrbp_2/*/present", "cell"),
     ("culm:liberty:slow_1p08V_125C/present", "corner"),
-    ("part:benchmark", "part"),
+    ("part:hv-devices", "part"),
     ("figure:tied-pins/typ_1p20V_25C", "figure"),
 ])
 def test_known_keys_pass(key, kind):
@@ -64,6 +64,7 @@ def test_known_keys_pass(key, kind):
     "part:pin-capacitance",                   # built
     "part:design-check",                      # built
     "part:tied-pins",                         # built
+    "part:benchmark",                         # built
     "figure:tied-pins/tt",                    # a process corner, not a written library
     "figure:tied-pins/nokit_1p20V_25C",
     "part:",
@@ -84,15 +85,15 @@ def test_unknown_key_fails(key):
 def test_each_gate_key_fails(key):
     for reason in ("not built yet: case", "tool: case", "misses 12 %"):
         assert check_key(row(key, reason), CELLS) == "gate"
-        assert gate_rows([row("part:benchmark"), row(key, reason)], CELLS) == [row(key, reason)]
+        assert gate_rows([row("part:hv-devices"), row(key, reason)], CELLS) == [row(key, reason)]
 
 
 def test_part_row_must_be_unbuilt():
     assert check_key(row("part:hv-devices", "later release: case"), CELLS) == "part"
     with pytest.raises(PendingError, match="part row's reason"):
-        check_key(row("part:benchmark", "built; misses 3 points"), CELLS)
+        check_key(row("part:hv-devices", "built; misses 3 points"), CELLS)
     with pytest.raises(PendingError, match="part row's reason"):
-        check_key(row("part:benchmark", "Not built yet"), CELLS)
+        check_key(row("part:hv-devices", "Not built yet"), CELLS)
 
 
 def test_tied_pins_row_gives_its_figure():
