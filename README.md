@@ -209,6 +209,7 @@ session, and the design check's tests read the mapped netlists. Then, as you nee
 | `make pending-check` | reads `signoff/pending` and fails on an unknown key or an accuracy gate |
 | `make budget` | every state's leakage over supply, temperature and process corner, from the surrogate |
 | `make design` | maps the shift register with Yosys and holds OpenSTA's leakage against ngspice's |
+| `make bench` | times the surrogate against direct ngspice runs on one core (about 25 minutes) |
 | `make report` | writes `reports/<run>.md` from `build/` |
 | `make lib SOURCE=direct` | writes the libraries from the direct runs in place of the surrogate |
 | `.ci/run` | what CI runs, from a fresh build |
@@ -398,6 +399,8 @@ the writes is the build's two cores of wall time less the sessions above it.
 | mapped netlists of the design | `build/design/shift_register.v`, `.json`, and the same with `_tied` | no |
 | design check report | `build/design/<run>/report.md` | its copy under `reports/` |
 | budget table and plot | where `--csv` and `--plot` name them; CI writes `build/budget/` | no |
+| benchmark report and plot | `reports/<run>-bench.md`, `.png`; CI's short run writes `build/bench/` | yes, `make bench`'s |
+| benchmark timings | `build/bench/<run>/timings.json` | no |
 
 `<run>` names a run by its UTC date and time and the short commit, for example
 `20261222T1537Z-d146e78`. A tree with uncommitted changes adds `-dirty`. Every figure in the
@@ -730,6 +733,113 @@ Drive RESET_B and SCE from ports, or set each tied pin's level with `set_power_a
 If the worst vector at a corner misses 10 %, that corner stands in `signoff/pending` as
 `figure:tied-pins/<corner>` with its figure. `culm design` fails on a miss that no row lists
 and on a listed corner that passes.
+
+## Performance
+
+The surrogate replaces one ngspice operating point per state, supply and temperature. `make
+bench` measures what that buys you. In one run on one core, it times direct ngspice sessions of
+every state against the surrogate at the same points, and the device sweeps that the surrogate
+needs once. It also gives the surrogate's error at the points it timed, so that no speed is read
+without its accuracy. The benchmark gates nothing.
+
+### How the benchmark runs
+
+`make bench` runs `culm bench` and passes `BENCH` on as options. It takes about 25 minutes of
+one core and keeps itself and every process it starts on the lowest core it may use. Start it
+under `taskset -c N` to choose the core.
+
+    make bench
+    make bench BENCH="--direct 1 4 --dense 64 1024 --out-dir build/bench"
+
+| option | default | meaning |
+|---|---|---|
+| `--cells` | sg13g2_dlhq_1 sg13g2_dfrbp_1 sg13g2_sdfbbp_1 | cells to time, at least two |
+| `--process` | `tt` | process corner |
+| `--direct` | `4 16 64` | points a state for both methods, at least two counts |
+| `--dense` | `64 1024 16384` | points a state for the surrogate alone, at least two counts |
+| `--out-dir` | `reports` | where the report and its plot go |
+
+Each count N is a square grid of supplies by temperatures. The points lie at the middles of
+equal parts of 1.08 to 1.65 V and -40 to 125 °C, so none of them falls on a fit temperature.
+
+| measurement | how it is taken |
+|---|---|
+| direct | one ngspice session of every state at N points a cell, with the reference runs' settle and state checks and no stored runs |
+| surrogate | the least of three solves of every state at N points, the table look-up included, in a fresh Python process |
+| device sweeps | one ngspice session of every geometry and chain of the cells, then the fits and the served supply range |
+| time | s of CPU of the process and its children, so a settle rerun counts |
+| peak memory | the peak resident set size (VmHWM) of the ngspice process, sampled at each line it prints, and of the surrogate's Python process |
+| one-off cost | the device sweeps and the cell's networks |
+| break-even | the state-points at which the one-off cost and the surrogate equal direct runs, at the largest direct N |
+| slope | of log time against log N per cell, and against log states over the cells at each N |
+
+`culm bench` writes `reports/<run>-bench.md` and a plot of time against state-points per cell,
+`reports/<run>-bench.png`. It keeps every timing in `build/bench/<run>/timings.json`. A run
+fails on a crash and on any missing timing, peak or figure.
+
+### Results
+
+The committed report of bench run 20261223T1850Z-f255c53 gives these figures. It ran at mos_tt
+on one core of an eight-core machine with little else running. The device sweeps for the three cells, 8 geometries
+and 10 chains, took 15.3 s of CPU, 12.1 s of it in ngspice, with ngspice's peak at 17 MiB.
+
+| cell | states | N | direct (s) | direct a state-point (ms) | surrogate (s) | surrogate a state-point (µs) | ratio | worst error | peak, direct (MiB) | peak, surrogate (MiB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | 6 | 4 | 1.18 | 49.0 | 0.0123 | 511.14 | 96 | -0.210 % | 17 | 151 |
+| sg13g2_dlhq_1 | 6 | 16 | 4.35 | 45.3 | 0.0138 | 143.44 | 316 | -0.207 % | 17 | 151 |
+| sg13g2_dlhq_1 | 6 | 64 | 17.38 | 45.3 | 0.0422 | 109.78 | 412 | -0.251 % | 17 | 151 |
+| sg13g2_dlhq_1 | 6 | 1024 | | | 0.0307 | 5.00 | | | | 152 |
+| sg13g2_dlhq_1 | 6 | 16384 | | | 0.1687 | 1.72 | | | | 188 |
+| sg13g2_dfrbp_1 | 12 | 4 | 5.80 | 120.9 | 0.0176 | 365.73 | 330 | -0.211 % | 17 | 152 |
+| sg13g2_dfrbp_1 | 12 | 16 | 21.39 | 111.4 | 0.0194 | 101.05 | 1 102 | -0.204 % | 17 | 152 |
+| sg13g2_dfrbp_1 | 12 | 64 | 81.68 | 106.4 | 0.0326 | 42.39 | 2 509 | -0.245 % | 17 | 152 |
+| sg13g2_dfrbp_1 | 12 | 1024 | | | 0.0558 | 4.54 | | | | 153 |
+| sg13g2_dfrbp_1 | 12 | 16384 | | | 0.3293 | 1.68 | | | | 194 |
+| sg13g2_sdfbbp_1 | 80 | 4 | 49.93 | 156.0 | 0.1187 | 370.87 | 421 | -0.211 % | 19 | 154 |
+| sg13g2_sdfbbp_1 | 80 | 16 | 221.72 | 173.2 | 0.1339 | 104.58 | 1 656 | -0.203 % | 19 | 154 |
+| sg13g2_sdfbbp_1 | 80 | 64 | 896.33 | 175.1 | 0.2559 | 49.98 | 3 502 | -0.246 % | 21 | 154 |
+| sg13g2_sdfbbp_1 | 80 | 1024 | | | 0.9251 | 11.29 | | | | 161 |
+| sg13g2_sdfbbp_1 | 80 | 16384 | | | 6.5886 | 5.03 | | | | 284 |
+
+The ratio is the direct run's time a state-point over the surrogate's at the same N. The
+direct runs stop at N = 64, where sg13g2_sdfbbp_1 already takes 896 s.
+
+| cell | slope against N, direct, 4 to 64 | slope against N, surrogate, 4 to 64 | slope against N, surrogate, 64 to 16384 | one-off (s) | break-even (state-points) | worst error | median error |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | 0.97 | 0.45 | 0.25 | 15.4 | 341 | -0.251 % | 0.061 % |
+| sg13g2_dfrbp_1 | 0.95 | 0.22 | 0.42 | 15.4 | 145 | -0.245 % | 0.065 % |
+| sg13g2_sdfbbp_1 | 1.04 | 0.28 | 0.59 | 15.6 | 90 | -0.246 % | 0.058 % |
+
+The errors are over every direct point that the run timed, 84 points a state. Against the
+number of states over the three cells, the direct time grows with a slope of 1.38 to 1.47, since
+a larger cell costs more a state-point. The surrogate's grows with 0.78 to 0.91 up to N = 64 and
+with 1.35 at N = 1024 and 1.45 at N = 16384.
+
+Read the figures as follows.
+
+- A direct session costs the same for each state-point, 45 to 175 ms, whatever N. Its time grows
+  as N, and its peak memory stays at 17 to 21 MiB.
+- Up to N = 64 the surrogate's time is mostly a fixed cost for each state. Times below about
+  0.05 s vary by up to a factor of 2 between fresh processes, so sg13g2_dlhq_1 at N = 64 reads
+  slower than at N = 1024.
+- On the dense grid, N = 16384, the surrogate takes 1.68 to 5.03 µs a state-point, inside the
+  target of 10 µs for all three cells. That is 26 000 (sg13g2_dlhq_1) to 63 000
+  (sg13g2_dfrbp_1) times below the direct run's time a state-point at N = 64.
+- The sweeps pay for themselves after 90 to 341 state-points, a little over one point a state
+  for sg13g2_sdfbbp_1. The sweeps serve all three cells, so together they pay back sooner.
+
+Python's profiler, on one more solve of the dense grid, puts most of the surrogate's time in the
+power-law element currents (22 to 30 %), then in NumPy's linear solve of Newton's steps (14 to
+17 %).
+
+Two published results give figures for the same kind of work. "Efficient techniques for gate
+leakage estimation" (ISLPED 2003, abstract) reports 500 to 50 000 times the speed of SPICE
+within 5 % on ISCAS circuits. "Characterization of Fast, Accurate Leakage Power Models for IEEE
+P2416" (ISQED 2019, abstract) reports over 15 000 times, with 1.8 % mean and 16.6 % worst error
+over supply and temperature, on a four-gate circuit. Only their abstracts were read here, and
+their circuits, SPICE runs and what they time differ from these. The surrogate's speed on the
+dense grid lies in the top of the first range or past it, and past the second, at a worst error
+of 0.25 %.
 
 ## Special cases
 
