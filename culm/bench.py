@@ -45,7 +45,7 @@ class Timing:
     cell: str            # empty for the sweeps
     count: int           # points per state
     states: int
-    cpu: float           # s of CPU, the process and its children
+    cpu: float           # s of CPU: ngspice's for direct runs, the process's for the surrogate, both for sweeps
     wall: float          # s
     peak: int            # bytes, resident set size of the process that did the work
     power: list = field(default_factory=list)    # W per state and point, state-major
@@ -83,6 +83,12 @@ def cpu_now() -> float:
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def children_cpu() -> float:
+    """s of CPU of the children waited for."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime
+
+
 def known_peak(peak: int | None, what: str) -> int:
     """A peak memory that was measured; a missing one fails."""
     if peak is None or peak <= 0:
@@ -113,7 +119,7 @@ def measure_sweeps(process: str, cells: list[str], run_dir: str, tables_path: st
     # sweep and fit
     begun, wall = cpu_now(), time.perf_counter()
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    tables = characterise(process, geometries, found, Path(run_dir), root=root, cache=None)
+    tables = characterise(process, geometries, found, Path(run_dir), root=root, cache=None, peak=True)
     swept = resource.getrusage(resource.RUSAGE_CHILDREN)
     fitted = cpu_now()
 
@@ -131,9 +137,12 @@ def measure_sweeps(process: str, cells: list[str], run_dir: str, tables_path: st
 def measure_direct(cell: str, process: str, count: int, run_dir: str) -> Timing:
     """Every state at `count` points in one ngspice session, with the reference runs' checks."""
     points = grid(count)
-    begun, wall = cpu_now(), time.perf_counter()
-    results = run_reference(cell, process, points, Path(run_dir), max_points=MAX_POINTS, cache=None)
-    spent, elapsed = cpu_now() - begun, time.perf_counter() - wall
+
+    # Count ngspice's CPU alone. This process also samples ngspice's memory at each line it
+    # prints, which would add some 5 % to a direct time.
+    begun, own, wall = children_cpu(), time.process_time(), time.perf_counter()
+    results = run_reference(cell, process, points, Path(run_dir), max_points=MAX_POINTS, cache=None, peak=True)
+    spent, python, elapsed = children_cpu() - begun, time.process_time() - own, time.perf_counter() - wall
 
     # order the power by state, then point
     states = [s["index"] for s in results["states"]]
@@ -143,7 +152,7 @@ def measure_direct(cell: str, process: str, count: int, run_dir: str) -> Timing:
     except KeyError as exc:
         raise BenchError(f"{cell}: the direct session lacks the point {exc}") from None
     peak = known_peak(results["peak_bytes"], f"{cell} direct at {count} points")
-    return Timing("direct", cell, count, len(states), spent, elapsed, peak, power)
+    return Timing("direct", cell, count, len(states), spent, elapsed, peak, power, {"python": python})
 
 
 def measure_surrogate(cell: str, tables_path: str, count: int, repeats: int = REPEATS,
@@ -353,8 +362,9 @@ def format_report(summary: Summary, plot_name: str | None = None) -> str:
     sweeps = s.sweeps
     lines = [f"# Benchmark {run}", "",
              f"Bench run {run} times, on one core, direct ngspice sessions of every state against the "
-             f"surrogate at the same points, at mos_{s.process}. Times are s of CPU of the process and "
-             f"its children. A point grid of N points is a square V x T grid over {SUPPLY_RANGE[0]:g} "
+             f"surrogate at the same points, at mos_{s.process}. Times are s of CPU. A direct time is "
+             "that of the ngspice processes, settle reruns included, without the Python process that "
+             "writes the deck, reads the output and samples ngspice's memory. A point grid of N points is a square V x T grid over {SUPPLY_RANGE[0]:g} "
              f"to {SUPPLY_RANGE[1]:g} V and {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} degC. Each surrogate "
              f"time is the least of {REPEATS} solves and includes the look-up of the tables at the "
              "points. Peak memory is the resident set size of the ngspice process for direct runs and "
@@ -460,7 +470,9 @@ def plot(summary: Summary, path: Path) -> None:
 def run_bench(run: str, run_dir: Path, cells: list[str], process: str, direct_counts: tuple,
               dense_counts: tuple) -> list[Timing]:
     """Every timing of the benchmark, one measurement at a time, each in a fresh process."""
-    # refuse a count that makes no grid or too long a session, before any run
+    # refuse what gives no slope, no grid or too long a session, before any run
+    if len(direct_counts) < 2 or len(dense_counts) < 2 or len(cells) < 2:
+        raise BenchError("slopes need two direct counts, two dense counts and two cells")
     for n in {*direct_counts, *dense_counts}:
         grid(n)
     for cell in cells:

@@ -304,11 +304,11 @@ def cmd_bench(args) -> int:
     text = format_report(summary, picture.name)
     report = args.out_dir / f"{run}-bench.md"
     report.write_text(text)
+    if not picture.is_file() or picture.stat().st_size == 0:
+        raise BenchError(f"no plot {picture}")
     print()
     print(text)
     print(f"wrote {report} and {picture}")
-    if not picture.is_file() or picture.stat().st_size == 0:
-        raise BenchError(f"no plot {picture}")
     return 0
 
 

@@ -204,7 +204,7 @@ def read_columns(path: Path, names: list[str], rows: int) -> dict[str, np.ndarra
 
 def run_sweeps(process: str, geometries: list[Geometry], chains: list[tuple[Link, ...]],
                temps: list[float], run_dir: Path, root: Path | None = None, offset: float = 0.0,
-               cache: Path | None = None) -> dict:
+               cache: Path | None = None, peak: bool = False) -> dict:
     """Every sweep of every geometry and chain at every temperature, in one ngspice session."""
     text, expected = render_sweeps(process, geometries, chains, temps, offset)
     for stale in run_dir.glob("*.dat") if run_dir.is_dir() else []:
@@ -217,7 +217,7 @@ def run_sweeps(process: str, geometries: list[Geometry], chains: list[tuple[Link
     n_d = len(sweep_values(WEAK_SUPPLY[0] + offset, VMAX, VSTEP))
     per_temp = 2 * n_v + n_x * n_d
     progress = Progress(f"device sweeps at mos_{process}", "sweeps_t", per_temp * len(temps), per_temp)
-    values = run_deck(text, run_dir, ("sweeps_",), expected, root, progress, cache, keep=("*.dat",))
+    values = run_deck(text, run_dir, ("sweeps_",), expected, root, progress, cache, keep=("*.dat",), peak=peak)
     for i, t in enumerate(temps):
         if abs(values[f"sweeps_t{i}"] - t) > 1e-9:
             raise DeviceError(f"{run_dir}: sweep {i} ran at {values[f'sweeps_t{i}']} degC, not {t}")
@@ -423,7 +423,7 @@ def fit_tables(process: str, geometries: list[Geometry], chains: list[tuple[Link
 
 def characterise(process: str, geometries: list[Geometry], chains: list[tuple[str, tuple[Link, ...]]],
                  run_dir: Path, tables: Tables | None = None, temps: tuple[float, ...] = FIT_TEMPS,
-                 root: Path | None = None, cache: Path | None = None) -> Tables:
+                 root: Path | None = None, cache: Path | None = None, peak: bool = False) -> Tables:
     """Sweep and fit what the tables lack, and return the tables with the new entries.
 
     A family that lacks a width is swept again whole, so that its table spans all its widths.
@@ -443,7 +443,7 @@ def characterise(process: str, geometries: list[Geometry], chains: list[tuple[st
     sweep_c = [todo[key][1] for key in sorted(todo)]
 
     # sweep, fit and add
-    data = run_sweeps(process, sweep_g, sweep_c, list(temps), run_dir, root, cache=cache)
+    data = run_sweeps(process, sweep_g, sweep_c, list(temps), run_dir, root, cache=cache, peak=peak)
     entries = dict(tables.entries)
     entries.update(fit_tables(process, sweep_g, sweep_c, sweep_k, data))
     runs = tables.runs + [{"run": data["run"], "run_dir": data["run_dir"], "session_s": data["session_s"],

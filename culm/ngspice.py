@@ -183,12 +183,13 @@ class Progress:
 
 def run_deck(deck: str, run_dir: Path, prefixes: tuple[str, ...], expected: set[str],
              root: Path | None = None, progress: Progress | None = None,
-             cache: Path | None = None, keep: tuple[str, ...] = ()) -> Values:
+             cache: Path | None = None, keep: tuple[str, ...] = (), peak: bool = False) -> Values:
     """Every expected `name = value` line of the run, as floats. ngspice.log and the deck stay
     in run_dir. Any error raises NgspiceError naming run_dir, and nothing is defaulted.
 
-    With a cache folder, a run whose key is stored is not run again. Its values come from the
-    store, and the files it wrote that match `keep` are put back in run_dir.
+    With peak, ngspice's peak memory is sampled at each line it prints, which costs this
+    process some 5 % of a reference session's time. With a cache folder, a run whose key is stored is not run again. Its
+    values come from the store, and the files it wrote that match `keep` are put back in run_dir.
     """
     root = kit.kit_root() if root is None else root
     exe = shutil.which("ngspice")
@@ -211,16 +212,15 @@ def run_deck(deck: str, run_dir: Path, prefixes: tuple[str, ...], expected: set[
 
     # Run with no time limit. Callers bound the work by their count of points. Keep stderr in a
     # file while stdout streams, so that neither pipe can fill and stall ngspice.
-    # Sample ngspice's peak memory at each output line.
-    out, peak = [], None
+    out, most = [], None
     with open(run_dir / "stderr.txt", "w+") as err:
         with subprocess.Popen([exe, "-b", "deck.sp"], cwd=run_dir, env=run_env(root), text=True,
                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=err) as proc:
             for text in proc.stdout:
                 out.append(text)
-                sample = resident_peak(proc.pid)
+                sample = resident_peak(proc.pid) if peak else None
                 if sample is not None:
-                    peak = max(peak or 0, sample)
+                    most = max(most or 0, sample)
                 shown = progress.line(text) if progress else None
                 if shown:
                     print(shown, flush=True)
@@ -239,7 +239,7 @@ def run_deck(deck: str, run_dir: Path, prefixes: tuple[str, ...], expected: set[
 
     # read the results and store them with the files kept
     values = Values(parse_results(stdout, prefixes, expected, run_dir), run, time.perf_counter() - start, False,
-                    peak)
+                    most)
     if entry is not None:
         files = {p.name: p.read_text() for pattern in keep for p in sorted(run_dir.glob(pattern))}
         # Write to a file of this process's own, then rename, so that two jobs storing the same

@@ -167,11 +167,12 @@ def render_deck(cell: Cell, subckt: kit.Subckt, states: list[State], process: st
     return text, expected
 
 
-def _session(cell, subckt, states, process, points, run_dir, tstop, gmin, root, nodes, cache):
+def _session(cell, subckt, states, process, points, run_dir, tstop, gmin, root, nodes, cache, peak):
     # run one deck
     text, expected = render_deck(cell, subckt, states, process, points, tstop, gmin, nodes=nodes)
     progress = Progress(f"{cell.name} at mos_{process}", "p_", len(states) * len(points))
-    values = run_deck(text, run_dir, ("p_", "ph_", "vo_", "vn_", "pt_", "pv_"), expected, root, progress, cache)
+    values = run_deck(text, run_dir, ("p_", "ph_", "vo_", "vn_", "pt_", "pv_"), expected, root, progress, cache,
+                      peak=peak)
 
     # check that ngspice read every point's temperature and supply
     for pi, (v, t) in enumerate(points):
@@ -193,14 +194,16 @@ def _session(cell, subckt, states, process, points, run_dir, tstop, gmin, root, 
 def run_reference(cell_name: str, process: str, points: list[tuple[float, float]],
                   run_dir: Path, max_points: int = MAX_POINTS, gmin: float = GMIN,
                   state_indexes: list[int] | None = None, root: Path | None = None,
-                  nodes: tuple[str, ...] = (), tstop: float = TSTOP, cache: Path | None = None) -> dict:
+                  nodes: tuple[str, ...] = (), tstop: float = TSTOP, cache: Path | None = None,
+                  peak: bool = False) -> dict:
     """Every state at every (V, T) point in one ngspice session, with the settle and state checks.
 
     Each point holds the static power delivered by all sources at t_end and t_end/2 (W) and the
     outputs' voltages, with t_end = tstop (s) in the first run. A point that fails the settle
     check runs again with a transient ten times longer, at most twice. One that still fails,
     or that misses its state, raises ReferenceError naming cell, state, corner, V, T and the
-    run folder. With a cache folder, a session already run on the same deck is reused.
+    run folder. With a cache folder, a session already run on the same deck is reused. With
+    peak, the results give ngspice's peak memory over the sessions.
     """
     # read the cell and its states
     root = kit.kit_root() if root is None else root
@@ -224,7 +227,8 @@ def run_reference(cell_name: str, process: str, points: list[tuple[float, float]
 
     # run the session
     print(f"{cell_name} at mos_{process}: {count} points in one ngspice session", flush=True)
-    results, values = _session(cell, subckt, states, process, points, run_dir, tstop, gmin, root, nodes, cache)
+    results, values = _session(cell, subckt, states, process, points, run_dir, tstop, gmin, root, nodes, cache,
+                               peak)
     peaks = [values.peak]
 
     # rerun unsettled points, then check each state
@@ -241,7 +245,7 @@ def run_reference(cell_name: str, process: str, points: list[tuple[float, float]
             tries += 1
             sub = run_dir / f"settle{tries}_s{pt.state}_v{pt.vdd}_t{pt.temp}"
             rerun, again = _session(cell, subckt, [by_index[pt.state]], process, [(pt.vdd, pt.temp)], sub,
-                                    rerun_length(pt.tstop), gmin, root, nodes, cache)
+                                    rerun_length(pt.tstop), gmin, root, nodes, cache, peak)
             pt = rerun[0]
             peaks.append(again.peak)
         bad = state_problems(cell, by_index[pt.state], pt.vdd, pt.outputs)

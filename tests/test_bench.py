@@ -14,6 +14,7 @@ from culm.bench import (BenchError, Timing, break_even, cpu_now, errors, fit_slo
                         save_timings, speedup, summarise)
 from culm.grids import FIT_TEMPS
 from culm.ngspice import NgspiceError, parse_peak, resident_peak
+from culm.reference import run_reference
 
 CELLS = ["cell_a", "cell_b", "cell_c"]
 STATES = {"cell_a": 6, "cell_b": 12, "cell_c": 80}
@@ -312,6 +313,7 @@ def test_small_run_both_ways(tt_tables, tmp_path):
         assert t.states == 12 and t.count == 1 and len(t.power) == 12
         assert 0 < t.cpu and 2**20 < t.peak < 2**30
     assert surrogate.profile and surrogate.parts["networks"] > 0
+    assert 0 < direct.parts["python"] < direct.cpu
 
     # Pair each state's two values. A state order that differs would miss by far more.
     error = errors(surrogate.power, direct.power)
@@ -320,11 +322,31 @@ def test_small_run_both_ways(tt_tables, tmp_path):
     assert direct.per_point > 20 * surrogate.per_point
 
 
+def test_reference_runs_sample_no_peak_unless_asked(tmp_path):
+    print("\nngspice: sg13g2_dlhq_1 at one point, with and without its peak memory")
+    plain = run_reference("sg13g2_dlhq_1", "tt", [(1.2, 25.0)], tmp_path / "plain")
+    sampled = run_reference("sg13g2_dlhq_1", "tt", [(1.2, 25.0)], tmp_path / "sampled", peak=True)
+    print(f"peak {sampled['peak_bytes'] / 2**20:.1f} MiB")
+    assert plain["peak_bytes"] is None
+    assert 2**20 < sampled["peak_bytes"] < 2**30
+
+
 def test_a_direct_session_past_the_limit_is_refused(tmp_path, monkeypatch):
     print("\na direct session past the point limit is refused before any run")
     monkeypatch.setattr(bench, "MAX_POINTS", 12 * 16 - 1)
     with pytest.raises(BenchError, match="exceed the limit"):
         bench.run_bench("run", tmp_path, ["sg13g2_dlhq_1", "sg13g2_dfrbp_1"], "tt", (4, 16), (64, 1024))
+    assert not (tmp_path / "sweeps").exists()
+
+
+@pytest.mark.parametrize("cells, direct, dense", [(["sg13g2_dlhq_1"], (4, 16), (64, 1024)),
+                                                  (["sg13g2_dlhq_1", "sg13g2_dfrbp_1"], (4,), (64, 1024)),
+                                                  (["sg13g2_dlhq_1", "sg13g2_dfrbp_1"], (4, 16), (64,)),
+                                                  (["sg13g2_dlhq_1", "sg13g2_dfrbp_1"], (4, 16), (64, 1000))])
+def test_a_run_without_slopes_or_grid_is_refused(tmp_path, cells, direct, dense):
+    print(f"\n{cells}, direct {direct}, dense {dense} must be refused before any run")
+    with pytest.raises(BenchError):
+        bench.run_bench("run", tmp_path, cells, "tt", direct, dense)
     assert not (tmp_path / "sweeps").exists()
 
 
