@@ -254,8 +254,8 @@ whose fix is not built yet names the row of
        CI run of commit 8f018cc: ``make budget`` over the defaults solved 1 301 520 state-points
        in 4.95 s of CPU, 3.80 µs a state-point, and took 13.2 s of CPU in all with its CSV and
        plot (budget run 20261223T0759Z-8f018cc). ``make bench`` times every state of
-       sg13g2_dlhq_1, sg13g2_dfrbp_1 and sg13g2_sdfbbp_1 on a grid of 16384 points: 1.72, 1.68
-       and 5.03 µs a state-point at mos_tt (bench run 20261223T1850Z-f255c53).
+       sg13g2_dlhq_1, sg13g2_dfrbp_1 and sg13g2_sdfbbp_1 on a grid of 16384 points: 1.76, 1.75
+       and 4.25 µs a state-point at mos_tt (bench run 20261223T2020Z-df5c0f7).
    * - N5
      - A range check on the tables could not refuse what the solve refuses. At 1.0 V, XP11's
        junction faces a weak node 0.176 V off its rail and sees 0.824 V, below the 0.85 V fit,

@@ -767,8 +767,9 @@ equal parts of 1.08 to 1.65 V and -40 to 125 °C, so none of them falls on a fit
 | direct | one ngspice session of every state at N points a cell, with the reference runs' settle and state checks and no stored runs |
 | surrogate | the least of three solves of every state at N points, the table look-up included, in a fresh Python process |
 | device sweeps | one ngspice session of every geometry and chain of the cells, then the fits and the served supply range |
-| time | s of CPU of the process and its children, so a settle rerun counts |
+| time | s of CPU: of the ngspice processes for direct runs, settle reruns included; of the Python process for the surrogate; of both for the sweeps |
 | peak memory | the peak resident set size (VmHWM) of the ngspice process, sampled at each line it prints, and of the surrogate's Python process |
+| error | the surrogate against the direct run at every point timed |
 | one-off cost | the device sweeps and the cell's networks |
 | break-even | the state-points at which the one-off cost and the surrogate equal direct runs, at the largest direct N |
 | slope | of log time against log N per cell, and against log states over the cells at each N |
@@ -779,58 +780,63 @@ fails on a crash and on any missing timing, peak or figure.
 
 ### Results
 
-The committed report of bench run 20261223T1850Z-f255c53 gives these figures. It ran at mos_tt
-on one core of an eight-core machine with little else running. The device sweeps for the three cells, 8 geometries
-and 10 chains, took 15.3 s of CPU, 12.1 s of it in ngspice, with ngspice's peak at 17 MiB.
+The committed report of bench run 20261223T2020Z-df5c0f7 gives these figures. It ran at mos_tt
+on one core of an eight-core machine with little else running. The device sweeps for the three
+cells, 8 geometries and 10 chains, took 16.7 s of CPU, 13.2 s of it in ngspice, with ngspice's
+peak at 17 MiB.
 
 | cell | states | N | direct (s) | direct a state-point (ms) | surrogate (s) | surrogate a state-point (µs) | ratio | worst error | peak, direct (MiB) | peak, surrogate (MiB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dlhq_1 | 6 | 4 | 1.18 | 49.0 | 0.0123 | 511.14 | 96 | -0.210 % | 17 | 151 |
-| sg13g2_dlhq_1 | 6 | 16 | 4.35 | 45.3 | 0.0138 | 143.44 | 316 | -0.207 % | 17 | 151 |
-| sg13g2_dlhq_1 | 6 | 64 | 17.38 | 45.3 | 0.0422 | 109.78 | 412 | -0.251 % | 17 | 151 |
-| sg13g2_dlhq_1 | 6 | 1024 | | | 0.0307 | 5.00 | | | | 152 |
-| sg13g2_dlhq_1 | 6 | 16384 | | | 0.1687 | 1.72 | | | | 188 |
-| sg13g2_dfrbp_1 | 12 | 4 | 5.80 | 120.9 | 0.0176 | 365.73 | 330 | -0.211 % | 17 | 152 |
-| sg13g2_dfrbp_1 | 12 | 16 | 21.39 | 111.4 | 0.0194 | 101.05 | 1 102 | -0.204 % | 17 | 152 |
-| sg13g2_dfrbp_1 | 12 | 64 | 81.68 | 106.4 | 0.0326 | 42.39 | 2 509 | -0.245 % | 17 | 152 |
-| sg13g2_dfrbp_1 | 12 | 1024 | | | 0.0558 | 4.54 | | | | 153 |
-| sg13g2_dfrbp_1 | 12 | 16384 | | | 0.3293 | 1.68 | | | | 194 |
-| sg13g2_sdfbbp_1 | 80 | 4 | 49.93 | 156.0 | 0.1187 | 370.87 | 421 | -0.211 % | 19 | 154 |
-| sg13g2_sdfbbp_1 | 80 | 16 | 221.72 | 173.2 | 0.1339 | 104.58 | 1 656 | -0.203 % | 19 | 154 |
-| sg13g2_sdfbbp_1 | 80 | 64 | 896.33 | 175.1 | 0.2559 | 49.98 | 3 502 | -0.246 % | 21 | 154 |
-| sg13g2_sdfbbp_1 | 80 | 1024 | | | 0.9251 | 11.29 | | | | 161 |
-| sg13g2_sdfbbp_1 | 80 | 16384 | | | 6.5886 | 5.03 | | | | 284 |
+| sg13g2_dlhq_1 | 6 | 4 | 1.68 | 69.9 | 0.0123 | 511.08 | 137 | -0.210 % | 17 | 151 |
+| sg13g2_dlhq_1 | 6 | 16 | 4.31 | 44.9 | 0.0130 | 135.32 | 332 | -0.207 % | 17 | 151 |
+| sg13g2_dlhq_1 | 6 | 64 | 23.90 | 62.2 | 0.0210 | 54.79 | 1 136 | -0.251 % | 17 | 151 |
+| sg13g2_dlhq_1 | 6 | 1024 | | | 0.0304 | 4.95 | | | | 152 |
+| sg13g2_dlhq_1 | 6 | 16384 | | | 0.1729 | 1.76 | | | | 188 |
+| sg13g2_dfrbp_1 | 12 | 4 | 6.75 | 140.6 | 0.0181 | 376.77 | 373 | -0.211 % | 17 | 151 |
+| sg13g2_dfrbp_1 | 12 | 16 | 20.77 | 108.2 | 0.0190 | 99.09 | 1 092 | -0.204 % | 17 | 152 |
+| sg13g2_dfrbp_1 | 12 | 64 | 84.41 | 109.9 | 0.0343 | 44.66 | 2 461 | -0.245 % | 17 | 152 |
+| sg13g2_dfrbp_1 | 12 | 1024 | | | 0.0546 | 4.44 | | | | 153 |
+| sg13g2_dfrbp_1 | 12 | 16384 | | | 0.3435 | 1.75 | | | | 196 |
+| sg13g2_sdfbbp_1 | 80 | 4 | 59.43 | 185.7 | 0.2079 | 649.56 | 286 | -0.211 % | 19 | 154 |
+| sg13g2_sdfbbp_1 | 80 | 16 | 243.74 | 190.4 | 0.1863 | 145.56 | 1 308 | -0.203 % | 19 | 154 |
+| sg13g2_sdfbbp_1 | 80 | 64 | 962.08 | 187.9 | 0.2598 | 50.75 | 3 703 | -0.246 % | 21 | 154 |
+| sg13g2_sdfbbp_1 | 80 | 1024 | | | 0.6196 | 7.56 | | | | 161 |
+| sg13g2_sdfbbp_1 | 80 | 16384 | | | 5.5753 | 4.25 | | | | 285 |
 
 The ratio is the direct run's time a state-point over the surrogate's at the same N. The
-direct runs stop at N = 64, where sg13g2_sdfbbp_1 already takes 896 s.
+direct runs stop at N = 64, where sg13g2_sdfbbp_1 already takes 962 s.
 
 | cell | slope against N, direct, 4 to 64 | slope against N, surrogate, 4 to 64 | slope against N, surrogate, 64 to 16384 | one-off (s) | break-even (state-points) | worst error | median error |
 |---|---|---|---|---|---|---|---|
-| sg13g2_dlhq_1 | 0.97 | 0.45 | 0.25 | 15.4 | 341 | -0.251 % | 0.061 % |
-| sg13g2_dfrbp_1 | 0.95 | 0.22 | 0.42 | 15.4 | 145 | -0.245 % | 0.065 % |
-| sg13g2_sdfbbp_1 | 1.04 | 0.28 | 0.59 | 15.6 | 90 | -0.246 % | 0.058 % |
+| sg13g2_dlhq_1 | 0.96 | 0.19 | 0.38 | 16.8 | 270 | -0.251 % | 0.061 % |
+| sg13g2_dfrbp_1 | 0.91 | 0.23 | 0.42 | 16.8 | 153 | -0.245 % | 0.065 % |
+| sg13g2_sdfbbp_1 | 1.00 | 0.08 | 0.55 | 17.1 | 91 | -0.246 % | 0.058 % |
 
 The errors are over every direct point that the run timed, 84 points a state. Against the
-number of states over the three cells, the direct time grows with a slope of 1.38 to 1.47, since
-a larger cell costs more a state-point. The surrogate's grows with 0.78 to 0.91 up to N = 64 and
-with 1.35 at N = 1024 and 1.45 at N = 16384.
+number of states over the three cells, the direct time grows with a slope of 1.33 to 1.50,
+since a larger cell costs more a state-point. The surrogate's grows with 0.99 to 1.13 up to
+N = 64, 1.19 at N = 1024 and 1.37 at N = 16384.
 
 Read the figures as follows.
 
-- A direct session costs the same for each state-point, 45 to 175 ms, whatever N. Its time grows
-  as N, and its peak memory stays at 17 to 21 MiB.
-- Up to N = 64 the surrogate's time is mostly a fixed cost for each state. Times below about
-  0.05 s vary by up to a factor of 2 between fresh processes, so sg13g2_dlhq_1 at N = 64 reads
-  slower than at N = 1024.
-- On the dense grid, N = 16384, the surrogate takes 1.68 to 5.03 µs a state-point, inside the
-  target of 10 µs for all three cells. That is 26 000 (sg13g2_dlhq_1) to 63 000
+- A direct session costs about the same for each state-point whatever N, 45 to 70 ms for
+  sg13g2_dlhq_1 and 186 to 190 ms for sg13g2_sdfbbp_1. Its time grows as N, and its peak memory
+  stays at 17 to 21 MiB.
+- The machine's speed varied during the session. In bench run 20261223T1850Z-f255c53, an hour
+  earlier, the same session of sg13g2_dlhq_1 at N = 64 took 45.3 ms a state-point, against
+  62.2 ms here, although that run also counted the Python process's time. Read a direct time as
+  this machine's on that day, to within some 40 %.
+- Up to N = 64 the surrogate's time is mostly a fixed cost for each state, and it grows slowly
+  with N.
+- On the dense grid, N = 16384, the surrogate takes 1.75 to 4.25 µs a state-point, inside the
+  target of 10 µs for all three cells. That is 35 000 (sg13g2_dlhq_1) to 63 000
   (sg13g2_dfrbp_1) times below the direct run's time a state-point at N = 64.
-- The sweeps pay for themselves after 90 to 341 state-points, a little over one point a state
+- The sweeps pay for themselves after 91 to 270 state-points, a little over one point a state
   for sg13g2_sdfbbp_1. The sweeps serve all three cells, so together they pay back sooner.
 
 Python's profiler, on one more solve of the dense grid, puts most of the surrogate's time in the
-power-law element currents (22 to 30 %), then in NumPy's linear solve of Newton's steps (14 to
-17 %).
+power-law element currents (21 to 30 %), then in NumPy's linear solve of Newton's steps (14 to
+19 %).
 
 Two published results give figures for the same kind of work. "Efficient techniques for gate
 leakage estimation" (ISLPED 2003, abstract) reports 500 to 50 000 times the speed of SPICE
