@@ -16,6 +16,9 @@ PROCESS_fast_1p65V_m40C := ff
 PROCESS_sf_1p20V_25C    := sf
 PROCESS_fs_1p20V_25C    := fs
 PROCESSES := $(sort $(foreach k,$(CORNERS),$(PROCESS_$(k))))
+PADS    := sg13g2_IOPadIn
+IO_CORNERS := typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C slow_1p08V_3p0V_125C slow_1p35V_3p0V_125C \
+              fast_1p32V_3p6V_m40C fast_1p65V_3p6V_m40C sf_1p2V_3p3V_25C fs_1p2V_3p3V_25C
 
 REFS    := $(foreach c,$(CELLS),$(foreach p,$(PROCESSES),build/ref/$(c)/$(p).json))
 # Start the longest reference sessions first, so that every core stays busy to the end.
@@ -23,6 +26,9 @@ LONGEST := $(filter build/ref/sg13g2_sdfbbp_1/%,$(REFS))
 CAPS    := $(foreach c,$(CELLS),$(foreach p,$(PROCESSES),build/cap/$(c)/$(p).json))
 TABLES  := $(foreach p,$(PROCESSES),build/devices/$(p).npz)
 MERGED  := $(foreach k,$(CORNERS),build/lib/culm_$(k).lib)
+PAD_REFS := $(foreach c,$(PADS),$(foreach p,$(PROCESSES),build/io/ref/$(c)/$(p).json))
+PAD_TABLES := $(foreach p,$(PROCESSES),build/io/devices/$(p).npz)
+IO_LIBS := $(foreach k,$(IO_CORNERS),build/io/lib/culm_io_$(k).lib)
 SOURCE  ?= surrogate
 TESTS   ?=
 BUDGET  ?=
@@ -31,13 +37,13 @@ JOBS    ?= $(shell nproc)
 DESIGN_CORNERS := typ_1p20V_25C slow_1p35V_125C
 # the library synth/map.ys maps with; every written library holds the same cells and pins
 MAP_LIB := build/lib/culm_typ_1p20V_25C.lib
-SRC     := $(wildcard culm/*.py) $(wildcard cells/*.toml)
+SRC     := $(wildcard culm/*.py) $(wildcard cells/*.toml) $(wildcard cells/io/*.toml)
 
-.PHONY: all venv lib test qa budget design bench pending-check report clean
+.PHONY: all venv lib io-lib test qa io-qa budget design bench pending-check report clean
 # keep reference results, capacitance results and device tables, which make takes for intermediates
 .SECONDARY:
-all: $(LONGEST) $(MERGED) $(REFS) $(CAPS)
-	@for f in $(MERGED); do echo "library: $$f"; done
+all: $(LONGEST) $(MERGED) $(REFS) $(CAPS) $(IO_LIBS) $(PAD_REFS)
+	@for f in $(MERGED) $(IO_LIBS); do echo "library: $$f"; done
 
 venv: $(VENV)/.stamp
 $(VENV)/.stamp: pyproject.toml
@@ -54,6 +60,16 @@ build/cap/%.json: decks/pin_capacitance.sp $(SRC) | $(VENV)/.stamp
 
 build/devices/%.npz: decks/device_sweeps.sp $(SRC) | $(VENV)/.stamp
 	$(CULM) sweep --process $* --cells $(CELLS)
+
+build/io/devices/%.npz: decks/pad_sweeps.sp $(SRC) | $(VENV)/.stamp
+	$(CULM) pad-sweep --process $* --pads $(PADS)
+
+build/io/ref/%.json: decks/pad_states.sp qa/points.toml qa/pad_points.toml $(SRC) | $(VENV)/.stamp
+	$(CULM) pad-reference --pad $(word 1,$(subst /, ,$*)) --process $(word 2,$(subst /, ,$*)) --corners $(IO_CORNERS)
+
+# write each IO corner's library with every pad
+build/io/lib/culm_io_%.lib: $(PAD_TABLES) $(SRC) | $(VENV)/.stamp
+	$(CULM) pad-write --corners $* --pads $(PADS)
 
 # write one file per corner and cell, then merge
 define corner_rules
@@ -74,6 +90,13 @@ test: $(VENV)/.stamp
 
 qa: $(VENV)/.stamp
 	$(CULM) qa --corners $(CORNERS) --cells $(CELLS)
+
+# write every IO corner's library in one process from the built tables
+io-lib: | $(VENV)/.stamp
+	$(CULM) pad-write --corners $(IO_CORNERS) --pads $(PADS)
+
+io-qa: $(VENV)/.stamp
+	$(CULM) pad-qa --corners $(IO_CORNERS) --pads $(PADS)
 
 budget: $(VENV)/.stamp
 	$(CULM) budget $(CELLS) $(BUDGET)

@@ -312,6 +312,29 @@ def cmd_bench(args) -> int:
     return 0
 
 
+def cmd_pad_sweep(args) -> int:
+    from .padrun import sweep
+    sweep(args.process, args.pads, BUILD, CACHE)
+    return 0
+
+
+def cmd_pad_reference(args) -> int:
+    from .padrun import reference
+    results = reference(args.pad, args.process, args.corners, BUILD, CACHE)
+    return 1 if results["misses"] else 0
+
+
+def cmd_pad_write(args) -> int:
+    from .padrun import write
+    write(args.corners, args.pads, BUILD, run_id())
+    return 0
+
+
+def cmd_pad_qa(args) -> int:
+    from .padrun import pad_qa
+    return 1 if pad_qa(args.corners, args.pads, BUILD, run_id(), CACHE) else 0
+
+
 def main(argv: list[str] | None = None) -> int:
     from .budget import DEFAULT_SUPPLY, DEFAULT_TEMP
     from .bench import CELLS as BENCH_CELLS, DENSE_COUNTS, DIRECT_COUNTS, PROCESS as BENCH_PROCESS
@@ -373,6 +396,23 @@ def main(argv: list[str] | None = None) -> int:
                    help="points per state of the surrogate alone")
     p.add_argument("--out-dir", type=Path, default=ROOT / "reports")
     p.set_defaults(fn=cmd_bench)
+    p = sub.add_parser("pad-sweep", help="sweep and fit the pads' devices at one process corner")
+    p.add_argument("--process", required=True, choices=PROCESS_CORNERS)
+    p.add_argument("--pads", nargs="+", default=list(grids.PADS))
+    p.set_defaults(fn=cmd_pad_sweep)
+    p = sub.add_parser("pad-reference", help="direct ngspice runs of every state of a pad, one session")
+    p.add_argument("--pad", required=True)
+    p.add_argument("--process", required=True, choices=PROCESS_CORNERS)
+    p.add_argument("--corners", nargs="*", default=list(grids.IO_CORNERS))
+    p.set_defaults(fn=cmd_pad_reference)
+    p = sub.add_parser("pad-write", help="write the IO library of each corner from the surrogate")
+    p.add_argument("--corners", nargs="+", default=list(grids.IO_CORNERS))
+    p.add_argument("--pads", nargs="+", default=list(grids.PADS))
+    p.set_defaults(fn=cmd_pad_write)
+    p = sub.add_parser("pad-qa", help="pads at unseen points per source, libraries against direct runs, terms, kit")
+    p.add_argument("--corners", nargs="+", default=list(grids.IO_CORNERS))
+    p.add_argument("--pads", nargs="+", default=list(grids.PADS))
+    p.set_defaults(fn=cmd_pad_qa)
     p = sub.add_parser("report", help="short report of the reference runs and the QA")
     p.add_argument("--corners", nargs="+", default=list(grids.CORNERS))
     p.add_argument("--cells", nargs="+", default=list(grids.CELLS))

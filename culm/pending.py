@@ -16,24 +16,26 @@ CONFIG = "culm"
 # Project keys name one unbuilt part each; a built part leaves the list with its row.
 PARTS = {
     "floating-nodes": "elements valid down to 0 V at a floating node that no chain covers",
-    "hv-devices": "high-voltage devices (cornerMOShv.lib)",
+    "io-output-pads": "the IO library's output, three-state and bidirectional pads",
     "ageing-derate": "threshold-shift ageing derate",
     "clock-to-q": "clock-to-Q delay from the surrogate",
 }
 GATES = ("unseen-points", "kit-median", "design-power")
 
 # Figure keys name one model term whose error allotment at unseen points is not met.
-TERMS = ("sub", "chain", "overlap", "gidl", "junction", "gate", "weak-node")
+TERMS = ("sub", "chain", "overlap", "gidl", "junction", "gate", "weak-node", "reverse", "sub-over", "gidl-over",
+         "overlap-over")
 FIGURE_REASON = "misses:"
 PART_REASONS = ("not built yet", "later release")
 SIGNOFF_CHECKS = ("lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults")
 
 _CELL_PRESENT = re.compile(rf"^{CONFIG}:liberty:([A-Za-z0-9_]+)/([A-Za-z0-9_]+|\*)/present$")
 _CORNER_PRESENT = re.compile(rf"^{CONFIG}:liberty:([A-Za-z0-9_]+)/present$")
-_SIGNOFF_KEY = re.compile(rf"^{CONFIG}:([a-z]+)(:\S+)?$")
+IO_CONFIG = "culm_io"
+_SIGNOFF_KEY = re.compile(rf"^(?:{CONFIG}|{IO_CONFIG}):([a-z]+)(:\S+)?$")
 _FIGURE = re.compile(r"^figure:term-([a-z-]+)/mos_([a-z]+)$")
 _TIED = re.compile(r"^figure:tied-pins/([A-Za-z0-9_]+)$")
-_GATE_SIGNOFF_KEY = re.compile(rf"^{CONFIG}:reference(:.*)?$|^{CONFIG}:goals:kit_median")
+_GATE_SIGNOFF_KEY = re.compile(rf"^(?:{CONFIG}|{IO_CONFIG}):reference(:.*)?$|^(?:{CONFIG}|{IO_CONFIG}):goals:kit_median")
 
 
 class PendingError(Exception):

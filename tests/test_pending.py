@@ -45,8 +45,9 @@ def test_missing_file_fails(tmp_path):
     (f"culm:liberty:{CELL}/typ_1p20V_25C/present", "cell"),
     ("culm:liberty:sg13g2_dfrbp_2/*/present", "cell"),
     ("culm:liberty:slow_1p08V_125C/present", "corner"),
-    ("part:hv-devices", "part"),
+    ("part:io-output-pads", "part"),
     ("figure:tied-pins/typ_1p20V_25C", "figure"),
+    ("figure:term-reverse/mos_tt", "figure"),
 ])
 def test_known_keys_pass(key, kind):
     print(f"\n{key}: {kind}")
@@ -65,6 +66,9 @@ def test_known_keys_pass(key, kind):
     "part:design-check",                      # built
     "part:tied-pins",                         # built
     "part:benchmark",                         # built
+    "part:hv-devices",                        # built for the input pad
+    "culm_io:timing",                         # not a signoff check of kind models
+    "culm_pads:logic",                        # no such configuration
     "figure:tied-pins/tt",                    # a process corner, not a written library
     "figure:tied-pins/nokit_1p20V_25C",
     "part:",
@@ -81,19 +85,20 @@ def test_unknown_key_fails(key):
 
 @pytest.mark.parametrize("key", [f"gate:{g}" for g in GATES]
                          + ["culm:reference", "culm:reference:typ_1p20V_25C", "culm:goals:kit_median",
+                            "culm_io:reference", "culm_io:goals:kit_median",
                             "culm:goals:kit_median_error_typ_1p20V_25C_constraints_pct"])
 def test_each_gate_key_fails(key):
     for reason in ("not built yet: case", "tool: case", "misses 12 %"):
         assert check_key(row(key, reason), CELLS) == "gate"
-        assert gate_rows([row("part:hv-devices"), row(key, reason)], CELLS) == [row(key, reason)]
+        assert gate_rows([row("part:io-output-pads"), row(key, reason)], CELLS) == [row(key, reason)]
 
 
 def test_part_row_must_be_unbuilt():
-    assert check_key(row("part:hv-devices", "later release: case"), CELLS) == "part"
+    assert check_key(row("part:io-output-pads", "later release: case"), CELLS) == "part"
     with pytest.raises(PendingError, match="part row's reason"):
-        check_key(row("part:hv-devices", "built; misses 3 points"), CELLS)
+        check_key(row("part:io-output-pads", "built; misses 3 points"), CELLS)
     with pytest.raises(PendingError, match="part row's reason"):
-        check_key(row("part:hv-devices", "Not built yet"), CELLS)
+        check_key(row("part:io-output-pads", "Not built yet"), CELLS)
 
 
 def test_tied_pins_row_gives_its_figure():
@@ -104,6 +109,7 @@ def test_tied_pins_row_gives_its_figure():
 
 def test_signoff_item_needs_tool_reason():
     assert check_key(row("culm:arcs:x", "tool: signoff crashes on x"), CELLS) == "tool"
+    assert check_key(row("culm_io:logic", "tool: signoff's transient does not finish"), CELLS) == "tool"
     with pytest.raises(PendingError, match="'tool:'"):
         check_key(row("culm:arcs:x", "misses 7 %"), CELLS)
 

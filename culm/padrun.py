@@ -1,0 +1,382 @@
+"""Pad sweeps, reference runs, libraries and QA."""
+from __future__ import annotations
+
+import json
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import grids, kit
+from .devices import FIT_RANGE
+from .iolib import (PadLeakage, PadPgPin, PadPin, PadState, io_corner_header, parse_io_corner, read_io_leakage,
+                    read_io_source_power, write_io_library)
+from .padmodel import PadModel, evaluate_pad, pad_model, rails_of, state_label
+from .padref import run_pad_reference, save_pad_results
+from .padtables import (GATE_PARTS, IO_RANGE, NEGLIGIBLE, OFF_PARTS, OVER_PARTS, VSTEP, PadTables, characterise_pads,
+                        families, over_form, power_form, run_pad_sweeps, table_key)
+from .pads import confirm_pads, device_key, io_file, load_pad, pad_netlist
+from .pending import figure_key, listed_figures, read_rows
+
+PAD_POINTS = grids.ROOT / "qa" / "pad_points.toml"
+GATE_REL = 0.05        # of the direct value
+GATE_ABS = 5e-12       # W
+ALLOTMENT = 0.01       # of a term's own current at unseen points
+
+
+class PadRunError(Exception):
+    pass
+
+
+def io_supplies(path: Path = PAD_POINTS) -> tuple[float, ...]:
+    try:
+        values = tuple(float(x) for x in tomllib.loads(path.read_text())["io_supplies"])
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as exc:
+        raise PadRunError(f"{path}: garbled IO supplies ({exc!r})") from None
+    if not values:
+        raise PadRunError(f"{path}: no IO supply")
+    return values
+
+
+def unseen_points(path: Path = PAD_POINTS) -> list[tuple[float, float, float]]:
+    """(core, IO, T) points of the gate: the core grid's supplies and temperatures by the IO supplies."""
+    grid = grids.unseen_grid()
+    return [(v, io, t) for t in grid.temperatures for v in grid.supplies for io in io_supplies(path)]
+
+
+def corner_points(process: str, corners: list[str]) -> list[tuple[float, float, float]]:
+    """The (core, IO, T) point of every written IO corner of a process."""
+    out = []
+    for name in corners:
+        c = parse_io_corner(name)
+        if c.process == process and (c.vdd, c.iovdd, c.temp) not in out:
+            out.append((c.vdd, c.iovdd, c.temp))
+    return out
+
+
+def ref_path(build: Path, pad: str, process: str) -> Path:
+    return build / "io" / "ref" / pad / f"{process}.json"
+
+
+def tables_path(build: Path, process: str) -> Path:
+    return build / "io" / "devices" / f"{process}.npz"
+
+
+def library_path(build: Path, corner: str) -> Path:
+    return build / "io" / "lib" / f"culm_io_{corner}.lib"
+
+
+# ---------------------------------------------------------------------------------------------
+# Commands
+
+def sweep(process: str, pads: list[str], build: Path, cache: Path) -> PadTables:
+    """Sweep and fit every device family of the pads at one process corner."""
+    root = kit.kit_root()
+    devices = [d for name in confirm_pads(pads, root) for d in pad_netlist(load_pad(name), root).devices]
+    tables = characterise_pads(process, devices, build / "runs" / f"pad-devices-{process}", root=root, cache=cache)
+    path = tables_path(build, process)
+    tables.save(path)
+    for key, fit in sorted(tables.entries.items()):
+        text = "zero, no current above the floor" if fit.table is None else \
+            f"worst fit residual {fit.residual.max() * 100:.3f} %"
+        print(f"{key}: {text}")
+    print(f"wrote {path}: {len(tables.entries)} tables, session {tables.runs[0]['run']} "
+          f"{tables.runs[0]['session_s']:.2f} s")
+    return tables
+
+
+def reference(pad: str, process: str, corners: list[str], build: Path, cache: Path) -> dict:
+    """Direct runs of every state of a pad at the unseen points and the process's written corners."""
+    points = unseen_points()
+    points += [p for p in corner_points(process, corners) if p not in points]
+    results = run_pad_reference(pad, process, points, build / "runs" / f"{pad}-{process}", cache=cache)
+    path = ref_path(build, pad, process)
+    save_pad_results(results, path)
+    print(f"wrote {path}: {len(results['points'])} points, {len(results['misses'])} misses, run "
+          f"{results['made_in']}, session {results['session_s']:.2f} s")
+    for miss in results["misses"]:
+        print(f"miss {miss['text']}")
+    return results
+
+
+def pad_leakage(model: PadModel, tables: PadTables, vdd: float, iovdd: float, temp: float, area: float) -> PadLeakage:
+    """A pad's states at one point, as the IO writer takes them."""
+    pad = model.pad
+    solved = evaluate_pad(model, tables, [vdd], [iovdd], [temp])
+    rails = [r for r, role in pad.rails.items() if role != "ground"]
+    states = []
+    for index, sol in solved.items():
+        source = sum(float(sol.sources.get(p, np.zeros(1))[0]) for p in pad.inputs)
+        power = {r: float(sol.sources.get(r, np.zeros(1))[0]) for r in rails}
+        states.append(PadState(state_label(model, index), power, source))
+    pins = tuple(PadPin(p.name, p.direction, p.function, p.direction == "input", p.voltage, p.swing, p.ground)
+                 for p in pad.pins)
+    pg = tuple(PadPgPin(r, "primary_ground" if role == "ground" else "primary_power", r)
+               for r, role in pad.rails.items())
+    return PadLeakage(pad.name, area, pins, pg, tuple(states))
+
+
+def netlist_path(build: Path, pad: str) -> Path:
+    return build / "io" / "netlist" / f"{pad}.sp"
+
+
+def write_netlist(pad: str, build: Path, root: Path) -> Path:
+    """The pad as one flat .subckt with its ties applied, the netlist that signoff simulates."""
+    from .padref import netlist_lines
+    from .pads import flatten, io_netlist_path
+    flat = pad_netlist(load_pad(pad), root)
+    ports = flatten(pad, io_netlist_path(root)).ports
+    lines, _ = netlist_lines(flat, sense=False)
+    path = netlist_path(build, pad)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join([f"* {pad}, flattened from the kit's sg13g2_io.spi with its ties; written by culm pad-write",
+                               f".subckt {pad} {' '.join(ports)}", *lines, f".ends {pad}", ""]))
+    return path
+
+
+def write(corners: list[str], pads: list[str], build: Path, run: str) -> list[Path]:
+    """One IO library per corner, every pad's values from the surrogate."""
+    root = kit.kit_root()
+    names = confirm_pads(pads, root)
+    models = {n: pad_model(n, root) for n in names}
+    lef = io_file(root, "lef/sg13g2_io.lef")
+    for n in names:
+        print(f"wrote {write_netlist(n, build, root)}")
+    out = []
+    for name in corners:
+        corner, header = io_corner_header(name, root)
+        tables = PadTables.load(tables_path(build, corner.process))
+        cells = [pad_leakage(models[n], tables, corner.vdd, corner.iovdd, corner.temp, kit.cell_area(n, lef))
+                 for n in names]
+        sessions = ", ".join(r["run"] for r in tables.runs)
+        comment = (f"leakage_power values: Culm surrogate at mos_{corner.process}, {corner.vdd:g} V core, "
+                   f"{corner.iovdd:g} V IO, {corner.temp:g} degC, pad device tables of sweep run {sessions}; "
+                   f"written in run {run}.")
+        path = write_io_library(library_path(build, name), header, corner, cells, comment)
+        print(f"wrote {path}: {', '.join(names)}")
+        out.append(path)
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# QA
+
+def gate_item(model_w: float, direct_w: float) -> tuple[bool, float]:
+    """Whether a value meets max(5 %, 5 pW) of the direct one, and its signed error in W."""
+    if not (np.isfinite(model_w) and np.isfinite(direct_w)):
+        return False, float("nan")
+    error = model_w - direct_w
+    return abs(error) <= max(GATE_REL * abs(direct_w), GATE_ABS), error
+
+
+def error_text(item: dict) -> str:
+    """An item's error in pW, with its share of the direct value where that exceeds the 5 pW floor."""
+    text = f"{item['error_w'] * 1e12:+.4g} pW"
+    return text + (f" ({item['error_w'] / item['direct_w'] * 100:+.3f} %)" if abs(item["direct_w"]) > GATE_ABS else "")
+
+
+def gate_pad(model: PadModel, tables: PadTables, results: dict) -> tuple[list[dict], int]:
+    """Every source and the total of every state at every gated point of a reference run."""
+    points = [p for p in results["points"]]
+    if not points:
+        raise PadRunError(f"{model.pad.name} at {results['process']}: no reference point to gate")
+    vdd = np.array([p["vdd"] for p in points])
+    iovdd = np.array([p["iovdd"] for p in points])
+    temps = np.array([p["temp"] for p in points])
+    solved = evaluate_pad(model, tables, vdd, iovdd, temps)
+    items, misses = [], 0
+    for k, p in enumerate(points):
+        sol = solved[p["state"]]
+        for source in (*rails_of(model), "total"):
+            if source == "total":
+                direct, value = p["p_op"], float(sol.total[k])
+            else:
+                if source not in p["sources"]:
+                    raise PadRunError(f"{model.pad.name}: the reference run holds no power of {source}")
+                direct = p["sources"][source]
+                value = float(sol.sources.get(source, np.zeros(len(points)))[k])
+            ok, error = gate_item(value, direct)
+            misses += not ok
+            items.append({"state": state_label(model, p["state"]), "vdd": p["vdd"], "iovdd": p["iovdd"],
+                          "temp": p["temp"], "source": source, "direct_w": direct, "model_w": value,
+                          "error_w": error, "pass": ok})
+    return items, misses
+
+
+def worst_item(items: list[dict]) -> dict:
+    """The item whose error is largest against its allowance; on a tie the first."""
+    if not items:
+        raise PadRunError("no gate item to pick a worst from")
+    worst, share = items[0], -1.0
+    for item in items:
+        allowed = max(GATE_REL * abs(item["direct_w"]), GATE_ABS)
+        s = abs(item["error_w"]) / allowed if np.isfinite(item["error_w"]) else float("inf")
+        if s > share:
+            worst, share = item, s
+    return worst
+
+
+def check_pad_terms(process: str, pads: list[str], tables: PadTables, build: Path, cache: Path) -> list[dict]:
+    """Each component's table against its own sweep at the unseen temperatures, half a step
+    off the fit's voltages, where the current stands above NEGLIGIBLE."""
+    root = kit.kit_root()
+    devices = [d for name in pads for d in pad_netlist(load_pad(name), root).devices]
+    temps = list(grids.unseen_grid().temperatures)
+    data = run_pad_sweeps(process, devices, temps, build / "runs" / f"pad-terms-{process}", root,
+                          offset=VSTEP / 2, cache=cache)
+    rows: dict[str, dict] = {}
+    for k, d in enumerate(families(devices)):
+        family = device_key(d)
+        checks = []
+        if d.kind == "diode":
+            checks.append(("reverse", "io", "diode", IO_RANGE, None))
+        else:
+            checks += [(c, "core", "off" if c in OFF_PARTS else "gate", FIT_RANGE, None) for c in (*OFF_PARTS, *GATE_PARTS)]
+            if d.voltage_class == "hv":
+                checks += [(c, "io", "high", IO_RANGE, None) for c in (*OFF_PARTS, *GATE_PARTS)]
+                if d.type == "p":
+                    checks += [(c, "io", "over", IO_RANGE, FIT_RANGE) for c in OVER_PARTS]
+        for component, span, part, first, second in checks:
+            fit = tables.get(table_key(family, component, span))
+            row = rows.setdefault(component, {"component": component, "worst": 0.0, "where": "", "points": 0})
+            for i, t in enumerate(temps):
+                sweep = data["sweeps"][i][part]
+                raw = np.abs(sweep[f"x{k}_{component}"])
+                axis = sweep["osweep"] if second else sweep["vsweep"]
+                inside = (axis >= first[0]) & (axis <= first[1])
+                if second:
+                    inside &= (sweep["ssweep"] >= second[0]) & (sweep["ssweep"] <= second[1])
+                above = inside & (raw > NEGLIGIBLE)
+                if fit.table is None:
+                    if np.any(above):
+                        row["worst"] = float("inf")
+                        row["where"] = f"{family} {component} at {t:g} degC: zero in the table, swept above {NEGLIGIBLE:g} A"
+                    continue
+                if not np.any(above):
+                    continue
+                params, _ = fit.table.at([t], 1.0)
+                if second:
+                    model = np.exp(over_form(params[0], sweep["osweep"][above], sweep["ssweep"][above]))
+                else:
+                    model = np.exp(power_form(params[0], axis[above]))
+                rel = model / raw[above] - 1
+                j = int(np.argmax(np.abs(rel)))
+                row["points"] += len(rel)
+                if abs(rel[j]) > abs(row["worst"]):
+                    at = f"{axis[above][j]:.3f} V" + (f", {sweep['ssweep'][above][j]:.3f} V" if second else "")
+                    row["worst"] = float(rel[j])
+                    row["where"] = f"{family} {component}, {t:g} degC, {at}, {raw[above][j]:.3g} A"
+    return sorted(rows.values(), key=lambda r: r["component"])
+
+
+def library_against_direct(corners: list[str], pads: list[str], build: Path) -> tuple[list[dict], int]:
+    """Each written value against the direct run at its corner's own point, per rail."""
+    items, misses = [], 0
+    for name in corners:
+        corner = parse_io_corner(name)
+        lib = library_path(build, name)
+        for pad in pads:
+            results = json.loads(ref_path(build, pad, corner.process).read_text())
+            written = read_io_leakage(lib, pad)
+            source = read_io_source_power(lib, pad)
+            whens = {s["index"]: s["when"] for s in results["states"]}
+            at = [p for p in results["points"] if (p["vdd"], p["iovdd"], p["temp"]) == (corner.vdd, corner.iovdd, corner.temp)]
+            if len(at) != len(whens):
+                raise PadRunError(f"{pad}/{name}: {len(at)} direct points at the corner, expected {len(whens)}")
+            for p in at:
+                when = whens[p["state"]]
+                checks = [(rail, written.get((when, rail)), p["sources"][rail]) for rail in p["sources"]
+                          if rail in load_pad(pad).rails]
+                checks += [("source", source.get(when), sum(v for k, v in p["sources"].items()
+                                                              if k in load_pad(pad).inputs))]
+                for rail, value, direct in checks:
+                    if value is None:
+                        raise PadRunError(f"{lib}: {pad} has no value for {when} on {rail}")
+                    ok, error = gate_item(value, direct)
+                    misses += not ok
+                    items.append({"corner": name, "pad": pad, "state": when, "source": rail, "written_w": value,
+                                  "direct_w": direct, "error_w": error, "pass": ok})
+    return items, misses
+
+
+def pad_qa(corners: list[str], pads: list[str], build: Path, run: str, cache: Path) -> int:
+    """The pads' QA: the gate per source at unseen points, the libraries against direct runs,
+    each term against its own sweep, and the kit comparison. Returns the count of failures."""
+    from .qa.iokit import compare_io_kit
+    root = kit.kit_root()
+    pads = confirm_pads(pads, root)
+    out = build / "io" / "qa" / run
+    out.mkdir(parents=True, exist_ok=True)
+    lines = [f"# Pad QA, run {run}", ""]
+    failures = 0
+    processes = sorted({parse_io_corner(c).process for c in corners})
+
+    # gate every source of every state at the unseen points
+    lines += ["## Unseen points", "", "| pad | process | items | misses | worst source | worst error | at |",
+              "|---|---|---|---|---|---|---|"]
+    for pad in pads:
+        model = pad_model(pad, root)
+        for process in processes:
+            results = json.loads(ref_path(build, pad, process).read_text())
+            for miss in results["misses"]:
+                print(f"MISS {miss['text']}")
+                failures += 1
+            tables = PadTables.load(tables_path(build, process))
+            gated = [p for p in results["points"] if (p["vdd"], p["iovdd"], p["temp"]) in set(unseen_points())]
+            if len(gated) != len(unseen_points()) * len(model.networks):
+                raise PadRunError(f"{pad} at mos_{process}: {len(gated)} gated points in the reference run, "
+                                  f"expected {len(unseen_points()) * len(model.networks)}")
+            items, misses = gate_pad(model, tables, dict(results, points=gated))
+            worst = worst_item(items)
+            for item in items:
+                if not item["pass"]:
+                    print(f"MISS {pad}/mos_{process}/{item['state']} {item['source']} at {item['vdd']} V, "
+                          f"{item['iovdd']} V, {item['temp']} degC: {item['model_w']:.4g} W against "
+                          f"{item['direct_w']:.4g} W direct")
+            failures += misses
+            lines.append(f"| {pad} | mos_{process} | {len(items)} | {misses} | {worst['state']} {worst['source']} | "
+                         f"{error_text(worst)} | {worst['vdd']} V, {worst['iovdd']} V, {worst['temp']} degC |")
+            print(f"{pad} at mos_{process}: {len(items)} gate items, {misses} misses, worst {worst['state']} "
+                  f"{worst['source']} {worst['error_w']:+.4g} W of {worst['direct_w']:.4g} W")
+
+    # compare the written libraries with the direct runs at their corners
+    items, misses = library_against_direct(corners, pads, build)
+    failures += misses
+    lines += ["", "## Libraries against direct runs", "", "| corner | pad | state | source | written (pW) | direct (pW) | error |",
+              "|---|---|---|---|---|---|---|"]
+    for item in items:
+        lines.append(f"| {item['corner']} | {item['pad']} | {item['state']} | {item['source']} | "
+                     f"{item['written_w'] * 1e12:.4f} | {item['direct_w'] * 1e12:.4f} | {error_text(item)} |")
+        if not item["pass"]:
+            print(f"MISS library {item['corner']}/{item['pad']}/{item['state']} {item['source']}")
+    print(f"libraries against direct runs: {len(items)} items, {misses} misses")
+
+    # check each term against its own sweep at unseen points; a miss must stand on the list
+    listed = listed_figures(read_rows())
+    lines += ["", "## Terms at unseen points", "", "| process | component | worst | points | at |", "|---|---|---|---|---|"]
+    for process in processes:
+        tables = PadTables.load(tables_path(build, process))
+        for row in check_pad_terms(process, pads, tables, build, cache):
+            mark = "" if abs(row["worst"]) <= ALLOTMENT else " (misses the 1 % allotment)"
+            key = figure_key(row["component"].replace("_", "-"), process)
+            if mark and key not in listed:
+                print(f"MISS term {row['component']} at mos_{process}: {row['worst'] * 100:+.3f} % at {row['where']}, "
+                      f"not listed as {key} in signoff/pending")
+                failures += 1
+            if not row["points"] and not row["where"]:
+                row["where"] = f"zero in the tables; no swept current above {NEGLIGIBLE:g} A"
+            lines.append(f"| mos_{process} | {row['component']} | {row['worst'] * 100:+.3f} %{mark} | {row['points']} | {row['where']} |")
+            print(f"term {row['component']} at mos_{process}: worst {row['worst'] * 100:+.3f} % over {row['points']} points"
+                  + mark)
+
+    # compare with the kit's IO tables
+    kit_corners = [c for c in corners if parse_io_corner(c).shipped]
+    fails, kit_lines, _ = compare_io_kit(kit_corners, pads, {(p, c): library_path(build, c) for p in pads
+                                                                  for c in kit_corners}, root)
+    for line in kit_lines:
+        print(line)
+    failures += len(fails)
+    lines += ["", "## Kit comparison", "", "```"] + kit_lines + ["```"]
+    (out / "report.md").write_text("\n".join(lines) + "\n")
+    print(f"wrote {out / 'report.md'}; pad QA: {failures} failure(s): " + ("FAIL" if failures else "PASS"))
+    return failures

@@ -1,0 +1,480 @@
+"""IO pads and their DC networks."""
+from __future__ import annotations
+
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import logic
+from .kit import KitError
+
+PADS_DIR = Path(__file__).resolve().parent.parent / "cells" / "io"
+IO_LIBRARY = "libs.ref/sg13g2_io"
+
+# primitives of the IO netlist, by the model each instance names
+MOS_MODELS = {"sg13_lv_nmos": ("n", "lv"), "sg13_lv_pmos": ("p", "lv"),
+              "sg13_hv_nmos": ("n", "hv"), "sg13_hv_pmos": ("p", "hv")}
+DIODE_MODELS = ("dantenna", "dpantenna")
+RESISTOR_MODELS = ("rppd",)
+PRIMITIVE_PARAMS = ("w", "l")
+
+RAIL_ROLES = ("core", "io", "ground")
+ROLE_POTENTIAL = {"ground": "0", "core": "vdd", "io": "iovdd"}
+# Order the potentials, since the core supply (1.08 to 1.65 V) lies below the IO supply (3.0 to 3.6 V).
+POTENTIAL_ORDER = {"0": 0, "vdd": 1, "iovdd": 2}
+
+
+class PadError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class PadPin:
+    name: str
+    direction: str          # input | output
+    swing: str              # the pg pin whose level the pin swings to
+    ground: str             # the pg pin of its low level
+    voltage: str            # its input_voltage or output_voltage group
+    function: str | None = None
+
+
+@dataclass(frozen=True)
+class Pad:
+    name: str
+    rails: dict             # pg pin -> core, io or ground
+    pins: tuple[PadPin, ...]
+    ties: dict              # local net name -> pg pin
+    source: Path
+
+    @property
+    def inputs(self) -> tuple[str, ...]:
+        return tuple(p.name for p in self.pins if p.direction == "input")
+
+    @property
+    def outputs(self) -> tuple[PadPin, ...]:
+        return tuple(p for p in self.pins if p.direction == "output")
+
+    def rail_of(self, role: str) -> str:
+        names = [r for r, k in self.rails.items() if k == role]
+        if len(names) != 1:
+            raise PadError(f"{self.source}: {len(names)} pg pins carry the {role} supply, expected 1")
+        return names[0]
+
+
+def load_pad(name: str, pads_dir: Path = PADS_DIR) -> Pad:
+    """Read cells/io/<name>.toml. Any flaw is a PadError naming the file."""
+    path = pads_dir / f"{name}.toml"
+    if not path.is_file():
+        raise PadError(f"no pad description {path}")
+
+    # read the file
+    try:
+        raw = tomllib.loads(path.read_text())
+        unknown = set(raw) - {"name", "rails", "pin", "ties"}
+        if unknown:
+            raise PadError(f"{path}: unknown key {sorted(unknown)[0]!r}")
+        if raw["name"] != name:
+            raise PadError(f"{path}: name is {raw['name']!r}, not {name!r}")
+        pins = tuple(PadPin(p["name"], p["direction"], p["swing"], p["ground"], p["voltage"], p.get("function"))
+                     for p in raw["pin"])
+        pad = Pad(name, dict(raw["rails"]), pins, dict(raw.get("ties", {})), path)
+    except (KeyError, TypeError, tomllib.TOMLDecodeError) as exc:
+        raise PadError(f"{path}: {exc!r}") from None
+
+    # check rails and pins
+    for rail, role in pad.rails.items():
+        if role not in RAIL_ROLES:
+            raise PadError(f"{path}: rail {rail} carries {role!r}, not one of {', '.join(RAIL_ROLES)}")
+    for role in ("core", "io"):
+        pad.rail_of(role)
+    names = [p.name for p in pins]
+    if len(set(names)) != len(names) or set(names) & set(pad.rails):
+        raise PadError(f"{path}: a pin is named twice or named as a rail")
+    for p in pins:
+        if p.direction not in ("input", "output"):
+            raise PadError(f"{path}: pin {p.name} has direction {p.direction!r}")
+        if pad.rails.get(p.swing) not in ("core", "io"):
+            raise PadError(f"{path}: pin {p.name} swings to {p.swing!r}, which is no supply rail")
+        if pad.rails.get(p.ground) != "ground":
+            raise PadError(f"{path}: pin {p.name} has ground {p.ground!r}, which is no ground rail")
+        if p.direction == "output":
+            if p.function is None:
+                raise PadError(f"{path}: output {p.name} has no function")
+            if logic.names(p.function) - set(pad.inputs):
+                raise PadError(f"{path}: function {p.function!r} of {p.name} reads a name that is no input")
+    for net, rail in pad.ties.items():
+        if rail not in pad.rails:
+            raise PadError(f"{path}: tie {net} names {rail!r}, which is no rail")
+    if not pad.inputs:
+        raise PadError(f"{path}: the pad has no input")
+    return pad
+
+
+# ---------------------------------------------------------------------------------------------
+# Kit netlist
+
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?([a-z]*)$")
+
+
+def spice_value(text: str) -> float:
+    """A SPICE number with its scale factor; letters after the scale, such as the m of um, are
+    ignored as SPICE ignores them."""
+    m = _VALUE.match(text.strip().lower())
+    if not m:
+        raise ValueError(f"not a number: {text!r}")
+    return float(m.group(1)) * _SCALE.get(m.group(2) or "", 1.0)
+
+
+def io_file(root: Path, rel: str) -> Path:
+    path = root / IO_LIBRARY / rel
+    if not path.is_file():
+        raise KitError(f"kit file missing: {path}")
+    return path
+
+
+def io_cell_list(root: Path) -> list[str]:
+    return [line.split()[0] for line in io_file(root, "doc/sg13g2_io.celllist").read_text().splitlines()
+            if line.strip() and not line.startswith("#")]
+
+
+def confirm_pads(names: list[str], root: Path) -> list[str]:
+    """Each name must stand in the IO library's cell list; returns them in its order."""
+    known = io_cell_list(root)
+    missing = [n for n in names if n not in known]
+    if missing:
+        raise KitError(f"not in the IO library's cell list {io_file(root, 'doc/sg13g2_io.celllist')}: "
+                       f"{', '.join(missing)}")
+    return [n for n in known if n in names]
+
+
+def io_netlist_path(root: Path) -> Path:
+    return io_file(root, "spice/sg13g2_io.spi")
+
+
+@dataclass(frozen=True)
+class FlatDevice:
+    name: str                 # instance path, dot-separated
+    kind: str                 # mos, diode or resistor
+    model: str
+    nodes: tuple[str, ...]    # mos d g s b; diode anode cathode; resistor 1 2 body
+    w: float                  # m
+    l: float                  # m
+
+    @property
+    def type(self) -> str:
+        return MOS_MODELS[self.model][0]
+
+    @property
+    def voltage_class(self) -> str:
+        return MOS_MODELS[self.model][1]
+
+
+@dataclass(frozen=True)
+class FlatNetlist:
+    name: str
+    ports: tuple[str, ...]
+    devices: tuple[FlatDevice, ...]
+
+    @property
+    def nets(self) -> tuple[str, ...]:
+        return tuple(sorted({n for d in self.devices for n in d.nodes}))
+
+
+def read_subckts(path: Path) -> dict[str, tuple[tuple[str, ...], list[tuple[int, list[str]]]]]:
+    """Every .subckt of a netlist: its ports and its instance lines with their line numbers."""
+    out: dict = {}
+    current = None
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        head = fields[0].lower()
+        if head == ".subckt":
+            if current is not None:
+                raise KitError(f"{path}:{n}: .subckt inside .subckt {current}")
+            current = fields[1]
+            if current in out:
+                raise KitError(f"{path}:{n}: .subckt {current} given twice")
+            out[current] = (tuple(fields[2:]), [])
+        elif head == ".ends":
+            if current is None:
+                raise KitError(f"{path}:{n}: .ends outside a .subckt")
+            current = None
+        elif current is None:
+            continue
+        elif fields[0][0].upper() == "X":
+            out[current][1].append((n, fields))
+        else:
+            raise KitError(f"{path}:{n}: line does not parse as an instance of {current}: {line.strip()}")
+    if current is not None:
+        raise KitError(f"{path}: .subckt {current} has no .ends")
+    return out
+
+
+def flatten(cell: str, path: Path) -> FlatNetlist:
+    """The cell's devices through its whole hierarchy, nets named by instance path."""
+    subckts = read_subckts(path)
+    if cell not in subckts:
+        raise KitError(f"no .subckt {cell} in {path}")
+    devices: list[FlatDevice] = []
+
+    def walk(name: str, prefix: str, bind: dict[str, str], depth: int):
+        if depth > 16:
+            raise KitError(f"{path}: hierarchy under {cell} deeper than 16")
+        ports, lines = subckts[name]
+
+        def net(local: str) -> str:
+            return bind[local] if local in bind else prefix + local
+
+        for n, fields in lines:
+            where = f"{path}:{n}"
+            args = [f for f in fields[1:] if "=" not in f]
+            params = [f for f in fields[1:] if "=" in f]
+            if not args:
+                raise KitError(f"{where}: instance {fields[0]} names no model")
+            model, nodes = args[-1], args[:-1]
+            inst = prefix + fields[0].lower()
+
+            # descend into a subcircuit of the file
+            if model in subckts:
+                inner_ports = subckts[model][0]
+                if len(nodes) != len(inner_ports) or params:
+                    raise KitError(f"{where}: {fields[0]} joins {len(nodes)} nets to {model}'s "
+                                   f"{len(inner_ports)} ports, or passes parameters")
+                walk(model, inst + ".", dict(zip(inner_ports, (net(x) for x in nodes))), depth + 1)
+                continue
+
+            # read a primitive's width and length
+            count = 4 if model in MOS_MODELS else 2 if model in DIODE_MODELS else 3 if model in RESISTOR_MODELS else 0
+            if not count:
+                raise KitError(f"{where}: {fields[0]} names {model!r}, neither a subcircuit of the file "
+                               "nor a known primitive")
+            if len(nodes) != count:
+                raise KitError(f"{where}: {model} {fields[0]} has {len(nodes)} nets, expected {count}")
+            values = {}
+            for item in params:
+                key, _, text = item.partition("=")
+                if key.lower() not in PRIMITIVE_PARAMS:
+                    raise KitError(f"{where}: unexpected parameter {item!r}")
+                try:
+                    values[key.lower()] = spice_value(text)
+                except ValueError as exc:
+                    raise KitError(f"{where}: {exc}") from None
+            if set(values) != set(PRIMITIVE_PARAMS):
+                raise KitError(f"{where}: {fields[0]} lacks w or l")
+            kind = "mos" if model in MOS_MODELS else "diode" if model in DIODE_MODELS else "resistor"
+            devices.append(FlatDevice(inst, kind, model, tuple(net(x) for x in nodes), values["w"], values["l"]))
+
+    ports = subckts[cell][0]
+    walk(cell, "", {p: p for p in ports}, 0)
+    if not devices:
+        raise KitError(f"{path}: {cell} holds no device")
+    return FlatNetlist(cell, ports, tuple(devices))
+
+
+def pad_netlist(pad: Pad, root: Path) -> FlatNetlist:
+    """The pad's flat netlist with each tie applied; a tie that matches no net raises."""
+    flat = flatten(pad.name, io_netlist_path(root))
+    if set(flat.ports) != set(pad.rails) | {p.name for p in pad.pins}:
+        raise PadError(f"{pad.source}: pins and rails {sorted(set(pad.rails) | {p.name for p in pad.pins})} "
+                       f"differ from the kit's ports {sorted(flat.ports)}")
+    renamed = {}
+    for local, rail in pad.ties.items():
+        hits = [n for n in flat.nets if n.rsplit(".", 1)[-1] == local]
+        if not hits:
+            raise PadError(f"{pad.source}: tie {local} matches no net of {pad.name}")
+        renamed.update({n: rail for n in hits})
+    devices = tuple(FlatDevice(d.name, d.kind, d.model, tuple(renamed.get(n, n) for n in d.nodes), d.w, d.l)
+                    for d in flat.devices)
+    return FlatNetlist(flat.name, flat.ports, devices)
+
+
+# ---------------------------------------------------------------------------------------------
+# States
+
+@dataclass(frozen=True)
+class PadState:
+    index: int
+    inputs: tuple[tuple[str, int], ...]
+
+    @property
+    def levels(self) -> dict[str, int]:
+        return dict(self.inputs)
+
+
+def pad_states(pad: Pad) -> list[PadState]:
+    """Every assignment of the pad's inputs, the first input slowest."""
+    names = pad.inputs
+    return [PadState(k, tuple(zip(names, bits))) for k, bits in enumerate(itertools.product((0, 1), repeat=len(names)))]
+
+
+def pad_values(pad: Pad, state: PadState) -> dict[str, int]:
+    """Input and output pin levels of a state."""
+    values = dict(state.levels)
+    for p in pad.outputs:
+        values[p.name] = logic.evaluate(p.function, state.levels)
+    return values
+
+
+def pad_when(pad: Pad, state: PadState) -> str:
+    """The state's when string over the inputs, as `!pad` or `pad`."""
+    return " & ".join(n if v else f"!{n}" for n, v in state.inputs)
+
+
+# ---------------------------------------------------------------------------------------------
+# Network
+
+@dataclass(frozen=True)
+class Node:
+    source: str      # the source that holds the net: a pg pin, an input pin, or ground
+    potential: str   # 0, vdd or iovdd
+
+
+@dataclass(frozen=True)
+class PadElement:
+    component: str          # sub, overlap, gidl, junction, gate, reverse, sub_over, gidl_over, overlap_over
+    device: str
+    key: str                # table key
+    high: Node              # the end the current leaves
+    low: Node               # the end it enters
+    across: tuple[str, str]     # potentials whose difference is the element's voltage
+    second: tuple[str, str] | None = None   # a two-voltage element's second voltage
+
+
+@dataclass(frozen=True)
+class PadNetwork:
+    pad: str
+    state: PadState
+    elements: tuple[PadElement, ...]
+    nodes: dict             # net -> Node
+
+
+def device_key(d: FlatDevice) -> str:
+    """The table family of a device: model, W and L."""
+    return f"{d.model}|{d.w:.4g}|{d.l:.4g}"
+
+
+def element_key(d: FlatDevice, component: str) -> str:
+    return f"{device_key(d)}|{component}"
+
+
+def resolve(pad: Pad, flat: FlatNetlist, state: PadState) -> dict[str, Node]:
+    """Every net's source and potential in a state, by propagation through on devices and
+    resistors. A net left unknown, or two sources joined, raises."""
+    where = f"{pad.name} state {pad_when(pad, state)}"
+    known: dict[str, Node] = {}
+    for rail, role in pad.rails.items():
+        known[rail] = Node("ground" if role == "ground" else rail, ROLE_POTENTIAL[role])
+    for name, level in state.inputs:
+        swing = pad.pins[[p.name for p in pad.pins].index(name)].swing
+        known[name] = Node(name, ROLE_POTENTIAL[pad.rails[swing]] if level else "0")
+
+    def on(d: FlatDevice) -> bool | None:
+        gate, bulk = known.get(d.nodes[1]), known.get(d.nodes[3])
+        if gate is None or bulk is None:
+            return None
+        order = POTENTIAL_ORDER[gate.potential] - POTENTIAL_ORDER[bulk.potential]
+        return order > 0 if d.type == "n" else order < 0
+
+    def join(a: str, b: str, by: str) -> bool:
+        if a in known and b in known:
+            if known[a].potential != known[b].potential:
+                raise PadError(f"{where}: {by} joins {a} at {known[a].potential} to {b} at {known[b].potential}")
+            return False
+        if a in known or b in known:
+            src, dst = (a, b) if a in known else (b, a)
+            known[dst] = known[src]
+            return True
+        return False
+
+    # propagate until nothing changes
+    changed = True
+    while changed:
+        changed = False
+        for d in flat.devices:
+            if d.kind == "resistor":
+                changed |= join(d.nodes[0], d.nodes[1], d.name)
+            elif d.kind == "mos" and on(d):
+                changed |= join(d.nodes[0], d.nodes[2], d.name)
+
+    # require every net to be held
+    loose = [n for n in flat.nets if n not in known]
+    if loose:
+        raise PadError(f"{where}: net {loose[0]} is held by no source")
+    return known
+
+
+def build_pad_network(pad: Pad, flat: FlatNetlist, state: PadState) -> PadNetwork:
+    """The DC network of one state: each leakage path an element between two held nets."""
+    where = f"{pad.name} state {pad_when(pad, state)}"
+    nodes = resolve(pad, flat, state)
+    rank = POTENTIAL_ORDER
+    elements: list[PadElement] = []
+
+    def add(component, d, a: Node, b: Node, second=None):
+        """An element from the higher of a and b to the lower."""
+        if rank[a.potential] == rank[b.potential]:
+            return
+        high, low = (a, b) if rank[a.potential] > rank[b.potential] else (b, a)
+        elements.append(PadElement(component, d.name, element_key(d, component), high, low,
+                                   (high.potential, low.potential), second))
+
+    for d in flat.devices:
+        ends = [nodes[n] for n in d.nodes]
+        if d.kind == "resistor":
+            continue
+        if d.kind == "diode":
+            anode, cathode = ends
+            if rank[anode.potential] > rank[cathode.potential]:
+                raise PadError(f"{where}: diode {d.name} is forward biased")
+            add("reverse", d, cathode, anode)
+            continue
+
+        # a transistor
+        drain, gate, source, bulk = ends
+        if on_device(d, gate, bulk):
+            if drain.potential != source.potential:
+                raise PadError(f"{where}: {d.name} is on between two potentials")
+            if drain.potential != bulk.potential:
+                raise PadError(f"{where}: {d.name} is on with its channel off its bulk")
+            add("gate", d, gate, drain)
+            continue
+        if gate.potential == bulk.potential:
+            # off with the gate at the bulk: each end off the bulk leaks to gate and bulk
+            for end in (drain, source):
+                if (rank[end.potential] - rank[bulk.potential]) * (1 if d.type == "n" else -1) < 0:
+                    raise PadError(f"{where}: {d.name} has a junction forward biased")
+            for end in (drain, source):
+                add("overlap", d, end, gate)
+                add("gidl", d, end, bulk)
+                add("junction", d, end, bulk)
+            if drain.potential != source.potential:
+                if bulk.potential not in (drain.potential, source.potential):
+                    raise PadError(f"{where}: {d.name} is off with neither end at its bulk")
+                add("sub", d, drain, source)
+            continue
+
+        # Off with the gate beyond the bulk: fit the channel, GIDL and overlap on the gate-drain
+        # and source-drain voltages together, since the gate's excess moves all three.
+        # take the end at the bulk as the source, since the kit writes either end first
+        if drain.potential == bulk.potential:
+            drain, source = source, drain
+        if d.type != "p" or bulk.potential != source.potential or rank[drain.potential] >= rank[source.potential]:
+            raise PadError(f"{where}: {d.name} is off with its gate beyond its bulk in a bias the "
+                           "tables do not hold (a PMOS with its source at the bulk and its drain below)")
+        pair = (gate.potential, drain.potential)
+        second = (source.potential, drain.potential)
+        elements.append(PadElement("sub_over", d.name, element_key(d, "sub_over"), source, drain, pair, second))
+        elements.append(PadElement("gidl_over", d.name, element_key(d, "gidl_over"), bulk, drain, pair, second))
+        elements.append(PadElement("overlap_over", d.name, element_key(d, "overlap_over"), gate, drain, pair,
+                                   second))
+        add("junction", d, bulk, drain)
+    return PadNetwork(pad.name, state, tuple(elements), nodes)
+
+
+def on_device(d: FlatDevice, gate: Node, bulk: Node) -> bool:
+    order = POTENTIAL_ORDER[gate.potential] - POTENTIAL_ORDER[bulk.potential]
+    return order > 0 if d.type == "n" else order < 0
