@@ -339,6 +339,7 @@ def main(argv: list[str] | None = None) -> int:
     from .budget import DEFAULT_SUPPLY, DEFAULT_TEMP
     from .bench import CELLS as BENCH_CELLS, DENSE_COUNTS, DIRECT_COUNTS, PROCESS as BENCH_PROCESS
     from .design import CORNERS as DESIGN_CORNERS
+    from .iolib import IO_CORNERS
     ap = argparse.ArgumentParser(prog="culm", description="Leakage models for SG13G2 sequential cells")
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("cells", help="confirm cell names against the kit's cell list")
@@ -403,14 +404,14 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("pad-reference", help="direct ngspice runs of every state of a pad, one session")
     p.add_argument("--pad", required=True)
     p.add_argument("--process", required=True, choices=PROCESS_CORNERS)
-    p.add_argument("--corners", nargs="*", default=list(grids.IO_CORNERS))
+    p.add_argument("--corners", nargs="*", default=list(IO_CORNERS))
     p.set_defaults(fn=cmd_pad_reference)
     p = sub.add_parser("pad-write", help="write the IO library of each corner from the surrogate")
-    p.add_argument("--corners", nargs="+", default=list(grids.IO_CORNERS))
+    p.add_argument("--corners", nargs="+", default=list(IO_CORNERS))
     p.add_argument("--pads", nargs="+", default=list(grids.PADS))
     p.set_defaults(fn=cmd_pad_write)
     p = sub.add_parser("pad-qa", help="pads at unseen points per source, libraries against direct runs, terms, kit")
-    p.add_argument("--corners", nargs="+", default=list(grids.IO_CORNERS))
+    p.add_argument("--corners", nargs="+", default=list(IO_CORNERS))
     p.add_argument("--pads", nargs="+", default=list(grids.PADS))
     p.set_defaults(fn=cmd_pad_qa)
     p = sub.add_parser("report", help="short report of the reference runs and the QA")

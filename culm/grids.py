@@ -8,14 +8,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 POINTS = ROOT / "qa" / "points.toml"
 
-# Build only these cells and kit corners by default. The rest wait in signoff/pending.
+# Build only these cells, kit corners and pads by default. The rest wait in signoff/pending.
 CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1",
          "sg13g2_sdfbbp_1")
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C",
            "typ_1p50V_25C", "slow_1p35V_125C", "fast_1p65V_m40C", "sf_1p20V_25C", "fs_1p20V_25C")
 PADS = ("sg13g2_IOPadIn",)
-IO_CORNERS = ("typ_1p2V_3p3V_25C", "typ_1p5V_3p3V_25C", "slow_1p08V_3p0V_125C", "slow_1p35V_3p0V_125C",
-              "fast_1p32V_3p6V_m40C", "fast_1p65V_3p6V_m40C", "sf_1p2V_3p3V_25C", "fs_1p2V_3p3V_25C")
 
 # fit the device tables on these temperatures and drain voltages
 FIT_TEMPS = tuple(-40.0 + 12.5 * k for k in range(14)) + (125.0,)   # degC

@@ -15,7 +15,7 @@ from .corners import PROCESS_OF, CornerError
 from .header import (RULES, CellLeakage, HeaderError, OperatingConditions, _cell_texts, _number,
                      _operating_conditions, _parse, _units, last_place, leakage_unit_watts,
                      rules_holding, state_statistic)
-from .liberty import (UNIT_ATTRS, LibertyError, _comment, _number as _printed_number, _printed,
+from .liberty import (UNIT_ATTRS, LibertyError, _comment, _library, _number as _printed_number, _printed,
                       _rule, _write, to_leakage_unit)
 
 IO_LIB_DIR = "libs.ref/sg13g2_io/lib"
@@ -655,20 +655,6 @@ def write_io_library(path: Path, header: IoHeader, corner: IoCorner, cells: list
 
 # ---------------------------------------------------------------------------------------------
 # read a library back
-
-def _library(path: Path):
-    try:
-        text = Path(path).read_text()
-    except OSError as e:
-        raise LibertyError(f"{path}: cannot be read ({e})") from e
-    try:
-        lib = parse_liberty(text)
-    except Exception as e:   # liberty-parser raises several types on bad input
-        raise LibertyError(f"{path}: liberty-parser cannot parse it: {e}") from e
-    if lib.group_name != "library":
-        raise LibertyError(f"{path}: top-level group is {lib.group_name}, not library")
-    return lib
-
 
 def _scale(lib, path: Path) -> float:
     units = lib.get_attributes("leakage_power_unit")

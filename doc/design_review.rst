@@ -3,7 +3,8 @@ Design review
 
 Each failing case found by the two reviews of the design, with its severity, the fix in this
 repository or the reason for none, and the test or run that covers it. Rows R1 to R14 are the
-first review, rows C1 to C3 the second, rows N1 to N5 the review of the next steps. A case
+first review, rows C1 to C3 the second, rows N1 to N5 the review of the next steps, rows L1 to L5
+the review of the later release. A case
 whose fix is not built yet names the row of
 ``signoff/pending`` that holds it. Figures name the run that made them.
 
@@ -273,3 +274,53 @@ whose fix is not built yet names the row of
        ``test_search_refuses_a_gap_and_an_empty_range``). The tables of the CI run of commit
        8f018cc serve from 1.037 V (mos_tt), 1.075 V (mos_ss), 1.034 V (mos_ff), 1.045 V (mos_sf)
        and 1.048 V (mos_fs) to 1.700 V.
+   * - L1
+     - The pad's resistor body node floats and the operating point falls back silently. In
+       sg13g2_IOPadIn with the pad high at 1.2 V, 3.3 V and 25 °C, SecondaryProtection's rppd
+       body terminal ``sub!`` is driven by nothing. ``op`` warns of a singular matrix, gmin and
+       source stepping fail, and ngspice ends successfully with 3.523 nW on vdd against
+       0.2039 nW from a 10 ms hold.
+     - high
+     - ``cells/io/sg13g2_IOPadIn.toml`` ties ``sub!`` to iovss in every pad deck and in the
+       netlist signoff simulates. Culm's ngspice reader fails a run on a singular-matrix
+       warning, a gmin or source stepping failure and an operating-point fallback, in every
+       deck. Each pad point is an operating point checked by a hold from it.
+     - READER_TESTS ``tests/test_padref.py`` (``test_source_split_against_hand_sum``,
+       ``test_hold_agrees_at_the_settle_limit``), ``tests/test_pads.py``
+       (``test_tie_to_no_net_is_refused``). Reference runs 20261224T0015Z-11fba97: 856 pad
+       points at five process corners, each hold within the settle rule of its operating point.
+   * - L2
+     - A pad could never pass the kit comparison. sg13g2_IOPadIn has 2 states, so 2 pairs
+       against the 3 asked for, and its iovdd groups ship 0 at all six corners, so a relative
+       error divides by zero.
+     - medium
+     - Pair per state and ``related_pg_pin`` where the shipped value is not 0, report a shipped
+       0 as a finding, and pass a pad on min(3, its possible pairs) pairs at the same 50 %
+       median. The pairs compare the vdd source's power alone.
+     - ``tests/test_iokit.py`` (``test_iovdd_shipped_zero_passes_on_two_pairs``,
+       ``test_shipped_zero_is_a_finding``, ``test_median_just_past_the_limit_fails``,
+       ``test_against_the_kit``). QA run 20261224T0016Z-11fba97: 2 of 2 pairs at each of the
+       six IO corners, medians 0.31 to 2.08 %, 12 shipped zeros reported.
+   * - L3
+     - The IO libraries carry no cell_leakage_power to infer a rule from. Each cell has per pg
+       pin an unconditional ``leakage_power`` group holding that rail's mean, and
+       ``default_cell_leakage_power : 0``.
+     - medium
+     - Infer the rule from those groups, within one unit in the last place of the coarsest
+       value printed on the pin, and write the same form. A header where neither this form nor
+       the core form holds, or both hold, is an error.
+     - ``tests/test_iolib.py`` (``test_six_kit_headers``, ``test_bad_header_fails``,
+       ``test_unconditional_group_is_the_mean_in_the_last_place``,
+       ``test_opensta_reads_the_written_library``).
+   * - L4
+     - One ageing condition on the whole grid takes CI past 60 minutes.
+     - high
+     - Planned with the ageing derate (``part:ageing-derate``): CI runs a fixed aged sample and
+       ``make release`` runs the whole aged grid.
+     - Not built yet.
+   * - L5
+     - The delay budget counted the written corners, not the fit's points.
+     - high
+     - Planned with clock-to-Q delay (``part:clock-to-q``): each written corner from direct
+       runs at that corner, the V, T fit gated on a named sample.
+     - Not built yet.

@@ -158,6 +158,8 @@ low, XN20 bridges XN18 and XN11 bridges XN9 in this way.
 | input pin capacitance, rise and fall, at every written corner | yes | charge over swing from ngspice transients |
 | `culm budget`, every state over supply, temperature and process corner | yes | the surrogate |
 | the design check, OpenSTA's `report_power` on a mapped shift register against ngspice | yes | ngspice on the flattened transistor netlist |
+| the input pad sg13g2_IOPadIn, per pg pin and the pad's own source, at the kit's six IO corners and two skew corners | yes | the surrogate with HV and diode elements, held against direct runs |
+| the output, three-state and bidirectional pads | no | `part:io-output-pads` in `signoff/pending` |
 
 In QA run 20261223T0307Z-ab8b3c0, every state of the six built cells passed the accuracy gate
 at all 28 unseen points at all five process corners (18480 items, worst -0.26 %). Every written
@@ -195,8 +197,8 @@ One command builds the libraries, and one runs the tests:
     make           # device sweeps, reference and capacitance runs, per-cell Liberty, merged libraries
     make test      # unit tests, which read the built tree
 
-`make` writes one library per written corner, `build/lib/culm_<corner>.lib`, and prints the path of
-each. Run it as `make -j$(nproc)` to share every core between the ngspice sessions. Long
+`make` writes one library per written corner, `build/lib/culm_<corner>.lib`, and one IO library
+per IO corner, `build/io/lib/culm_io_<corner>.lib`, and prints the path of each. Run it as `make -j$(nproc)` to share every core between the ngspice sessions. Long
 sessions print how many points are done out of the points to run. Run `make`, `make qa` and
 `make design` before `make test`. One test copies the built tree with the check sweeps that
 `make qa` stores, plants a fault and checks that `make lib` and `make qa` start no ngspice
@@ -205,13 +207,16 @@ session, and the design check's tests read the mapped netlists. Then, as you nee
 | command | what it does |
 |---|---|
 | `make qa` | the accuracy gate at unseen points, and each written value against its direct run |
+| `make io-qa` | the same for the pads, per source, with each term and the kit comparison |
 | `signoff run signoff/culm.toml` | the project's sign-off (minutes, writes `build/signoff/culm/`) |
+| `signoff run signoff/culm_io.toml` | the sign-off of the IO libraries (writes `build/signoff/culm_io/`) |
 | `make pending-check` | reads `signoff/pending` and fails on an unknown key or an accuracy gate |
 | `make budget` | every state's leakage over supply, temperature and process corner, from the surrogate |
 | `make design` | maps the shift register with Yosys and holds OpenSTA's leakage against ngspice's |
 | `make bench` | times the surrogate against direct ngspice runs on one core (about 25 minutes) |
 | `make report` | writes `reports/<run>.md` from `build/` |
 | `make lib SOURCE=direct` | writes the libraries from the direct runs in place of the surrogate |
+| `make io-lib` | writes every IO library again from the built pad tables |
 | `.ci/run` | what CI runs, from a fresh build |
 
 ### The leakage budget
@@ -323,70 +328,10 @@ signoff simulates the skew corners as it does the kit's, at mos_sf and mos_fs. N
 specification's original where that lies beside the project. In a clone elsewhere, as CI makes,
 the lock check has nothing to compare and says N/A.
 
-### CI's steps and their time
+### CI
 
-`.ci/run` builds afresh and must end within 60 minutes on 2 cores. The tables give each step's
-time in the CI run of commit 77102f0 (`taskset -c 2,3`, an empty HOME, a fresh clone), and the
-time allotted to it. The allotments hold six cells at all five process corners, with their pin
-capacitance, the budget, the design check, the short benchmark and nine faults, in 58 minutes.
-That CI run took 3379 s. The machine ran slower that evening than in the CI run of commit
-03ee30a, which took 2750 s with a build of 1621 s against 1984 s here, so the allotments leave
-little slack.
-
-| step | measured | allotment |
-|---|---|---|
-| set-up: apt packages, tools, `.venv`, pending check | 38 s | 0.75 min |
-| build, `make -j2` | 1984 s | 33.75 min |
-| `make qa` | 101 s | 1.75 min |
-| `make design` | 85 s | 1.75 min |
-| `make budget`, with its CSV and plot | 19 s | 0.5 min |
-| `make bench`, the short run on one core | 148 s | 2.5 min |
-| `make test` | 162 s | 2.75 min |
-| `signoff run signoff/culm.toml` | 842 s | 14.25 min |
-| all | 3379 s | 58 min |
-
-The build, the design check and signoff run two jobs at a time, so their parts below are given
-in the time of one core, and each step's allotment is half the sum of its parts'. A reference
-session costs 0.15 to 0.19 s a point for sg13g2_sdfbbp_1 and 0.05 to 0.14 s for the other
-cells. The faults `cap_half_swing` and `nw_as_pw` each run signoff's `arcs` check on their copy,
-which simulates every pin's capacitance. The fault `l_doubled` sweeps the doubled length, a
-geometry the tables lack, at every process corner. The fault `no_annotation` and the clean
-copy's `make design` reuse the stored ngspice runs of the design check.
-
-| part | measured, one core | allotment, one core |
-|---|---|---|
-| device sweeps and served ranges at mos_tt, mos_ss, mos_ff, mos_sf, mos_fs | sweeps of 22, 46, 17, 17 and 21 s | 2.25 min |
-| reference runs at mos_tt, 132 states at 32 points | 658 s | 11 min |
-| reference runs at mos_ss | 693 s | 11.75 min |
-| reference runs at mos_ff | 662 s | 11.25 min |
-| reference runs at mos_sf, 132 states at 31 points | 640 s | 10.75 min |
-| reference runs at mos_fs | 683 s | 11.5 min |
-| pin capacitance, 30 sessions | 165 s | 3 min |
-| per-cell writes, merges and the cores' idle time | 344 s | 6 min |
-| design check, 16 ngspice transients | 150 s | 3 min |
-| design check, mapping, 16 OpenSTA runs and the cores' idle time | 20 s | 0.5 min |
-| signoff lock | N/A in a clone | 0.25 min |
-| signoff liberty | 2 s | 0.25 min |
-| signoff logic | 148 s | 2.5 min |
-| signoff arcs | 173 s | 3 min |
-| signoff reference | N/A | 0.25 min |
-| signoff rebuilt | 0 s | 0.25 min |
-| signoff faults, the clean copy's `make qa` | 40 s | 0.75 min |
-| signoff faults, the clean copies' `make test TESTS=...` | 5, 5 and 7 s | 0.5 min |
-| signoff faults, the clean copy's `make design` | 12 s | 0.25 min |
-| fault `nw_as_pw` | 191 s | 3.25 min |
-| fault `q_swap` | 94 s | 1.75 min |
-| fault `gclk_swap` | 99 s | 1.75 min |
-| fault `l_doubled` | 308 s | 5.25 min |
-| fault `kit_q_sense` | 7 s | 0.25 min |
-| fault `cap_half_swing` | 411 s | 7.5 min |
-| fault `worst_least` | 5 s | 0.25 min |
-| fault `no_annotation` | 6 s | 0.25 min |
-| fault `ratio_inverted` | 5 s | 0.25 min |
-
-The measured fault times run from each copy's patch to the end of its command. The line for
-the writes is the build's two cores of wall time less the sessions above it, and the design
-check's second line is its two cores of wall time less its transients.
+`.ci/run` builds afresh and must end within 60 minutes on 2 cores. Its last measured total was
+3379 s, in the CI run of commit 77102f0. `doc/developer.md` gives the time of each step and part.
 
 ### Outputs
 
@@ -406,6 +351,9 @@ check's second line is its two cores of wall time less its transients.
 | budget table and plot | where `--csv` and `--plot` name them; CI writes `build/budget/` | no |
 | benchmark report and plot | `reports/<run>-bench.md`, `.png`; CI's short run writes `build/bench/` | yes, `make bench`'s |
 | benchmark timings | `build/bench/<run>/timings.json` | no |
+| pad device tables, reference results and flat netlists | `build/io/devices/<process>.npz`, `build/io/ref/<pad>/<process>.json`, `build/io/netlist/<pad>.sp` | no |
+| one IO library per IO corner | `build/io/lib/culm_io_<corner>.lib` | no |
+| pad QA report | `build/io/qa/<run>/report.md` | its copy under `reports/<run>-io.md` |
 
 `<run>` names a run by its UTC date and time and the short commit, for example
 `20261222T1537Z-d146e78`. A tree with uncommitted changes adds `-dirty`. Every figure in the
@@ -585,6 +533,149 @@ It is the accuracy check of these values, and the project does not repeat it. Th
 `cap_half_swing` writes every capacitance at twice its measured value, and the `arcs` check
 must fail on it. A three-state or bidirectional pin would take its capacitance with the driver
 off. No release cell has one, and the writer refuses such a pin.
+
+## IO pads
+
+Culm writes the kit's input pad sg13g2_IOPadIn into a second family of libraries, one per IO
+corner. A pad works on two supplies, the core supply on vdd and the IO supply on iovdd, and it
+holds the kit's high-voltage devices. The output, three-state and bidirectional pads are not
+built yet and stand in `signoff/pending` as `part:io-output-pads`.
+
+| pin | direction | swings to | ground | Liberty |
+|---|---|---|---|---|
+| `pad` | input, driven from outside | iovdd | iovss | `is_pad : true`, `input_voltage : pad` |
+| `p2c` | output, function `pad` | vdd | vss | `output_voltage : core` |
+| `vdd`, `iovdd` | power | | | `pg_pin`, `primary_power` |
+| `vss`, `iovss` | ground | | | `pg_pin`, `primary_ground` |
+
+The pad holds no bit, so it has two states, `!pad` and `pad`. Its description is
+`cells/io/sg13g2_IOPadIn.toml`. Culm flattens the pad from the kit's `sg13g2_io.spi` through
+its hierarchy (LevelDown, SecondaryProtection and the ESD diodes; the guard rings hold no
+device) and checks its name against the IO library's cell list.
+
+| devices of sg13g2_IOPadIn | where | element |
+|---|---|---|
+| 2 dantenna, 27.78/1.26 µm, iovss to pad | ESD diode DCNDiode | reverse current, pad high |
+| 2 dpantenna, 27.78/1.26 µm, pad to iovdd | ESD diode DCPDiode | reverse current, pad low |
+| 1 dantenna and 1 dpantenna | SecondaryProtection | as the ESD diodes, at the resistor's far end |
+| 1 rppd, 1/2 µm | SecondaryProtection | a short, its drop checked |
+| HV NMOS 2.65/0.45 µm, HV PMOS 4.65/0.45 µm on vdd | LevelDown's input inverter | the gate sees the pad, up to the IO supply |
+| LV NMOS 2.75/0.13 µm, LV PMOS 4.75/0.13 µm on vdd | LevelDown's output inverter | as in the core cells |
+
+### Elements of the pad
+
+Each state's network holds the same kinds of element as a core cell, with their currents
+fitted as I = A·V^B·e^(−C/V) per temperature. The diodes are elements of their own, fitted on
+their reverse current. With the pad high, the HV PMOS has its gate at the IO supply, above its
+source and bulk on vdd. Its GIDL then depends on the gate-drain and the source-drain voltage
+together, and Culm fits it as ln I = ln A + B·ln Vg − (C − E·Vs)/Vg + D·ln Vs. The HV devices
+carry no gate current in the kit's models, and the overdriven PMOS's channel current is exactly
+zero at most points of its sweep. A component with exact zeros in its fit range and nothing
+above 1e-16 A at any temperature is kept as zero. Its power at 3.7 V is below 1e-4 of the
+gate's 5 pW floor.
+
+| fit range | elements |
+|---|---|
+| 0.85 to 1.7 V | every element across the core supply |
+| 2.9 to 3.7 V | every element across the IO supply: the diodes and the on HV NMOS's gate |
+| 2.9 to 3.7 V by 0.85 to 1.7 V | the overdriven HV PMOS, gate-drain by source-drain voltage |
+
+An element whose voltage lies outside its fit range stops the model with an error. The pad's
+device tables are swept in one session per process corner by `decks/pad_sweeps.sp`, which loads
+the same corner name from `cornerMOSlv.lib` and `cornerMOShv.lib`, and the diodes from
+`diodes.lib`.
+
+The rppd resistor's body terminal `sub!` is a local node that nothing drives. Left floating, the
+operating point is singular and falls back to a wrong solution, so the pad decks tie it to
+iovss. The pad decks run with gmin 1e-22 S and abstol 1e-18 A, because gmin takes a share of a
+diode's attoampere current. At 1e-20 S it moves an ESD dpantenna's 2.7 aA at 3.3 V and 25 °C
+by 3.7 %, and at 1e-22 S it moves it by 0.033 %.
+
+### Reference runs of a pad
+
+A reference point of a pad is the operating point of its final inputs, checked by a 10 ms
+transient hold from it. The hold's power at its end must agree with the operating point and
+with its own value at half time, each by the settle rule (0.1 % or 0.01 pW). A point that
+fails runs again with a hold ten times longer, at most twice, and one that still fails is a
+miss by name, with no value. The run also checks `p2c` against the function within 10 % of
+its swing, and the power lost in the rppd resistor, which the network takes as a short,
+against the settle rule.
+
+The reference runs cover 4 core supplies (1.125 to 1.575 V), 3 IO supplies (3.075, 3.325 and
+3.575 V, between the diodes' 50 mV sweep steps) and 7 temperatures, 84 unseen points, and the
+point of each IO corner, at all five process corners.
+
+### Power by source
+
+Each state's power is split by the source that delivers it: vdd, iovdd and the pad's own
+source, which drives the pad from outside. The library writes the vdd and iovdd parts as
+`leakage_power` groups with `related_pg_pin`. The pad's source carries no pg pin, yet with the
+pad high its ESD diode draws most of the state's power from it (4 475 pW at mos_tt, 1.2 V,
+3.3 V, 25 °C against 204 pW on vdd, QA run 20261224T0016Z-11fba97). Culm writes it per state
+in a group of its own, declared in the library header:
+
+    culm_pad_source_power () {
+      when : "pad";
+      value : 4472.1936;
+    }
+
+OpenSTA 3.1 reads this group without a warning and leaves it out of `report_power`, so
+`report_power` gives vdd plus iovdd, the chip's own supplies. A `leakage_power` group without
+`related_pg_pin` would also read cleanly but would add the driver's power to the chip's. The
+accuracy gate holds every source and the total.
+
+The IO files carry no `cell_leakage_power`. Per pg pin, a cell holds one `leakage_power`
+group without a `when`, the mean of that pin's states, and the header holds
+`default_cell_leakage_power : 0`. Culm infers that rule from the kit's file of each corner and
+writes the same form. A header that gives neither this form nor the core form is an error.
+
+### IO libraries
+
+| library | process corner | core | IO | T | header from |
+|---|---|---|---|---|---|
+| `culm_io_typ_1p2V_3p3V_25C.lib` | mos_tt | 1.2 V | 3.3 V | 25 °C | the kit's file of the corner |
+| `culm_io_typ_1p5V_3p3V_25C.lib` | mos_tt | 1.5 V | 3.3 V | 25 °C | the kit's file of the corner |
+| `culm_io_slow_1p08V_3p0V_125C.lib` | mos_ss | 1.08 V | 3.0 V | 125 °C | the kit's file of the corner |
+| `culm_io_slow_1p35V_3p0V_125C.lib` | mos_ss | 1.35 V | 3.0 V | 125 °C | the kit's file of the corner |
+| `culm_io_fast_1p32V_3p6V_m40C.lib` | mos_ff | 1.32 V | 3.6 V | -40 °C | the kit's file of the corner |
+| `culm_io_fast_1p65V_3p6V_m40C.lib` | mos_ff | 1.65 V | 3.6 V | -40 °C | the kit's file of the corner |
+| `culm_io_sf_1p2V_3p3V_25C.lib` | mos_sf | 1.2 V | 3.3 V | 25 °C | the kit's typ_1p2V_3p3V_25C file |
+| `culm_io_fs_1p2V_3p3V_25C.lib` | mos_fs | 1.2 V | 3.3 V | 25 °C | the kit's typ_1p2V_3p3V_25C file |
+
+`make` writes them to `build/io/lib/`, with the flat pad netlist that signoff simulates,
+`build/io/netlist/sg13g2_IOPadIn.sp`.
+
+### Results of the pad
+
+In QA run 20261224T0016Z-11fba97 (`make io-qa`), every source and the total of both states
+passed the accuracy gate, max(5 %, 5 pW), at all 84 unseen points at all five process
+corners: 3360 items, 0 misses. The item nearest its limit was mos_fs, `!pad` total, at 1.425 V, 3.575 V and
+-34 °C, -0.30 % off. Every written value lay within 0.18 %, or 0.0001 pW, of its direct run at the eight
+IO corners. Every term met its 1 % allotment against its own sweep at the unseen
+temperatures, half a step off the fit's voltages; the worst was the HV NMOS's junction at
+mos_ss, -0.79 %.
+
+The kit ships 0 on iovdd for both states at all six corners. Culm reports each shipped 0 as a
+finding and pairs the vdd groups, so the pad has 2 possible pairs per corner and passes on
+min(3, 2) = 2. The pairs compare the power of the vdd source alone.
+
+| corner | state | vdd, kit | vdd, Culm | error | iovdd, kit | iovdd, Culm | pad's source, Culm |
+|---|---|---|---|---|---|---|---|
+| typ_1p2V_3p3V_25C | `!pad` | 306.047 pW | 300.928 pW | -1.67 % | 0 | 0.0000 pW | 0 |
+| typ_1p2V_3p3V_25C | `pad` | 209.155 pW | 203.949 pW | -2.49 % | 0 | 0.0000 pW | 4472.19 pW |
+| typ_1p5V_3p3V_25C | `!pad` | 970.853 pW | 961.575 pW | -0.96 % | 0 | 0.0000 pW | 0 |
+| typ_1p5V_3p3V_25C | `pad` | 438.851 pW | 430.158 pW | -1.98 % | 0 | 0.0000 pW | 4472.19 pW |
+| slow_1p08V_3p0V_125C | `!pad` | 1939.340 pW | 1931.713 pW | -0.39 % | 0 | 3.0938 pW | 0 |
+| slow_1p08V_3p0V_125C | `pad` | 788.379 pW | 784.136 pW | -0.54 % | 0 | 0.0000 pW | 19140.41 pW |
+| slow_1p35V_3p0V_125C | `!pad` | 3108.070 pW | 3106.152 pW | -0.06 % | 0 | 3.0938 pW | 0 |
+| slow_1p35V_3p0V_125C | `pad` | 1193.750 pW | 1186.978 pW | -0.57 % | 0 | 0.0000 pW | 19140.41 pW |
+| fast_1p32V_3p6V_m40C | `!pad` | 670.739 pW | 663.990 pW | -1.01 % | 0 | 0.0000 pW | 0 |
+| fast_1p32V_3p6V_m40C | `pad` | 354.116 pW | 347.468 pW | -1.88 % | 0 | 0.0000 pW | 974.16 pW |
+| fast_1p65V_3p6V_m40C | `!pad` | 3192.460 pW | 3188.072 pW | -0.14 % | 0 | 0.0000 pW | 0 |
+| fast_1p65V_3p6V_m40C | `pad` | 922.445 pW | 913.469 pW | -0.97 % | 0 | 0.0000 pW | 974.16 pW |
+
+The median |error| per corner lies between 0.31 % and 2.08 %. The short report is
+`reports/20261224T0016Z-11fba97-io.md`.
 
 ## The design check
 
@@ -895,7 +986,7 @@ built, one row a line: the key, two spaces, the reason. No release is made while
 | `culm:liberty:<corner>/present` | a written corner with no library |
 | `figure:term-<term>/mos_<process>` | a model term past its 1 % allotment, with its measured error |
 | `figure:tied-pins/<corner>` | the design with tied pins past 10 % at a design corner, with its measured error |
-| `culm:<check>:<item>` | a fault of signoff itself; the reason starts with `tool:` |
+| `culm:<check>:<item>`, `culm_io:<check>:<item>` | a fault of signoff itself; the reason starts with `tool:` |
 | `part:<name>` | an unbuilt part, from the list in `culm/pending.py` |
 
 A cell listed for a corner is left out of that corner's merged library, and `make qa` fails if
@@ -911,6 +1002,11 @@ fails on an unknown key and on any gate key (`gate:unseen-points`, `gate:kit-med
 | cell list, SPICE netlist, LEF, shipped Liberty | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/` |
 | `.spiceinit`, `cornerMOSlv.lib` | `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/` |
 | pins, functions, the `ff` or `latch` group and the clock-gate attributes | `cells/<cell>.toml`, written from the kit's Verilog model |
+| cell list, SPICE netlist, LEF, shipped Liberty of the IO pads | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/` |
+| `cornerMOShv.lib`, `diodes.lib`, `cornerRES.lib` | `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/` |
+| a pad's pins, rails and ties | `cells/io/<pad>.toml`, written from the kit's Verilog model |
+| unseen IO supplies of the pads | `qa/pad_points.toml` |
+| deck templates of the pads' sweeps and reference runs | `decks/pad_sweeps.sp`, `decks/pad_states.sp` |
 | deck template of the reference runs | `decks/cell_states.sp` |
 | deck template of the pin capacitance runs | `decks/pin_capacitance.sp` |
 | the design, its vectors and its mapping | `designs/shift_register.v`, `designs/vectors.toml`, `synth/map.ys`, `synth/map_tied.ys` |
