@@ -285,7 +285,9 @@ whose fix is not built yet names the row of
        netlist signoff simulates. Culm's ngspice reader fails a run on a singular-matrix
        warning, a gmin or source stepping failure and an operating-point fallback, in every
        deck. Each pad point is an operating point checked by a hold from it.
-     - READER_TESTS ``tests/test_padref.py`` (``test_source_split_against_hand_sum``,
+     - ``tests/test_reference.py`` (``test_floating_node_fails``,
+       ``test_convergence_failure_in_log_fails``, ``test_completed_gmin_stepping_passes``),
+       ``tests/test_padref.py`` (``test_source_split_against_hand_sum``,
        ``test_hold_agrees_at_the_settle_limit``), ``tests/test_pads.py``
        (``test_tie_to_no_net_is_refused``). Reference runs 20261224T0015Z-11fba97: 856 pad
        points at five process corners, each hold within the settle rule of its operating point.

@@ -328,6 +328,18 @@ signoff simulates the skew corners as it does the kit's, at mos_sf and mos_fs. N
 specification's original where that lies beside the project. In a clone elsewhere, as CI makes,
 the lock check has nothing to compare and says N/A.
 
+The IO libraries have a configuration of their own, `signoff/culm_io.toml`: the eight IO
+libraries, the IO supply on iovdd as a corner parameter, the pad driven between 0 and the IO
+supply, and the flat pad netlist that the pad decks run. Its verdict is `SIGNOFF OPEN`, not a
+sign-off. In signoff's run of commit 11fba97, liberty (56 items) and arcs (24 leakage items)
+passed, but signoff's logic transient of sg13g2_IOPadIn had not finished after 30 minutes at
+the six corners at 25 and 125 °C. That item stands in `signoff/pending` as `culm_io:logic`,
+with a reason that starts with `tool:`. Culm's own check stands in for it: every pad reference
+point checks `p2c` against the pad's function. The six time-outs alone would take 90 minutes on
+CI's 2 cores, so CI runs every check of `signoff/culm_io.toml` but logic, and its verdict there
+is `SIGNOFF PARTIAL`, which is not a sign-off either. To run the whole configuration, allow
+about 30 minutes on 8 cores.
+
 ### CI
 
 `.ci/run` builds afresh and must end within 60 minutes on 2 cores. Its last measured total was
