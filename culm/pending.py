@@ -17,6 +17,7 @@ CONFIG = "culm"
 PARTS = {
     "floating-nodes": "elements valid down to 0 V at a floating node that no chain covers",
     "io-output-pads": "the IO library's output, three-state and bidirectional pads",
+    "pad-capacitance": "the capacitance of the pads' pad pins",
     "ageing-derate": "threshold-shift ageing derate",
     "clock-to-q": "clock-to-Q delay from the surrogate",
 }

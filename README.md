@@ -1,9 +1,10 @@
 # Culm
 
-Culm writes state-dependent leakage models of IHP SG13G2 sequential cells as Liberty files that
-OpenSTA and Yosys read. You use them to check a design's leakage budget over supply and
-temperature. Every value in a written library comes from this project's own ngspice 45 runs on
-the kit's PSP 103 models. No table is copied from the kit's shipped libraries.
+Culm writes state-dependent leakage models of IHP SG13G2 sequential cells and of the input pad
+of its IO library as Liberty files that OpenSTA and Yosys read. You use them to check a
+design's leakage budget over supply and temperature. Every value in a written library comes
+from this project's own ngspice 45 runs on the kit's PSP 103 models. No table is copied from
+the kit's shipped libraries.
 
 ## Design
 
@@ -551,7 +552,8 @@ off. No release cell has one, and the writer refuses such a pin.
 Culm writes the kit's input pad sg13g2_IOPadIn into a second family of libraries, one per IO
 corner. A pad works on two supplies, the core supply on vdd and the IO supply on iovdd, and it
 holds the kit's high-voltage devices. The output, three-state and bidirectional pads are not
-built yet and stand in `signoff/pending` as `part:io-output-pads`.
+built yet and stand in `signoff/pending` as `part:io-output-pads`. The pad pin's capacitance is
+not measured yet either (`part:pad-capacitance`), so the IO libraries give it none.
 
 | pin | direction | swings to | ground | Liberty |
 |---|---|---|---|---|
