@@ -21,8 +21,16 @@ Exs xs 0 vdd x 1
 @DEVICES@
 
 * set solver options
+* Use the reference runs' gmin, so that the tables see the same shunts as the direct runs.
+.option gmin=@GMIN@
 * The default abstol leaves pA currents unconverged; a tighter one stalls the PMOS sweeps.
-.option gmin=@GMIN@ abstol=1e-16 reltol=1e-6 vntol=1e-9
+.option abstol=1e-16
+* A reltol under 2e-5 leaves sweep points unconverged at most process corners. ngspice then falls
+* back on gmin and source stepping, and a chain's current below 1 fA jumps by decades between steps.
+.option reltol=2e-5
+* Hold vntol far under reltol times a chain's inner node, 16 mV at the least, so that the node
+* converges to reltol too.
+.option vntol=1e-9
 
 .control
 set noaskquit

@@ -146,7 +146,7 @@ low, XN20 bridges XN18 and XN11 bridges XN9 in this way.
 | fit range | 0.85 to 1.7 V |
 | follower sweep | overdrive 0 to 0.6 V in 10 mV steps, at supplies 1.0 to 1.8 V in 50 mV steps |
 | follower fit | overdrive 0.08 to 0.32 V |
-| solver options | gmin 1e-15 S, abstol 1e-16 A, reltol 1e-6, vntol 1e-9 |
+| solver options | gmin 1e-15 S, abstol 1e-16 A, reltol 2e-5, vntol 1e-9 |
 
 ### What this release builds
 
