@@ -112,15 +112,21 @@ def kit_fingerprint(root: Path) -> str:
 
 def cache_key(deck: str, prefixes: tuple[str, ...], expected: set[str], keep: tuple[str, ...], root: Path) -> str:
     """A hash over all that a run's results depend on: the deck, what is read back, the kit, the
-    ngspice program and its environment."""
+    ngspice program and its environment, and the log lines that fail a run."""
     parts = [deck, "\n".join(prefixes), "\n".join(sorted(expected)), "\n".join(keep),
-             kit_fingerprint(root), program_fingerprint(), spice_environment()]
+             kit_fingerprint(root), program_fingerprint(), spice_environment(), _ERROR.pattern,
+             _UNCONVERGED.pattern]
     return hashlib.sha256("\0".join(parts).encode()).hexdigest()
 
 
 _RESULT = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 # Fail on "ignored" as well, since that is how ngspice reports a deck line it dropped.
 _ERROR = re.compile(r"(^|\s)(error|fatal)\b|\bignored\b", re.IGNORECASE)
+# Fail on a singular matrix and on a point that Newton and dynamic gmin stepping did not converge.
+# ngspice goes on to true gmin stepping, source stepping and a transient, and prints the point's
+# values as if nothing had happened.
+_UNCONVERGED = re.compile(r"singular matrix|gmin stepping failed|source stepping failed|transient op started",
+                          re.IGNORECASE)
 
 
 def run_env(root: Path) -> dict[str, str]:
@@ -154,6 +160,16 @@ def parse_results(text: str, prefixes: tuple[str, ...], expected: set[str], wher
     return out
 
 
+def check_log(log: str, where: Path) -> None:
+    """Raise NgspiceError at the first line of an ngspice log that reports an error or a
+    convergence failure, naming the run folder and the line."""
+    for n, line in enumerate(log.splitlines(), 1):
+        if _ERROR.search(line):
+            raise NgspiceError(f"{where}: ngspice error (ngspice.log line {n}): {line.strip()}")
+        if _UNCONVERGED.search(line):
+            raise NgspiceError(f"{where}: ngspice convergence failure (ngspice.log line {n}): {line.strip()}")
+
+
 class Progress:
     """Prints points done out of points to run, from the result lines as ngspice prints them.
 
@@ -185,7 +201,8 @@ def run_deck(deck: str, run_dir: Path, prefixes: tuple[str, ...], expected: set[
              root: Path | None = None, progress: Progress | None = None,
              cache: Path | None = None, keep: tuple[str, ...] = (), peak: bool = False) -> Values:
     """Every expected `name = value` line of the run, as floats. ngspice.log and the deck stay
-    in run_dir. Any error raises NgspiceError naming run_dir, and nothing is defaulted.
+    in run_dir. Any error or convergence failure raises NgspiceError naming run_dir, and nothing
+    is defaulted.
 
     With peak, ngspice's peak memory is sampled at each line it prints, which costs this
     process some 5 % of a reference session's time. With a cache folder, a run whose key is stored is not run again. Its
@@ -230,10 +247,8 @@ def run_deck(deck: str, run_dir: Path, prefixes: tuple[str, ...], expected: set[
     log = stdout + "\n--- stderr ---\n" + stderr
     (run_dir / "ngspice.log").write_text(log)
 
-    # fail on any error line or exit status
-    for n, line in enumerate(log.splitlines(), 1):
-        if _ERROR.search(line):
-            raise NgspiceError(f"{run_dir}: ngspice error (ngspice.log line {n}): {line.strip()}")
+    # fail on any error line, unconverged point or exit status
+    check_log(log, run_dir)
     if proc.returncode != 0:
         raise NgspiceError(f"{run_dir}: ngspice exit status {proc.returncode}")
 

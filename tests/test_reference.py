@@ -167,6 +167,40 @@ def test_ngspice_error_fails(deck, match, root, tmp_path):
     assert (tmp_path / "run" / "ngspice.log").is_file()
 
 
+def test_floating_node_fails(root, tmp_path):
+    print("\nngspice: ref_floating_node.sp")
+    run_dir = tmp_path / "run"
+    with pytest.raises(NgspiceError) as caught:
+        ngspice.run_deck((CASES / "ref_floating_node.sp").read_text(), run_dir, ("r_",), {"r_vdd"}, root)
+    said = str(caught.value)
+    print(said)
+    assert said.startswith(f"{run_dir}: ngspice convergence failure (ngspice.log line ")
+    assert said.endswith("Warning: singular matrix:  check node nf")
+
+    # find the named line in the log, and the fallback after it
+    n = int(re.search(r"ngspice.log line (\d+)", said).group(1))
+    log = (run_dir / "ngspice.log").read_text().splitlines()
+    assert log[n - 1].strip() == "Warning: singular matrix:  check node nf"
+    assert "Note: Transient op started" in log[n:]
+
+
+@pytest.mark.parametrize("line", ["Warning: singular matrix:  check node c0_1",
+                                  "Warning: Dynamic gmin stepping failed",
+                                  "Warning: True gmin stepping failed",
+                                  "Warning: source stepping failed",
+                                  "Note: Transient op started"])
+def test_convergence_failure_in_log_fails(line):
+    log = f"Circuit: case\nr_vdd = 1e-3\n--- stderr ---\nNote: Starting dynamic gmin stepping\n{line}\n"
+    with pytest.raises(NgspiceError, match=re.escape(f"run: ngspice convergence failure (ngspice.log line 5): {line}")):
+        ngspice.check_log(log, Path("run"))
+
+
+def test_completed_gmin_stepping_passes():
+    log = ("Circuit: case\nr_vdd = 1e-3\n--- stderr ---\nNote: Starting dynamic gmin stepping\n"
+           "Note: Dynamic gmin stepping completed\n")
+    ngspice.check_log(log, Path("run"))
+
+
 def test_point_limit_fails_before_ngspice(tmp_path):
     run_dir = tmp_path / "limit"
     with pytest.raises(ReferenceError, match="24 points exceed the limit of 23"):

@@ -1,4 +1,5 @@
 """Stored ngspice runs in a fault copy."""
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -107,7 +108,7 @@ def test_garbled_stored_run_fails(root, tmp_path):
             run_deck(deck, tmp_path / "d", ("r_",), {"r_one"}, root, cache=cache)
 
 
-@pytest.mark.parametrize("change", ["deck", "prefixes", "expected", "keep", "program", "environment"])
+@pytest.mark.parametrize("change", ["deck", "prefixes", "expected", "keep", "program", "environment", "rules"])
 def test_each_input_of_the_key_changes_it(root, monkeypatch, change):
     # change one input at a time and see a new key
     from culm import ngspice
@@ -123,6 +124,8 @@ def test_each_input_of_the_key_changes_it(root, monkeypatch, change):
         args["keep"] = ("*.dat",)
     elif change == "program":
         monkeypatch.setattr(ngspice, "program_fingerprint", lambda: "another build")
+    elif change == "rules":
+        monkeypatch.setattr(ngspice, "_UNCONVERGED", re.compile("another failure"))
     else:
         monkeypatch.setenv("SPICE_SCRIPTS", "/nowhere")
     after = cache_key(*args.values(), root)

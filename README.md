@@ -494,6 +494,12 @@ the supply of its expected level, or the run fails. A
 failed ngspice run, a missing result line or a line that does not parse is an error. No value
 is ever defaulted.
 
+Every ngspice session that Culm starts, of any deck, fails on a line of its `ngspice.log` that
+reports an error or a point that did not converge. Such a point shows as a singular matrix, a
+failed gmin or source stepping, or a fallback to a transient operating point
+(`Note: Transient op started`). The error names the run folder and the line. A dynamic gmin
+stepping that completes is a converged point and passes.
+
 The write sequence for a state starts with the clock or enable inactive and clear active. A
 preset starts inactive where the cell has a clear, and active where it has none. The sequence
 releases clear or preset, sets every data pin to the bit, pulses the clock or opens and closes
@@ -508,7 +514,8 @@ Every ngspice session that `make` and `make qa` start is stored in `build/cache/
 a SHA-256 hash of what its results depend on. That is the rendered deck with its vectors and
 points, the result names read back, the files kept, the kit's model files, compiled device
 models, cell netlist and `.spiceinit`, the ngspice executable with its version line and
-`spinit`, and the environment variables whose names start with SPICE or NGSPICE. A session
+`spinit`, the environment variables whose names start with SPICE or NGSPICE, and the patterns of
+the log lines that fail a session. A session
 whose hash is stored does not run again. Its values come from the store, and the reference results name the
 run that made them. So a change of code that leaves every deck as it was, such as a planted
 fault, starts no ngspice session. File times play no part. `make clean` removes the store.
