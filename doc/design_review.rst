@@ -100,13 +100,13 @@ whose fix is not built yet names the row of
      - ``tests/test_surrogate.py::test_two_high_stack_within_one_percent``, which prints both
        figures on every run. At mos_tt and 1.2 V it read NMOS 2.1371 against 2.1431 pA at 25 °C
        and 139.2259 against 139.2269 pA at 125 °C, PMOS 5.7457 against 5.7602 pA and 395.5238
-       against 395.5133 pA. Each chain table against its own sweep, QA run 20261223T0307Z-ab8b3c0: -0.12 % at
-       mos_tt, -0.03 % at mos_ff, +0.04 % at mos_fs. At mos_ss the chain of sg13g2_sdfbbp_1 with
-       two NMOS in parallel at its far end misses by +316.28 % at -34 °C on a current of
-       4.63e-18 A (``figure:term-chain/mos_ss``), and at mos_sf an NMOS chain of 3 misses by
-       -3.07 % on 2.18e-15 A (``figure:term-chain/mos_sf``). Below about 1 fA the chain's DC
-       sweep jumps between solutions from one step to the next, with abstol 1e-20 A or gmin
-       1e-18 S as with the deck's own settings. Every state passes the gate there. The review's case, dllrq_1 ``!D & GATE_N & !RESET_B``, passes the gate at
+       against 395.5133 pA. Each chain table against its own sweep, QA run 20261224T0111Z-e410e90: -0.09 % at
+       mos_tt, -0.03 % at mos_ff, +0.04 % at mos_fs. At mos_ss an NMOS chain of 2 misses by
+       +130.64 % at -34 °C on a current of 5.36e-18 A (``figure:term-chain/mos_ss``), and at
+       mos_sf an NMOS chain of 3 misses by -2.90 % on 2.18e-15 A (``figure:term-chain/mos_sf``).
+       Every sweep point converges, but below about 1 fA at -40 and -27.5 °C the far link's
+       channel current falls as V rises, a shape the power law does not follow. Every state
+       passes the gate there. The review's case, dllrq_1 ``!D & GATE_N & !RESET_B``, passes the gate at
        every unseen point, worst -0.23 % at mos_ff, -0.16 % at mos_ss and -0.20 % at mos_tt. The form valid down to 0 V is not built (``part:floating-nodes``). No
        state of the six built cells has a floating node outside a chain. A chain's link may hold
        devices in parallel, as at sg13g2_sdfbbp_1 net11 and net12:

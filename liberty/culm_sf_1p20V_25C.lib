@@ -21,8 +21,8 @@ library (culm_sf_1p20V_25C) {
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
   cell (sg13g2_dfrbp_1) {
-    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261223T0730Z-8f018cc; written in run 20261223T0757Z-8f018cc.
-       Pin capacitances are charge over swing from culm capacitance run 20261223T0749Z-8f018cc, each pin edging alone from the held state !CLK & !D & RESET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
+    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261224T0051Z-e410e90; written in run 20261224T0104Z-e410e90.
+       Pin capacitances are charge over swing from culm capacitance run 20261224T0059Z-e410e90, each pin edging alone from the held state !CLK & !D & RESET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
     area : 52.6176;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -40,27 +40,27 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & !D & !RESET_B";
-      value : 852.7258;
+      value : 852.7256;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & RESET_B & !Q";
-      value : 836.5760;
+      value : 836.5759;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & RESET_B & Q";
-      value : 1248.1365;
+      value : 1248.1364;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & !RESET_B";
-      value : 841.8683;
+      value : 841.8682;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & RESET_B & !Q";
-      value : 1116.7070;
+      value : 1116.7069;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -70,7 +70,7 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & !D & !RESET_B";
-      value : 808.5873;
+      value : 808.5872;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -80,17 +80,17 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & !D & RESET_B & Q";
-      value : 1193.0154;
+      value : 1193.0153;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & !RESET_B";
-      value : 797.7298;
+      value : 797.7297;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & RESET_B & !Q";
-      value : 1038.2316;
+      value : 1038.2315;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -137,8 +137,8 @@ library (culm_sf_1p20V_25C) {
     }
   }
   cell (sg13g2_dfrbp_2) {
-    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261223T0730Z-8f018cc; written in run 20261223T0757Z-8f018cc.
-       Pin capacitances are charge over swing from culm capacitance run 20261223T0749Z-8f018cc, each pin edging alone from the held state !CLK & !D & RESET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
+    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261224T0051Z-e410e90; written in run 20261224T0104Z-e410e90.
+       Pin capacitances are charge over swing from culm capacitance run 20261224T0059Z-e410e90, each pin edging alone from the held state !CLK & !D & RESET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
     area : 54.432;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -148,7 +148,7 @@ library (culm_sf_1p20V_25C) {
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 1221.4366;
+    cell_leakage_power : 1221.4365;
     ff (IQ,IQN) {
       clocked_on : "CLK";
       next_state : "D";
@@ -156,7 +156,7 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & !D & !RESET_B";
-      value : 1078.3308;
+      value : 1078.3307;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -166,12 +166,12 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & !D & RESET_B & Q";
-      value : 1462.5714;
+      value : 1462.5713;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & !RESET_B";
-      value : 1067.4733;
+      value : 1067.4732;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -181,12 +181,12 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & D & RESET_B & Q";
-      value : 1414.0877;
+      value : 1414.0876;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & !RESET_B";
-      value : 1034.1924;
+      value : 1034.1922;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -196,17 +196,17 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & !D & RESET_B & Q";
-      value : 1407.4503;
+      value : 1407.4502;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & !RESET_B";
-      value : 1023.3348;
+      value : 1023.3347;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & RESET_B & !Q";
-      value : 1263.8366;
+      value : 1263.8365;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -253,8 +253,8 @@ library (culm_sf_1p20V_25C) {
     }
   }
   cell (sg13g2_dlhq_1) {
-    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261223T0730Z-8f018cc; written in run 20261223T0757Z-8f018cc.
-       Pin capacitances are charge over swing from culm capacitance run 20261223T0749Z-8f018cc, each pin edging alone from the held state !D & !GATE & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
+    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261224T0051Z-e410e90; written in run 20261224T0104Z-e410e90.
+       Pin capacitances are charge over swing from culm capacitance run 20261224T0059Z-e410e90, each pin edging alone from the held state !D & !GATE & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
     area : 30.8448;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -264,7 +264,7 @@ library (culm_sf_1p20V_25C) {
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 641.8639;
+    cell_leakage_power : 641.8638;
     latch (IQ,IQN) {
       enable : "GATE";
       data_in : "D";
@@ -291,12 +291,12 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "D & !GATE & Q";
-      value : 630.3687;
+      value : 630.3686;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & GATE";
-      value : 653.4981;
+      value : 653.4980;
       related_pg_pin : VDD;
     }
     pin (D) {
@@ -324,8 +324,8 @@ library (culm_sf_1p20V_25C) {
     }
   }
   cell (sg13g2_dllrq_1) {
-    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261223T0730Z-8f018cc; written in run 20261223T0757Z-8f018cc.
-       Pin capacitances are charge over swing from culm capacitance run 20261223T0749Z-8f018cc, each pin edging alone from the held state !D & GATE_N & RESET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
+    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261224T0051Z-e410e90; written in run 20261224T0104Z-e410e90.
+       Pin capacitances are charge over swing from culm capacitance run 20261224T0059Z-e410e90, each pin edging alone from the held state !D & GATE_N & RESET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
     area : 29.0304;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -343,17 +343,17 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "!D & !GATE_N & !RESET_B";
-      value : 661.0285;
+      value : 661.0284;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & !GATE_N & RESET_B";
-      value : 642.8429;
+      value : 642.8428;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & GATE_N & !RESET_B";
-      value : 611.9899;
+      value : 611.9898;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -373,12 +373,12 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "D & !GATE_N & RESET_B";
-      value : 812.8300;
+      value : 812.8299;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & GATE_N & !RESET_B";
-      value : 873.5827;
+      value : 873.5826;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -424,8 +424,8 @@ library (culm_sf_1p20V_25C) {
     }
   }
   cell (sg13g2_sdfbbp_1) {
-    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261223T0730Z-8f018cc; written in run 20261223T0757Z-8f018cc.
-       Pin capacitances are charge over swing from culm capacitance run 20261223T0749Z-8f018cc, each pin edging alone from the held state !CLK & !D & RESET_B & !SCD & !SCE & SET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. The preset's first edge sets the stored bit, so its second edge starts with the bit at 1. */
+    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261224T0051Z-e410e90; written in run 20261224T0104Z-e410e90.
+       Pin capacitances are charge over swing from culm capacitance run 20261224T0059Z-e410e90, each pin edging alone from the held state !CLK & !D & RESET_B & !SCD & !SCE & SET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. The preset's first edge sets the stored bit, so its second edge starts with the bit at 1. */
     area : 63.504;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -435,7 +435,7 @@ library (culm_sf_1p20V_25C) {
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 1380.5092;
+    cell_leakage_power : 1380.5091;
     ff (IQ,IQN) {
       clocked_on : "CLK";
       next_state : "(SCE & SCD) | (!SCE & D)";
@@ -446,37 +446,37 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & !D & !RESET_B & !SCD & !SCE & !SET_B";
-      value : 987.9096;
+      value : 987.9095;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & !RESET_B & !SCD & !SCE & SET_B";
-      value : 1144.7710;
+      value : 1144.7708;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & !RESET_B & !SCD & SCE & !SET_B";
-      value : 1082.0349;
+      value : 1082.0348;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & !RESET_B & !SCD & SCE & SET_B";
-      value : 1238.8962;
+      value : 1238.8961;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & !RESET_B & SCD & !SCE & !SET_B";
-      value : 974.7240;
+      value : 974.7239;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & !RESET_B & SCD & !SCE & SET_B";
-      value : 1131.5853;
+      value : 1131.5852;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & !RESET_B & SCD & SCE & !SET_B";
-      value : 1262.1758;
+      value : 1262.1757;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -486,72 +486,72 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & !D & RESET_B & !SCD & !SCE & !SET_B";
-      value : 1146.9362;
+      value : 1146.9360;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & RESET_B & !SCD & !SCE & SET_B & !Q";
-      value : 1507.0720;
+      value : 1507.0719;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & RESET_B & !SCD & !SCE & SET_B & Q";
-      value : 1531.4840;
+      value : 1531.4839;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & RESET_B & !SCD & SCE & !SET_B";
-      value : 1241.0615;
+      value : 1241.0613;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & RESET_B & !SCD & SCE & SET_B & !Q";
-      value : 1601.1973;
+      value : 1601.1971;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & RESET_B & !SCD & SCE & SET_B & Q";
-      value : 1625.6093;
+      value : 1625.6092;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & RESET_B & SCD & !SCE & !SET_B";
-      value : 1133.7506;
+      value : 1133.7505;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & RESET_B & SCD & !SCE & SET_B & !Q";
-      value : 1493.8864;
+      value : 1493.8863;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & RESET_B & SCD & !SCE & SET_B & Q";
-      value : 1518.2984;
+      value : 1518.2983;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & RESET_B & SCD & SCE & !SET_B";
-      value : 1418.8577;
+      value : 1418.8575;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & RESET_B & SCD & SCE & SET_B & !Q";
-      value : 1471.2454;
+      value : 1471.2453;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & RESET_B & SCD & SCE & SET_B & Q";
-      value : 1390.0967;
+      value : 1390.0966;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & !RESET_B & !SCD & !SCE & !SET_B";
-      value : 1239.4749;
+      value : 1239.4748;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & !RESET_B & !SCD & !SCE & SET_B";
-      value : 1501.7532;
+      value : 1501.7531;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -561,32 +561,32 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & D & !RESET_B & !SCD & SCE & SET_B";
-      value : 1219.8147;
+      value : 1219.8146;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & !RESET_B & SCD & !SCE & !SET_B";
-      value : 1140.5983;
+      value : 1140.5982;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & !RESET_B & SCD & !SCE & SET_B";
-      value : 1402.8767;
+      value : 1402.8766;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & !RESET_B & SCD & SCE & !SET_B";
-      value : 1201.9594;
+      value : 1201.9592;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & !RESET_B & SCD & SCE & SET_B";
-      value : 1464.2377;
+      value : 1464.2376;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & RESET_B & !SCD & !SCE & !SET_B";
-      value : 1396.1567;
+      value : 1396.1565;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -596,12 +596,12 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & D & RESET_B & !SCD & !SCE & SET_B & Q";
-      value : 1367.3958;
+      value : 1367.3957;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & RESET_B & !SCD & SCE & !SET_B";
-      value : 1221.9799;
+      value : 1221.9798;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -616,22 +616,22 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & D & RESET_B & SCD & !SCE & !SET_B";
-      value : 1297.2802;
+      value : 1297.2800;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & RESET_B & SCD & !SCE & SET_B & !Q";
-      value : 1349.6679;
+      value : 1349.6678;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & RESET_B & SCD & !SCE & SET_B & Q";
-      value : 1268.5192;
+      value : 1268.5191;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & RESET_B & SCD & SCE & !SET_B";
-      value : 1358.6412;
+      value : 1358.6410;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -641,17 +641,17 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & D & RESET_B & SCD & SCE & SET_B & Q";
-      value : 1329.8803;
+      value : 1329.8802;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & !RESET_B & !SCD & !SCE & !SET_B";
-      value : 1225.4172;
+      value : 1225.4171;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & !RESET_B & !SCD & !SCE & SET_B";
-      value : 1154.5032;
+      value : 1154.5031;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -661,7 +661,7 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & !D & !RESET_B & !SCD & SCE & SET_B";
-      value : 1248.6285;
+      value : 1248.6284;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -671,52 +671,52 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & !D & !RESET_B & SCD & !SCE & SET_B";
-      value : 1141.3176;
+      value : 1141.3175;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & !RESET_B & SCD & SCE & !SET_B";
-      value : 1347.9770;
+      value : 1347.9769;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & !RESET_B & SCD & SCE & SET_B";
-      value : 1511.7316;
+      value : 1511.7315;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & RESET_B & !SCD & !SCE & !SET_B";
-      value : 1382.0991;
+      value : 1382.0989;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & RESET_B & !SCD & !SCE & SET_B & !Q";
-      value : 1516.8043;
+      value : 1516.8042;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & RESET_B & !SCD & !SCE & SET_B & Q";
-      value : 1353.3381;
+      value : 1353.3380;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & RESET_B & !SCD & SCE & !SET_B";
-      value : 1476.2243;
+      value : 1476.2241;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & RESET_B & !SCD & SCE & SET_B & !Q";
-      value : 1610.9295;
+      value : 1610.9294;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & RESET_B & !SCD & SCE & SET_B & Q";
-      value : 1447.4634;
+      value : 1447.4633;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & RESET_B & SCD & !SCE & !SET_B";
-      value : 1368.9134;
+      value : 1368.9133;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -726,12 +726,12 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & !D & RESET_B & SCD & !SCE & SET_B & Q";
-      value : 1340.1525;
+      value : 1340.1524;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & RESET_B & SCD & SCE & !SET_B";
-      value : 1504.6589;
+      value : 1504.6587;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -741,7 +741,7 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & !D & RESET_B & SCD & SCE & SET_B & Q";
-      value : 1475.8979;
+      value : 1475.8978;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -751,7 +751,7 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & D & !RESET_B & !SCD & !SCE & SET_B";
-      value : 1489.0307;
+      value : 1489.0306;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -761,17 +761,17 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & D & !RESET_B & !SCD & SCE & SET_B";
-      value : 1229.5470;
+      value : 1229.5469;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & !RESET_B & SCD & !SCE & !SET_B";
-      value : 1226.3995;
+      value : 1226.3994;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & !RESET_B & SCD & !SCE & SET_B";
-      value : 1390.1541;
+      value : 1390.1540;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -781,12 +781,12 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & D & !RESET_B & SCD & SCE & SET_B";
-      value : 1451.5152;
+      value : 1451.5150;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & RESET_B & !SCD & !SCE & !SET_B";
-      value : 1481.9579;
+      value : 1481.9578;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -796,12 +796,12 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & D & RESET_B & !SCD & !SCE & SET_B & Q";
-      value : 1453.1970;
+      value : 1453.1969;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & RESET_B & !SCD & SCE & !SET_B";
-      value : 1457.1428;
+      value : 1457.1427;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -811,37 +811,37 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & D & RESET_B & !SCD & SCE & SET_B & Q";
-      value : 1428.3819;
+      value : 1428.3818;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & RESET_B & SCD & !SCE & !SET_B";
-      value : 1383.0814;
+      value : 1383.0812;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & RESET_B & SCD & !SCE & SET_B & !Q";
-      value : 1752.4552;
+      value : 1752.4551;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & RESET_B & SCD & !SCE & SET_B & Q";
-      value : 1354.3204;
+      value : 1354.3203;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & RESET_B & SCD & SCE & !SET_B";
-      value : 1444.4424;
+      value : 1444.4422;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & RESET_B & SCD & SCE & SET_B & !Q";
-      value : 1813.8162;
+      value : 1813.8161;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & RESET_B & SCD & SCE & SET_B & Q";
-      value : 1415.6815;
+      value : 1415.6814;
       related_pg_pin : VDD;
     }
     pin (CLK) {
@@ -907,8 +907,8 @@ library (culm_sf_1p20V_25C) {
     }
   }
   cell (sg13g2_slgcp_1) {
-    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261223T0730Z-8f018cc; written in run 20261223T0757Z-8f018cc.
-       Pin capacitances are charge over swing from culm capacitance run 20261223T0749Z-8f018cc, each pin edging alone from the held state CLK & !GATE & !SCE & !GCLK and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
+    /* leakage_power values: Culm surrogate at mos_sf, 1.2 V, 25 degC, device tables of sweep run 20261224T0051Z-e410e90; written in run 20261224T0104Z-e410e90.
+       Pin capacitances are charge over swing from culm capacitance run 20261224T0059Z-e410e90, each pin edging alone from the held state CLK & !GATE & !SCE & !GCLK and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
     area : 30.8448;
     clock_gating_integrated_cell : "latch_posedge_precontrol";
     pg_pin (VDD) {
@@ -936,12 +936,12 @@ library (culm_sf_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & GATE & !SCE";
-      value : 666.0371;
+      value : 666.0370;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & GATE & SCE";
-      value : 543.1810;
+      value : 543.1809;
       related_pg_pin : VDD;
     }
     leakage_power () {

@@ -21,8 +21,8 @@ library (culm_typ_1p20V_25C) {
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
   cell (sg13g2_dfrbp_1) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0729Z-8f018cc; written in run 20261223T0757Z-8f018cc.
-       Pin capacitances are charge over swing from culm capacitance run 20261223T0746Z-8f018cc, each pin edging alone from the held state !CLK & !D & RESET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261224T0051Z-e410e90; written in run 20261224T0103Z-e410e90.
+       Pin capacitances are charge over swing from culm capacitance run 20261224T0058Z-e410e90, each pin edging alone from the held state !CLK & !D & RESET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
     area : 52.6176;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -60,7 +60,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & D & RESET_B & !Q";
-      value : 593.0528;
+      value : 593.0529;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -70,7 +70,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & !D & !RESET_B";
-      value : 453.7355;
+      value : 453.7356;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -137,8 +137,8 @@ library (culm_typ_1p20V_25C) {
     }
   }
   cell (sg13g2_dfrbp_2) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0729Z-8f018cc; written in run 20261223T0757Z-8f018cc.
-       Pin capacitances are charge over swing from culm capacitance run 20261223T0746Z-8f018cc, each pin edging alone from the held state !CLK & !D & RESET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261224T0051Z-e410e90; written in run 20261224T0103Z-e410e90.
+       Pin capacitances are charge over swing from culm capacitance run 20261224T0058Z-e410e90, each pin edging alone from the held state !CLK & !D & RESET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
     area : 54.432;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -156,7 +156,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & !D & !RESET_B";
-      value : 568.9406;
+      value : 568.9407;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -186,7 +186,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & !D & !RESET_B";
-      value : 568.2655;
+      value : 568.2656;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -211,7 +211,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & D & RESET_B & Q";
-      value : 716.2530;
+      value : 716.2531;
       related_pg_pin : VDD;
     }
     pin (CLK) {
@@ -253,8 +253,8 @@ library (culm_typ_1p20V_25C) {
     }
   }
   cell (sg13g2_dlhq_1) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0729Z-8f018cc; written in run 20261223T0757Z-8f018cc.
-       Pin capacitances are charge over swing from culm capacitance run 20261223T0746Z-8f018cc, each pin edging alone from the held state !D & !GATE & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261224T0051Z-e410e90; written in run 20261224T0103Z-e410e90.
+       Pin capacitances are charge over swing from culm capacitance run 20261224T0058Z-e410e90, each pin edging alone from the held state !D & !GATE & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
     area : 30.8448;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -271,7 +271,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!D & !GATE & !Q";
-      value : 332.5902;
+      value : 332.5903;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -324,8 +324,8 @@ library (culm_typ_1p20V_25C) {
     }
   }
   cell (sg13g2_dllrq_1) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0729Z-8f018cc; written in run 20261223T0757Z-8f018cc.
-       Pin capacitances are charge over swing from culm capacitance run 20261223T0746Z-8f018cc, each pin edging alone from the held state !D & GATE_N & RESET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261224T0051Z-e410e90; written in run 20261224T0104Z-e410e90.
+       Pin capacitances are charge over swing from culm capacitance run 20261224T0058Z-e410e90, each pin edging alone from the held state !D & GATE_N & RESET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
     area : 29.0304;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -343,12 +343,12 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!D & !GATE_N & !RESET_B";
-      value : 353.7859;
+      value : 353.7860;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & !GATE_N & RESET_B";
-      value : 374.0487;
+      value : 374.0488;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -388,7 +388,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "D & GATE_N & RESET_B & Q";
-      value : 398.0089;
+      value : 398.0090;
       related_pg_pin : VDD;
     }
     pin (D) {
@@ -424,8 +424,8 @@ library (culm_typ_1p20V_25C) {
     }
   }
   cell (sg13g2_sdfbbp_1) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0729Z-8f018cc; written in run 20261223T0757Z-8f018cc.
-       Pin capacitances are charge over swing from culm capacitance run 20261223T0746Z-8f018cc, each pin edging alone from the held state !CLK & !D & RESET_B & !SCD & !SCE & SET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. The preset's first edge sets the stored bit, so its second edge starts with the bit at 1. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261224T0051Z-e410e90; written in run 20261224T0104Z-e410e90.
+       Pin capacitances are charge over swing from culm capacitance run 20261224T0058Z-e410e90, each pin edging alone from the held state !CLK & !D & RESET_B & !SCD & !SCE & SET_B & !Q and back, and capacitance is the mean of rise_capacitance and fall_capacitance. The preset's first edge sets the stored bit, so its second edge starts with the bit at 1. */
     area : 63.504;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -446,7 +446,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & !D & !RESET_B & !SCD & !SCE & !SET_B";
-      value : 584.9396;
+      value : 584.9397;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -456,7 +456,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & !D & !RESET_B & !SCD & SCE & !SET_B";
-      value : 598.2882;
+      value : 598.2883;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -476,7 +476,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & !D & !RESET_B & SCD & SCE & !SET_B";
-      value : 648.1821;
+      value : 648.1822;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -501,7 +501,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & !D & RESET_B & !SCD & SCE & !SET_B";
-      value : 646.5515;
+      value : 646.5516;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -531,7 +531,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & !D & RESET_B & SCD & SCE & !SET_B";
-      value : 687.2328;
+      value : 687.2329;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -601,7 +601,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & D & RESET_B & !SCD & SCE & !SET_B";
-      value : 641.0071;
+      value : 641.0072;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -626,7 +626,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK & D & RESET_B & SCD & !SCE & SET_B & Q";
-      value : 731.5957;
+      value : 731.5958;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -696,12 +696,12 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & !D & RESET_B & !SCD & !SCE & SET_B & Q";
-      value : 773.2201;
+      value : 773.2202;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & RESET_B & !SCD & SCE & !SET_B";
-      value : 725.2414;
+      value : 725.2415;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -716,7 +716,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & !D & RESET_B & SCD & !SCE & !SET_B";
-      value : 718.5295;
+      value : 718.5296;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -766,12 +766,12 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & D & !RESET_B & SCD & !SCE & !SET_B";
-      value : 662.4188;
+      value : 662.4189;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & !RESET_B & SCD & !SCE & SET_B";
-      value : 760.6445;
+      value : 760.6446;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -786,7 +786,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & D & RESET_B & !SCD & !SCE & !SET_B";
-      value : 726.9595;
+      value : 726.9596;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -801,7 +801,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & D & RESET_B & !SCD & SCE & !SET_B";
-      value : 719.6970;
+      value : 719.6971;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -816,7 +816,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & D & RESET_B & SCD & !SCE & !SET_B";
-      value : 701.4695;
+      value : 701.4696;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -831,7 +831,7 @@ library (culm_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK & D & RESET_B & SCD & SCE & !SET_B";
-      value : 709.9716;
+      value : 709.9717;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -907,8 +907,8 @@ library (culm_typ_1p20V_25C) {
     }
   }
   cell (sg13g2_slgcp_1) {
-    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261223T0729Z-8f018cc; written in run 20261223T0757Z-8f018cc.
-       Pin capacitances are charge over swing from culm capacitance run 20261223T0746Z-8f018cc, each pin edging alone from the held state CLK & !GATE & !SCE & !GCLK and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
+    /* leakage_power values: Culm surrogate at mos_tt, 1.2 V, 25 degC, device tables of sweep run 20261224T0051Z-e410e90; written in run 20261224T0104Z-e410e90.
+       Pin capacitances are charge over swing from culm capacitance run 20261224T0058Z-e410e90, each pin edging alone from the held state CLK & !GATE & !SCE & !GCLK and back, and capacitance is the mean of rise_capacitance and fall_capacitance. */
     area : 30.8448;
     clock_gating_integrated_cell : "latch_posedge_precontrol";
     pg_pin (VDD) {
