@@ -372,12 +372,9 @@ def resolve(pad: Pad, flat: FlatNetlist, state: PadState) -> dict[str, Node]:
         swing = pad.pins[[p.name for p in pad.pins].index(name)].swing
         known[name] = Node(name, ROLE_POTENTIAL[pad.rails[swing]] if level else "0")
 
-    def on(d: FlatDevice) -> bool | None:
+    def on(d: FlatDevice) -> bool:
         gate, bulk = known.get(d.nodes[1]), known.get(d.nodes[3])
-        if gate is None or bulk is None:
-            return None
-        order = POTENTIAL_ORDER[gate.potential] - POTENTIAL_ORDER[bulk.potential]
-        return order > 0 if d.type == "n" else order < 0
+        return gate is not None and bulk is not None and on_device(d, gate, bulk)
 
     def join(a: str, b: str, by: str) -> bool:
         if a in known and b in known:
@@ -458,8 +455,8 @@ def build_pad_network(pad: Pad, flat: FlatNetlist, state: PadState) -> PadNetwor
             continue
 
         # Off with the gate beyond the bulk: fit the channel, GIDL and overlap on the gate-drain
-        # and source-drain voltages together, since the gate's excess moves all three.
-        # take the end at the bulk as the source, since the kit writes either end first
+        # and source-drain voltages together, since the gate's excess moves all three. Take the
+        # end at the bulk as the source, since the kit writes either end first.
         if drain.potential == bulk.potential:
             drain, source = source, drain
         if d.type != "p" or bulk.potential != source.potential or rank[drain.potential] >= rank[source.potential]:
@@ -476,5 +473,6 @@ def build_pad_network(pad: Pad, flat: FlatNetlist, state: PadState) -> PadNetwor
 
 
 def on_device(d: FlatDevice, gate: Node, bulk: Node) -> bool:
+    """An NMOS is on with its gate above its bulk, a PMOS with its gate below."""
     order = POTENTIAL_ORDER[gate.potential] - POTENTIAL_ORDER[bulk.potential]
     return order > 0 if d.type == "n" else order < 0

@@ -16,8 +16,8 @@ from .pads import FlatDevice, device_key
 from .reference import compose_values
 from .table import NotCharacterised, ParameterTable, TableError
 
-# Hold gmin two decades under 1e-20 S, since at 1e-20 S it moves an ESD dpantenna's 2.7 aA at
-# 3.3 V and 25 degC by 3.7 %: each of the diode's three elements takes its own gmin.
+# Hold gmin two decades under 1e-20 S, since at 1e-20 S it adds 3.7 % to an ESD dpantenna's
+# 2.7 aA at 3.3 V and 25 degC: each of the diode's three elements takes its own gmin.
 GMIN = 1e-22        # S, pad decks
 ABSTOL = 1e-18      # A, pad decks
 MOS_ABSTOL = 1e-16  # A, transistor sweeps

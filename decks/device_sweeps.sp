@@ -25,9 +25,10 @@ Exs xs 0 vdd x 1
 .option gmin=@GMIN@
 * The default abstol leaves pA currents unconverged; a tighter one stalls the PMOS sweeps.
 .option abstol=1e-16
-* A reltol under 2e-5 leaves sweep points unconverged at most process corners. ngspice then falls
-* back on gmin and source stepping, and a chain's current below 1 fA jumps by decades between steps.
-.option reltol=2e-5
+* Take reltol 1e-4. At 1e-6 sweep points fail Newton at most process corners, and ngspice falls
+* back on gmin and source stepping, where a chain's current below 1 fA jumps by decades between
+* steps. 2e-5 to 5e-5 still fail at mos_tt or mos_ss for some sets of geometries.
+.option reltol=1e-4
 * Hold vntol far under reltol times a chain's inner node, 16 mV at the least, so that the node
 * converges to reltol too.
 .option vntol=1e-9

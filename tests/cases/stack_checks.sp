@@ -18,7 +18,7 @@ VS nsingle 0 1.425
 XS nsingle 0 0 0 sg13_lv_nmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06 m=1
 
 * set solver options as the device sweeps do
-.option gmin=1e-15 abstol=1e-16 reltol=2e-5 vntol=1e-9
+.option gmin=1e-15 abstol=1e-16 reltol=1e-4 vntol=1e-9
 
 .control
 set noaskquit

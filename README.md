@@ -147,7 +147,7 @@ low, XN20 bridges XN18 and XN11 bridges XN9 in this way.
 | fit range | 0.85 to 1.7 V |
 | follower sweep | overdrive 0 to 0.6 V in 10 mV steps, at supplies 1.0 to 1.8 V in 50 mV steps |
 | follower fit | overdrive 0.08 to 0.32 V |
-| solver options | gmin 1e-15 S, abstol 1e-16 A, reltol 2e-5, vntol 1e-9 |
+| solver options | gmin 1e-15 S, abstol 1e-16 A, reltol 1e-4, vntol 1e-9 |
 
 ### What this release builds
 
@@ -344,7 +344,7 @@ about 30 minutes on 8 cores.
 ### CI
 
 `.ci/run` builds afresh and must end within 60 minutes on 2 cores. Its last measured total was
-3379 s, in the CI run of commit 77102f0. `doc/developer.md` gives the time of each step and part.
+3010 s, in the CI run of commit fffe2e9. `doc/developer.md` gives the time of each step and part.
 
 ### Outputs
 
@@ -609,8 +609,9 @@ the same corner name from `cornerMOSlv.lib` and `cornerMOShv.lib`, and the diode
 The rppd resistor's body terminal `sub!` is a local node that nothing drives. Left floating, the
 operating point is singular and falls back to a wrong solution, so the pad decks tie it to
 iovss. The pad decks run with gmin 1e-22 S and abstol 1e-18 A, because gmin takes a share of a
-diode's attoampere current. At 1e-20 S it moves an ESD dpantenna's 2.7 aA at 3.3 V and 25 °C
-by 3.7 %, and at 1e-22 S it moves it by 0.033 %.
+diode's attoampere current. Each of a dpantenna's three diode elements takes its own gmin, so
+at 1e-20 S gmin adds 3.7 % to an ESD dpantenna's 2.7 aA at 3.3 V and 25 °C (by hand). A test
+measures the move when gmin falls from 1e-22 to 1e-23 S: 0.033 %.
 
 ### Reference runs of a pad
 
