@@ -20,7 +20,7 @@ from .grids import CELLS
 from .ngspice import fill_template, run_deck
 from .pending import read_rows
 from .qa.direct import QAError, written_values
-from .reference import (ABSTOL, EDGE, GMIN, SETTLE_RETRIES, STATE_TOL, TMAX, TSTEP, TSTOP, rerun_length,
+from .reference import (ABSTOL, EDGE, GMIN, SETTLE_RETRIES, STATE_TOL, TSTEP, TSTOP, max_step, rerun_length,
                         settled)
 from .states import State, enumerate_states, pin_values, when_string
 
@@ -479,7 +479,7 @@ def render_deck(design: str, netlist: Netlist, cells: dict[str, Cell], subckts: 
         "DESIGN": design, "CORNER": corner, "VECTOR": vector, "PROCESS": c.process, "TEMP": repr(c.temp),
         "SOURCES": "\n".join(sources), "INSTANCES": "\n".join(lines), "GMIN": repr(GMIN),
         "ABSTOL": repr(ABSTOL), "SAVES": " ".join(saves), "TSTEP": repr(TSTEP), "TSTOP": repr(tstop),
-        "THALF": repr(tstop / 2), "TMAX": repr(min(TMAX, tstop / 50)), "POWER": " + ".join(total),
+        "THALF": repr(tstop / 2), "TMAX": repr(max_step(tstop)), "POWER": " + ".join(total),
         "INSTANCE_POWER": "\n".join(powers), "PIN_VOLTAGES": "\n".join(voltages),
     }
     deck = fill_template(DECK, fields, DesignError)

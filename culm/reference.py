@@ -15,7 +15,7 @@ from .states import State, enumerate_states, pin_values, when_string, write_sequ
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
 TSTOP = 10e-3      # s, transient per point
-TMAX = 0.1e-3      # s, explicit maximum step
+TMAX = 1e-3        # s, explicit maximum step
 TSTEP = 1e-9       # s, print step; ngspice starts at TSTEP / 100, 10 ps, before the first input change at 1 ns
 EDGE = 20e-12      # s, input rise and fall time
 GMIN = 1e-15       # S
@@ -49,6 +49,12 @@ def settled(p_end: float, p_half: float) -> bool:
     if not (math.isfinite(p_end) and math.isfinite(p_half)):
         return False   # inf - 1 <= inf would pass
     return abs(p_end - p_half) <= max(SETTLE_REL * abs(p_end), SETTLE_ABS)
+
+
+def max_step(tstop: float) -> float:
+    """The transient's maximum step. Keep one, since without it ngspice holds its steps small and
+    a 10 ms hold runs far longer."""
+    return min(TMAX, tstop / 10)
 
 
 def rerun_length(tstop: float) -> float:
@@ -156,7 +162,7 @@ def render_deck(cell: Cell, subckt: kit.Subckt, states: list[State], process: st
         "POINT_INDEXES": " ".join(str(i) for i in range(len(points))),
         "STATE_INDEXES": " ".join(str(i) for i in range(len(states))),
         "ALTERS": "\n".join(alters), "OUTPUTS": "\n".join(outputs), "POWER": power,
-        "TSTEP": repr(TSTEP), "TSTOP": repr(tstop), "THALF": repr(tstop / 2), "TMAX": repr(min(TMAX, tstop / 50)),
+        "TSTEP": repr(TSTEP), "TSTOP": repr(tstop), "THALF": repr(tstop / 2), "TMAX": repr(max_step(tstop)),
     }
     text = fill_template(template, fields, ReferenceError)
 
