@@ -37,7 +37,9 @@ JOBS    ?= $(shell nproc)
 DESIGN_CORNERS := typ_1p20V_25C slow_1p35V_125C
 # the library synth/map.ys maps with; every written library holds the same cells and pins
 MAP_LIB := build/lib/culm_typ_1p20V_25C.lib
-SRC     := $(wildcard culm/*.py) $(wildcard cells/*.toml) $(wildcard cells/io/*.toml)
+# Leave out the pads' kit comparison, which like culm/qa writes nothing that make builds.
+SRC     := $(wildcard culm/*.py) $(filter-out culm/pads/kit.py,$(wildcard culm/pads/*.py)) \
+           $(wildcard cells/*.toml) $(wildcard cells/io/*.toml)
 
 .PHONY: all venv lib io-lib test qa io-qa budget design bench pending-check report clean
 # keep reference results, capacitance results and device tables, which make takes for intermediates

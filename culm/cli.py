@@ -313,25 +313,25 @@ def cmd_bench(args) -> int:
 
 
 def cmd_pad_sweep(args) -> int:
-    from .padrun import sweep
+    from .pads.run import sweep
     sweep(args.process, args.pads, BUILD, CACHE)
     return 0
 
 
 def cmd_pad_reference(args) -> int:
-    from .padrun import reference
+    from .pads.run import reference
     results = reference(args.pad, args.process, args.corners, BUILD, CACHE)
     return 1 if results["misses"] else 0
 
 
 def cmd_pad_write(args) -> int:
-    from .padrun import write
+    from .pads.run import write
     write(args.corners, args.pads, BUILD, run_id())
     return 0
 
 
 def cmd_pad_qa(args) -> int:
-    from .padrun import pad_qa
+    from .pads.run import pad_qa
     return 1 if pad_qa(args.corners, args.pads, BUILD, run_id(), CACHE) else 0
 
 
@@ -339,7 +339,7 @@ def main(argv: list[str] | None = None) -> int:
     from .budget import DEFAULT_SUPPLY, DEFAULT_TEMP
     from .bench import CELLS as BENCH_CELLS, DENSE_COUNTS, DIRECT_COUNTS, PROCESS as BENCH_PROCESS
     from .design import CORNERS as DESIGN_CORNERS
-    from .iolib import IO_CORNERS
+    from .pads.liberty import IO_CORNERS
     ap = argparse.ArgumentParser(prog="culm", description="Leakage models for SG13G2 sequential cells")
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("cells", help="confirm cell names against the kit's cell list")

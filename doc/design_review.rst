@@ -287,8 +287,8 @@ whose fix is not built yet names the row of
        deck. Each pad point is an operating point checked by a hold from it.
      - ``tests/test_reference.py`` (``test_floating_node_fails``,
        ``test_convergence_failure_in_log_fails``, ``test_completed_gmin_stepping_passes``),
-       ``tests/test_padref.py`` (``test_source_split_against_hand_sum``,
-       ``test_hold_agrees_at_the_settle_limit``), ``tests/test_pads.py``
+       ``tests/test_pads_reference.py`` (``test_source_split_against_hand_sum``,
+       ``test_hold_agrees_at_the_settle_limit``), ``tests/test_pads_netlist.py``
        (``test_tie_to_no_net_is_refused``). Reference runs 20261224T0015Z-11fba97: 856 pad
        points at five process corners, each hold within the settle rule of its operating point.
    * - L2
@@ -299,7 +299,7 @@ whose fix is not built yet names the row of
      - Pair per state and ``related_pg_pin`` where the shipped value is not 0, report a shipped
        0 as a finding, and pass a pad on min(3, its possible pairs) pairs at the same 50 %
        median. The pairs compare the vdd source's power alone.
-     - ``tests/test_iokit.py`` (``test_iovdd_shipped_zero_passes_on_two_pairs``,
+     - ``tests/test_pads_kit.py`` (``test_iovdd_shipped_zero_passes_on_two_pairs``,
        ``test_shipped_zero_is_a_finding``, ``test_median_just_past_the_limit_fails``,
        ``test_against_the_kit``). QA run 20261224T0016Z-11fba97: 2 of 2 pairs at each of the
        six IO corners, medians 0.31 to 2.08 %, 12 shipped zeros reported.
@@ -311,7 +311,7 @@ whose fix is not built yet names the row of
      - Infer the rule from those groups, within one unit in the last place of the coarsest
        value printed on the pin, and write the same form. A header where neither this form nor
        the core form holds, or both hold, is an error.
-     - ``tests/test_iolib.py`` (``test_six_kit_headers``, ``test_bad_header_fails``,
+     - ``tests/test_pads_liberty.py`` (``test_six_kit_headers``, ``test_bad_header_fails``,
        ``test_unconditional_group_is_the_mean_in_the_last_place``,
        ``test_opensta_reads_the_written_library``).
    * - L4

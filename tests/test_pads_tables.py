@@ -9,11 +9,11 @@ import pytest
 from culm import kit
 from culm.devices import FIT_RANGE
 from culm.ngspice import run_deck
-from culm.padmodel import evaluate_network
-from culm.padrun import ALLOTMENT
-from culm.padtables import (ABSTOL, GMIN, IO_RANGE, VSTEP, PadFit, PadTableError, PadTables, fit_over,
-                            fit_pad_tables, fit_span, forward, run_pad_sweeps)
-from culm.pads import FlatDevice, PadNetwork, build_pad_network, load_pad, pad_netlist, pad_states
+from culm.pads.model import evaluate_network
+from culm.pads.netlist import FlatDevice, PadNetwork, build_pad_network, load_pad, pad_netlist, pad_states
+from culm.pads.run import ALLOTMENT
+from culm.pads.tables import (ABSTOL, GMIN, IO_RANGE, VSTEP, PadFit, PadTableError, PadTables, fit_over,
+                              fit_pad_tables, fit_span, forward, run_pad_sweeps)
 from culm.table import ParameterTable
 
 PAD = "sg13g2_IOPadIn"

@@ -6,9 +6,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import logic
-from ..iolib import parse_io_corner, read_io_leakage, read_io_leakage_cells, read_io_pins, shipped_io_liberty
-from .direct import QAError
-from .kit import MEDIAN_LIMIT, MIN_PAIRS, Finding, Pair, median_error, worst_pair
+from ..qa.direct import QAError
+from ..qa.kit import MEDIAN_LIMIT, MIN_PAIRS, Finding, Pair, median_error, worst_pair
+from .liberty import parse_io_corner, read_io_leakage, read_io_leakage_cells, read_io_pins, shipped_io_liberty
 
 
 @dataclass(frozen=True)

@@ -2,10 +2,10 @@
 import pytest
 
 from culm.header import HeaderError
-from culm.iolib import (PadLeakage, PadPgPin, PadPin, PadState, io_corner_header, read_io_leakage,
-                        shipped_io_liberty, write_io_library)
+from culm.pads.kit import compare_io_kit, judge_pad, pair_pad, state_levels
+from culm.pads.liberty import (PadLeakage, PadPgPin, PadPin, PadState, io_corner_header, read_io_leakage,
+                               shipped_io_liberty, write_io_library)
 from culm.qa.direct import QAError
-from culm.qa.iokit import compare_io_kit, judge_pad, pair_pad, state_levels
 from culm.qa.kit import MEDIAN_LIMIT
 
 CORNER = "typ_1p2V_3p3V_25C"

@@ -5,10 +5,10 @@ import pytest
 
 from culm import kit
 from culm.ngspice import run_deck
-from culm.padref import (PadPoint, PadReferenceError, hold_agrees, netlist_lines, output_problems,
-                         run_pad_reference, short_problems, sources)
-from culm.padtables import ABSTOL, GMIN
-from culm.pads import load_pad, pad_netlist, pad_states, pad_when
+from culm.pads.netlist import load_pad, pad_netlist, pad_states, pad_when
+from culm.pads.reference import (PadPoint, PadReferenceError, hold_agrees, netlist_lines, output_problems,
+                                 run_pad_reference, short_problems, sources)
+from culm.pads.tables import ABSTOL, GMIN
 from culm.reference import SETTLE_ABS, SETTLE_REL
 
 PAD = "sg13g2_IOPadIn"

@@ -9,8 +9,8 @@ import pytest
 
 from culm import kit
 from culm.kit import KitError
-from culm.pads import (PADS_DIR, Node, PadError, build_pad_network, confirm_pads, flatten, io_netlist_path,
-                       load_pad, pad_netlist, pad_states, pad_when, read_subckts)
+from culm.pads.netlist import (PADS_DIR, Node, PadError, build_pad_network, confirm_pads, flatten, io_netlist_path,
+                               load_pad, pad_netlist, pad_states, pad_when, read_subckts)
 
 CASES = Path(__file__).parent / "cases"
 PAD = "sg13g2_IOPadIn"

@@ -8,13 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .corners import PROCESS_CORNERS
-from .devices import DECKS, FIT_RANGE, read_columns, sweep_values
-from .grids import FIT_TEMPS
-from .ngspice import Progress, fill_template, run_deck
-from .pads import FlatDevice, device_key
-from .reference import compose_values
-from .table import NotCharacterised, ParameterTable, TableError
+from ..corners import PROCESS_CORNERS
+from ..devices import DECKS, FIT_RANGE, read_columns, sweep_values
+from ..grids import FIT_TEMPS
+from ..ngspice import Progress, fill_template, run_deck
+from ..reference import compose_values
+from ..table import NotCharacterised, ParameterTable, TableError
+from .netlist import FlatDevice, device_key
 
 # Hold gmin two decades under 1e-20 S, since at 1e-20 S it adds 3.7 % to an ESD dpantenna's
 # 2.7 aA at 3.3 V and 25 degC: each of the diode's three elements takes its own gmin.
@@ -42,6 +42,44 @@ INNER = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos",
 
 class PadTableError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class FamilySweep:
+    """One sweep of the device families it applies to, and the components fitted from it."""
+    part: str                   # data file of the sweep deck
+    kind: str                   # mos or diode
+    voltage_class: str | None   # lv or hv of a transistor, None for both
+    type: str | None            # n or p of a transistor, None for both
+    span: str                   # core or io, the range its tables cover
+    components: tuple[str, ...]
+    second: tuple[float, float] | None = None   # V, fitted range of the source voltage
+
+    @property
+    def first(self) -> tuple[float, float]:
+        """V, fitted range of the swept voltage."""
+        return RANGES[self.span]
+
+    def takes(self, d: FlatDevice) -> bool:
+        """Whether a device family has this sweep."""
+        if d.kind != self.kind:
+            return False
+        return d.kind == "diode" or (self.voltage_class in (None, d.voltage_class) and self.type in (None, d.type))
+
+
+# sweeps of the device families, in the order they are fitted and checked
+FAMILY_SWEEPS = (
+    FamilySweep("diode", "diode", None, None, "io", ("reverse",)),
+    FamilySweep("off", "mos", None, None, "core", tuple(OFF_PARTS)),
+    FamilySweep("gate", "mos", None, None, "core", tuple(GATE_PARTS)),
+    FamilySweep("high", "mos", "hv", None, "io", (*OFF_PARTS, *GATE_PARTS)),
+    FamilySweep("over", "mos", "hv", "p", "io", tuple(OVER_PARTS), FIT_RANGE),
+)
+
+
+def family_sweeps(d: FlatDevice) -> tuple[FamilySweep, ...]:
+    """The sweeps of one device family, in the order they are fitted and checked."""
+    return tuple(family_sweep for family_sweep in FAMILY_SWEEPS if family_sweep.takes(d))
 
 
 def table_key(family: str, component: str, span: str) -> str:
@@ -308,19 +346,10 @@ def fit_pad_tables(process: str, devices: list[FlatDevice], data: dict) -> dict[
 
     for k, d in enumerate(families(devices)):
         family = device_key(d)
-        if d.kind == "diode":
-            add(table_key(family, "reverse", "io"), "diode", f"x{k}_reverse", IO_RANGE)
-            continue
-        for component in (*OFF_PARTS, *GATE_PARTS):
-            add(table_key(family, component, "core"), "off" if component in OFF_PARTS else "gate",
-                f"x{k}_{component}", FIT_RANGE)
-        if d.voltage_class != "hv":
-            continue
-        for component in (*OFF_PARTS, *GATE_PARTS):
-            add(table_key(family, component, "io"), "high", f"x{k}_{component}", IO_RANGE)
-        if d.type == "p":
-            for component in OVER_PARTS:
-                add(table_key(family, component, "io"), "over", f"x{k}_{component}", IO_RANGE, FIT_RANGE)
+        for family_sweep in family_sweeps(d):
+            for component in family_sweep.components:
+                add(table_key(family, component, family_sweep.span), family_sweep.part, f"x{k}_{component}",
+                    family_sweep.first, family_sweep.second)
 
     # stack each component's fits over temperature
     entries = {}

@@ -5,10 +5,10 @@ import numpy as np
 import pytest
 
 from culm import grids
-from culm.padmodel import evaluate_network
-from culm.padrun import GATE_ABS, GATE_REL, PAD_POINTS, PadRunError, gate_item, io_supplies, unseen_points, worst_item
-from culm.padtables import IO_RANGE, VSTEP, PadFit, PadTables
-from culm.pads import Node, PadElement, PadNetwork, PadState
+from culm.pads.model import evaluate_network
+from culm.pads.netlist import Node, PadElement, PadNetwork, PadState
+from culm.pads.run import GATE_ABS, GATE_REL, PAD_POINTS, PadRunError, gate_item, io_supplies, unseen_points, worst_item
+from culm.pads.tables import IO_RANGE, VSTEP, PadFit, PadTables
 from culm.table import ParameterTable
 
 # ln A, B and C of two made-up elements at 0 and 50 degC

@@ -10,11 +10,11 @@ from liberty.parser import parse_liberty
 
 from culm.corners import CornerError
 from culm.header import HeaderError, OperatingConditions, leakage_unit_watts
-from culm.iolib import (IO_CORNERS, IO_KIT_CORNERS, IO_SKEW_CORNERS, SOURCE_GROUP, IoHeader, PadLeakage,
-                        PadPgPin, PadPin, PadState, io_corner_from_header, io_corner_header,
-                        parse_io_corner, read_io_header, read_io_leakage, read_io_pins,
-                        read_io_source_power, shipped_io_liberty, write_io_library)
 from culm.liberty import LibertyError
+from culm.pads.liberty import (IO_CORNERS, IO_KIT_CORNERS, IO_SKEW_CORNERS, SOURCE_GROUP, IoHeader, PadLeakage,
+                               PadPgPin, PadPin, PadState, io_corner_from_header, io_corner_header,
+                               parse_io_corner, read_io_header, read_io_leakage, read_io_pins,
+                               read_io_source_power, shipped_io_liberty, write_io_library)
 
 CASES = Path(__file__).parent / "cases"
 CORNER = "typ_1p2V_3p3V_25C"

@@ -6,11 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
-from .padtables import PadTables, over_form, power_form
-from .pads import (Pad, PadElement, PadNetwork, build_pad_network, load_pad, pad_netlist, pad_states,
-                   pad_when)
-from .table import NotCharacterised, TableError
+from .. import kit
+from ..table import NotCharacterised, TableError
+from .netlist import (Pad, PadElement, PadNetwork, build_pad_network, load_pad, pad_netlist, pad_states,
+                      pad_when)
+from .tables import PadTables, over_form, power_form
 
 
 class PadModelError(Exception):

@@ -7,16 +7,15 @@ from pathlib import Path
 
 import numpy as np
 
-from . import grids, kit
-from .devices import FIT_RANGE
-from .iolib import (PadLeakage, PadPgPin, PadPin, PadState, io_corner_header, parse_io_corner, read_io_leakage,
-                    read_io_source_power, write_io_library)
-from .padmodel import PadModel, evaluate_pad, pad_model, rails_of, state_label
-from .padref import run_pad_reference, save_pad_results
-from .padtables import (GATE_PARTS, IO_RANGE, NEGLIGIBLE, OFF_PARTS, OVER_PARTS, VSTEP, PadTables, characterise_pads,
-                        families, over_form, power_form, run_pad_sweeps, table_key)
-from .pads import confirm_pads, device_key, io_file, load_pad, pad_netlist
-from .pending import figure_key, listed_figures, read_rows
+from .. import grids, kit
+from ..pending import figure_key, listed_figures, read_rows
+from .liberty import (PadLeakage, PadPgPin, PadPin, PadState, io_corner_header, parse_io_corner, read_io_leakage,
+                      read_io_source_power, write_io_library)
+from .model import PadModel, evaluate_pad, pad_model, rails_of, state_label
+from .netlist import confirm_pads, device_key, io_file, load_pad, pad_netlist
+from .reference import run_pad_reference, save_pad_results
+from .tables import (NEGLIGIBLE, VSTEP, PadTables, characterise_pads, families, family_sweeps, over_form, power_form,
+                     run_pad_sweeps, table_key)
 
 PAD_POINTS = grids.ROOT / "qa" / "pad_points.toml"
 GATE_REL = 0.05        # of the direct value
@@ -122,8 +121,8 @@ def netlist_path(build: Path, pad: str) -> Path:
 
 def write_netlist(pad: str, build: Path, root: Path) -> Path:
     """The pad as one flat .subckt with its ties applied, the netlist that signoff simulates."""
-    from .padref import netlist_lines
-    from .pads import flatten, io_netlist_path
+    from .netlist import flatten, io_netlist_path
+    from .reference import netlist_lines
     flat = pad_netlist(load_pad(pad), root)
     ports = flatten(pad, io_netlist_path(root)).ports
     lines, _ = netlist_lines(flat, sense=False)
@@ -227,15 +226,8 @@ def check_pad_terms(process: str, pads: list[str], tables: PadTables, build: Pat
     rows: dict[str, dict] = {}
     for k, d in enumerate(families(devices)):
         family = device_key(d)
-        checks = []
-        if d.kind == "diode":
-            checks.append(("reverse", "io", "diode", IO_RANGE, None))
-        else:
-            checks += [(c, "core", "off" if c in OFF_PARTS else "gate", FIT_RANGE, None) for c in (*OFF_PARTS, *GATE_PARTS)]
-            if d.voltage_class == "hv":
-                checks += [(c, "io", "high", IO_RANGE, None) for c in (*OFF_PARTS, *GATE_PARTS)]
-                if d.type == "p":
-                    checks += [(c, "io", "over", IO_RANGE, FIT_RANGE) for c in OVER_PARTS]
+        checks = [(component, family_sweep.span, family_sweep.part, family_sweep.first, family_sweep.second)
+                  for family_sweep in family_sweeps(d) for component in family_sweep.components]
         for component, span, part, first, second in checks:
             fit = tables.get(table_key(family, component, span))
             row = rows.setdefault(component, {"component": component, "worst": 0.0, "where": "", "points": 0})
@@ -302,7 +294,7 @@ def library_against_direct(corners: list[str], pads: list[str], build: Path) -> 
 def pad_qa(corners: list[str], pads: list[str], build: Path, run: str, cache: Path) -> int:
     """The pads' QA: the gate per source at unseen points, the libraries against direct runs,
     each term against its own sweep, and the kit comparison. Returns the count of failures."""
-    from .qa.iokit import compare_io_kit
+    from .kit import compare_io_kit
     root = kit.kit_root()
     pads = confirm_pads(pads, root)
     out = build / "io" / "qa" / run

@@ -7,14 +7,14 @@ import re
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import kit
-from .corners import PROCESS_CORNERS
-from .ngspice import Progress, fill_template, run_deck
-from .padtables import ABSTOL, GMIN
-from .pads import FlatNetlist, Pad, confirm_pads, load_pad, pad_netlist, pad_states, pad_values, pad_when
-from .reference import SETTLE_FACTOR, SETTLE_RETRIES, STATE_TOL, compose_values, rerun_length, settled
+from .. import kit
+from ..corners import PROCESS_CORNERS
+from ..ngspice import Progress, fill_template, run_deck
+from ..reference import SETTLE_FACTOR, SETTLE_RETRIES, STATE_TOL, compose_values, rerun_length, settled
+from .netlist import FlatNetlist, Pad, confirm_pads, load_pad, pad_netlist, pad_states, pad_values, pad_when
+from .tables import ABSTOL, GMIN
 
-DECKS = Path(__file__).resolve().parent.parent / "decks"
+DECKS = Path(__file__).resolve().parents[2] / "decks"
 
 TSTOP = 10e-3      # s, hold from the operating point
 TMAX = 0.1e-3      # s, explicit maximum step

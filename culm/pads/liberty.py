@@ -10,13 +10,13 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import logic
-from .corners import PROCESS_OF, CornerError
-from .header import (RULES, CellLeakage, HeaderError, OperatingConditions, _cell_texts, _number,
-                     _operating_conditions, _parse, _units, last_place, leakage_unit_watts,
-                     rules_holding, state_statistic)
-from .liberty import (UNIT_ATTRS, LibertyError, _comment, _library, _number as _printed_number, _printed,
-                      _rule, _write, to_leakage_unit)
+from .. import logic
+from ..corners import PROCESS_OF, CornerError
+from ..header import (RULES, CellLeakage, HeaderError, OperatingConditions, _cell_texts, _number,
+                      _operating_conditions, _parse, _units, last_place, leakage_unit_watts,
+                      rules_holding, state_statistic)
+from ..liberty import (UNIT_ATTRS, LibertyError, _comment, _library, _number as _printed_number, _printed,
+                       _rule, _write, to_leakage_unit)
 
 IO_LIB_DIR = "libs.ref/sg13g2_io/lib"
 IO_KIT_CORNERS = ("typ_1p2V_3p3V_25C", "typ_1p5V_3p3V_25C", "slow_1p08V_3p0V_125C",

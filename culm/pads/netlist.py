@@ -7,10 +7,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import logic
-from .kit import KitError
+from .. import logic
+from ..kit import KitError
 
-PADS_DIR = Path(__file__).resolve().parent.parent / "cells" / "io"
+PADS_DIR = Path(__file__).resolve().parents[2] / "cells" / "io"
 IO_LIBRARY = "libs.ref/sg13g2_io"
 
 # primitives of the IO netlist, by the model each instance names
