@@ -69,14 +69,16 @@ build/io/devices/%.npz: decks/pad_sweeps.sp $(SRC) | $(VENV)/.stamp
 build/io/ref/%.json: decks/pad_states.sp qa/points.toml qa/pad_points.toml $(SRC) | $(VENV)/.stamp
 	$(CULM) pad-reference --pad $(word 1,$(subst /, ,$*)) --process $(word 2,$(subst /, ,$*)) --corners $(IO_CORNERS)
 
-# write each IO corner's library with every pad
-build/io/lib/culm_io_%.lib: $(PAD_TABLES) $(SRC) | $(VENV)/.stamp
-	$(CULM) pad-write --corners $* --pads $(PADS)
+# write every IO corner's library with every pad in one process
+$(IO_LIBS) &: $(PAD_TABLES) $(SRC) | $(VENV)/.stamp
+	$(CULM) pad-write --corners $(IO_CORNERS) --pads $(PADS)
 
-# write one file per corner and cell, then merge
+# Write every cell of a corner in one process, then merge. One process per cell would load the
+# device tables and models anew each time, which costs more than the writing.
 define corner_rules
-build/lib/$(1)/%.lib: build/devices/$(PROCESS_$(1)).npz build/cap/%/$(PROCESS_$(1)).json $(SRC) | $(VENV)/.stamp
-	$(CULM) write --cell $$* --corner $(1) --source $(SOURCE)
+$(foreach c,$(CELLS),build/lib/$(1)/$(c).lib) &: build/devices/$(PROCESS_$(1)).npz \
+    $(foreach c,$(CELLS),build/cap/$(c)/$(PROCESS_$(1)).json) $(SRC) | $(VENV)/.stamp
+	$(CULM) write --cell $(CELLS) --corner $(1) --source $(SOURCE)
 build/lib/culm_$(1).lib: $(foreach c,$(CELLS),build/lib/$(1)/$(c).lib) signoff/pending
 	$(CULM) merge --corner $(1) --cells $(CELLS)
 endef
@@ -85,7 +87,7 @@ $(foreach k,$(CORNERS),$(eval $(call corner_rules,$(k))))
 # write every cell at every corner in one process from the built results, then merge
 lib: | $(VENV)/.stamp
 	$(CULM) write --cell $(CELLS) --corner $(CORNERS) --source $(SOURCE)
-	for k in $(CORNERS); do $(CULM) merge --corner $$k --cells $(CELLS) || exit 1; done
+	$(CULM) merge --corner $(CORNERS) --cells $(CELLS)
 
 test: $(VENV)/.stamp
 	PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY) -m pytest -v $(TESTS)

@@ -155,13 +155,15 @@ def cmd_merge(args) -> int:
     root = kit.kit_root()
     order = kit.cell_list(root)
     cells = kit.confirm_cells(args.cells, root)
-    leave = {c for c, k in left_out(read_rows()) if k == args.corner}
-    paths = [cell_lib_path(args.corner, c) for c in cells]
-    out = merged_path(args.corner)
-    names = merge(paths, out, order, leave,
-                  generator=f"culm merge --corner {args.corner} --cells {' '.join(args.cells)}")
-    print(f"wrote {out}: {len(names)} cell(s)" + (f", left out by signoff/pending: {', '.join(sorted(leave & set(cells)))}"
-                                                   if leave & set(cells) else ""))
+    rows = read_rows()
+    for corner in args.corner:
+        leave = {c for c, k in left_out(rows) if k == corner}
+        paths = [cell_lib_path(corner, c) for c in cells]
+        out = merged_path(corner)
+        names = merge(paths, out, order, leave,
+                      generator=f"culm merge --corner {corner} --cells {' '.join(args.cells)}")
+        print(f"wrote {out}: {len(names)} cell(s)" + (f", left out by signoff/pending: {', '.join(sorted(leave & set(cells)))}"
+                                                       if leave & set(cells) else ""))
     return 0
 
 
@@ -365,8 +367,8 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--corner", nargs="+", required=True)
     p.add_argument("--source", choices=("surrogate", "direct"), default="surrogate")
     p.set_defaults(fn=cmd_write)
-    p = sub.add_parser("merge", help="merge a corner's per-cell files, leaving out listed cells")
-    p.add_argument("--corner", required=True)
+    p = sub.add_parser("merge", help="merge each corner's per-cell files, leaving out listed cells")
+    p.add_argument("--corner", nargs="+", required=True)
     p.add_argument("--cells", nargs="+", default=list(grids.CELLS))
     p.set_defaults(fn=cmd_merge)
     p = sub.add_parser("qa", help="library against direct runs, and the surrogate at unseen points")

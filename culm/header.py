@@ -1,6 +1,7 @@
 """Shipped SG13G2 Liberty header."""
 from __future__ import annotations
 
+import functools
 import re
 from dataclasses import dataclass
 from decimal import Decimal
@@ -254,6 +255,13 @@ def _operating_conditions(lib, where: str) -> tuple[OperatingConditions, ...]:
     return tuple(out)
 
 
+@functools.lru_cache(maxsize=32)
+def parse_text(text: str):
+    """liberty-parser's tree of a Liberty text. Keep it for the process, since QA reads the same
+    libraries many times and parsing costs more than the checks. Callers only read the tree."""
+    return parse_liberty(text)
+
+
 def _parse(path: Path):
     # read the text without comments
     try:
@@ -263,7 +271,7 @@ def _parse(path: Path):
 
     # parse it
     try:
-        lib = parse_liberty(text)
+        lib = parse_text(text)
     except Exception as e:   # liberty-parser raises several types on bad input
         raise HeaderError(f"{path}: liberty-parser cannot parse it: {e}") from e
     if lib.group_name != "library" or not lib.args:

@@ -8,12 +8,10 @@ from decimal import ROUND_HALF_EVEN, Decimal
 from numbers import Real
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from . import logic
 from .capacitance import CellCharges, edge_capacitances
 from .cells import Cell
-from .header import RULES, Header, capacitive_unit_farads, leakage_unit_watts
+from .header import RULES, Header, capacitive_unit_farads, leakage_unit_watts, parse_text
 from .states import enumerate_states, when_string
 
 DECIMALS = 4   # decimals of every printed leakage number, in the file's leakage_power_unit
@@ -452,7 +450,7 @@ def _library(path: Path):
 
     # parse it
     try:
-        lib = parse_liberty(text)
+        lib = parse_text(text)
     except Exception as e:   # liberty-parser raises several types on bad input
         raise LibertyError(f"{path}: liberty-parser cannot parse it: {e}") from e
     if lib.group_name != "library":
