@@ -131,6 +131,19 @@ def test_written_library_reads_back(tmp_path):
     assert (h.leakage_form, h.leakage_rule, h.voltage_map) == ("pg_pin", "mean", HEADER.voltage_map)
 
 
+def test_generator_heads_the_file(tmp_path):
+    cell = pad({"vdd": 3e-10, "iovdd": 1e-11}, {"vdd": 2e-10, "iovdd": 2e-11})
+    command = f"culm pad-write --corners {CORNER} --pads {CELL}"
+    text = write_io_library(tmp_path / "io.lib", HEADER, parse_io_corner(CORNER), [cell], COMMENT,
+                            generator=command).read_text()
+    first = text.splitlines()[0]
+    print(f"\n{first}")
+    assert first.startswith("/* Generated file, not to be edited: written by `" + command + "`")
+    assert parse_liberty(text).args[0] == f"culm_io_{CORNER}"
+    with pytest.raises(LibertyError, match="comment delimiter"):
+        write_io_library(tmp_path / "bad.lib", HEADER, parse_io_corner(CORNER), [cell], COMMENT, generator="a */ b")
+
+
 def test_voltage_groups_at_the_corner(root, tmp_path):
     # expect the corner's supplies, though the kit prints typical levels in every file
     name = "slow_1p08V_3p0V_125C"

@@ -8,8 +8,6 @@ from decimal import Decimal
 from numbers import Real
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from .. import logic
 from ..corners import PROCESS_OF, CornerError
 from ..header import (RULES, CellLeakage, HeaderError, OperatingConditions, _cell_texts, _number,
@@ -640,16 +638,23 @@ def io_cell_group(cell: PadLeakage, header: IoHeader) -> str:
 
 
 def write_io_library(path: Path, header: IoHeader, corner: IoCorner, cells: list[PadLeakage],
-                     comment: str) -> Path:
-    """One IO library file, e.g. culm_io_<corner>.lib. The comment names the source of the values."""
+                     comment: str, generator: str | None = None) -> Path:
+    """One IO library file, e.g. culm_io_<corner>.lib. The comment names the source of the values,
+    and a generator, the command that writes the file, heads it."""
     if not cells:
         raise LibertyError(f"{path}: no cell to write")
     names = [c.name for c in cells]
     if len(set(names)) != len(names):
         raise LibertyError(f"{path}: a cell given twice ({', '.join(names)})")
     body = "".join(io_cell_group(c, header) for c in cells)
+
+    # head the file with its generator
+    note = ""
+    if generator is not None:
+        note = "\n".join(_comment(f"Generated file, not to be edited: written by `{generator}` (culm.pads.run.write)",
+                                  "", "generator")) + "\n"
     path = Path(path)
-    _write(path, io_library_header(header, corner, cells, comment) + body + "}\n")
+    _write(path, note + io_library_header(header, corner, cells, comment) + body + "}\n")
     return path
 
 

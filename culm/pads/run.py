@@ -151,7 +151,8 @@ def write(corners: list[str], pads: list[str], build: Path, run: str) -> list[Pa
         comment = (f"leakage_power values: Culm surrogate at mos_{corner.process}, {corner.vdd:g} V core, "
                    f"{corner.iovdd:g} V IO, {corner.temp:g} degC, pad device tables of sweep run {sessions}; "
                    f"written in run {run}.")
-        path = write_io_library(library_path(build, name), header, corner, cells, comment)
+        path = write_io_library(library_path(build, name), header, corner, cells, comment,
+                                generator=f"culm pad-write --corners {name} --pads {' '.join(pads)}")
         print(f"wrote {path}: {', '.join(names)}")
         out.append(path)
     return out

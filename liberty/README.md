@@ -1,13 +1,20 @@
-# Liberty sample
+# Liberty samples
 
-`culm_typ_1p20V_25C.lib` holds sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1 and
-sg13g2_slgcp_1 at typ_1p20V_25C, with leakage_power values from the surrogate at mos_tt, 1.2 V
-and 25 °C. It is a generated file, a copy of
-`build/lib/culm_typ_1p20V_25C.lib` as these commands write it:
+The samples here are generated files, copies of libraries that `make` writes. Do not edit them.
 
-    make -j2              # culm sweep, culm reference, culm write, culm merge
-    cp build/lib/culm_typ_1p20V_25C.lib liberty/
+| sample | cells | values | copy of |
+|---|---|---|---|
+| `culm_typ_1p20V_25C.lib` | the six release cells | the surrogate at mos_tt, 1.2 V, 25 °C | `build/lib/culm_typ_1p20V_25C.lib` |
+| `culm_sf_1p20V_25C.lib` | the six release cells | the surrogate at mos_sf, 1.2 V, 25 °C | `build/lib/culm_sf_1p20V_25C.lib` |
+| `culm_io_typ_1p2V_3p3V_25C.lib` | sg13g2_IOPadIn | the pad surrogate at mos_tt, 1.2 V core, 3.3 V IO, 25 °C | `build/io/lib/culm_io_typ_1p2V_3p3V_25C.lib` |
 
-The file's comments name the command that merged it and, in each cell, the sweep run of the
-device tables.
-`signoff run signoff/culm.toml` compares it with a fresh build in its `rebuilt` check.
+To write them again, build and copy:
+
+    make -j2              # culm sweep, reference, capacitance, write and merge; culm pad-sweep and pad-write
+    cp build/lib/culm_typ_1p20V_25C.lib build/lib/culm_sf_1p20V_25C.lib liberty/
+    cp build/io/lib/culm_io_typ_1p2V_3p3V_25C.lib liberty/
+
+Each file's first comment names the command that wrote it. The comments inside name the sweep
+run of the device tables and the run that wrote the values. `signoff run signoff/culm.toml`
+compares the two core samples with a fresh build in its `rebuilt` check, and `signoff run
+signoff/culm_io.toml` does the same for the IO sample.
