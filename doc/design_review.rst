@@ -99,8 +99,8 @@ whose fix is not built yet names the row of
      - Fit one element per off chain, and use a form valid down to 0 V on any other floating
        node. Hold two-high NMOS and PMOS stacks within 1 % of ngspice.
      - ``tests/test_surrogate.py::test_two_high_stack_within_one_percent``, which prints both
-       figures on every run. At mos_tt and 1.2 V it read NMOS 2.1371 against 2.1431 pA at 25 °C
-       and 139.2259 against 139.2269 pA at 125 °C, PMOS 5.7457 against 5.7602 pA and 395.5238
+       figures on every run. At mos_tt and 1.2 V it read NMOS 2.1423 against 2.1431 pA at 25 °C
+       and 139.2259 against 139.2269 pA at 125 °C, PMOS 5.7594 against 5.7602 pA and 395.5238
        against 395.5133 pA. Each chain table against its own sweep, QA run 20261224T0111Z-e410e90: -0.09 % at
        mos_tt, -0.03 % at mos_ff, +0.04 % at mos_fs. At mos_ss an NMOS chain of 2 misses by
        +130.64 % at -34 °C on a current of 5.36e-18 A (``figure:term-chain/mos_ss``), and at
