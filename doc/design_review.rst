@@ -4,7 +4,7 @@ Design review
 Each failing case found by the two reviews of the design, with its severity, the fix in this
 repository or the reason for none, and the test or run that covers it. Rows R1 to R14 are the
 first review, rows C1 to C3 the second, rows N1 to N5 the review of the next steps, rows L1 to L5
-the review of the later release. A case
+the review of the later release, rows M1 and M2 the review after the input pad. A case
 whose fix is not built yet names the row of
 ``signoff/pending`` that holds it. Figures name the run that made them.
 
@@ -326,3 +326,25 @@ whose fix is not built yet names the row of
      - Planned with clock-to-Q delay (``part:clock-to-q``): each written corner from direct
        runs at that corner, the V, T fit gated on a named sample.
      - Not built yet.
+   * - M1
+     - Culm's library read before the kit's in one OpenSTA session gives a flip-flop the kit's
+       leakage, and with its data pins free a leakage that is neither library's, with no
+       message that says so. sg13g2_dfrbp_1 with CLK at 0 and RESET_B at 1 read 542.53 pW,
+       where Culm's library alone gives 509.28 pW and the kit's 567.01 pW.
+     - medium
+     - The README gives the read order, the kit's library first and Culm's second, and what
+       OpenSTA's warnings 1110 and 1111 mean. It tells you to set ``p2c``'s activity, since the
+       IO libraries carry no arc that would pass the pad's on.
+     - ``tests/test_mixed_libraries.py``, both orders on a held state and with the data pins
+       free, each against each library alone.
+   * - M2
+     - CI left less than seven of its 60 minutes: a fresh clone of commit 89316c7 took 3198 s on
+       2 cores under load.
+     - medium
+     - The reference and design holds run at a maximum step of 1 ms in place of 0.1 ms, every
+       cell of a corner is written in one process, each Liberty text is parsed once a process,
+       and ``make lib`` merges every corner in one process.
+     - ``tests/test_max_step.py`` (the point that moved most, against its value at 0.1 ms).
+       The CI run of commit 3981d6d built afresh in 1603 s on 2 cores, against 1632 s in the CI
+       run of commit 89316c7, so the build's wall time fell far less than the sessions' CPU time.
+       That run stopped at the short benchmark, whose count of 2 points is no square grid.

@@ -220,6 +220,37 @@ session, and the design check's tests read the mapped netlists. Then, as you nee
 | `make io-lib` | writes every IO library again from the built pad tables |
 | `.ci/run` | what CI runs, from a fresh build |
 
+### Culm's library beside the kit's
+
+A design of real size mixes the kit's combinational cells with Culm's sequential ones. Read
+the kit's library first and Culm's second in the same OpenSTA session:
+
+    read_liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+    read_liberty build/lib/culm_typ_1p20V_25C.lib
+
+OpenSTA links each cell to the library read first and takes its power from the library read
+last. In this order every cell links to the kit's library, so timing is the kit's, and the
+cells that Culm also holds take their leakage from Culm. Culm writes no internal power, so
+`report_power` gives those cells none. Take their internal power from a session with the
+kit's library alone. OpenSTA warns as it reads Culm's library, once for each pin or arc that
+the two libraries do not share:
+
+| warning | what it means |
+|---|---|
+| 1110 | a pg pin of Culm's cell (VDD, VSS) is not in the kit's cell, which declares none |
+| 1111 | a timing group of the kit's cell is not in Culm's cell, which carries no timing arcs |
+
+Do not read Culm's library first. Then a cell held in one state takes the kit's leakage, and a
+cell whose data pins are left free takes a weighted leakage that is neither library's value.
+`tests/test_mixed_libraries.py` reads both orders on sg13g2_inv_1 driving sg13g2_dfrbp_1 at
+typ_1p20V_25C. It printed these figures at commit 3981d6d, on Culm's library of write run
+20261224T1048Z-ad931ab-dirty:
+
+| flip-flop held in | Culm's alone | kit's alone | kit's first | Culm's first |
+|---|---|---|---|---|
+| `!CLK & D & RESET_B & Q` | 586.32 pW | 630.51 pW | 586.32 pW | 630.51 pW |
+| CLK at 0 and RESET_B at 1 by case analysis | 509.28 pW | 567.01 pW | 509.28 pW | 542.53 pW |
+
 ### The leakage budget
 
 `culm budget` gives every state's leakage over a grid of supplies and temperatures at each
@@ -331,15 +362,23 @@ the lock check has nothing to compare and says N/A.
 
 The IO libraries have a configuration of their own, `signoff/culm_io.toml`: the eight IO
 libraries, the IO supply on iovdd as a corner parameter, the pad driven between 0 and the IO
-supply, and the flat pad netlist that the pad decks run. Its verdict is `SIGNOFF OPEN`, not a
-sign-off. In signoff's run of commit 11fba97, liberty (56 items) and arcs (24 leakage items)
-passed, but signoff's logic transient of sg13g2_IOPadIn had not finished after 30 minutes at
-the six corners at 25 and 125 °C. That item stands in `signoff/pending` as `culm_io:logic`,
-with a reason that starts with `tool:`. Culm's own check stands in for it: every pad reference
-point checks `p2c` against the pad's function. The six time-outs alone would take 90 minutes on
-CI's 2 cores, so CI runs every check of `signoff/culm_io.toml` but logic, and its verdict there
-is `SIGNOFF PARTIAL`, which is not a sign-off either. To run the whole configuration, allow
-about 30 minutes on 8 cores.
+supply, the flat pad netlist that the pad decks run, and the committed IO sample. Its verdict
+is `SIGNOFF OPEN`, not a sign-off. In signoff's run of commit 11fba97, liberty (56 items) and
+arcs (24 leakage items) passed, but signoff's logic transient of sg13g2_IOPadIn had not
+finished after 30 minutes at the six corners at 25 and 125 °C. That item stands in
+`signoff/pending` as `culm_io:logic`, with a reason that starts with `tool:`.
+
+The cause is signoff's own option line, `.option noinit klu method=gear reltol=1e-3
+chgtol=1e-16 trtol=0.5 abstol=1.2e-09`, on the secondary protection's diode `xsecondprot xdn`
+(a dantenna of 0.64 by 3.1 µm from iovss to the resistor's pad-side node). On a copy of
+signoff's deck at typ_1p2V_3p3V_25C, run at commit ad931ab, the transient had not finished
+after 60 s as written. It finished in under half a second with chgtol or trtol taken out, or
+with both kept and that diode left out. A `[spice] options` line of the configuration is
+written before signoff's own line, so it cannot override either. Culm's own check stands in:
+every pad reference point checks `p2c` against the pad's function. The six time-outs alone
+would take 90 minutes on CI's 2 cores, so CI runs every check of `signoff/culm_io.toml` but
+logic, and its verdict there is `SIGNOFF PARTIAL`, which is not a sign-off either. To run the
+whole configuration, allow about 30 minutes on 8 cores.
 
 ### CI
 
@@ -365,7 +404,7 @@ about 30 minutes on 8 cores.
 | benchmark report and plot | `reports/<run>-bench.md`, `.png`; CI's short run writes `build/bench/` | yes, `make bench`'s |
 | benchmark timings | `build/bench/<run>/timings.json` | no |
 | pad device tables, reference results and flat netlists | `build/io/devices/<process>.npz`, `build/io/ref/<pad>/<process>.json`, `build/io/netlist/<pad>.sp` | no |
-| one IO library per IO corner | `build/io/lib/culm_io_<corner>.lib` | no |
+| one IO library per IO corner | `build/io/lib/culm_io_<corner>.lib` | a sample of typ_1p2V_3p3V_25C under `liberty/` |
 | pad QA report | `build/io/qa/<run>/report.md` | its copy under `reports/<run>-io.md` |
 
 `<run>` names a run by its UTC date and time and the short commit, for example
@@ -440,10 +479,19 @@ voltage at the end, which the QA compares with the surrogate's weak nodes.
 
 | setting | value |
 |---|---|
-| transient per point | 10 ms, maximum step 0.1 ms, print step 1 ns |
+| transient per point | 10 ms, maximum step 1 ms (a tenth of the transient at most), print step 1 ns |
 | integration | gear, gmin 1e-15 S, abstol 1e-16 A |
 | input edges | 20 ps |
 | gap between input changes | 1 ns in the write, 100 ps in the final settling of the inputs |
+
+The maximum step is the largest tried that moves no point. Every session of the six cells at
+the five process corners was run again at 1 ms and at 2 ms and compared with the sessions of
+build run 20261224T0853Z-89316c7 at 0.1 ms. At 1 ms every point lay within 6.6e-5 of its value,
+the settle rule held, and the same three points needed a rerun as before. At 2 ms one point
+moved by 1.06e-4 and 13 needed a rerun. Without a maximum step, ngspice holds its steps small
+and the session runs far longer. `tests/test_max_step.py` holds the point that moved most,
+sg13g2_sdfbbp_1 `CLK & !D & RESET_B & !SCD & SCE & !SET_B` at mos_ss, 1.125 V and -55 °C,
+against its value at 0.1 ms.
 
 A point is settled when the static power at the end and at half the time differ by at most
 0.1 % or 0.01 pW. A point that is not settled runs again with a transient ten times longer, at
@@ -666,6 +714,14 @@ writes the same form. A header that gives neither this form nor the core form is
 
 `make` writes them to `build/io/lib/`, with the flat pad netlist that signoff simulates,
 `build/io/netlist/sg13g2_IOPadIn.sp`.
+
+The IO libraries carry no timing arcs, so OpenSTA carries no activity from the pad to `p2c`.
+With the pad held at 1 by `set_power_activity`, OpenSTA 3.1 still gives `p2c` its default
+input activity, a duty of 0.5, and passes that on to the core cells behind it. Set `p2c`
+yourself to the level the pad holds:
+
+    set_power_activity -input_port pad_in -duty 1 -density 0
+    set_power_activity -pins u_pad/p2c -duty 1 -density 0
 
 ### Results of the pad
 
