@@ -4,7 +4,7 @@ Design review
 Each failing case found by the two reviews of the design, with its severity, the fix in this
 repository or the reason for none, and the test or run that covers it. Rows R1 to R14 are the
 first review, rows C1 to C3 the second, rows N1 to N5 the review of the next steps, rows L1 to L5
-the review of the later release, rows M1 and M2 the review after the input pad. A case
+the review of the later release, rows M1 to M3 the review after the input pad. A case
 whose fix is not built yet names the row of
 ``signoff/pending`` that holds it. Figures name the run that made them.
 
@@ -348,3 +348,12 @@ whose fix is not built yet names the row of
        The CI run of commit 3981d6d built afresh in 1603 s on 2 cores, against 1632 s in the CI
        run of commit 89316c7, so the build's wall time fell far less than the sessions' CPU time.
        That run stopped at the short benchmark, whose count of 2 points is no square grid.
+   * - M3
+     - The benchmark report's first paragraph printed its supply range as the literal text
+       ``{SUPPLY_RANGE[0]:g}``, in the reports of bench runs 20261223T2020Z-df5c0f7 and
+       20261224T1052Z-3981d6d.
+     - low
+     - ``culm bench`` formats the range. The report of bench run 20261223T2020Z-df5c0f7 is
+       kept as it was written.
+     - ``tests/test_bench.py::test_report_and_plot_name_the_run``, which reads the range as
+       1.08 to 1.65 V.

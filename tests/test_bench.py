@@ -218,6 +218,7 @@ def test_report_and_plot_name_the_run(tmp_path):
     text = format_report(s, "plot.png")
     assert text.count("20261223T0000Z-test") >= 3
     assert "nan" not in text.lower()
+    assert "{" not in text and "square V x T grid over 1.08 to 1.65 V and -40 to 125 degC" in text
     assert "| cell_c | 80 | 64 | 512.00 | 100.0 |" in text
     assert "| cell_a | 6 | 1024 | not run | not run |" in text
     assert "| cell_b | 12 | 1.00 |" in text
