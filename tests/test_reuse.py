@@ -50,7 +50,7 @@ def test_fault_copy_starts_no_ngspice(tmp_path):
         if here == ROOT:
             return {".git", ".venv"} & set(names)
         if here == BUILD:
-            return {"runs", "qa", "lib", "signoff"} & set(names)
+            return {"runs", "qa", "lib", "signoff", "bench", "ci"} & set(names)
         return {"__pycache__"} & set(names)
     print(f"\ncopying the project and its built tree to {copy}")
     shutil.copytree(ROOT, copy, ignore=skip, copy_function=shutil.copy2)
