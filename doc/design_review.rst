@@ -354,6 +354,7 @@ whose fix is not built yet names the row of
        20261224T1052Z-3981d6d.
      - low
      - ``culm bench`` formats the range. The report of bench run 20261223T2020Z-df5c0f7 is
-       kept as it was written.
+       kept as it was written, and the README's figures now come from bench run
+       20261224T1515Z-2dcdefe, whose report reads 1.08 to 1.65 V.
      - ``tests/test_bench.py::test_report_and_plot_name_the_run``, which reads the range as
        1.08 to 1.65 V.

@@ -214,7 +214,7 @@ session, and the design check's tests read the mapped netlists. Then, as you nee
 | `make pending-check` | reads `signoff/pending` and fails on an unknown key or an accuracy gate |
 | `make budget` | every state's leakage over supply, temperature and process corner, from the surrogate |
 | `make design` | maps the shift register with Yosys and holds OpenSTA's leakage against ngspice's |
-| `make bench` | times the surrogate against direct ngspice runs on one core (about 25 minutes) |
+| `make bench` | times the surrogate against direct ngspice runs on one core (20 to 25 minutes) |
 | `make report` | writes `reports/<run>.md` from `build/` |
 | `make lib SOURCE=direct` | writes the libraries from the direct runs in place of the surrogate |
 | `make io-lib` | writes every IO library again from the built pad tables |
@@ -918,7 +918,7 @@ without its accuracy. The benchmark gates nothing.
 
 ### How the benchmark runs
 
-`make bench` runs `culm bench` and passes `BENCH` on as options. It takes about 25 minutes of
+`make bench` runs `culm bench` and passes `BENCH` on as options. It takes 20 to 25 minutes of
 one core and keeps itself and every process it starts on the lowest core it may use. Start it
 under `taskset -c N` to choose the core.
 
@@ -954,63 +954,64 @@ fails on a crash and on any missing timing, peak or figure.
 
 ### Results
 
-The committed report of bench run 20261223T2020Z-df5c0f7 gives these figures. It ran at mos_tt
-on one core of an eight-core machine with little else running. The device sweeps for the three
-cells, 8 geometries and 10 chains, took 16.7 s of CPU, 13.2 s of it in ngspice, with ngspice's
-peak at 17 MiB.
+The committed report of bench run 20261224T1515Z-2dcdefe gives these figures. It ran at mos_tt
+on one core of an eight-core machine, in about 21 minutes, while two CI runs used four of the
+other cores. Its direct sessions hold each point with the reference runs' maximum step of 1 ms.
+The device sweeps for the three cells, 8 geometries and 10 chains, took 15.3 s of CPU, 11.5 s of
+it in ngspice, with ngspice's peak at 17 MiB.
 
 | cell | states | N | direct (s) | direct a state-point (ms) | surrogate (s) | surrogate a state-point (µs) | ratio | worst error | peak, direct (MiB) | peak, surrogate (MiB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dlhq_1 | 6 | 4 | 1.68 | 69.9 | 0.0123 | 511.08 | 137 | -0.210 % | 17 | 151 |
-| sg13g2_dlhq_1 | 6 | 16 | 4.31 | 44.9 | 0.0130 | 135.32 | 332 | -0.207 % | 17 | 151 |
-| sg13g2_dlhq_1 | 6 | 64 | 23.90 | 62.2 | 0.0210 | 54.79 | 1 136 | -0.251 % | 17 | 151 |
-| sg13g2_dlhq_1 | 6 | 1024 | | | 0.0304 | 4.95 | | | | 152 |
-| sg13g2_dlhq_1 | 6 | 16384 | | | 0.1729 | 1.76 | | | | 188 |
-| sg13g2_dfrbp_1 | 12 | 4 | 6.75 | 140.6 | 0.0181 | 376.77 | 373 | -0.211 % | 17 | 151 |
-| sg13g2_dfrbp_1 | 12 | 16 | 20.77 | 108.2 | 0.0190 | 99.09 | 1 092 | -0.204 % | 17 | 152 |
-| sg13g2_dfrbp_1 | 12 | 64 | 84.41 | 109.9 | 0.0343 | 44.66 | 2 461 | -0.245 % | 17 | 152 |
-| sg13g2_dfrbp_1 | 12 | 1024 | | | 0.0546 | 4.44 | | | | 153 |
-| sg13g2_dfrbp_1 | 12 | 16384 | | | 0.3435 | 1.75 | | | | 196 |
-| sg13g2_sdfbbp_1 | 80 | 4 | 59.43 | 185.7 | 0.2079 | 649.56 | 286 | -0.211 % | 19 | 154 |
-| sg13g2_sdfbbp_1 | 80 | 16 | 243.74 | 190.4 | 0.1863 | 145.56 | 1 308 | -0.203 % | 19 | 154 |
-| sg13g2_sdfbbp_1 | 80 | 64 | 962.08 | 187.9 | 0.2598 | 50.75 | 3 703 | -0.246 % | 21 | 154 |
-| sg13g2_sdfbbp_1 | 80 | 1024 | | | 0.6196 | 7.56 | | | | 161 |
-| sg13g2_sdfbbp_1 | 80 | 16384 | | | 5.5753 | 4.25 | | | | 285 |
+| sg13g2_dlhq_1 | 6 | 4 | 0.86 | 35.8 | 0.0122 | 507.91 | 70 | -0.210 % | 17 | 151 |
+| sg13g2_dlhq_1 | 6 | 16 | 3.81 | 39.7 | 0.0129 | 134.21 | 296 | -0.207 % | 17 | 151 |
+| sg13g2_dlhq_1 | 6 | 64 | 11.57 | 30.1 | 0.0214 | 55.75 | 540 | -0.251 % | 17 | 152 |
+| sg13g2_dlhq_1 | 6 | 1024 | | | 0.0298 | 4.85 | | | | 152 |
+| sg13g2_dlhq_1 | 6 | 16384 | | | 0.1793 | 1.82 | | | | 188 |
+| sg13g2_dfrbp_1 | 12 | 4 | 3.73 | 77.8 | 0.0322 | 670.40 | 116 | -0.211 % | 17 | 152 |
+| sg13g2_dfrbp_1 | 12 | 16 | 16.42 | 85.5 | 0.0343 | 178.57 | 479 | -0.204 % | 17 | 152 |
+| sg13g2_dfrbp_1 | 12 | 64 | 82.68 | 107.7 | 0.0362 | 47.09 | 2 286 | -0.245 % | 17 | 152 |
+| sg13g2_dfrbp_1 | 12 | 1024 | | | 0.0602 | 4.90 | | | | 153 |
+| sg13g2_dfrbp_1 | 12 | 16384 | | | 0.3723 | 1.89 | | | | 196 |
+| sg13g2_sdfbbp_1 | 80 | 4 | 41.34 | 129.2 | 0.1250 | 390.77 | 331 | -0.211 % | 19 | 154 |
+| sg13g2_sdfbbp_1 | 80 | 16 | 177.08 | 138.3 | 0.2158 | 168.63 | 820 | -0.203 % | 20 | 154 |
+| sg13g2_sdfbbp_1 | 80 | 64 | 761.47 | 148.7 | 0.3371 | 65.84 | 2 259 | -0.246 % | 22 | 154 |
+| sg13g2_sdfbbp_1 | 80 | 1024 | | | 0.7865 | 9.60 | | | | 161 |
+| sg13g2_sdfbbp_1 | 80 | 16384 | | | 7.0871 | 5.41 | | | | 279 |
 
 The ratio is the direct run's time a state-point over the surrogate's at the same N. The
-direct runs stop at N = 64, where sg13g2_sdfbbp_1 already takes 962 s.
+direct runs stop at N = 64, where sg13g2_sdfbbp_1 already takes 761 s.
 
 | cell | slope against N, direct, 4 to 64 | slope against N, surrogate, 4 to 64 | slope against N, surrogate, 64 to 16384 | one-off (s) | break-even (state-points) | worst error | median error |
 |---|---|---|---|---|---|---|---|
-| sg13g2_dlhq_1 | 0.96 | 0.19 | 0.38 | 16.8 | 270 | -0.251 % | 0.061 % |
-| sg13g2_dfrbp_1 | 0.91 | 0.23 | 0.42 | 16.8 | 153 | -0.245 % | 0.065 % |
-| sg13g2_sdfbbp_1 | 1.00 | 0.08 | 0.55 | 17.1 | 91 | -0.246 % | 0.058 % |
+| sg13g2_dlhq_1 | 0.94 | 0.20 | 0.38 | 15.3 | 509 | -0.251 % | 0.061 % |
+| sg13g2_dfrbp_1 | 1.12 | 0.04 | 0.42 | 15.3 | 143 | -0.245 % | 0.065 % |
+| sg13g2_sdfbbp_1 | 1.05 | 0.36 | 0.55 | 15.6 | 106 | -0.246 % | 0.058 % |
 
 The errors are over every direct point that the run timed, 84 points a state. Against the
-number of states over the three cells, the direct time grows with a slope of 1.33 to 1.50,
-since a larger cell costs more a state-point. The surrogate's grows with 0.99 to 1.13 up to
-N = 64, 1.19 at N = 1024 and 1.37 at N = 16384.
+number of states over the three cells, the direct time grows with a slope of 1.43 to 1.52,
+since a larger cell costs more a state-point. The surrogate's grows with 0.86 to 1.09 up to
+N = 64, 1.28 at N = 1024 and 1.45 at N = 16384.
 
 Read the figures as follows.
 
-- A direct session costs about the same for each state-point whatever N, 45 to 70 ms for
-  sg13g2_dlhq_1 and 186 to 190 ms for sg13g2_sdfbbp_1. Its time grows as N, and its peak memory
-  stays at 17 to 21 MiB.
-- The machine's speed varied during the session. In bench run 20261223T1850Z-f255c53, an hour
-  earlier, the same session of sg13g2_dlhq_1 at N = 64 took 45.3 ms a state-point, against
-  62.2 ms here, although that run also counted the Python process's time. Read a direct time as
-  this machine's on that day, to within some 40 %.
+- A direct session costs about the same for each state-point whatever N, 30 to 40 ms for
+  sg13g2_dlhq_1 and 129 to 149 ms for sg13g2_sdfbbp_1. Its time grows as N, and its peak memory
+  stays at 17 to 22 MiB.
+- The machine's speed varies with its load. Bench run 20261223T2020Z-df5c0f7, made with little
+  else running but at the earlier maximum step of 0.1 ms, took 187.9 ms a state-point for
+  sg13g2_sdfbbp_1 at N = 64, against 148.7 ms here. Read a direct time as this machine's on
+  that day, to within some 40 %.
 - Up to N = 64 the surrogate's time is mostly a fixed cost for each state, and it grows slowly
   with N.
-- On the dense grid, N = 16384, the surrogate takes 1.75 to 4.25 µs a state-point, inside the
-  target of 10 µs for all three cells. That is 35 000 (sg13g2_dlhq_1) to 63 000
+- On the dense grid, N = 16384, the surrogate takes 1.82 to 5.41 µs a state-point, inside the
+  target of 10 µs for all three cells. That is 16 000 (sg13g2_dlhq_1) to 57 000
   (sg13g2_dfrbp_1) times below the direct run's time a state-point at N = 64.
-- The sweeps pay for themselves after 91 to 270 state-points, a little over one point a state
+- The sweeps pay for themselves after 106 to 509 state-points, a little over one point a state
   for sg13g2_sdfbbp_1. The sweeps serve all three cells, so together they pay back sooner.
 
 Python's profiler, on one more solve of the dense grid, puts most of the surrogate's time in the
-power-law element currents (21 to 30 %), then in NumPy's linear solve of Newton's steps (14 to
-19 %).
+power-law element currents (21 to 31 %), then in NumPy's linear solve of Newton's steps (14 to
+20 %).
 
 Two published results give figures for the same kind of work. "Efficient techniques for gate
 leakage estimation" (ISLPED 2003, abstract) reports 500 to 50 000 times the speed of SPICE
