@@ -343,11 +343,13 @@ whose fix is not built yet names the row of
      - medium
      - The reference and design holds run at a maximum step of 1 ms in place of 0.1 ms, every
        cell of a corner is written in one process, each Liberty text is parsed once a process,
-       and ``make lib`` merges every corner in one process.
+       and ``make lib`` merges every corner in one process. CI runs its one-core steps in pairs,
+       and the faults ``nw_as_pw`` and ``cap_half_swing`` name the arcs item that must fail, so
+       that signoff simulates that item alone in their copies.
      - ``tests/test_max_step.py`` (the point that moved most, against its value at 0.1 ms).
-       The CI run of commit 3981d6d built afresh in 1603 s on 2 cores, against 1632 s in the CI
-       run of commit 89316c7, so the build's wall time fell far less than the sessions' CPU time.
-       That run stopped at the short benchmark, whose count of 2 points is no square grid.
+       The CI run of commit 6748249 passed in 2909 s, with its faults taking 717 s. With the
+       pairs, the CI run of commit b295fbe passed in 2774 s, and with the named items too, the
+       CI run of commit c013a88 passed in 2278 s, its faults taking 286 s.
    * - M3
      - The benchmark report's first paragraph printed its supply range as the literal text
        ``{SUPPLY_RANGE[0]:g}``, in the reports of bench runs 20261223T2020Z-df5c0f7 and

@@ -383,7 +383,7 @@ whole configuration, allow about 30 minutes on 8 cores.
 ### CI
 
 `.ci/run` builds afresh and must end within 60 minutes on 2 cores. Its last measured total was
-3010 s, in the CI run of commit fffe2e9. `doc/developer.md` gives the time of each step and part.
+2278 s, in the CI run of commit c013a88. `doc/developer.md` gives the time of each step and part.
 
 ### Outputs
 
@@ -598,8 +598,8 @@ measured these values at typ_1p20V_25C.
 
 signoff's `arcs` check simulates each pin's charge over swing again and allows a factor of 1.35.
 It is the accuracy check of these values, and the project does not repeat it. The fault
-`cap_half_swing` writes every capacitance at twice its measured value, and the `arcs` check
-must fail on it. A three-state or bidirectional pin would take its capacitance with the driver
+`cap_half_swing` writes every capacitance at twice its measured value, and the `arcs` check's
+item of sg13g2_dfrbp_1's CLK at typ_1p20V_25C must fail on it. A three-state or bidirectional pin would take its capacitance with the driver
 off. No release cell has one, and the writer refuses such a pin.
 
 ## IO pads
