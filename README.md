@@ -955,8 +955,8 @@ fails on a crash and on any missing timing, peak or figure.
 ### Results
 
 The committed report of bench run 20261224T1515Z-2dcdefe gives these figures. It ran at mos_tt
-on one core of an eight-core machine, in about 21 minutes, while two CI runs used four of the
-other cores. Its direct sessions hold each point with the reference runs' maximum step of 1 ms.
+on one core of an eight-core machine, in about 21 minutes, while a CI run used two of the
+other cores throughout and a second CI run two more for its last 13 minutes. Its direct sessions hold each point with the reference runs' maximum step of 1 ms.
 The device sweeps for the three cells, 8 geometries and 10 chains, took 15.3 s of CPU, 11.5 s of
 it in ngspice, with ngspice's peak at 17 MiB.
 
