@@ -484,12 +484,12 @@ voltage at the end, which the QA compares with the surrogate's weak nodes.
 | input edges | 20 ps |
 | gap between input changes | 1 ns in the write, 100 ps in the final settling of the inputs |
 
-The maximum step is the largest tried that moves no point. Every session of the six cells at
-the five process corners was run again at 1 ms and at 2 ms and compared with the sessions of
-build run 20261224T0853Z-89316c7 at 0.1 ms. At 1 ms every point lay within 6.6e-5 of its value,
-the settle rule held, and the same three points needed a rerun as before. At 2 ms one point
-moved by 1.06e-4 and 13 needed a rerun. Without a maximum step, ngspice holds its steps small
-and the session runs far longer. `tests/test_max_step.py` holds the point that moved most,
+The maximum step is the largest tried that moves no point by 1e-4 or more. Every session of the
+six cells at the five process corners was run again at 1 ms and at 2 ms and compared with the
+sessions of build run 20261224T0853Z-89316c7 at 0.1 ms. At 1 ms every point lay within 6.6e-5 of
+its value, the settle rule held, and the same three points needed a rerun as before. At 2 ms one
+point moved by 1.06e-4 and 13 needed a rerun. Without a maximum step, ngspice holds its steps
+small and the session runs far longer. `tests/test_max_step.py` holds the point that moved most,
 sg13g2_sdfbbp_1 `CLK & !D & RESET_B & !SCD & SCE & !SET_B` at mos_ss, 1.125 V and -55 °C,
 against its value at 0.1 ms.
 
@@ -599,8 +599,9 @@ measured these values at typ_1p20V_25C.
 signoff's `arcs` check simulates each pin's charge over swing again and allows a factor of 1.35.
 It is the accuracy check of these values, and the project does not repeat it. The fault
 `cap_half_swing` writes every capacitance at twice its measured value, and the `arcs` check's
-item of sg13g2_dfrbp_1's CLK at typ_1p20V_25C must fail on it. A three-state or bidirectional pin would take its capacitance with the driver
-off. No release cell has one, and the writer refuses such a pin.
+item of sg13g2_dfrbp_1's CLK at typ_1p20V_25C must fail on it. A three-state or bidirectional
+pin would take its capacitance with the driver off. No release cell has one, and the writer
+refuses such a pin.
 
 ## IO pads
 
@@ -955,10 +956,11 @@ fails on a crash and on any missing timing, peak or figure.
 ### Results
 
 The committed report of bench run 20261224T1515Z-2dcdefe gives these figures. It ran at mos_tt
-on one core of an eight-core machine, in about 21 minutes, while a CI run used two of the
-other cores throughout and a second CI run two more for its last 13 minutes. Its direct sessions hold each point with the reference runs' maximum step of 1 ms.
-The device sweeps for the three cells, 8 geometries and 10 chains, took 15.3 s of CPU, 11.5 s of
-it in ngspice, with ngspice's peak at 17 MiB.
+on one core of an eight-core machine, in about 21 minutes, while a CI run used two of the other
+cores throughout and a second CI run two more for its last 13 minutes. Its direct sessions hold
+each point with the reference runs' maximum step of 1 ms. The device sweeps for the three cells,
+8 geometries and 10 chains, took 15.3 s of CPU, 11.5 s of it in ngspice, with ngspice's peak at
+17 MiB.
 
 | cell | states | N | direct (s) | direct a state-point (ms) | surrogate (s) | surrogate a state-point (µs) | ratio | worst error | peak, direct (MiB) | peak, surrogate (MiB) |
 |---|---|---|---|---|---|---|---|---|---|---|
