@@ -33,11 +33,12 @@ class PadError(Exception):
 @dataclass(frozen=True)
 class PadPin:
     name: str
-    direction: str          # input | output
+    direction: str          # input, output or inout
     swing: str              # the pg pin whose level the pin swings to
     ground: str             # the pg pin of its low level
     voltage: str            # its input_voltage or output_voltage group
     function: str | None = None
+    three_state: str | None = None    # where true, the driver is off and a source holds the pin
 
 
 @dataclass(frozen=True)
@@ -54,7 +55,15 @@ class Pad:
 
     @property
     def outputs(self) -> tuple[PadPin, ...]:
-        return tuple(p for p in self.pins if p.direction == "output")
+        """Pins the pad drives, three-state ones included."""
+        return tuple(p for p in self.pins if p.direction in ("output", "inout"))
+
+    @property
+    def three_states(self) -> tuple[PadPin, ...]:
+        return tuple(p for p in self.pins if p.three_state is not None)
+
+    def pin(self, name: str) -> PadPin:
+        return next(p for p in self.pins if p.name == name)
 
     def rail_of(self, role: str) -> str:
         names = [r for r, k in self.rails.items() if k == role]
@@ -77,7 +86,12 @@ def load_pad(name: str, pads_dir: Path = PADS_DIR) -> Pad:
             raise PadError(f"{path}: unknown key {sorted(unknown)[0]!r}")
         if raw["name"] != name:
             raise PadError(f"{path}: name is {raw['name']!r}, not {name!r}")
-        pins = tuple(PadPin(p["name"], p["direction"], p["swing"], p["ground"], p["voltage"], p.get("function"))
+        for p in raw["pin"]:
+            extra = set(p) - {"name", "direction", "swing", "ground", "voltage", "function", "three_state"}
+            if extra:
+                raise PadError(f"{path}: pin {p.get('name')!r} has unknown key {sorted(extra)[0]!r}")
+        pins = tuple(PadPin(p["name"], p["direction"], p["swing"], p["ground"], p["voltage"], p.get("function"),
+                            p.get("three_state"))
                      for p in raw["pin"])
         pad = Pad(name, dict(raw["rails"]), pins, dict(raw.get("ties", {})), path)
     except (KeyError, TypeError, tomllib.TOMLDecodeError) as exc:
@@ -93,17 +107,25 @@ def load_pad(name: str, pads_dir: Path = PADS_DIR) -> Pad:
     if len(set(names)) != len(names) or set(names) & set(pad.rails):
         raise PadError(f"{path}: a pin is named twice or named as a rail")
     for p in pins:
-        if p.direction not in ("input", "output"):
+        if p.direction not in ("input", "output", "inout"):
             raise PadError(f"{path}: pin {p.name} has direction {p.direction!r}")
         if pad.rails.get(p.swing) not in ("core", "io"):
             raise PadError(f"{path}: pin {p.name} swings to {p.swing!r}, which is no supply rail")
         if pad.rails.get(p.ground) != "ground":
             raise PadError(f"{path}: pin {p.name} has ground {p.ground!r}, which is no ground rail")
-        if p.direction == "output":
+        if p.direction != "input":
             if p.function is None:
                 raise PadError(f"{path}: output {p.name} has no function")
-            if logic.names(p.function) - set(pad.inputs):
-                raise PadError(f"{path}: function {p.function!r} of {p.name} reads a name that is no input")
+            if logic.names(p.function) - set(pad.inputs) - {q.name for q in pad.three_states}:
+                raise PadError(f"{path}: function {p.function!r} of {p.name} reads a name that is neither an "
+                               "input nor a three-state pin")
+        if p.three_state is not None:
+            if p.direction == "input":
+                raise PadError(f"{path}: input {p.name} has a three_state condition")
+            if logic.names(p.three_state) - set(pad.inputs):
+                raise PadError(f"{path}: three_state {p.three_state!r} of {p.name} reads a name that is no input")
+        elif p.direction == "inout":
+            raise PadError(f"{path}: inout {p.name} has no three_state condition")
     for net, rail in pad.ties.items():
         if rail not in pad.rails:
             raise PadError(f"{path}: tie {net} names {rail!r}, which is no rail")
@@ -298,29 +320,46 @@ def pad_netlist(pad: Pad, root: Path) -> FlatNetlist:
 @dataclass(frozen=True)
 class PadState:
     index: int
-    inputs: tuple[tuple[str, int], ...]
+    inputs: tuple[tuple[str, int], ...]    # every pin a source drives: the inputs, and a three-state pin whose driver is off
 
     @property
     def levels(self) -> dict[str, int]:
         return dict(self.inputs)
 
+    @property
+    def driven(self) -> tuple[str, ...]:
+        return tuple(n for n, _ in self.inputs)
+
 
 def pad_states(pad: Pad) -> list[PadState]:
-    """Every assignment of the pad's inputs, the first input slowest."""
-    names = pad.inputs
-    return [PadState(k, tuple(zip(names, bits))) for k, bits in enumerate(itertools.product((0, 1), repeat=len(names)))]
+    """Every assignment of the pad's inputs, the first input slowest. A three-state pin whose
+    driver is off in an assignment is a state variable there, driven low and high."""
+    states: list[PadState] = []
+    for bits in itertools.product((0, 1), repeat=len(pad.inputs)):
+        levels = dict(zip(pad.inputs, bits))
+        off = [p.name for p in pad.three_states if logic.evaluate(p.three_state, levels)]
+        for extra in itertools.product((0, 1), repeat=len(off)):
+            states.append(PadState(len(states), tuple(zip(pad.inputs, bits)) + tuple(zip(off, extra))))
+    return states
 
 
 def pad_values(pad: Pad, state: PadState) -> dict[str, int]:
-    """Input and output pin levels of a state."""
+    """Every pin's level in a state: the driven pins', then each output's by its function, taken
+    in the order the functions can be evaluated."""
     values = dict(state.levels)
-    for p in pad.outputs:
-        values[p.name] = logic.evaluate(p.function, state.levels)
+    left = [p for p in pad.outputs if p.name not in values]
+    while left:
+        ready = [p for p in left if logic.names(p.function) <= set(values)]
+        if not ready:
+            raise PadError(f"{pad.source}: the functions of {', '.join(p.name for p in left)} read each other")
+        for p in ready:
+            values[p.name] = logic.evaluate(p.function, values)
+            left.remove(p)
     return values
 
 
 def pad_when(pad: Pad, state: PadState) -> str:
-    """The state's when string over the inputs, as `!pad` or `pad`."""
+    """The state's when string over the driven pins, as `!pad` or `pad`."""
     return " & ".join(n if v else f"!{n}" for n, v in state.inputs)
 
 
@@ -369,8 +408,7 @@ def resolve(pad: Pad, flat: FlatNetlist, state: PadState) -> dict[str, Node]:
     for rail, role in pad.rails.items():
         known[rail] = Node("ground" if role == "ground" else rail, ROLE_POTENTIAL[role])
     for name, level in state.inputs:
-        swing = pad.pins[[p.name for p in pad.pins].index(name)].swing
-        known[name] = Node(name, ROLE_POTENTIAL[pad.rails[swing]] if level else "0")
+        known[name] = Node(name, ROLE_POTENTIAL[pad.rails[pad.pin(name).swing]] if level else "0")
 
     def on(d: FlatDevice) -> bool:
         gate, bulk = known.get(d.nodes[1]), known.get(d.nodes[3])
