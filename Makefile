@@ -16,7 +16,9 @@ PROCESS_fast_1p65V_m40C := ff
 PROCESS_sf_1p20V_25C    := sf
 PROCESS_fs_1p20V_25C    := fs
 PROCESSES := $(sort $(foreach k,$(CORNERS),$(PROCESS_$(k))))
-PADS    := sg13g2_IOPadIn
+PADS    := sg13g2_IOPadIn sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA \
+           sg13g2_IOPadTriOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadTriOut30mA \
+           sg13g2_IOPadInOut4mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA
 IO_CORNERS := typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C slow_1p08V_3p0V_125C slow_1p35V_3p0V_125C \
               fast_1p32V_3p6V_m40C fast_1p65V_3p6V_m40C sf_1p2V_3p3V_25C fs_1p2V_3p3V_25C
 
@@ -63,7 +65,7 @@ build/cap/%.json: decks/pin_capacitance.sp $(SRC) | $(VENV)/.stamp
 build/devices/%.npz: decks/device_sweeps.sp $(SRC) | $(VENV)/.stamp
 	$(CULM) sweep --process $* --cells $(CELLS)
 
-build/io/devices/%.npz: decks/pad_sweeps.sp $(SRC) | $(VENV)/.stamp
+build/io/devices/%.npz: decks/pad_sweeps.sp decks/pad_stacks.sp $(SRC) | $(VENV)/.stamp
 	$(CULM) pad-sweep --process $* --pads $(PADS)
 
 build/io/ref/%.json: decks/pad_states.sp qa/points.toml qa/pad_points.toml $(SRC) | $(VENV)/.stamp
@@ -103,7 +105,7 @@ io-qa: $(VENV)/.stamp
 	$(CULM) pad-qa --corners $(IO_CORNERS) --pads $(PADS)
 
 budget: $(VENV)/.stamp
-	$(CULM) budget $(CELLS) $(BUDGET)
+	$(CULM) budget $(CELLS) --pads $(PADS) $(BUDGET)
 
 # map the shift register as it is and with its pins tied
 # Yosys's abc can hang under a long TMPDIR, so set a short one.

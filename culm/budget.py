@@ -271,3 +271,333 @@ def plot_budgets(budgets: list[Budget], path: Path, unit: str, scale: float) -> 
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=110)
     plt.close(fig)
+
+
+# ---------------------------------------------------------------------------------------------
+# Pads
+
+IO_STEP = 0.05          # V, step of the default IO supply axis
+# Bound the pads' grid apart from MAX_GRID, since it spans the IO supply as well: the default
+# 58 core supplies, 13 IO supplies and 34 temperatures make 25,636 points.
+MAX_PAD_GRID = 200000   # core V x IO V x T points a pad budget may ask for
+PAD_TEMP_ROWS = 6       # temperatures shown per IO supply in the printed table
+
+
+def io_corner_supplies() -> tuple[float, float, float]:
+    """The lowest, typical and highest IO supply of the written IO corners, V."""
+    from .pads.liberty import IO_CORNERS, parse_io_corner
+    corners = [parse_io_corner(name) for name in IO_CORNERS]
+    typical = {c.iovdd for c in corners if c.process == "tt"}
+    if len(typical) != 1:
+        raise BudgetError(f"the typical IO corners use {len(typical)} IO supplies; one is needed")
+    return min(c.iovdd for c in corners), typical.pop(), max(c.iovdd for c in corners)
+
+
+def default_io_supply() -> str:
+    lowest, _, highest = io_corner_supplies()
+    return f"{lowest:g}:{highest:g}:{IO_STEP:g}"
+
+
+def io_library_unit(process: str, root: Path) -> tuple[str, float]:
+    """The leakage_power_unit of the IO libraries written at a process corner, and its size in W."""
+    from .pads.liberty import IO_CORNERS, io_corner_header, parse_io_corner
+    if process not in PROCESS_CORNERS:
+        raise BudgetError(f"process corner {process!r} is not one of {', '.join(PROCESS_CORNERS)}")
+    units = {io_corner_header(name, root)[1].units["leakage_power_unit"]
+             for name in IO_CORNERS if parse_io_corner(name).process == process}
+    if len(units) != 1:
+        raise BudgetError(f"mos_{process}: the written IO libraries use {len(units)} leakage units "
+                          f"({', '.join(sorted(units))}); one is needed")
+    (unit,) = units
+    return unit_name(unit), leakage_unit_watts(unit)
+
+
+@dataclass(frozen=True)
+class PadServed:
+    """The supplies and temperatures at which every element of every state of a pad stays in its fit."""
+    pad: str
+    process: str
+    core: tuple[float, float]             # V
+    io: tuple[float, float]               # V
+    temps: tuple[float, float]            # degC
+    apart: tuple[float, float] | None     # V, IO supply less core supply, where an element spans both
+
+    @property
+    def where(self) -> str:
+        return f"{self.pad} at mos_{self.process}"
+
+
+def pad_served(model, tables) -> PadServed:
+    """Intersect the fit spans and temperatures of every element that the pad's states use."""
+    from .pads.model import span_of
+    from .table import NotCharacterised
+    axes = {("vdd", "0"): "core", ("iovdd", "0"): "io", ("iovdd", "vdd"): "apart"}
+    bounds = {"core": [-math.inf, math.inf], "io": [-math.inf, math.inf], "apart": [-math.inf, math.inf],
+              "temps": [-math.inf, math.inf]}
+    used = set()
+    where = f"{model.pad.name} at mos_{tables.process}"
+
+    def narrow(axis: str, span) -> None:
+        bounds[axis][0] = max(bounds[axis][0], float(span[0]))
+        bounds[axis][1] = min(bounds[axis][1], float(span[1]))
+
+    for net in model.networks.values():
+        for e in net.elements:
+            key = f"{e.key}|{span_of(e)}"
+            try:
+                fit = tables.get(key)
+            except NotCharacterised as exc:
+                raise BudgetError(f"{where}: {exc}") from None
+            pairs = [(e.across, fit.span)] + ([(e.second, fit.second)] if e.second is not None else [])
+            for pair, span in pairs:
+                if pair not in axes or span is None:
+                    raise BudgetError(f"{where}: {e.component} element of {e.device} spans {pair}, "
+                                      "which no supply axis serves")
+                narrow(axes[pair], span)
+                used.add(axes[pair])
+            if fit.table is not None:
+                narrow("temps", (fit.table.temps.min(), fit.table.temps.max()))
+
+    # require a fitted range on every axis the pad uses
+    for axis in ("core", "io", "temps"):
+        low, high = bounds[axis]
+        if not math.isfinite(low) or not math.isfinite(high) or low > high:
+            raise BudgetError(f"{where}: the pad tables serve no {axis} range")
+    return PadServed(model.pad.name, tables.process, tuple(bounds["core"]), tuple(bounds["io"]),
+                     tuple(bounds["temps"]), tuple(bounds["apart"]) if "apart" in used else None)
+
+
+def check_pad_served(served: PadServed, supplies: np.ndarray, io_supplies: np.ndarray, temps: np.ndarray) -> None:
+    """Refuse a core supply, IO supply or temperature the pad tables do not serve, before any solve."""
+    for what, values, (low, high), unit in (("core supply", supplies, served.core, "V"),
+                                            ("IO supply", io_supplies, served.io, "V"),
+                                            ("temperature", temps, served.temps, "degC")):
+        bad = [x for x in values if not low - 1e-9 <= x <= high + 1e-9]
+        if bad:
+            raise BudgetError(f"{served.where}: {what} {bad[0]:g} {unit} is not served; the pad tables serve "
+                              f"{low:g} to {high:g} {unit}")
+
+    # check each IO supply against each core supply where an element spans both
+    if served.apart is not None:
+        low, high = served.apart
+        for io in io_supplies:
+            for core in supplies:
+                if not low - 1e-9 <= io - core <= high + 1e-9:
+                    raise BudgetError(f"{served.where}: IO supply {io:g} V over core supply {core:g} V "
+                                      f"is not served; the pad tables serve {low:g} to {high:g} V between them")
+
+
+@dataclass
+class PadBudget:
+    pad: str
+    process: str
+    whens: list[str]            # per state, in state order
+    rails: tuple[str, ...]      # the core and the IO supply's pg pins
+    sources: tuple[str, ...]    # the rails, then each pin a source drives in some state
+    supplies: np.ndarray        # core V, shape (nV,)
+    io_supplies: np.ndarray     # IO V, shape (nI,)
+    temps: np.ndarray           # degC, shape (nT,)
+    power: dict                 # source or total -> W, shape (states, nT, nI, nV), NaN where not driven
+    seconds: float = 0.0        # CPU time of the solve
+
+    @property
+    def points(self) -> int:
+        return self.power["total"].size
+
+    @property
+    def tabulated(self) -> tuple[str, ...]:
+        return (*self.rails, "total")
+
+    def worst(self, rail: str) -> tuple[np.ndarray, np.ndarray]:
+        """The worst state's index and power per (T, IO, V) on a rail or the total. A tie takes the first state."""
+        index = np.argmax(self.power[rail], axis=0)
+        return index, np.take_along_axis(self.power[rail], index[None], axis=0)[0]
+
+
+def pad_rails(model) -> tuple[str, ...]:
+    """The pg pins of the core and the IO supply."""
+    return model.pad.rail_of("core"), model.pad.rail_of("io")
+
+
+def pad_sources(model) -> tuple[str, ...]:
+    """The pad's supply rails, then every pin a source drives in some state, in pin order."""
+    driven = {name for net in model.networks.values() for name in net.state.driven}
+    return pad_rails(model) + tuple(p.name for p in model.pad.pins if p.name in driven)
+
+
+def run_pad_budget(models: list, tables: dict, supplies: np.ndarray, io_supplies: np.ndarray,
+                   temps: np.ndarray) -> list[PadBudget]:
+    """Every state of every pad at every (core V, IO V, T) of the grid, per process corner."""
+    from .pads.model import PadModelError, evaluate_pad, state_label
+    if not models or not tables:
+        raise BudgetError("no pad or no process corner to budget")
+    count = len(supplies) * len(io_supplies) * len(temps)
+    if count > MAX_PAD_GRID:
+        raise BudgetError(f"{len(supplies)} core supplies by {len(io_supplies)} IO supplies by {len(temps)} "
+                          f"temperatures exceed {MAX_PAD_GRID} points")
+
+    # refuse what any process corner does not serve, before solving anything
+    for process, t in tables.items():
+        if t.process != process:
+            raise BudgetError(f"pad tables of mos_{t.process} given as mos_{process}")
+        for m in models:
+            check_pad_served(pad_served(m, t), supplies, io_supplies, temps)
+
+    # solve each state on the grid, ordered as temperature, IO supply, core supply
+    grid_temps, grid_io, grid_supply = (a.ravel() for a in np.meshgrid(temps, io_supplies, supplies, indexing="ij"))
+    shape = (len(temps), len(io_supplies), len(supplies))
+    out = []
+    for process, t in tables.items():
+        for m in models:
+            begun = time.process_time()
+            try:
+                solved = evaluate_pad(m, t, grid_supply, grid_io, grid_temps)
+            except PadModelError as exc:
+                raise BudgetError(str(exc)) from None
+            sources = pad_sources(m)
+            power = {s: np.full((len(solved), *shape), np.nan) for s in sources}
+            power["total"] = np.zeros((len(solved), *shape))
+
+            # Leave a pin blank in a state that does not drive it, and count a rail or a driven
+            # pin that no element touches as zero.
+            for k, (index, sol) in enumerate(solved.items()):
+                held = set(m.networks[index].state.driven) | set(m.pad.rails)
+                stray = sorted(set(sol.sources) - held)
+                if stray:
+                    raise BudgetError(f"{m.pad.name} {state_label(m, index)}: {stray[0]} delivers power in a "
+                                      "state that does not drive it")
+                for s in sources:
+                    if s in held:
+                        power[s][k] = np.broadcast_to(sol.sources.get(s, 0.0), grid_supply.shape).reshape(shape)
+                power["total"][k] = np.broadcast_to(sol.total, grid_supply.shape).reshape(shape)
+            out.append(PadBudget(m.pad.name, process, [state_label(m, i) for i in solved], pad_rails(m), sources,
+                                 supplies, io_supplies, temps, power, time.process_time() - begun))
+    return out
+
+
+def io_shown(io_supplies: np.ndarray, nominal: float) -> np.ndarray:
+    """Indexes of the lowest, the nominal and the highest IO supply. The nominal one is the given
+    supply where it lies on the axis, else the middle value."""
+    at = np.flatnonzero(np.isclose(io_supplies, nominal, rtol=0, atol=1e-9))
+    middle = int(at[0]) if len(at) else len(io_supplies) // 2
+    return np.unique([0, middle, len(io_supplies) - 1])
+
+
+@dataclass(frozen=True)
+class PadOver:
+    pad: str
+    process: str
+    when: str
+    supply: float
+    io_supply: float
+    temp: float
+    power: float     # W, all sources of the state
+
+
+def pad_over_limit(budgets: list[PadBudget], limit: float) -> list[PadOver]:
+    """Every state and point whose total power lies over the limit (W), in budget order."""
+    rows = []
+    for b in budgets:
+        for s, t, i, v in zip(*np.nonzero(b.power["total"] > limit)):
+            rows.append(PadOver(b.pad, b.process, b.whens[s], float(b.supplies[v]), float(b.io_supplies[i]),
+                                float(b.temps[t]), float(b.power["total"][s, t, i, v])))
+    return rows
+
+
+def format_pad_budget(b: PadBudget, unit: str, scale: float, nominal: float) -> str:
+    """The worst state's power on each rail and in total over core V x IO V x T, each value tagged with its state."""
+    rows, ios = shown(len(b.temps), PAD_TEMP_ROWS), io_shown(b.io_supplies, nominal)
+    columns = shown(len(b.supplies), TABLE_COLUMNS)
+    worst = {rail: b.worst(rail) for rail in b.tabulated}
+    used = sorted({int(worst[rail][0][t, i, v])
+                   for rail in b.tabulated for t in rows for i in ios for v in columns})
+    tags = {s: chr(ord("a") + k) if k < 26 else f"s{k}" for k, s in enumerate(used)}
+    lines = [f"{b.pad} at mos_{b.process}: worst state's leakage in {unit} per rail ({b.points} state-points "
+             f"in {b.seconds:.2f} s of CPU, {b.seconds / b.points * 1e6:.2f} us each)"]
+    if len(rows) < len(b.temps) or len(ios) < len(b.io_supplies) or len(columns) < len(b.supplies):
+        lines.append(f"  ({len(rows)} of {len(b.temps)} temperatures, {len(ios)} of {len(b.io_supplies)} IO "
+                     f"supplies and {len(columns)} of {len(b.supplies)} core supplies shown; --csv writes every point)")
+
+    # tabulate each rail, IO supply by temperature down and core supply across
+    for rail in b.tabulated:
+        index, value = worst[rail]
+        lines.append(f"  {rail}")
+        lines.append("    IO V  degC \\ V" + "".join(f"{b.supplies[v]:>14.3f}" for v in columns))
+        for i in ios:
+            for t in rows:
+                cells = "".join(f"{value[t, i, v] / scale:>12.4g} {tags[int(index[t, i, v])]:<1}" for v in columns)
+                lines.append(f"  {b.io_supplies[i]:>6.3f} {b.temps[t]:>7g}  " + cells)
+    for s in used:
+        lines.append(f"  {tags[s]}: {b.whens[s]}")
+
+    # name the greatest of the whole grid on each rail
+    for rail in b.tabulated:
+        index, value = worst[rail]
+        t, i, v = np.unravel_index(np.argmax(value), value.shape)
+        lines.append(f"  greatest {rail}: {value[t, i, v] / scale:.4g} {unit} at {b.supplies[v]:g} V core, "
+                     f"{b.io_supplies[i]:g} V IO, {b.temps[t]:g} degC, {b.whens[index[t, i, v]]}")
+    return "\n".join(lines)
+
+
+def write_pad_csv(budgets: list[PadBudget], path: Path, unit: str, scale: float) -> int:
+    """Every state at every point, one row each with a column per source; returns the row count.
+    A source the state does not drive is left empty."""
+    sources = list(dict.fromkeys(s for b in budgets for s in b.sources))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    count = 0
+    with path.open("w", newline="") as f:
+        out = csv.writer(f)
+        out.writerow(["pad", "process", "when", "vdd_V", "iovdd_V", "temperature_degC",
+                      *(f"{s}_{unit}" for s in sources), f"total_{unit}"])
+        for b in budgets:
+            blank = np.full(b.power["total"].shape, np.nan)
+            columns = [b.power.get(s, blank) / scale for s in sources] + [b.power["total"] / scale]
+            for s, when in enumerate(b.whens):
+                for t, temp in enumerate(b.temps):
+                    for i, io in enumerate(b.io_supplies):
+                        for v, supply in enumerate(b.supplies):
+                            values = ["" if math.isnan(c[s, t, i, v]) else f"{c[s, t, i, v]:.6g}" for c in columns]
+                            out.writerow([b.pad, b.process, when, f"{supply:g}", f"{io:g}", f"{temp:g}", *values])
+                            count += 1
+    return count
+
+
+def plot_pad_budgets(budgets: list[PadBudget], path: Path, unit: str, scale: float, nominal: float) -> None:
+    """Per pad and process corner a row of heat maps of the worst state's total power over core
+    supply and temperature, at the lowest, the nominal and the highest IO supply."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.colors import LogNorm
+
+    panels = io_shown(budgets[0].io_supplies, nominal)
+    fig, axes = plt.subplots(len(budgets), len(panels), squeeze=False, sharex=True, sharey=True,
+                             figsize=(3.2 * len(panels) + 1.2, 2.9 * len(budgets)), constrained_layout=True)
+
+    # share one log colour scale along each row
+    for r, b in enumerate(budgets):
+        worst = b.worst("total")[1] / scale
+        low, high = float(worst.min()), float(worst.max())
+        norm = LogNorm(vmin=low, vmax=high if high > low else low * 1.01)
+        for c, i in enumerate(panels):
+            ax = axes[r, c]
+            mesh = ax.pcolormesh(b.supplies, b.temps, worst[:, i, :], norm=norm, shading="nearest", cmap="viridis")
+
+            # draw contours at each decade and half decade inside the row's range
+            if len(b.supplies) > 1 and len(b.temps) > 1:
+                levels = [x for k in range(math.floor(math.log10(low)), math.ceil(math.log10(high)) + 1)
+                          for x in (10.0 ** k, 3 * 10.0 ** k) if low < x < high]
+                if levels:
+                    lines = ax.contour(b.supplies, b.temps, worst[:, i, :], levels=levels, colors="white",
+                                       linewidths=0.7)
+                    ax.clabel(lines, fmt=lambda x: f"{x:g}", fontsize=7)
+            ax.set_title(f"{b.pad} at mos_{b.process}, {b.io_supplies[i]:g} V IO", fontsize=9)
+            if r == len(budgets) - 1:
+                ax.set_xlabel("core supply (V)")
+            if c == 0:
+                ax.set_ylabel("temperature (degC)")
+        fig.colorbar(mesh, ax=axes[r, :].tolist(), label=f"worst-state total ({unit})")
+    fig.suptitle("Culm pad leakage budget: worst state's total per point at the lowest, nominal and highest IO supply")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=110)
+    plt.close(fig)

@@ -197,26 +197,68 @@ def cmd_pending(args) -> int:
 
 def cmd_budget(args) -> int:
     import time
-    from .budget import (BudgetError, format_budget, library_unit, over_limit, parse_power, parse_range,
-                         plot_budgets, run_budget, write_csv)
+    from .budget import (BudgetError, check_pad_served, default_io_supply, format_budget, format_pad_budget,
+                         io_corner_supplies, io_library_unit, library_unit, over_limit, pad_over_limit, pad_served,
+                         parse_power, parse_range, plot_budgets, plot_pad_budgets, run_budget, run_pad_budget,
+                         write_csv, write_pad_csv)
     from .cells import CellError, load_cell
     from .surrogate import cell_model, load_tables
     started = time.process_time()
     print(f"culm budget: run {run_id()}", flush=True)
 
+    def named(path: Path) -> Path:
+        return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
     # read the grid, the limit and the process corners before any work
+    cells = args.cells or ([] if args.pads else list(grids.CELLS))
+    if args.iovdd is not None and not args.pads:
+        raise BudgetError("--iovdd sets the IO supplies of pads, and no pad is given (--pads)")
     supplies = parse_range(args.vdd, "supply range", "V")
+    io_supplies = None
+    if args.pads:
+        io_supplies = parse_range(default_io_supply() if args.iovdd is None else args.iovdd, "IO supply range", "V")
     temps = parse_range(args.temp, "temperature range", "degC")
     limit = parse_power(args.limit) if args.limit is not None else None
     root = kit.kit_root()
-    units = {p: library_unit(p, root) for p in args.process}
+    units = {}
+    for process in args.process:
+        if cells:
+            units[f"mos_{process}"] = library_unit(process, root)
+        if args.pads:
+            units[f"mos_{process} IO"] = io_library_unit(process, root)
     if len(set(units.values())) != 1:
-        raise BudgetError(f"the libraries of {', '.join(args.process)} use different leakage units")
+        raise BudgetError(f"the libraries of {', '.join(units)} use different leakage units")
     unit, scale = next(iter(units.values()))
+
+    # read the pads and their tables, and refuse what they do not serve before any solve
+    pad_models, pad_tables = [], {}
+    if args.pads:
+        from .pads.model import pad_model
+        from .pads.netlist import PadError, confirm_pads
+        from .pads.run import tables_path as pad_tables_path
+        from .pads.tables import PadTableError, PadTables
+        for name in confirm_pads(args.pads, root):
+            try:
+                pad_models.append(pad_model(name, root))
+            except PadError as exc:
+                raise BudgetError(f"pad {name} is not built ({exc})") from None
+        for process in args.process:
+            path = pad_tables_path(BUILD, process)
+            try:
+                pad_tables[process] = PadTables.load(path)
+            except PadTableError as exc:
+                raise BudgetError(f"{exc}; make {named(path)} builds them") from None
+            runs = ", ".join(r["run"] for r in pad_tables[process].runs)
+            for m in pad_models:
+                served = pad_served(m, pad_tables[process])
+                check_pad_served(served, supplies, io_supplies, temps)
+                print(f"{served.where}: pad device tables {named(path)} of sweep run {runs}, serving "
+                      f"{served.core[0]:g} to {served.core[1]:g} V core and {served.io[0]:g} to {served.io[1]:g} V IO "
+                      f"over {served.temps[0]:g} to {served.temps[1]:g} degC", flush=True)
 
     # read the cells; one without a description is not built
     models = []
-    for name in kit.confirm_cells(args.cells, root):
+    for name in kit.confirm_cells(cells, root) if cells else []:
         try:
             models.append(cell_model(load_cell(name), root))
         except CellError as exc:
@@ -224,7 +266,7 @@ def cmd_budget(args) -> int:
 
     # load each process corner's tables, characterising only what a cell lacks
     tables = {}
-    for process in args.process:
+    for process in args.process if models else []:
         path = tables_path(process)
         tables[process] = load_tables(process, models, path, BUILD / "runs" / f"devices-{process}", root, CACHE)
         lowest, highest = tables[process].supply_range()
@@ -233,28 +275,59 @@ def cmd_budget(args) -> int:
               f"{lowest:.3f} to {highest:.3f} V over {tables[process].served['temps'][0]:g} to "
               f"{tables[process].served['temps'][1]:g} degC", flush=True)
 
-    # solve every state on the grid
-    solve_start = time.process_time()
-    budgets = run_budget(models, tables, supplies, temps)
-    solve_time = time.process_time() - solve_start
-    points = sum(b.power.size for b in budgets)
-    for b in budgets:
-        print()
-        print(format_budget(b, unit, scale))
-    states = sum(len(m.networks) for m in models)
-    print(f"\nsolved {points} state-points ({len(supplies)} supplies x {len(temps)} temperatures x {states} "
-          f"states of {len(models)} cell(s) x {len(args.process)} process corner(s)) "
-          f"in {solve_time:.2f} s of CPU, {solve_time / points * 1e6:.2f} us a state-point")
+    # solve every state of every cell on the grid
+    budgets = []
+    if models:
+        solve_start = time.process_time()
+        budgets = run_budget(models, tables, supplies, temps)
+        solve_time = time.process_time() - solve_start
+        points = sum(b.power.size for b in budgets)
+        for b in budgets:
+            print()
+            print(format_budget(b, unit, scale))
+        states = sum(len(m.networks) for m in models)
+        print(f"\nsolved {points} state-points ({len(supplies)} supplies x {len(temps)} temperatures x {states} "
+              f"states of {len(models)} cell(s) x {len(args.process)} process corner(s)) "
+              f"in {solve_time:.2f} s of CPU, {solve_time / points * 1e6:.2f} us a state-point")
 
-    # write the CSV and the plot on request
+    # solve every state of every pad on the grid
+    pad_budgets = []
+    nominal = io_corner_supplies()[1]
+    if pad_models:
+        solve_start = time.process_time()
+        pad_budgets = run_pad_budget(pad_models, pad_tables, supplies, io_supplies, temps)
+        solve_time = time.process_time() - solve_start
+        points = sum(b.points for b in pad_budgets)
+        for b in pad_budgets:
+            print()
+            print(format_pad_budget(b, unit, scale, nominal))
+        states = sum(len(m.networks) for m in pad_models)
+        print(f"\nsolved {points} pad state-points ({len(supplies)} core supplies x {len(io_supplies)} IO supplies "
+              f"x {len(temps)} temperatures x {states} states of {len(pad_models)} pad(s) x {len(args.process)} "
+              f"process corner(s)) in {solve_time:.2f} s of CPU, {solve_time / points * 1e6:.2f} us a state-point")
+
+    # Write the CSV and the plot on request. With cells and pads both, the pads' go beside the
+    # cells' under the same name ending in -pads, since their columns differ.
+    def pad_path(path: Path) -> Path:
+        return path.with_name(f"{path.stem}-pads{path.suffix}") if budgets else path
     if args.csv:
         begun = time.process_time()
-        rows = write_csv(budgets, args.csv, unit, scale)
-        print(f"wrote {args.csv}: {rows} rows in {time.process_time() - begun:.2f} s of CPU")
+        if budgets:
+            rows = write_csv(budgets, args.csv, unit, scale)
+            print(f"wrote {args.csv}: {rows} rows in {time.process_time() - begun:.2f} s of CPU")
+        if pad_budgets:
+            begun = time.process_time()
+            rows = write_pad_csv(pad_budgets, pad_path(args.csv), unit, scale)
+            print(f"wrote {pad_path(args.csv)}: {rows} rows in {time.process_time() - begun:.2f} s of CPU")
     if args.plot:
-        begun = time.process_time()
-        plot_budgets(budgets, args.plot, unit, scale)
-        print(f"wrote {args.plot} in {time.process_time() - begun:.2f} s of CPU")
+        if budgets:
+            begun = time.process_time()
+            plot_budgets(budgets, args.plot, unit, scale)
+            print(f"wrote {args.plot} in {time.process_time() - begun:.2f} s of CPU")
+        if pad_budgets:
+            begun = time.process_time()
+            plot_pad_budgets(pad_budgets, pad_path(args.plot), unit, scale, nominal)
+            print(f"wrote {pad_path(args.plot)} in {time.process_time() - begun:.2f} s of CPU")
 
     # list every state and point over the limit
     status = 0
@@ -264,8 +337,13 @@ def cmd_budget(args) -> int:
             print(f"over {args.limit}: {row.cell} mos_{row.process} {row.when} at {row.supply:g} V, "
                   f"{row.temp:g} degC: {row.power / scale:.6g} {unit}"
                   + (" (extrapolated)" if row.extrapolated else ""))
-        print(f"limit {args.limit}: {len(over)} state-point(s) over it: " + ("FAIL" if over else "PASS"))
-        status = 1 if over else 0
+        pad_over = pad_over_limit(pad_budgets, limit)
+        for row in pad_over:
+            print(f"over {args.limit}: {row.pad} mos_{row.process} {row.when} at {row.supply:g} V core, "
+                  f"{row.io_supply:g} V IO, {row.temp:g} degC: {row.power / scale:.6g} {unit} in total")
+        count = len(over) + len(pad_over)
+        print(f"limit {args.limit}: {count} state-point(s) over it: " + ("FAIL" if count else "PASS"))
+        status = 1 if count else 0
     print(f"culm budget: {time.process_time() - started:.2f} s of CPU in all")
     return status
 
@@ -338,7 +416,7 @@ def cmd_pad_qa(args) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
-    from .budget import DEFAULT_SUPPLY, DEFAULT_TEMP
+    from .budget import DEFAULT_SUPPLY, DEFAULT_TEMP, default_io_supply
     from .bench import CELLS as BENCH_CELLS, DENSE_COUNTS, DIRECT_COUNTS, PROCESS as BENCH_PROCESS
     from .design import CORNERS as DESIGN_CORNERS
     from .pads.liberty import IO_CORNERS
@@ -378,13 +456,18 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("pending", help="read signoff/pending; fail on an unknown key or an accuracy gate")
     p.set_defaults(fn=cmd_pending)
     p = sub.add_parser("budget", help="every state's leakage over supply, temperature and process corner")
-    p.add_argument("cells", nargs="*", default=list(grids.CELLS))
+    p.add_argument("cells", nargs="*", help=f"cells; without cells or pads, {' '.join(grids.CELLS)}")
+    p.add_argument("--pads", nargs="+", help="IO pads, beside the cells or in their place")
     p.add_argument("--process", nargs="+", default=list(PROCESS_CORNERS))
     p.add_argument("--vdd", default=DEFAULT_SUPPLY, help="supplies as start:stop:step, V")
+    p.add_argument("--iovdd", help=f"IO supplies of the pads as start:stop:step, V; {default_io_supply()} "
+                   "unless given")
     p.add_argument("--temp", default=DEFAULT_TEMP, help="temperatures as start:stop:step, degC")
     p.add_argument("--limit", help="list every state and point over this power, e.g. 5nW; exit 1 if any")
-    p.add_argument("--csv", type=Path, help="write every state at every point")
-    p.add_argument("--plot", type=Path, help="write heat maps of the worst state, PNG")
+    p.add_argument("--csv", type=Path,
+                   help="write every state at every point; pads beside cells go to NAME-pads.csv")
+    p.add_argument("--plot", type=Path,
+                   help="write heat maps of the worst state, PNG; pads beside cells go to NAME-pads.png")
     p.set_defaults(fn=cmd_budget)
     p = sub.add_parser("design", help="OpenSTA's leakage of the mapped shift register against ngspice")
     p.add_argument("--corners", nargs="+", default=list(DESIGN_CORNERS))
@@ -425,7 +508,7 @@ def main(argv: list[str] | None = None) -> int:
     # `--temp -40:125:5` for two options.
     argv = list(sys.argv[1:] if argv is None else argv)
     for k in range(len(argv) - 2, -1, -1):
-        if argv[k] in ("--vdd", "--temp", "--limit") and argv[k + 1].startswith("-"):
+        if argv[k] in ("--vdd", "--iovdd", "--temp", "--limit") and argv[k + 1].startswith("-"):
             argv[k:k + 2] = [f"{argv[k]}={argv[k + 1]}"]
     args = ap.parse_args(argv)
 

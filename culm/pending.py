@@ -25,7 +25,7 @@ GATES = ("unseen-points", "kit-median", "design-power")
 
 # Figure keys name one model term whose error allotment at unseen points is not met.
 TERMS = ("sub", "chain", "overlap", "gidl", "junction", "gate", "weak-node", "reverse", "sub-over", "gidl-over",
-         "overlap-over")
+         "overlap-over", "stack", "stack-gate")
 FIGURE_REASON = "misses:"
 PART_REASONS = ("not built yet", "later release")
 SIGNOFF_CHECKS = ("lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults")

@@ -50,13 +50,26 @@ foreach pi @POINT_INDEXES@
 @OP_LETS@
     print @OP_NAMES@
 
-* hold the state from the operating point and take the total at t_end and t_end/2, W
-    tran @TSTEP@ @TSTOP@ 0 @TMAX@
-    let p = -(@POWER@)
-    meas tran m_half find p at=@THALF@
-    let p_s{$si}_k{$pi} = p[length(p) - 1]
-    let ph_s{$si}_k{$pi} = m_half
-    print p_s{$si}_k{$pi} ph_s{$si}_k{$pi}
+* hold the state from the operating point and take the total at t_end and t_end/2, W, where the
+* point is one to hold, and otherwise print the operating point's total with an end time of -1
+* Stop the hold after @MAX_STEPS@ time points and print where it ended, so that a hold that will not
+* settle is a miss by count. Preset m_half, since meas leaves it unset on a stopped hold.
+    if holds[$pi] > 0
+      stop after @MAX_STEPS@
+      tran @TSTEP@ @TSTOP@ 0 @TMAX@
+      delete all
+      let p = -(@POWER@)
+      let m_half = 0
+      meas tran m_half find p at=@THALF@
+      let p_s{$si}_k{$pi} = p[length(p) - 1]
+      let ph_s{$si}_k{$pi} = m_half
+      let te_s{$si}_k{$pi} = time[length(time) - 1]
+    else
+      let p_s{$si}_k{$pi} = -(@POWER@)
+      let ph_s{$si}_k{$pi} = p_s{$si}_k{$pi}
+      let te_s{$si}_k{$pi} = -1
+    end
+    print p_s{$si}_k{$pi} ph_s{$si}_k{$pi} te_s{$si}_k{$pi}
     destroy all
   end
 end

@@ -82,7 +82,7 @@ foreach ti @TEMP_INDEXES@
 
 * sweep each diode's cathode over the IO range at the deck's abstol
   option abstol=@ABSTOL@
-  dc vr @VSTART@ @IO_MAX@ @VSTEP@
+  dc vr @DSTART@ @IO_MAX@ @VSTEP@
 @DIODE_LETS@
   wrdata diode_{$ti}.dat @DIODE_NAMES@
   destroy all

@@ -1,4 +1,5 @@
 """IO pad Liberty tests."""
+import dataclasses
 import re
 import shutil
 import subprocess
@@ -31,7 +32,7 @@ HEADER = IoHeader(path=CASES / "io_header_built_in_test", library=f"case_io_{COR
                   input_voltage={"pad": {"vih": 3.3, "vil": 0.0, "vimax": 3.3, "vimin": 0.0}},
                   output_voltage={"core": {"voh": 1.2, "vol": 0.0, "vomax": 1.2, "vomin": 0.0}},
                   default_cell_leakage_power=0.0, leakage_form="pg_pin", leakage_rule="mean")
-PINS = (PadPin("pad", "input", None, True, "pad", "iovdd", "iovss"),
+PINS = (PadPin("pad", "input", None, True, "pad", "iovdd", "iovss", capacitance_pf=0.2),
         PadPin("p2c", "output", "pad", False, "core", "vdd", "vss"))
 PG_PINS = (PadPgPin("iovdd", "primary_power", "iovdd"), PadPgPin("iovss", "primary_ground", "iovss"),
            PadPgPin("vdd", "primary_power", "vdd"), PadPgPin("vss", "primary_ground", "vss"))
@@ -239,3 +240,86 @@ def test_opensta_reads_the_written_library(root, tmp_path):
     # check report_power counts the state's rails and not the pad's source
     assert leakage == pytest.approx([310e-12, 230e-12], rel=1e-6)
     assert SOURCE_GROUP in path.read_text()
+
+
+# ---------------------------------------------------------------------------------------------
+# Three-state and bidirectional pins
+
+TRI_HEADER = IoHeader(path=CASES / "io_header_built_in_test", library=f"case_io_{CORNER}", units=UNITS,
+                      nom_process=1.0, nom_temperature=25.0, nom_voltage=1.2,
+                      operating_conditions=(OperatingConditions(f"case_io_{CORNER}", 1.0, 25.0, 1.2),),
+                      default_operating_conditions=f"case_io_{CORNER}",
+                      voltage_map=(("vdd", 1.2), ("iovdd", 3.3), ("vss", 0.0), ("iovss", 0.0)),
+                      input_voltage={"pad": {"vih": 3.3, "vil": 0.0, "vimax": 3.3, "vimin": 0.0},
+                                     "core": {"vih": 1.2, "vil": 0.0, "vimax": 1.2, "vimin": 0.0}},
+                      output_voltage={"pad": {"voh": 3.3, "vol": 0.0, "vomax": 3.3, "vomin": 0.0},
+                                      "core": {"voh": 1.2, "vol": 0.0, "vomax": 1.2, "vomin": 0.0}},
+                      default_cell_leakage_power=0.0, leakage_form="pg_pin", leakage_rule="mean")
+
+
+def inout_pad(driver_off=True, capacitance=0.15) -> PadLeakage:
+    """sg13g2_IOPadInOut4mA's pins and states with made-up values."""
+    from culm.pads.netlist import load_pad, pad_states, pad_when
+    description = load_pad("sg13g2_IOPadInOut4mA")
+    pins = []
+    for p in description.pins:
+        io = description.rails[p.swing] == "io"
+        cap = capacitance if p.three_state else (0.004 if p.direction == "input" else None)
+        pins.append(PadPin(p.name, p.direction, p.function, io, p.voltage, p.swing, p.ground, p.three_state, cap,
+                           driver_off if p.three_state else None))
+    states = tuple(PadState(pad_when(description, s), {"vdd": 1e-9 + 1e-11 * s.index, "iovdd": 2e-11}, 0.0)
+                   for s in pad_states(description))
+    return PadLeakage(description.name, AREA, tuple(pins), PG_PINS, states)
+
+
+def test_enable_against_function_and_three_state(tmp_path):
+    from culm import logic
+    from culm.pads.liberty import read_io_pin_attributes
+    from culm.pads.netlist import load_pad, pad_states, pad_values, pad_when
+    description = load_pad("sg13g2_IOPadInOut4mA")
+    path = write_io_library(tmp_path / "inout.lib", TRI_HEADER, parse_io_corner(CORNER), [inout_pad()], COMMENT)
+    pins = read_io_pin_attributes(path, "sg13g2_IOPadInOut4mA")
+    print(f"\nwritten pad pin: {pins['pad']}")
+    assert pins["pad"]["direction"] == "inout" and pins["pad"]["three_state"] == "!c2p_en"
+    assert pins["pad"]["function"] == "c2p" and float(pins["pad"]["capacitance"]) == pytest.approx(0.15)
+    assert pins["p2c"]["function"] == "pad"
+
+    # check one state with the driver on and one with it off against the written pin
+    states = {pad_when(description, s): s for s in pad_states(description)}
+    on, off = states["c2p_en & c2p"], states["!c2p_en & !c2p & pad"]
+    for state, driven in ((on, False), (off, True)):
+        levels = pad_values(description, state)
+        disabled = logic.evaluate(pins["pad"]["three_state"], levels)
+        print(f"state {pad_when(description, state)}: three_state {disabled}, pad {levels['pad']}, "
+              f"p2c {levels['p2c']}")
+        assert bool(disabled) == driven == ("pad" in state.driven)
+        if not driven:
+            assert levels["pad"] == logic.evaluate(pins["pad"]["function"], levels) == 1
+        assert levels["p2c"] == levels["pad"]
+
+
+def test_three_state_pin_without_a_driver_off_capacitance_is_refused(tmp_path):
+    print("\nthe writer refuses a three-state pad measured with its driver on, or not measured")
+    with pytest.raises(LibertyError, match="not measured with its driver off"):
+        write_io_library(tmp_path / "on.lib", TRI_HEADER, parse_io_corner(CORNER), [inout_pad(driver_off=False)],
+                         COMMENT)
+    with pytest.raises(LibertyError, match="capacitance None pF"):
+        write_io_library(tmp_path / "none.lib", TRI_HEADER, parse_io_corner(CORNER), [inout_pad(capacitance=None)],
+                         COMMENT)
+
+
+def test_when_with_the_enable_inverted_is_refused(tmp_path):
+    cell = inout_pad()
+    swapped = tuple(dataclasses.replace(s, when=s.when.replace("!c2p_en", "EN").replace("c2p_en", "!c2p_en")
+                                        .replace("EN", "c2p_en")) for s in cell.states)
+    print(f"\nwhens with c2p_en inverted: {[s.when for s in swapped]}")
+    with pytest.raises(LibertyError, match="three_state"):
+        write_io_library(tmp_path / "inverted.lib", TRI_HEADER, parse_io_corner(CORNER),
+                         [dataclasses.replace(cell, states=swapped)], COMMENT)
+
+    # refuse one state alone that names the pad with its driver on
+    one = tuple(dataclasses.replace(s, when="c2p_en & c2p & pad") if s.when == "c2p_en & c2p" else s
+                for s in cell.states)
+    with pytest.raises(LibertyError, match="names pin pad"):
+        write_io_library(tmp_path / "named.lib", TRI_HEADER, parse_io_corner(CORNER),
+                         [dataclasses.replace(cell, states=one)], COMMENT)

@@ -222,3 +222,125 @@ def test_forward_diode_is_refused(pad, flat):
     devices = tuple(turned if device is esd else device for device in flat.devices)
     with pytest.raises(PadError, match=re.escape(f"diode {esd.name} is forward biased")):
         build_pad_network(pad, dataclasses.replace(flat, devices=devices), low)
+
+
+# ---------------------------------------------------------------------------------------------
+# Output, three-state and bidirectional pads
+
+CLAMPS = {"sg13g2_Clamp_N2N2D": ("sg13_hv_nmos", 2), "sg13g2_Clamp_P2N2D": ("sg13_hv_pmos", 4),
+          "sg13g2_Clamp_N8N8D": ("sg13_hv_nmos", 8), "sg13g2_Clamp_P8N8D": ("sg13_hv_pmos", 16),
+          "sg13g2_Clamp_N15N15D": ("sg13_hv_nmos", 15), "sg13g2_Clamp_P15N15D": ("sg13_hv_pmos", 30)}
+CLAMP_OF = {"4mA": ("sg13g2_Clamp_N2N2D", "sg13g2_Clamp_P2N2D"), "16mA": ("sg13g2_Clamp_N8N8D", "sg13g2_Clamp_P8N8D"),
+            "30mA": ("sg13g2_Clamp_N15N15D", "sg13g2_Clamp_P15N15D")}
+
+
+def subckt_text_counts(path: Path, name: str) -> Counter:
+    """Models of the instance lines of one .subckt, read from the text alone."""
+    text = path.read_text()
+    body = re.search(rf"^\.subckt {name} .*?$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL).group(1)
+    return Counter(line.split()[-3] if "=" in line else line.split()[-1]
+                   for line in body.splitlines() if line.startswith("X"))
+
+
+@pytest.mark.parametrize("drive", ["4mA", "16mA", "30mA"])
+def test_clamps_against_the_kit_text(root, drive):
+    from culm.pads.reference import parallel_fingers
+    path = io_netlist_path(root)
+    for kind in ("Out", "TriOut", "InOut"):
+        name = f"sg13g2_IOPad{kind}{drive}"
+        flat = pad_netlist(load_pad(name), root)
+        for prefix, clamp in zip(("xnclamp.", "xpclamp."), CLAMP_OF[drive]):
+            model, fingers = CLAMPS[clamp]
+            text = subckt_text_counts(path, clamp)
+            found = Counter(d.model for d in flat.devices if d.name.startswith(prefix))
+            merged = sum(count for d, count in parallel_fingers(flat) if d.name.startswith(prefix) and d.kind == "mos")
+            print(f"\n{name} {clamp}: text {dict(text)}, flattened {dict(found)}, merged fingers {merged}", end="")
+            assert text[model] == found[model] == merged == fingers
+            assert text["dantenna"] + text["dpantenna"] == found["dantenna"] + found["dpantenna"] == 1
+
+
+def test_three_state_states_and_stacks(root):
+    from culm.pads.netlist import pad_values
+    pad = load_pad("sg13g2_IOPadTriOut4mA")
+    flat = pad_netlist(pad, root)
+    states = {pad_when(pad, s): s for s in pad_states(pad)}
+    print(f"\nstates: {list(states)}")
+    assert list(states) == ["!c2p_en & !c2p & !pad", "!c2p_en & !c2p & pad", "!c2p_en & c2p & !pad",
+                            "!c2p_en & c2p & pad", "c2p_en & !c2p", "c2p_en & c2p"]
+
+    # check the pad driven by the clamps with the enable high
+    on = states["c2p_en & !c2p"]
+    network = build_pad_network(pad, flat, on)
+    assert pad_values(pad, on)["pad"] == 0 and network.nodes["pad"].potential == "0"
+    assert network.nodes["pad"].source == "ground"
+
+    # check the NAND's stack: its top device on, passing vdd a threshold short
+    (stack,) = network.stacks
+    print(f"stack {[d.name for d in stack.devices]}, on {stack.on}, {stack.far} to {stack.rail}")
+    assert [d.name for d in stack.devices] == ["xgatedec.xpgate_nand.xi1_nmos", "xgatedec.xpgate_nand.xi0_nmos"]
+    assert stack.on == (True, False) and network.nodes[stack.far].potential == "vdd"
+    kinds = Counter(e.component for e in network.elements if e.component.startswith("stack"))
+    assert kinds == Counter({"stack": 1, "stack_gate": 1})
+
+    # check the pad held by its own source with the enable low, and the NOR's stack off
+    off = states["!c2p_en & c2p & pad"]
+    network = build_pad_network(pad, flat, off)
+    assert network.nodes["pad"].source == "pad" and network.nodes["pad"].potential == "iovdd"
+    (stack,) = network.stacks
+    assert stack.type == "p" and stack.on == (False, False)
+
+
+def test_stack_with_a_loose_net_on_three_channels_is_refused(root):
+    from culm.pads.netlist import find_stacks, resolve
+    pad = load_pad("sg13g2_IOPadTriOut4mA")
+    flat = pad_netlist(pad, root)
+    state = next(s for s in pad_states(pad) if pad_when(pad, s) == "c2p_en & !c2p")
+    nodes = resolve(pad, flat, state)
+    inner = "xgatedec.xpgate_nand._net0"
+    extra = dataclasses.replace(next(d for d in flat.devices if d.name == "xgatedec.xpgate_nand.xi0_nmos"),
+                                name="extra")
+    print(f"\na third channel on {inner} must be refused")
+    with pytest.raises(PadError, match="joins 3 channels"):
+        find_stacks(pad, dataclasses.replace(flat, devices=flat.devices + (extra,)), nodes, "case")
+
+
+# Keep this case as a listed miss: the tables read 7.6 % below the clamp alone at 22.5 degC, and
+# PSP's ids, ijd and iavl of its two fingers account for 1.036e-13 of the 1.102e-13 A drawn.
+@pytest.mark.xfail(strict=True, reason="listed miss: the tables give the NMOS clamp's off current 7.6 % below a "
+                                       "simulation of the clamp alone")
+def test_clamp_off_current_against_the_clamp_alone(root, tmp_path):
+    import numpy as np
+    from culm.ngspice import run_deck
+    from culm.pads.model import evaluate_network
+    from culm.pads.tables import GMIN, PadTables
+    tables_file = Path(__file__).parents[1] / "build" / "io" / "devices" / "tt.npz"
+    tables = PadTables.load(tables_file)
+    vdd, iovdd, temp = 1.2, 3.3, 22.5
+
+    # take the NMOS clamp's current in sg13g2_IOPadOut4mA with the pad high, from the tables
+    pad = load_pad("sg13g2_IOPadOut4mA")
+    flat = pad_netlist(pad, root)
+    state = next(s for s in pad_states(pad) if pad_when(pad, s) == "c2p")
+    network = build_pad_network(pad, flat, state)
+    solution = evaluate_network(network, tables, [vdd], [iovdd], [temp])
+    model = sum(float(current[0]) for e, current in zip(network.elements, solution.currents)
+                if e.device.startswith("xnclamp.") and e.high.potential == "iovdd")
+
+    # simulate sg13g2_Clamp_N2N2D alone with its pad at the IO supply and its gate at 0
+    deck = "\n".join([
+        "Culm test: sg13g2_Clamp_N2N2D alone",
+        ".lib cornerMOShv.lib mos_tt",
+        ".include diodes.lib",
+        f".include {io_netlist_path(root)}",
+        "Viovss iovss 0 0",
+        f"Viovdd iovdd 0 {iovdd!r}",
+        f"Vpad pad 0 {iovdd!r}",
+        "Vgate gate 0 0",
+        "X1 iovss iovdd pad gate sg13g2_Clamp_N2N2D",
+        f".option method=gear gmin={GMIN!r} abstol=1e-18",
+        f".temp {temp!r}",
+        ".control", "set noaskquit", "set num_threads=1", "set numdgt=10", "op",
+        "let clamp_pad = -i(Vpad)", "print clamp_pad", "quit", ".endc", ".end"])
+    direct = run_deck(deck, tmp_path / "clamp", ("clamp_",), {"clamp_pad"}, root)["clamp_pad"]
+    print(f"\nNMOS clamp off current at {iovdd} V, {temp} degC: tables {model:.5g} A, alone {direct:.5g} A")
+    assert direct > 0 and abs(model / direct - 1) <= 0.02

@@ -6,9 +6,9 @@ import pytest
 from culm import kit
 from culm.ngspice import run_deck
 from culm.pads.netlist import load_pad, pad_netlist, pad_states, pad_when
-from culm.pads.reference import (PadPoint, PadReferenceError, hold_agrees, netlist_lines, output_problems,
+from culm.pads.reference import (PadPoint, PadReferenceError, held, hold_agrees, netlist_lines, output_problems,
                                  run_pad_reference, short_problems, sources)
-from culm.pads.tables import ABSTOL, GMIN
+from culm.pads.tables import GMIN
 from culm.reference import SETTLE_ABS, SETTLE_REL
 
 PAD = "sg13g2_IOPadIn"
@@ -47,7 +47,7 @@ def operating_point_deck(pad, flat, levels: dict) -> str:
         *[f"V{r} {r} 0 dc {rails[role]!r}" for r, role in pad.rails.items()],
         *[f"V{pin} {pin} 0 dc {levels[pin]!r}" for pin in pad.inputs],
         *lines,
-        f".option method=gear noinit gmin={GMIN!r} abstol={ABSTOL!r}",
+        f".option method=gear noinit gmin={GMIN!r} abstol={pad.abstol!r}",
         f".temp {POINT[2]!r}",
         ".control",
         "set noaskquit",
@@ -88,9 +88,18 @@ def test_source_split_against_hand_sum(reference, pad, root, tmp_path):
         assert direct["p_op"] == pytest.approx(sum(direct["sources"].values()), rel=1e-12)
 
 
-def point(p_op=1e-9, p=1e-9, p_half=1e-9, shorts=None, outputs=None) -> PadPoint:
+def point(p_op=1e-9, p=1e-9, p_half=1e-9, shorts=None, outputs=None, t_end=1e-2) -> PadPoint:
     return PadPoint(state=0, vdd=1.2, iovdd=3.3, temp=25.0, sources={}, p_op=p_op, p=p, p_half=p_half,
-                    tstop=1e-2, outputs=outputs or {}, shorts=shorts or {})
+                    tstop=1e-2, outputs=outputs or {}, shorts=shorts or {}, t_end=t_end)
+
+
+def test_hold_stopped_at_its_bound_is_no_agreement():
+    print("\nhold_agrees: a hold that ends short of its stop by one part in 1e8, at its end, and none")
+    assert hold_agrees(point(t_end=1e-2))
+    assert not hold_agrees(point(t_end=1e-2 * (1 - 1e-8)))
+    assert not hold_agrees(point(t_end=4.6e-3))
+    assert not hold_agrees(point(t_end=math.nan))
+    assert not held(point(t_end=-1)) and held(point(t_end=1e-2))
 
 
 def hold(total: float, field: str, value: float) -> PadPoint:

@@ -1,6 +1,7 @@
 """IO pad Liberty."""
 from __future__ import annotations
 
+import itertools
 import math
 import re
 from dataclasses import dataclass, replace
@@ -77,12 +78,15 @@ class IoHeader:
 @dataclass(frozen=True)
 class PadPin:
     name: str
-    direction: str              # input or output
+    direction: str              # input, output or inout
     function: str | None        # an output's function
     is_pad: bool
     voltage: str                # the input_voltage or output_voltage group it uses
     related_power_pin: str
     related_ground_pin: str
+    three_state: str | None = None      # where true, the driver is off
+    capacitance_pf: float | None = None
+    driver_off: bool | None = None      # whether a three-state pin's capacitance was taken with its driver off
 
 
 @dataclass(frozen=True)
@@ -419,27 +423,66 @@ def _check_pins(cell: PadLeakage, header: IoHeader) -> dict[str, PadPgPin]:
             raise LibertyError(f"{where}: voltage_name {p.voltage_name} is not in the voltage_map")
         pg[p.name] = p
 
-    # check each signal pin's direction, rails, voltage group and function
+    # check each signal pin's direction, rails, voltage groups, function and capacitance
     inputs = [p.name for p in cell.pins if p.direction == "input"]
+    readable = inputs + [p.name for p in cell.pins if p.direction == "inout"]
     for p in cell.pins:
         where = f"cell {cell.name}: pin {p.name}"
         if not _LIBERTY_NAME.fullmatch(p.name) or p.name in pg:
             raise LibertyError(f"{where}: not a Liberty name, or a pg pin's name")
-        if p.direction not in ("input", "output"):
-            raise LibertyError(f"{where}: direction {p.direction!r}; only input and output are written")
+        if p.direction not in ("input", "output", "inout"):
+            raise LibertyError(f"{where}: direction {p.direction!r}; only input, output and inout are written")
         for rail, kind in ((p.related_power_pin, "power"), (p.related_ground_pin, "ground")):
             if rail not in pg or pg[rail].pg_type != f"primary_{kind}":
                 raise LibertyError(f"{where}: related_{kind}_pin {rail} is no primary_{kind} pg pin")
-        levels = header.input_voltage if p.direction == "input" else header.output_voltage
-        if p.voltage not in levels:
-            raise LibertyError(f"{where}: {p.direction}_voltage group {p.voltage} is not in the header")
-        if (p.direction == "output") != bool(p.function):
-            raise LibertyError(f"{where}: a function is written for an output and only for one")
-        if p.function and not _names(p.function, where) <= set(inputs):
+        for kind in voltage_kinds(p):
+            if p.voltage not in getattr(header, kind):
+                raise LibertyError(f"{where}: {kind} group {p.voltage} is not in the header")
+        if (p.direction != "input") != bool(p.function):
+            raise LibertyError(f"{where}: a function is written for an output or inout and only for one")
+        if p.function and not _names(p.function, where) <= set(readable) - {p.name}:
             raise LibertyError(f"{where}: function {p.function!r} reads a name that is no input")
+        if (p.direction == "inout") and not p.three_state:
+            raise LibertyError(f"{where}: an inout pin has no three_state condition")
+        if p.three_state and (p.direction == "input" or not _names(p.three_state, where) <= set(inputs)):
+            raise LibertyError(f"{where}: three_state {p.three_state!r} on an input, or reading a name that is "
+                               "no input")
+        if p.direction == "input" or p.three_state:
+            c = p.capacitance_pf
+            if isinstance(c, bool) or not isinstance(c, Real) or not math.isfinite(c) or c <= 0:
+                raise LibertyError(f"{where}: capacitance {c!r} pF is not a measured positive number")
+        if p.three_state and p.driver_off is not True:
+            raise LibertyError(f"{where}: a three-state pin whose capacitance was not measured with its driver "
+                               "off is not written")
     if len({p.name for p in cell.pins}) != len(cell.pins):
         raise LibertyError(f"cell {cell.name}: a pin given twice")
     return pg
+
+
+def check_three_state_when(cell: PadLeakage, when: str) -> None:
+    """A when names a three-state pin exactly where that pin's driver is off: its three_state
+    condition holds on every assignment the when allows, or on none where the when leaves the
+    pin out."""
+    free = [p.name for p in cell.pins if p.direction == "input" or p.three_state]
+    for p in cell.pins:
+        if not p.three_state:
+            continue
+        found = set()
+        for bits in itertools.product((0, 1), repeat=len(free)):
+            levels = dict(zip(free, bits))
+            if logic.evaluate(when, {n: levels.get(n, 0) for n in _names(when, cell.name)}):
+                found.add(bool(logic.evaluate(p.three_state, levels)))
+        named = p.name in _names(when, f"cell {cell.name}")
+        if found != {named}:
+            raise LibertyError(f"cell {cell.name}: when {when!r} {'names' if named else 'leaves out'} pin "
+                               f"{p.name}, whose three_state {p.three_state!r} is "
+                               f"{'false' if named else 'true'} on an assignment it allows")
+
+
+def voltage_kinds(p: PadPin) -> tuple[str, ...]:
+    """The voltage groups a pin names: an inout pin both."""
+    return {"input": ("input_voltage",), "output": ("output_voltage",),
+            "inout": ("input_voltage", "output_voltage")}[p.direction]
 
 
 def _voltage_groups(cells: list[PadLeakage], header: IoHeader, corner: IoCorner) -> list[str]:
@@ -455,10 +498,10 @@ def _voltage_groups(cells: list[PadLeakage], header: IoHeader, corner: IoCorner)
     for cell in cells:
         pg = _check_pins(cell, header)
         for p in cell.pins:
-            kind = f"{p.direction}_voltage"
             rails = (supplies[pg[p.related_power_pin].voltage_name],
                      supplies[pg[p.related_ground_pin].voltage_name])
-            used.setdefault((kind, p.voltage), set()).add(rails)
+            for kind in voltage_kinds(p):
+                used.setdefault((kind, p.voltage), set()).add(rails)
 
     # write the levels of each group used
     lines = []
@@ -576,6 +619,8 @@ def io_cell_group(cell: PadLeakage, header: IoHeader) -> str:
     for r in rails:
         if r not in pg or pg[r].pg_type != "primary_power":
             raise LibertyError(f"cell {cell.name}: rail {r} is no primary_power pg pin")
+    for s in cell.states:
+        check_three_state_when(cell, s.when)
 
     # print each state's rails and source
     printed = {(s.when, r): _leakage_text(s.rails[r], unit, f"cell {cell.name}: {s.when!r} on {r}")
@@ -623,18 +668,31 @@ def io_cell_group(cell: PadLeakage, header: IoHeader) -> str:
                   "    }"]
 
     # write the signal pins
+    cap_unit = capacitance_unit_farads(header.units["capacitive_load_unit"])
     for p in cell.pins:
         lines += [f"    pin ({p.name}) {{", f"      direction : {p.direction};"]
         if p.function:
             lines.append(f'      function : "{p.function}";')
+        if p.three_state:
+            lines.append(f'      three_state : "{p.three_state}";')
         if p.is_pad:
             lines.append("      is_pad : true;")
-        lines += [f"      {p.direction}_voltage : {p.voltage};",
-                  f"      related_power_pin : {p.related_power_pin};",
+        if p.capacitance_pf is not None:
+            lines.append(f"      capacitance : {p.capacitance_pf * 1e-12 / cap_unit:.6f};")
+        lines += [f"      {kind} : {p.voltage};" for kind in voltage_kinds(p)]
+        lines += [f"      related_power_pin : {p.related_power_pin};",
                   f"      related_ground_pin : {p.related_ground_pin};",
                   "    }"]
     lines.append("  }")
     return "\n".join(lines) + "\n"
+
+
+def capacitance_unit_farads(text: str) -> float:
+    """F of one capacitive_load_unit, from its `1,pf` or `1,ff` form."""
+    m = re.fullmatch(r"\s*([0-9.eE+-]+)\s*,\s*(pf|ff)\s*", text, re.IGNORECASE)
+    if not m:
+        raise LibertyError(f"capacitive_load_unit {text!r} is not a number and pf or ff")
+    return float(m.group(1)) * (1e-12 if m.group(2).lower() == "pf" else 1e-15)
 
 
 def write_io_library(path: Path, header: IoHeader, corner: IoCorner, cells: list[PadLeakage],
@@ -740,6 +798,17 @@ def read_io_source_power(path: Path, cell: str) -> dict[str, float]:
         if when is None or when in out:
             raise LibertyError(f"{where}: when missing or given twice")
         out[when] = _one_value(g, where) * scale
+    return out
+
+
+def read_io_pin_attributes(path: Path, cell: str) -> dict[str, dict[str, str]]:
+    """pin -> its simple attributes as written, of one cell's signal pins."""
+    out = {}
+    for g in _cells(_library(path), path, [cell])[cell].get_groups("pin"):
+        name = _text(g.args[0]) if g.args else ""
+        if not name or name in out:
+            raise LibertyError(f"{path}: cell {cell}: a pin unnamed or given twice")
+        out[name] = {a.name: _text(a.value) for a in g.attributes}
     return out
 
 

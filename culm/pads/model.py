@@ -104,9 +104,9 @@ def evaluate_pad(model: PadModel, tables: PadTables, vdd, iovdd, temps) -> dict[
     return {index: evaluate_network(net, tables, vdd, iovdd, temps) for index, net in model.networks.items()}
 
 
-def rails_of(model: PadModel) -> tuple[str, ...]:
-    """The pad's supply rails and input pins, every source that can deliver power."""
-    return tuple(r for r, role in model.pad.rails.items() if role != "ground") + model.pad.inputs
+def state_sources(model: PadModel, index: int) -> tuple[str, ...]:
+    """The sources of one state: the supply rails and each pin a source drives."""
+    return tuple(r for r, role in model.pad.rails.items() if role != "ground") + model.networks[index].state.driven
 
 
 def state_label(model: PadModel, index: int) -> str:

@@ -48,6 +48,7 @@ class Pad:
     pins: tuple[PadPin, ...]
     ties: dict              # local net name -> pg pin
     source: Path
+    abstol: float = 1e-18   # A, the reference decks' abstol
 
     @property
     def inputs(self) -> tuple[str, ...]:
@@ -81,7 +82,7 @@ def load_pad(name: str, pads_dir: Path = PADS_DIR) -> Pad:
     # read the file
     try:
         raw = tomllib.loads(path.read_text())
-        unknown = set(raw) - {"name", "rails", "pin", "ties"}
+        unknown = set(raw) - {"name", "rails", "pin", "ties", "abstol"}
         if unknown:
             raise PadError(f"{path}: unknown key {sorted(unknown)[0]!r}")
         if raw["name"] != name:
@@ -93,7 +94,7 @@ def load_pad(name: str, pads_dir: Path = PADS_DIR) -> Pad:
         pins = tuple(PadPin(p["name"], p["direction"], p["swing"], p["ground"], p["voltage"], p.get("function"),
                             p.get("three_state"))
                      for p in raw["pin"])
-        pad = Pad(name, dict(raw["rails"]), pins, dict(raw.get("ties", {})), path)
+        pad = Pad(name, dict(raw["rails"]), pins, dict(raw.get("ties", {})), path, float(raw["abstol"]))
     except (KeyError, TypeError, tomllib.TOMLDecodeError) as exc:
         raise PadError(f"{path}: {exc!r}") from None
 
@@ -126,6 +127,8 @@ def load_pad(name: str, pads_dir: Path = PADS_DIR) -> Pad:
                 raise PadError(f"{path}: three_state {p.three_state!r} of {p.name} reads a name that is no input")
         elif p.direction == "inout":
             raise PadError(f"{path}: inout {p.name} has no three_state condition")
+    if not 1e-21 <= pad.abstol <= 1e-12:
+        raise PadError(f"{path}: abstol {pad.abstol!r} A lies outside 1e-21 to 1e-12 A")
     for net, rail in pad.ties.items():
         if rail not in pad.rails:
             raise PadError(f"{path}: tie {net} names {rail!r}, which is no rail")
@@ -389,6 +392,7 @@ class PadNetwork:
     state: PadState
     elements: tuple[PadElement, ...]
     nodes: dict             # net -> Node
+    stacks: tuple = ()      # Stack per series path through unheld nets
 
 
 def device_key(d: FlatDevice) -> str:
@@ -414,18 +418,21 @@ def resolve(pad: Pad, flat: FlatNetlist, state: PadState) -> dict[str, Node]:
         gate, bulk = known.get(d.nodes[1]), known.get(d.nodes[3])
         return gate is not None and bulk is not None and on_device(d, gate, bulk)
 
-    def join(a: str, b: str, by: str) -> bool:
+    def join(a: str, b: str, by: str, level: str | None = None) -> bool:
         if a in known and b in known:
             if known[a].potential != known[b].potential:
                 raise PadError(f"{where}: {by} joins {a} at {known[a].potential} to {b} at {known[b].potential}")
             return False
         if a in known or b in known:
             src, dst = (a, b) if a in known else (b, a)
+            if level is not None and known[src].potential != level:
+                return False
             known[dst] = known[src]
             return True
         return False
 
-    # propagate until nothing changes
+    # Propagate until nothing changes. An on transistor passes only its bulk's level, since it
+    # passes the other one a threshold short; a node so reached belongs to a stack.
     changed = True
     while changed:
         changed = False
@@ -433,19 +440,103 @@ def resolve(pad: Pad, flat: FlatNetlist, state: PadState) -> dict[str, Node]:
             if d.kind == "resistor":
                 changed |= join(d.nodes[0], d.nodes[1], d.name)
             elif d.kind == "mos" and on(d):
-                changed |= join(d.nodes[0], d.nodes[2], d.name)
-
-    # require every net to be held
-    loose = [n for n in flat.nets if n not in known]
-    if loose:
-        raise PadError(f"{where}: net {loose[0]} is held by no source")
+                changed |= join(d.nodes[0], d.nodes[2], d.name, known[d.nodes[3]].potential)
     return known
 
 
+@dataclass(frozen=True)
+class Stack:
+    type: str                           # n or p
+    devices: tuple[FlatDevice, ...]     # in series, from the far end to the rail end
+    on: tuple[bool, ...]                # per device, on with its gate at the far end's level
+    far: str                            # held net at the far end
+    rail: str                           # held net at the rail end, the devices' bulk level
+
+    @property
+    def key(self) -> str:
+        return stack_key(self.type, self.devices, self.on)
+
+
+def stack_key(kind: str, devices, on) -> str:
+    """The table family of a stack: its type and each device's family and gate, from the far end."""
+    return f"stack|{kind}|" + "/".join(f"{device_key(d)}:{'on' if o else 'off'}" for d, o in zip(devices, on))
+
+
+def find_stacks(pad: Pad, flat: FlatNetlist, nodes: dict[str, Node], where: str) -> list[Stack]:
+    """Series transistors through nets that no source holds. Each such net must join exactly two
+    channels of one type and drive no gate, and each stack must end on two held nets, its rail
+    end at the devices' bulk level. A device in a stack is on with its gate at the far end's
+    level or off with its gate at the rail end's."""
+    loose = sorted(n for n in flat.nets if n not in nodes)
+    gates = {d.nodes[1] for d in flat.devices if d.kind == "mos"} | {d.nodes[3] for d in flat.devices if d.kind == "mos"}
+    touching: dict[str, list[FlatDevice]] = {n: [] for n in loose}
+    for d in flat.devices:
+        for n in set(d.nodes) & set(loose):
+            if d.kind != "mos" or n not in (d.nodes[0], d.nodes[2]):
+                raise PadError(f"{where}: net {n} is held by no source and reaches {d.name} off its channel")
+            touching[n].append(d)
+    for n in loose:
+        if n in gates:
+            raise PadError(f"{where}: net {n} is held by no source and drives a gate or bulk")
+        if len(touching[n]) != 2:
+            raise PadError(f"{where}: net {n} is held by no source and joins {len(touching[n])} channels, not 2")
+
+    # walk each stack from one held end to the other
+    stacks, seen = [], set()
+    for start in loose:
+        if start in seen:
+            continue
+        ends, sides = [], []
+        for first in touching[start]:
+            chain, net, device = [], start, first
+            while True:
+                chain.append(device)
+                other = device.nodes[2] if device.nodes[0] == net else device.nodes[0]
+                if other in nodes:
+                    ends.append(other)
+                    break
+                seen.add(other)
+                net, device = other, next(d for d in touching[other] if d is not device)
+            sides.append(chain)
+        seen.add(start)
+        devices = list(reversed(sides[0])) + sides[1]
+        kind = devices[0].type
+        if any(d.type != kind for d in devices):
+            raise PadError(f"{where}: stack {', '.join(d.name for d in devices)} mixes device types")
+        bulk = {nodes[d.nodes[3]].potential for d in devices}
+        if len(bulk) != 1:
+            raise PadError(f"{where}: stack {', '.join(d.name for d in devices)} has its bulks at two levels")
+        level = bulk.pop()
+
+        # orient the stack from its far end to its rail end
+        first, last = ends
+        if nodes[last].potential != level:
+            first, last, devices = last, first, devices[::-1]
+        if nodes[last].potential != level:
+            raise PadError(f"{where}: stack {', '.join(d.name for d in devices)} has neither end at its bulk level")
+        on = []
+        for d in devices:
+            gate = nodes[d.nodes[1]].potential
+            if gate == nodes[first].potential and on_device(d, nodes[d.nodes[1]], nodes[d.nodes[3]]):
+                on.append(True)
+            elif gate == level:
+                on.append(False)
+            else:
+                raise PadError(f"{where}: stack device {d.name} has its gate at {gate}, neither the far end's "
+                               "level with the device on nor the rail end's")
+        if all(on):
+            raise PadError(f"{where}: stack {', '.join(d.name for d in devices)} has no device off")
+        stacks.append(Stack(kind, tuple(devices), tuple(on), first, last))
+    return stacks
+
+
 def build_pad_network(pad: Pad, flat: FlatNetlist, state: PadState) -> PadNetwork:
-    """The DC network of one state: each leakage path an element between two held nets."""
+    """The DC network of one state: each leakage path an element between two held nets, and each
+    stack one element from its far end to its rail end with the gate current of each on device."""
     where = f"{pad.name} state {pad_when(pad, state)}"
     nodes = resolve(pad, flat, state)
+    stacks = find_stacks(pad, flat, nodes, where)
+    in_stack = {d.name for st in stacks for d in st.devices}
     rank = POTENTIAL_ORDER
     elements: list[PadElement] = []
 
@@ -457,7 +548,24 @@ def build_pad_network(pad: Pad, flat: FlatNetlist, state: PadState) -> PadNetwor
         elements.append(PadElement(component, d.name, element_key(d, component), high, low,
                                    (high.potential, low.potential), second))
 
+    # add each stack, whose sweep holds every current of its devices but the on gates'
+    for st in stacks:
+        far, rail = nodes[st.far], nodes[st.rail]
+        names = ",".join(d.name for d in st.devices)
+        if far.potential != rail.potential:
+            add_key = f"{st.key}|stack"
+            high, low = (far, rail) if rank[far.potential] > rank[rail.potential] else (rail, far)
+            elements.append(PadElement("stack", names, add_key, high, low, (high.potential, low.potential)))
+        for k, (d, o) in enumerate(zip(st.devices, st.on)):
+            gate = nodes[d.nodes[1]]
+            if o and gate.potential != rail.potential:
+                high, low = (gate, rail) if rank[gate.potential] > rank[rail.potential] else (rail, gate)
+                elements.append(PadElement("stack_gate", d.name, f"{st.key}|gate{k}", high, low,
+                                           (high.potential, low.potential)))
+
     for d in flat.devices:
+        if d.name in in_stack:
+            continue
         ends = [nodes[n] for n in d.nodes]
         if d.kind == "resistor":
             continue
@@ -507,7 +615,7 @@ def build_pad_network(pad: Pad, flat: FlatNetlist, state: PadState) -> PadNetwor
         elements.append(PadElement("overlap_over", d.name, element_key(d, "overlap_over"), gate, drain, pair,
                                    second))
         add("junction", d, bulk, drain)
-    return PadNetwork(pad.name, state, tuple(elements), nodes)
+    return PadNetwork(pad.name, state, tuple(elements), nodes, tuple(stacks))
 
 
 def on_device(d: FlatDevice, gate: Node, bulk: Node) -> bool:

@@ -11,11 +11,11 @@ from .. import grids, kit
 from ..pending import figure_key, listed_figures, read_rows
 from .liberty import (PadLeakage, PadPgPin, PadPin, PadState, io_corner_header, parse_io_corner, read_io_leakage,
                       read_io_source_power, write_io_library)
-from .model import PadModel, evaluate_pad, pad_model, rails_of, state_label
+from .model import PadModel, evaluate_pad, pad_model, state_label, state_sources
 from .netlist import confirm_pads, device_key, io_file, load_pad, pad_netlist
 from .reference import run_pad_reference, save_pad_results
-from .tables import (NEGLIGIBLE, VSTEP, PadTables, characterise_pads, families, family_sweeps, over_form, power_form,
-                     run_pad_sweeps, table_key)
+from .tables import (NEGLIGIBLE, RANGES, VSTEP, PadTables, characterise_pads, families, family_sweeps, over_form,
+                     power_form, run_pad_sweeps, stack_components, stack_families, table_key)
 
 PAD_POINTS = grids.ROOT / "qa" / "pad_points.toml"
 GATE_REL = 0.05        # of the direct value
@@ -68,11 +68,23 @@ def library_path(build: Path, corner: str) -> Path:
 # ---------------------------------------------------------------------------------------------
 # Commands
 
+def pad_families(pads: list[str], root: Path) -> tuple[list, list, set]:
+    """Every device and every stack of the pads' states, and the device families that a state
+    overdrives."""
+    names = confirm_pads(pads, root)
+    devices = [d for name in names for d in pad_netlist(load_pad(name), root).devices]
+    networks = [net for name in names for net in pad_model(name, root).networks.values()]
+    stacks = [st for net in networks for st in net.stacks]
+    overdriven = {e.key.rsplit("|", 1)[0] for net in networks for e in net.elements if e.component == "sub_over"}
+    return devices, stacks, overdriven
+
+
 def sweep(process: str, pads: list[str], build: Path, cache: Path) -> PadTables:
     """Sweep and fit every device family of the pads at one process corner."""
     root = kit.kit_root()
-    devices = [d for name in confirm_pads(pads, root) for d in pad_netlist(load_pad(name), root).devices]
-    tables = characterise_pads(process, devices, build / "runs" / f"pad-devices-{process}", root=root, cache=cache)
+    devices, stacks, overdriven = pad_families(pads, root)
+    tables = characterise_pads(process, devices, build / "runs" / f"pad-devices-{process}", root=root, cache=cache,
+                               stacks=stacks, overdriven=overdriven)
     path = tables_path(build, process)
     tables.save(path)
     for key, fit in sorted(tables.entries.items()):
@@ -87,8 +99,15 @@ def sweep(process: str, pads: list[str], build: Path, cache: Path) -> PadTables:
 def reference(pad: str, process: str, corners: list[str], build: Path, cache: Path) -> dict:
     """Direct runs of every state of a pad at the unseen points and the process's written corners."""
     points = unseen_points()
-    points += [p for p in corner_points(process, corners) if p not in points]
-    results = run_pad_reference(pad, process, points, build / "runs" / f"{pad}-{process}", cache=cache)
+    written = corner_points(process, corners)
+    points += [p for p in written if p not in points]
+
+    # Hold each state at the written corners and at the coldest unseen temperature, where the
+    # leakage is least and settles slowest, and take the operating point alone elsewhere, since
+    # the holds of every point cost as much again as their operating points.
+    coldest = min(p[2] for p in unseen_points())
+    holds = set(written) | {p for p in unseen_points() if p[2] == coldest}
+    results = run_pad_reference(pad, process, points, build / "runs" / f"{pad}-{process}", cache=cache, holds=holds)
     path = ref_path(build, pad, process)
     save_pad_results(results, path)
     print(f"wrote {path}: {len(results['points'])} points, {len(results['misses'])} misses, run "
@@ -98,21 +117,50 @@ def reference(pad: str, process: str, corners: list[str], build: Path, cache: Pa
     return results
 
 
-def pad_leakage(model: PadModel, tables: PadTables, vdd: float, iovdd: float, temp: float, area: float) -> PadLeakage:
-    """A pad's states at one point, as the IO writer takes them."""
+def pad_leakage(model: PadModel, tables: PadTables, vdd: float, iovdd: float, temp: float, area: float,
+                capacitances: dict) -> PadLeakage:
+    """A pad's states at one point, as the IO writer takes them. A pin on the core supply draws
+    its power from a core cell's vdd, so it is added to vdd; a pin on the IO supply is the pad's
+    own source. capacitances maps each input and three-state pin to (pF, driver off)."""
     pad = model.pad
     solved = evaluate_pad(model, tables, [vdd], [iovdd], [temp])
     rails = [r for r, role in pad.rails.items() if role != "ground"]
     states = []
     for index, sol in solved.items():
-        source = sum(float(sol.sources.get(p, np.zeros(1))[0]) for p in pad.inputs)
         power = {r: float(sol.sources.get(r, np.zeros(1))[0]) for r in rails}
+        source = 0.0
+        for name in model.networks[index].state.driven:
+            drawn = float(sol.sources.get(name, np.zeros(1))[0])
+            swing = pad.pin(name).swing
+            if pad.rails[swing] == "io":
+                source += drawn
+            else:
+                power[swing] += drawn
         states.append(PadState(state_label(model, index), power, source))
-    pins = tuple(PadPin(p.name, p.direction, p.function, p.direction == "input", p.voltage, p.swing, p.ground)
-                 for p in pad.pins)
+    pins = []
+    for p in pad.pins:
+        cap, off = capacitances.get(p.name, (None, None))
+        pins.append(PadPin(p.name, p.direction, p.function, pad.rails[p.swing] == "io", p.voltage, p.swing, p.ground,
+                           p.three_state, cap, off if p.three_state else None))
     pg = tuple(PadPgPin(r, "primary_ground" if role == "ground" else "primary_power", r)
                for r, role in pad.rails.items())
-    return PadLeakage(pad.name, area, pins, pg, tuple(states))
+    return PadLeakage(pad.name, area, tuple(pins), pg, tuple(states))
+
+
+def split_direct(pad, sources: dict) -> tuple[dict, float]:
+    """A direct run's power per rail as the writer splits it, pins on the core supply in vdd, and
+    the power of the pad's own source."""
+    power = {r: w for r, w in sources.items() if r in pad.rails}
+    source = 0.0
+    for name, w in sources.items():
+        if name in pad.rails:
+            continue
+        swing = pad.pin(name).swing
+        if pad.rails[swing] == "io":
+            source += w
+        else:
+            power[swing] += w
+    return power, source
 
 
 def netlist_path(build: Path, pad: str) -> Path:
@@ -187,12 +235,14 @@ def gate_pad(model: PadModel, tables: PadTables, results: dict) -> tuple[list[di
     items, misses = [], 0
     for k, p in enumerate(points):
         sol = solved[p["state"]]
-        for source in (*rails_of(model), "total"):
+        own = set(state_sources(model, p["state"]))
+        if set(p["sources"]) != own or set(sol.sources) - own:
+            raise PadRunError(f"{model.pad.name} state {state_label(model, p['state'])}: the reference run holds "
+                              f"the power of {sorted(p['sources'])}, the state's sources are {sorted(own)}")
+        for source in (*state_sources(model, p["state"]), "total"):
             if source == "total":
                 direct, value = p["p_op"], float(sol.total[k])
             else:
-                if source not in p["sources"]:
-                    raise PadRunError(f"{model.pad.name}: the reference run holds no power of {source}")
                 direct = p["sources"][source]
                 value = float(sol.sources.get(source, np.zeros(len(points)))[k])
             ok, error = gate_item(value, direct)
@@ -220,45 +270,53 @@ def check_pad_terms(process: str, pads: list[str], tables: PadTables, build: Pat
     """Each component's table against its own sweep at the unseen temperatures, half a step
     off the fit's voltages, where the current stands above NEGLIGIBLE."""
     root = kit.kit_root()
-    devices = [d for name in pads for d in pad_netlist(load_pad(name), root).devices]
+    devices, stacks, overdriven = pad_families(pads, root)
     temps = list(grids.unseen_grid().temperatures)
     data = run_pad_sweeps(process, devices, temps, build / "runs" / f"pad-terms-{process}", root,
-                          offset=VSTEP / 2, cache=cache)
+                          offset=VSTEP / 2, cache=cache, stacks=stacks, overdriven=overdriven)
     rows: dict[str, dict] = {}
+
+    # list each table with its sweep column, its row name and its fit ranges
+    checked = []
     for k, d in enumerate(families(devices)):
-        family = device_key(d)
-        checks = [(component, family_sweep.span, family_sweep.part, family_sweep.first, family_sweep.second)
-                  for family_sweep in family_sweeps(d) for component in family_sweep.components]
-        for component, span, part, first, second in checks:
-            fit = tables.get(table_key(family, component, span))
-            row = rows.setdefault(component, {"component": component, "worst": 0.0, "where": "", "points": 0})
-            for i, t in enumerate(temps):
-                sweep = data["sweeps"][i][part]
-                raw = np.abs(sweep[f"x{k}_{component}"])
-                axis = sweep["osweep"] if second else sweep["vsweep"]
-                inside = (axis >= first[0]) & (axis <= first[1])
-                if second:
-                    inside &= (sweep["ssweep"] >= second[0]) & (sweep["ssweep"] <= second[1])
-                above = inside & (raw > NEGLIGIBLE)
-                if fit.table is None:
-                    if np.any(above):
-                        row["worst"] = float("inf")
-                        row["where"] = f"{family} {component} at {t:g} degC: zero in the table, swept above {NEGLIGIBLE:g} A"
-                    continue
-                if not np.any(above):
-                    continue
-                params, _ = fit.table.at([t], 1.0)
-                if second:
-                    model = np.exp(over_form(params[0], sweep["osweep"][above], sweep["ssweep"][above]))
-                else:
-                    model = np.exp(power_form(params[0], axis[above]))
-                rel = model / raw[above] - 1
-                j = int(np.argmax(np.abs(rel)))
-                row["points"] += len(rel)
-                if abs(rel[j]) > abs(row["worst"]):
-                    at = f"{axis[above][j]:.3f} V" + (f", {sweep['ssweep'][above][j]:.3f} V" if second else "")
-                    row["worst"] = float(rel[j])
-                    row["where"] = f"{family} {component}, {t:g} degC, {at}, {raw[above][j]:.3g} A"
+        checked += [(table_key(device_key(d), component, family_sweep.span), f"x{k}_{component}", component,
+                     device_key(d), family_sweep.part, family_sweep.first, family_sweep.second)
+                    for family_sweep in family_sweeps(d, overdriven) for component in family_sweep.components]
+    for k, st in enumerate(stack_families(stacks)):
+        checked += [(table_key(st.key, component, "core"), f"s{k}_{component}",
+                     "stack" if component == "stack" else "stack_gate", st.key, "stack", RANGES["core"], None)
+                    for component in stack_components(st)]
+
+    for key, column, component, family, part, first, second in checked:
+        fit = tables.get(key)
+        row = rows.setdefault(component, {"component": component, "worst": 0.0, "where": "", "points": 0})
+        for i, t in enumerate(temps):
+            sweep = data["sweeps"][i][part]
+            raw = np.abs(sweep[column])
+            axis = sweep["osweep"] if second else sweep["vsweep"]
+            inside = (axis >= first[0]) & (axis <= first[1])
+            if second:
+                inside &= (sweep["ssweep"] >= second[0]) & (sweep["ssweep"] <= second[1])
+            above = inside & (raw > NEGLIGIBLE)
+            if fit.table is None:
+                if np.any(above):
+                    row["worst"] = float("inf")
+                    row["where"] = f"{family} {component} at {t:g} degC: zero in the table, swept above {NEGLIGIBLE:g} A"
+                continue
+            if not np.any(above):
+                continue
+            params, _ = fit.table.at([t], 1.0)
+            if second:
+                model = np.exp(over_form(params[0], sweep["osweep"][above], sweep["ssweep"][above]))
+            else:
+                model = np.exp(power_form(params[0], axis[above]))
+            rel = model / raw[above] - 1
+            j = int(np.argmax(np.abs(rel)))
+            row["points"] += len(rel)
+            if abs(rel[j]) > abs(row["worst"]):
+                at = f"{axis[above][j]:.3f} V" + (f", {sweep['ssweep'][above][j]:.3f} V" if second else "")
+                row["worst"] = float(rel[j])
+                row["where"] = f"{family} {component}, {t:g} degC, {at}, {raw[above][j]:.3g} A"
     return sorted(rows.values(), key=lambda r: r["component"])
 
 
@@ -276,12 +334,12 @@ def library_against_direct(corners: list[str], pads: list[str], build: Path) -> 
             at = [p for p in results["points"] if (p["vdd"], p["iovdd"], p["temp"]) == (corner.vdd, corner.iovdd, corner.temp)]
             if len(at) != len(whens):
                 raise PadRunError(f"{pad}/{name}: {len(at)} direct points at the corner, expected {len(whens)}")
+            description = load_pad(pad)
             for p in at:
                 when = whens[p["state"]]
-                checks = [(rail, written.get((when, rail)), p["sources"][rail]) for rail in p["sources"]
-                          if rail in load_pad(pad).rails]
-                checks += [("source", source.get(when), sum(v for k, v in p["sources"].items()
-                                                              if k in load_pad(pad).inputs))]
+                power, drawn = split_direct(description, p["sources"])
+                checks = [(rail, written.get((when, rail)), w) for rail, w in power.items()]
+                checks += [("source", source.get(when), drawn)]
                 for rail, value, direct in checks:
                     if value is None:
                         raise PadRunError(f"{lib}: {pad} has no value for {when} on {rail}")

@@ -14,7 +14,7 @@ from ..grids import FIT_TEMPS
 from ..ngspice import Progress, fill_template, run_deck
 from ..reference import compose_values
 from ..table import NotCharacterised, ParameterTable, TableError
-from .netlist import FlatDevice, device_key
+from .netlist import FlatDevice, Stack, device_key
 
 # Hold gmin two decades under 1e-20 S, since at 1e-20 S it adds 3.7 % to an ESD dpantenna's
 # 2.7 aA at 3.3 V and 25 degC: each of the diode's three elements takes its own gmin.
@@ -27,6 +27,11 @@ IO_MAX = 4.0        # V, end of the IO-range sweeps
 IO_RANGE = (2.9, 3.7)       # V, where IO-range elements are fitted
 OVER_GATE = (2.5, 4.0)      # V, gate sweep of the overdriven PMOS
 OVER_SOURCE = (0.8, 1.8)    # V, source sweep of the overdriven PMOS
+# Start the diode sweep at 1 V, below the IO range it is fitted over, since the clamps' small
+# dantenna (0.48 x 0.64 um) steps from 4 fA at 0.05 V to 0.3 nA at 0.15 V at 110 degC, and
+# its operating point at 0 and at 0.1 V fails every stepping there.
+DIODE_START = 1.0   # V
+STACK_START = 0.5   # V, first point of the stack sweep, below the core fit range
 RANGES = {"core": FIT_RANGE, "io": IO_RANGE}
 # A, a current whose power at the top of the IO range is 1e-4 of the accuracy gate's 5 pW floor
 NEGLIGIBLE = 1e-16
@@ -77,9 +82,11 @@ FAMILY_SWEEPS = (
 )
 
 
-def family_sweeps(d: FlatDevice) -> tuple[FamilySweep, ...]:
-    """The sweeps of one device family, in the order they are fitted and checked."""
-    return tuple(family_sweep for family_sweep in FAMILY_SWEEPS if family_sweep.takes(d))
+def family_sweeps(d: FlatDevice, overdriven=None) -> tuple[FamilySweep, ...]:
+    """The sweeps of one device family, in the order they are fitted and checked. Given the
+    families that some state overdrives, the overdrive sweep is left out of the others."""
+    return tuple(family_sweep for family_sweep in FAMILY_SWEEPS if family_sweep.takes(d)
+                 and (family_sweep.part != "over" or overdriven is None or device_key(d) in overdriven))
 
 
 def table_key(family: str, component: str, span: str) -> str:
@@ -154,8 +161,21 @@ def families(devices: list[FlatDevice]) -> list[FlatDevice]:
     return [found[k] for k in sorted(found)]
 
 
+def stack_families(stacks) -> list[Stack]:
+    """One stack per family, in key order."""
+    found = {}
+    for st in stacks:
+        found.setdefault(st.key, st)
+    return [found[k] for k in sorted(found)]
+
+
+def stack_components(st: Stack) -> tuple[str, ...]:
+    """The stack's current from its far end, and each on device's gate current."""
+    return ("stack", *(f"gate{i}" for i, on in enumerate(st.on) if on))
+
+
 def render_pad_sweeps(process: str, devices: list[FlatDevice], temps: list[float], offset: float = 0.0,
-                      template: Path = DECKS / "pad_sweeps.sp") -> tuple[str, set[str], dict]:
+                      template: Path = DECKS / "pad_sweeps.sp", overdriven=None) -> tuple[str, set[str], dict]:
     """The sweep deck of one session, the result names it must print and the columns of each
     data file. A check session passes an offset of half a step."""
     if process not in PROCESS_CORNERS:
@@ -198,7 +218,7 @@ def render_pad_sweeps(process: str, devices: list[FlatDevice], temps: list[float
         for component, quantity in OFF_PARTS.items():
             measure("high", f"x{k}_{component}", f"xh{k}", inner, quantity)
         measure("high", f"x{k}_gate", f"xi{k}", inner, "ige")
-        if not n:
+        if any(family_sweep.part == "over" for family_sweep in family_sweeps(d, overdriven)):
             lines.append(f"XV{k} 0 o s s {d.model} {_params(d)}")
             for component, quantity in OVER_PARTS.items():
                 measure("over", f"x{k}_{component}", f"xv{k}", inner, quantity)
@@ -208,7 +228,7 @@ def render_pad_sweeps(process: str, devices: list[FlatDevice], temps: list[float
         "MOS_ABSTOL": repr(MOS_ABSTOL),
         "VECTORS": f"compose temps values {compose_values(list(temps) * (2 if len(temps) == 1 else 1))}",
         "SAVES": " ".join(saves), "TEMP_INDEXES": " ".join(str(i) for i in range(len(temps))),
-        "VSTART": repr(offset), "VSTEP": repr(VSTEP), "CORE_MAX": repr(CORE_MAX), "IO_MAX": repr(IO_MAX),
+        "VSTART": repr(offset), "DSTART": repr(diode_start(offset)), "VSTEP": repr(VSTEP), "CORE_MAX": repr(CORE_MAX), "IO_MAX": repr(IO_MAX),
         "OSTART": repr(OVER_GATE[0] + offset), "OMAX": repr(OVER_GATE[1]),
         "SSTART": repr(OVER_SOURCE[0] + offset), "SMAX": repr(OVER_SOURCE[1]),
     }
@@ -219,25 +239,72 @@ def render_pad_sweeps(process: str, devices: list[FlatDevice], temps: list[float
     return text, {f"sweeps_t{i}" for i in range(len(temps))}, columns
 
 
+def diode_start(offset: float) -> float:
+    """V, first point of the diode sweep."""
+    return DIODE_START + offset
+
+
+def render_stack_sweeps(process: str, stacks, temps: list[float], offset: float = 0.0,
+                        template: Path = DECKS / "pad_stacks.sp") -> tuple[str, set[str], list[str]]:
+    """The stack sweep deck of one session, the result names it must print and its columns."""
+    stacks = stack_families(stacks)
+    if not stacks or len(stacks) > MAX_DEVICES:
+        raise PadTableError(f"{len(stacks)} stacks to sweep, expected 1 to {MAX_DEVICES}")
+    lines, saves, lets, columns = [], ["v(q)"], ["let vsweep = v(q)"], ["vsweep"]
+
+    # Place each stack between the sweep and ground, its far end and each on gate behind a sense
+    # source of its own, so that the gate currents are read apart.
+    for k, st in enumerate(stacks):
+        if any(d.voltage_class != "lv" for d in st.devices):
+            raise PadTableError(f"stack {st.key}: only stacks of core devices are swept")
+        top = "q" if st.type == "n" else "qneg"
+        lines.append(f"VSF{k} {top} sf{k} 0")
+        nets = [f"sf{k}"] + [f"sn{k}_{i}" for i in range(1, len(st.devices))] + ["0"]
+        for i, (d, on) in enumerate(zip(st.devices, st.on)):
+            gate = "0"
+            if on:
+                lines.append(f"VSG{k}_{i} {top} sg{k}_{i} 0")
+                gate = f"sg{k}_{i}"
+            lines.append(f"XS{k}_{i} {nets[i]} {gate} {nets[i + 1]} 0 {d.model} {_params(d)}")
+        for component in stack_components(st):
+            source = f"vsf{k}" if component == "stack" else f"vsg{k}_{component[4:]}"
+            saves.append(f"i({source})")
+            lets.append(f"  let s{k}_{component} = i({source})")
+            columns.append(f"s{k}_{component}")
+
+    fields = {
+        "PROCESS": process, "DEVICES": "\n".join(lines), "GMIN": repr(GMIN), "MOS_ABSTOL": repr(MOS_ABSTOL),
+        "VECTORS": f"compose temps values {compose_values(list(temps) * (2 if len(temps) == 1 else 1))}",
+        "SAVES": " ".join(saves), "TEMP_INDEXES": " ".join(str(i) for i in range(len(temps))),
+        "STACK_START": repr(STACK_START + offset), "CORE_MAX": repr(CORE_MAX), "VSTEP": repr(VSTEP),
+        "STACK_LETS": "\n".join(lets), "STACK_NAMES": " ".join(columns),
+    }
+    text = fill_template(template, fields, PadTableError)
+    return text, {f"stacks_t{i}" for i in range(len(temps))}, columns
+
+
 def sweep_counts(offset: float) -> dict[str, int]:
     """Rows of each data file."""
     core = len(sweep_values(offset, CORE_MAX, VSTEP))
     io = len(sweep_values(offset, IO_MAX, VSTEP))
+    diode = len(sweep_values(diode_start(offset), IO_MAX, VSTEP))
+    stack = len(sweep_values(STACK_START + offset, CORE_MAX, VSTEP))
     over = len(sweep_values(OVER_GATE[0] + offset, OVER_GATE[1], VSTEP)) * \
         len(sweep_values(OVER_SOURCE[0] + offset, OVER_SOURCE[1], VSTEP))
-    return {"off": core, "gate": core, "high": io, "over": over, "diode": io}
+    return {"off": core, "gate": core, "high": io, "over": over, "diode": diode, "stack": stack}
 
 
 def run_pad_sweeps(process: str, devices: list[FlatDevice], temps: list[float], run_dir: Path,
-                   root: Path | None = None, offset: float = 0.0, cache: Path | None = None) -> dict:
-    """Every sweep of every pad device family at every temperature, in one ngspice session."""
-    text, expected, columns = render_pad_sweeps(process, devices, temps, offset)
+                   root: Path | None = None, offset: float = 0.0, cache: Path | None = None, stacks=(),
+                   overdriven=None) -> dict:
+    """Every sweep of every pad device family and stack at every temperature, in one ngspice session."""
+    text, expected, columns = render_pad_sweeps(process, devices, temps, offset, overdriven=overdriven)
     for stale in run_dir.glob("*.dat") if run_dir.is_dir() else []:
         stale.unlink()
     counts = sweep_counts(offset)
     print(f"pad device sweeps at mos_{process}: {len(families(devices))} device families, "
-          f"{len(temps)} temperatures in one ngspice session", flush=True)
-    per_temp = sum(counts.values())
+          f"{len(stack_families(stacks))} stacks, {len(temps)} temperatures in two ngspice sessions", flush=True)
+    per_temp = sum(v for k, v in counts.items() if k != "stack")
     progress = Progress(f"pad device sweeps at mos_{process}", "sweeps_t", per_temp * len(temps), per_temp)
     values = run_deck(text, run_dir, ("sweeps_",), expected, root, progress, cache, keep=("*.dat",))
     for i, t in enumerate(temps):
@@ -248,7 +315,25 @@ def run_pad_sweeps(process: str, devices: list[FlatDevice], temps: list[float], 
         sweeps.append({part: read_columns(run_dir / f"{part}_{i}.dat", columns[part], counts[part])
                        if len(columns[part]) > (2 if part == "over" else 1) else None
                        for part in columns})
-    return {"temps": list(temps), "sweeps": sweeps, "session_s": values.seconds, "run": values.run,
+    seconds, runs = values.seconds, values.run
+
+    # sweep the stacks in a session of their own
+    if stack_families(stacks):
+        stack_text, stack_expected, stack_columns = render_stack_sweeps(process, stacks, temps, offset)
+        stack_dir = run_dir / "stacks"
+        for stale in stack_dir.glob("*.dat") if stack_dir.is_dir() else []:
+            stale.unlink()
+        rows = counts["stack"]
+        progress = Progress(f"pad stack sweeps at mos_{process}", "stacks_t", rows * len(temps), rows)
+        stack_values = run_deck(stack_text, stack_dir, ("stacks_",), stack_expected, root, progress, cache,
+                                keep=("*.dat",))
+        for i, t in enumerate(temps):
+            if abs(stack_values[f"stacks_t{i}"] - t) > 1e-9:
+                raise PadTableError(f"{stack_dir}: stack sweep {i} ran at {stack_values[f'stacks_t{i}']} degC, not {t}")
+            sweeps[i]["stack"] = read_columns(stack_dir / f"stack_{i}.dat", stack_columns, rows)
+        seconds += stack_values.seconds
+        runs = f"{runs}, {stack_values.run}"
+    return {"temps": list(temps), "sweeps": sweeps, "session_s": seconds, "run": runs,
             "run_dir": str(run_dir), "offset": offset}
 
 
@@ -302,7 +387,7 @@ def fit_span(v: np.ndarray, current: np.ndarray, span: tuple[float, float], wher
     return params, np.where(current > NEGLIGIBLE, residual, 0.0)
 
 
-def fit_pad_tables(process: str, devices: list[FlatDevice], data: dict) -> dict[str, PadFit]:
+def fit_pad_tables(process: str, devices: list[FlatDevice], data: dict, stacks=(), overdriven=None) -> dict[str, PadFit]:
     """Fit every component of every device family at every temperature of a sweep run.
 
     A component with exact zeros in its fit range and nothing above NEGLIGIBLE at every
@@ -346,10 +431,14 @@ def fit_pad_tables(process: str, devices: list[FlatDevice], data: dict) -> dict[
 
     for k, d in enumerate(families(devices)):
         family = device_key(d)
-        for family_sweep in family_sweeps(d):
+        for family_sweep in family_sweeps(d, overdriven):
             for component in family_sweep.components:
                 add(table_key(family, component, family_sweep.span), family_sweep.part, f"x{k}_{component}",
                     family_sweep.first, family_sweep.second)
+
+    for k, st in enumerate(stack_families(stacks)):
+        for component in stack_components(st):
+            add(table_key(st.key, component, "core"), "stack", f"s{k}_{component}", FIT_RANGE)
 
     # stack each component's fits over temperature
     entries = {}
@@ -366,10 +455,11 @@ def fit_pad_tables(process: str, devices: list[FlatDevice], data: dict) -> dict[
 
 def characterise_pads(process: str, devices: list[FlatDevice], run_dir: Path,
                       temps: tuple[float, ...] = FIT_TEMPS, root: Path | None = None,
-                      cache: Path | None = None) -> PadTables:
-    """Sweep and fit every device family of the pads at one process corner."""
-    data = run_pad_sweeps(process, devices, list(temps), run_dir, root, cache=cache)
-    entries = fit_pad_tables(process, devices, data)
+                      cache: Path | None = None, stacks=(), overdriven=None) -> PadTables:
+    """Sweep and fit every device family and stack of the pads at one process corner."""
+    data = run_pad_sweeps(process, devices, list(temps), run_dir, root, cache=cache, stacks=stacks,
+                          overdriven=overdriven)
+    entries = fit_pad_tables(process, devices, data, stacks, overdriven)
     runs = [{"run": data["run"], "run_dir": data["run_dir"], "session_s": data["session_s"],
-             "families": len(families(devices)), "temps": list(temps)}]
+             "families": len(families(devices)), "stacks": len(stack_families(stacks)), "temps": list(temps)}]
     return PadTables(process, entries, runs)
