@@ -415,10 +415,30 @@ def cmd_pad_qa(args) -> int:
     return 1 if pad_qa(args.corners, args.pads, BUILD, run_id(), CACHE) else 0
 
 
+def cmd_pad_capacitance(args) -> int:
+    from .pads.capacitance import kit_comparison, results_path, run_pad_capacitance, save_results
+    results = run_pad_capacitance(args.pad, args.process, BUILD / "runs" / f"pad-cap-{args.pad}-{args.process}",
+                                  cache=CACHE, max_points=args.max_points)
+    path = results_path(BUILD, args.pad, args.process)
+    save_results(results, path)
+
+    # print each pin at each corner, then the kit's figures beside them
+    for corner, entry in results["corners"].items():
+        for pin, r in entry["pins"].items():
+            print(f"{args.pad} {pin} at {corner}: {r['capacitance_pf']:.5f} pF over {r['swing']} V, held {r['held']}")
+    for row in kit_comparison(results):
+        print(f"finding: {row.pad} {row.pin} at {row.corner}: {row.measured_pf:.5f} pF against the kit's "
+              f"{row.kit_pf:.5f} pF, ratio {row.ratio:.3f}")
+    print(f"wrote {path}: {results['points']} points of {results['steps'] + 1} steps at {results['frequency_hz']:g} Hz "
+          f"in {results['session_s']:.2f} s, run {results['run']}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     from .budget import DEFAULT_SUPPLY, DEFAULT_TEMP, default_io_supply
     from .bench import CELLS as BENCH_CELLS, DENSE_COUNTS, DIRECT_COUNTS, PROCESS as BENCH_PROCESS
     from .design import CORNERS as DESIGN_CORNERS
+    from .pads.capacitance import MAX_POINTS as PAD_MAX_POINTS
     from .pads.liberty import IO_CORNERS
     ap = argparse.ArgumentParser(prog="culm", description="Leakage models for SG13G2 sequential cells")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -499,6 +519,11 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--corners", nargs="+", default=list(IO_CORNERS))
     p.add_argument("--pads", nargs="+", default=list(grids.PADS))
     p.set_defaults(fn=cmd_pad_qa)
+    p = sub.add_parser("pad-capacitance", help="pin capacitance of a pad at the IO corners of a process, one session")
+    p.add_argument("--pad", required=True)
+    p.add_argument("--process", required=True, choices=PROCESS_CORNERS)
+    p.add_argument("--max-points", type=int, default=PAD_MAX_POINTS)
+    p.set_defaults(fn=cmd_pad_capacitance)
     p = sub.add_parser("report", help="short report of the reference runs and the QA")
     p.add_argument("--corners", nargs="+", default=list(grids.CORNERS))
     p.add_argument("--cells", nargs="+", default=list(grids.CELLS))

@@ -13,7 +13,9 @@ CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1", 
          "sg13g2_sdfbbp_1")
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C",
            "typ_1p50V_25C", "slow_1p35V_125C", "fast_1p65V_m40C", "sf_1p20V_25C", "fs_1p20V_25C")
-PADS = ("sg13g2_IOPadIn",)
+PADS = ("sg13g2_IOPadIn", "sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA", "sg13g2_IOPadOut30mA",
+        "sg13g2_IOPadTriOut4mA", "sg13g2_IOPadTriOut16mA", "sg13g2_IOPadTriOut30mA",
+        "sg13g2_IOPadInOut4mA", "sg13g2_IOPadInOut16mA", "sg13g2_IOPadInOut30mA")
 
 # fit the device tables on these temperatures and drain voltages
 FIT_TEMPS = tuple(-40.0 + 12.5 * k for k in range(14)) + (125.0,)   # degC

@@ -16,8 +16,7 @@ CONFIG = "culm"
 # Project keys name one unbuilt part each; a built part leaves the list with its row.
 PARTS = {
     "floating-nodes": "elements valid down to 0 V at a floating node that no chain covers",
-    "io-output-pads": "the IO library's output, three-state and bidirectional pads",
-    "pad-capacitance": "the capacitance of the pads' pad pins",
+    "pad-capacitance": "the capacitance of the pads' input pins on the core supply",
     "ageing-derate": "threshold-shift ageing derate",
     "clock-to-q": "clock-to-Q delay from the surrogate",
 }
@@ -33,6 +32,7 @@ SIGNOFF_CHECKS = ("lock", "logic", "liberty", "arcs", "reference", "spec", "rebu
 _CELL_PRESENT = re.compile(rf"^{CONFIG}:liberty:([A-Za-z0-9_]+)/([A-Za-z0-9_]+|\*)/present$")
 _CORNER_PRESENT = re.compile(rf"^{CONFIG}:liberty:([A-Za-z0-9_]+)/present$")
 IO_CONFIG = "culm_io"
+_PAD_PRESENT = re.compile(rf"^{IO_CONFIG}:liberty:(sg13g2_IOPad[A-Za-z0-9_]+)/([A-Za-z0-9_]+)/present$")
 _SIGNOFF_KEY = re.compile(rf"^(?:{CONFIG}|{IO_CONFIG}):([a-z]+)(:\S+)?$")
 _FIGURE = re.compile(r"^figure:term-([a-z-]+)/mos_([a-z]+)$")
 _TIED = re.compile(r"^figure:tied-pins/([A-Za-z0-9_]+)$")
@@ -105,6 +105,17 @@ def check_key(row: Row, cells: tuple[str, ...]) -> str:
     if m := _CORNER_PRESENT.match(row.key):
         _corner(m.group(1), where)
         return "corner"
+
+    # read a pad left out of one IO corner's library
+    if m := _PAD_PRESENT.match(row.key):
+        from .pads.liberty import parse_io_corner
+        try:
+            parse_io_corner(m.group(2))
+        except CornerError as exc:
+            raise PendingError(f"{where}: not an IO corner's name: {exc}") from None
+        if not row.reason.startswith("left out:"):
+            raise PendingError(f"{where}: a left-out pad's reason starts with 'left out:'")
+        return "cell"
 
     # read an unmet term allotment
     if m := _FIGURE.match(row.key):

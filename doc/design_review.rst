@@ -4,7 +4,8 @@ Design review
 Each failing case found by the two reviews of the design, with its severity, the fix in this
 repository or the reason for none, and the test or run that covers it. Rows R1 to R14 are the
 first review, rows C1 to C3 the second, rows N1 to N5 the review of the next steps, rows L1 to L5
-the review of the later release, rows M1 to M3 the review after the input pad. A case
+the review of the later release, rows M1 to M3 the review after the input pad, rows P2 to P4
+the review of the pads and the ageing plan. A case
 whose fix is not built yet names the row of
 ``signoff/pending`` that holds it. Figures name the run that made them.
 
@@ -360,3 +361,31 @@ whose fix is not built yet names the row of
        20261224T1515Z-2dcdefe, whose report reads 1.08 to 1.65 V.
      - ``tests/test_bench.py::test_report_and_plot_name_the_run``, which reads the range as
        1.08 to 1.65 V.
+   * - P2
+     - The pads' operating points cannot all converge at abstol 1e-18 A. At mos_tt the
+       transient's operating point of sg13g2_IOPadTriOut30mA and sg13g2_IOPadInOut30mA fails its
+       gmin stepping at 1e-18 and at 1e-16 A, and sg13g2_IOPadTriOut16mA fails at 1e-16 A at
+       mos_ss.
+     - high
+     - Each pad's description sets its abstol: 1e-18 A for sg13g2_IOPadIn, whose diodes' aA
+       currents matter, 1e-15 A for the 4 mA and 16 mA pads and 1e-14 A for the 30 mA pads.
+       Each reference run repeats its last point at an abstol ten times lower, and a state whose
+       total moves by more than the settle rule is a miss.
+     - ``abstol_check`` of every pad's reference results, read by ``culm pad-qa``;
+       ``tests/test_pads_reference.py``.
+   * - P3
+     - A pad hold had no bound, so one slow hold could outrun CI.
+     - high
+     - Each hold stops after 2000 time points and prints where it ended, and a hold short of
+       its end is a miss by name. Each state is held at the written corners' points and at the
+       coldest unseen temperature, and takes the operating point alone elsewhere.
+     - ``tests/test_pads_reference.py`` (a hold one part in 1e8 short of its end, and one
+       stopped at 4.6 ms).
+   * - P4
+     - The kit comparison failed the supply pads by construction or passed a pad on no pair.
+     - medium
+     - A pair is made only on a pg pin that the pad's netlist connects to an element, and only
+       where a shipped when holds on exactly one state. A shipped value on an unconnected rail,
+       a shipped 0 and a when on no or several states are findings, and a pad with no pair is
+       reported as not compared.
+     - ``tests/test_pads_kit.py``.

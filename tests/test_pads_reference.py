@@ -171,3 +171,20 @@ def test_unknown_process_is_refused(tmp_path, root, process):
     with pytest.raises(PadReferenceError, match="is not one of tt, ss, ff, sf, fs"):
         run_pad_reference(PAD, process, [POINT], tmp_path, root=root)
     assert not any(tmp_path.iterdir())
+
+
+def test_range_warning_rule():
+    from culm.pads.reference import range_warnings
+    print("\nrange_warnings: the rppd resistor's vmax warnings are counted, any other warning refused")
+    log = "\n".join(["Doing analysis at TEMP = 25.000000",
+                     "OSDI(debug) n.xxleveldown_xsecondprot_xr.nr1: WARNING: V(i1,c) voltage is greater than "
+                     "specified by vmax",
+                     "OSDI(debug) n.xxleveldown_xsecondprot_xr.nr1: WARNING: V(i2,c) voltage is greater than "
+                     "specified by vmax",
+                     "p_s0_k0 = 1e-9"])
+    assert range_warnings(log, "case") == 2
+    assert range_warnings("p_s0_k0 = 1e-9", "case") == 0
+    for other in ("OSDI(debug) n.x1.nr1: WARNING: V(i1,c) voltage is less than specified by vmin",
+                  "Warning: singular matrix", "warning: something else"):
+        with pytest.raises(PadReferenceError, match="warning the reader does not accept"):
+            range_warnings(log + "\n" + other, "case")

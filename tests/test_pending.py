@@ -45,7 +45,7 @@ def test_missing_file_fails(tmp_path):
     (f"culm:liberty:{CELL}/typ_1p20V_25C/present", "cell"),
     ("culm:liberty:sg13g2_dfrbp_2/*/present", "cell"),
     ("culm:liberty:slow_1p08V_125C/present", "corner"),
-    ("part:io-output-pads", "part"),
+    ("part:ageing-derate", "part"),
     ("figure:tied-pins/typ_1p20V_25C", "figure"),
     ("figure:term-reverse/mos_tt", "figure"),
 ])
@@ -90,15 +90,15 @@ def test_unknown_key_fails(key):
 def test_each_gate_key_fails(key):
     for reason in ("not built yet: case", "tool: case", "misses 12 %"):
         assert check_key(row(key, reason), CELLS) == "gate"
-        assert gate_rows([row("part:io-output-pads"), row(key, reason)], CELLS) == [row(key, reason)]
+        assert gate_rows([row("part:ageing-derate"), row(key, reason)], CELLS) == [row(key, reason)]
 
 
 def test_part_row_must_be_unbuilt():
-    assert check_key(row("part:io-output-pads", "later release: case"), CELLS) == "part"
+    assert check_key(row("part:ageing-derate", "later release: case"), CELLS) == "part"
     with pytest.raises(PendingError, match="part row's reason"):
-        check_key(row("part:io-output-pads", "built; misses 3 points"), CELLS)
+        check_key(row("part:ageing-derate", "built; misses 3 points"), CELLS)
     with pytest.raises(PendingError, match="part row's reason"):
-        check_key(row("part:io-output-pads", "Not built yet"), CELLS)
+        check_key(row("part:ageing-derate", "Not built yet"), CELLS)
 
 
 def test_tied_pins_row_gives_its_figure():
@@ -186,3 +186,14 @@ def test_figure_rows():
             check_key(row(key, reason), CELLS)
     with pytest.raises(PendingError):
         figure_key("chain", "typ_1p20V_25C")
+
+
+def test_pad_left_out_of_an_io_corner():
+    from culm.pending import Row, check_key
+    print("\na pad left out of an IO corner's library: its key and its reason")
+    key = "culm_io:liberty:sg13g2_IOPadOut4mA/typ_1p2V_3p3V_25C/present"
+    assert check_key(Row(key, "left out: misses the kit comparison", 1), ()) == "cell"
+    with pytest.raises(PendingError, match="starts with 'left out:'"):
+        check_key(Row(key, "misses the kit comparison", 1), ())
+    with pytest.raises(PendingError, match="not an IO corner"):
+        check_key(Row("culm_io:liberty:sg13g2_IOPadOut4mA/typ_1p20V_25C/present", "left out: case", 1), ())

@@ -173,11 +173,31 @@ def render_pad_deck(pad: Pad, flat: FlatNetlist, states, process: str, points: l
     return text, expected
 
 
+# A range warning of the rppd resistor's model, printed for a trial solution of the operating
+# point's Newton or gmin steps. Every other model warning is an error of the run.
+RANGE_WARNING = re.compile(r"^OSDI\(debug\) \S+: WARNING: V\(i[12],c\) voltage is greater than specified by vmax$")
+MODEL_WARNING = re.compile(r"WARNING", re.IGNORECASE)
+
+
+def range_warnings(log: str, where: str) -> int:
+    """The count of the resistor's range warnings in a run's log. Any other line that holds
+    WARNING raises. A point's result stands, since its resistors pass the short check."""
+    count = 0
+    for n, line in enumerate(log.splitlines(), 1):
+        if RANGE_WARNING.match(line.strip()):
+            count += 1
+        elif MODEL_WARNING.search(line):
+            raise PadReferenceError(f"{where}: ngspice.log line {n} is a warning the reader does not accept: "
+                                    f"{line.strip()!r}")
+    return count
+
+
 def _session(pad, flat, states, process, points, run_dir, tstop, gmin, root, cache, abstol=None, holds=None):
     text, expected = render_pad_deck(pad, flat, states, process, points, tstop, gmin, abstol, holds)
     progress = Progress(f"{pad.name} at mos_{process}", "p_", len(states) * len(points))
     values = run_deck(text, run_dir, ("p_", "ph_", "te_", "po_", "vo_", "dv", "di", "pt_", "pv_", "pio_"), expected,
-                      root, progress, cache)
+                      root, progress, cache, keep=("ngspice.log",))
+    values.warnings = range_warnings((run_dir / "ngspice.log").read_text(), str(run_dir))
 
     # check that ngspice read every point
     for pi, (vc, vi, t) in enumerate(points):
@@ -280,13 +300,17 @@ def run_pad_reference(pad_name: str, process: str, points: list[tuple[float, flo
     groups = group_states(states)
     print(f"{pad_name} at mos_{process}: {count} points in {len(groups)} ngspice session(s), abstol "
           f"{pad.abstol:g} A", flush=True)
-    results, runs, seconds = [], [], 0.0
+    results, runs, seconds, warnings = [], [], 0.0, 0
     for g, group in enumerate(groups):
         folder = run_dir if len(groups) == 1 else run_dir / f"group{g}"
         found, values = _session(pad, flat, group, process, points, folder, tstop, gmin, root, cache, holds=holds)
         results += found
         runs.append(values.run)
         seconds += values.seconds
+        warnings += values.warnings
+    if warnings:
+        print(f"{pad_name} at mos_{process}: {warnings} range warnings of the rppd resistor's model in trial "
+              "solutions; every resistor passes the short check", flush=True)
 
     # rerun holds that completed but disagree, then check outputs and shorts
     by_index = {s.index: s for s in states}
@@ -344,7 +368,7 @@ def run_pad_reference(pad_name: str, process: str, points: list[tuple[float, flo
         "cell": pad_name, "process": process, "run_dir": str(run_dir), "made_in": ", ".join(runs),
         "session_s": seconds, "points_run": count, "grid": [list(p) for p in points],
         "states": [{"index": s.index, "when": pad_when(pad, s)} for s in states],
-        "points": [asdict(p) for p in final], "misses": misses, "abstol_check": cross,
+        "points": [asdict(p) for p in final], "misses": misses, "abstol_check": cross, "range_warnings": warnings,
         "hold": {"tstop": tstop, "factor": SETTLE_FACTOR, "retries": SETTLE_RETRIES, "max_steps": MAX_STEPS,
                  "points": len(points) if holds is None else sum(p in holds for p in points)},
     }

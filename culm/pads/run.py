@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import json
+import re
 import tomllib
 from pathlib import Path
 
@@ -181,8 +182,30 @@ def write_netlist(pad: str, build: Path, root: Path) -> Path:
     return path
 
 
+def corner_capacitances(build: Path, pad: str, corner: str) -> dict:
+    """pin -> (pF, driver off) of each measured pin of a pad at one IO corner."""
+    from .capacitance import driver_off, measured_pins, read_results, results_path
+    process = parse_io_corner(corner).process
+    if not measured_pins(load_pad(pad)):
+        return {}
+    pins = read_results(results_path(build, pad, process), pad, process)["corners"][corner]["pins"]
+    return {pin: (record["capacitance_pf"], driver_off(record) if record.get("three_state") else None)
+            for pin, record in pins.items()}
+
+
+def left_out(corner: str) -> set[str]:
+    """The pads that signoff/pending lists as left out of a corner's IO library."""
+    found = set()
+    for row in read_rows():
+        m = re.fullmatch(rf"culm_io:liberty:([A-Za-z0-9_]+)/{re.escape(corner)}/present", row.key)
+        if m:
+            found.add(m.group(1))
+    return found
+
+
 def write(corners: list[str], pads: list[str], build: Path, run: str) -> list[Path]:
-    """One IO library per corner, every pad's values from the surrogate."""
+    """One IO library per corner, every pad's values from the surrogate, less the pads that
+    signoff/pending lists as left out of it."""
     root = kit.kit_root()
     names = confirm_pads(pads, root)
     models = {n: pad_model(n, root) for n in names}
@@ -193,15 +216,19 @@ def write(corners: list[str], pads: list[str], build: Path, run: str) -> list[Pa
     for name in corners:
         corner, header = io_corner_header(name, root)
         tables = PadTables.load(tables_path(build, corner.process))
-        cells = [pad_leakage(models[n], tables, corner.vdd, corner.iovdd, corner.temp, kit.cell_area(n, lef))
-                 for n in names]
+        absent = left_out(name)
+        for n in sorted(absent & set(names)):
+            print(f"left {n} out of {name}: listed in signoff/pending")
+        cells = [pad_leakage(models[n], tables, corner.vdd, corner.iovdd, corner.temp, kit.cell_area(n, lef),
+                             corner_capacitances(build, n, name))
+                 for n in names if n not in absent]
         sessions = ", ".join(r["run"] for r in tables.runs)
         comment = (f"leakage_power values: Culm surrogate at mos_{corner.process}, {corner.vdd:g} V core, "
                    f"{corner.iovdd:g} V IO, {corner.temp:g} degC, pad device tables of sweep run {sessions}; "
                    f"written in run {run}.")
         path = write_io_library(library_path(build, name), header, corner, cells, comment,
                                 generator=f"culm pad-write --corners {name} --pads {' '.join(pads)}")
-        print(f"wrote {path}: {', '.join(names)}")
+        print(f"wrote {path}: {', '.join(n for n in names if n not in absent)}")
         out.append(path)
     return out
 
@@ -326,7 +353,7 @@ def library_against_direct(corners: list[str], pads: list[str], build: Path) -> 
     for name in corners:
         corner = parse_io_corner(name)
         lib = library_path(build, name)
-        for pad in pads:
+        for pad in [p for p in pads if p not in left_out(name)]:
             results = json.loads(ref_path(build, pad, corner.process).read_text())
             written = read_io_leakage(lib, pad)
             source = read_io_source_power(lib, pad)
@@ -421,9 +448,16 @@ def pad_qa(corners: list[str], pads: list[str], build: Path, run: str, cache: Pa
                   + mark)
 
     # compare with the kit's IO tables
+    # compare only the pads each library holds; a pad left out stands in signoff/pending
     kit_corners = [c for c in corners if parse_io_corner(c).shipped]
-    fails, kit_lines, _ = compare_io_kit(kit_corners, pads, {(p, c): library_path(build, c) for p in pads
-                                                                  for c in kit_corners}, root)
+    kit_lines = []
+    fails = []
+    for c in kit_corners:
+        held = [p for p in pads if p not in left_out(c)]
+        kit_lines += [f"{p} left out of {c}: listed in signoff/pending" for p in pads if p not in held]
+        more, lines_of, _ = compare_io_kit([c], held, {(p, c): library_path(build, c) for p in held}, root)
+        fails += more
+        kit_lines += lines_of
     for line in kit_lines:
         print(line)
     failures += len(fails)
