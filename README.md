@@ -160,7 +160,7 @@ low, XN20 bridges XN18 and XN11 bridges XN9 in this way.
 | `culm budget`, every state over supply, temperature and process corner | yes | the surrogate |
 | the design check, OpenSTA's `report_power` on a mapped shift register against ngspice | yes | ngspice on the flattened transistor netlist |
 | the input pad sg13g2_IOPadIn, per pg pin and the pad's own source, at the kit's six IO corners and two skew corners | yes | the surrogate with HV and diode elements, held against direct runs |
-| the output, three-state and bidirectional pads | yes | the surrogate, with each pin's capacitance |
+| the output, three-state and bidirectional pads | yes | the surrogate, with the pad pin's capacitance (`c2p` and `c2p_en` carry none, `part:pad-capacitance`) |
 
 In QA run 20261223T0307Z-ab8b3c0, every state of the six built cells passed the accuracy gate
 at all 28 unseen points at all five process corners (18480 items, worst -0.26 %). Every written
@@ -817,7 +817,9 @@ and only on a rail that the pad's netlist connects to an element. The kit's when
 `p2c` as well, so `c2p_en&c2p&pad&!p2c` holds on no state and is a finding, as is a shipped 0.
 sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadTriOut4mA and sg13g2_IOPadTriOut16mA miss
 the median limit of 50 % at the four typical and slow corners, so they are left out of those
-libraries and stand in `signoff/pending` with their errors. With the driver on and the pad high,
+libraries and stand in `signoff/pending` with their errors. For a pad left out of a library, take
+its leakage at that corner from `culm budget --pads`, not from the kit's file, whose iovdd values
+for these pads lie far below a direct run (table below). With the driver on and the pad high,
 the ESD diode from iovss to the pad draws its reverse current from iovdd through the on PMOS
 clamp. For sg13g2_IOPadOut4mA at typ_1p2V_3p3V_25C Culm writes 2989.645 pW on iovdd in `c2p`, where the kit ships 118.795 pW. The vdd groups agree within
 about 2.5 %. This table gives every pair at typ_1p2V_3p3V_25C from pad QA run
