@@ -29,8 +29,7 @@ CAPS    := $(foreach c,$(CELLS),$(foreach p,$(PROCESSES),build/cap/$(c)/$(p).jso
 TABLES  := $(foreach p,$(PROCESSES),build/devices/$(p).npz)
 MERGED  := $(foreach k,$(CORNERS),build/lib/culm_$(k).lib)
 PAD_REFS := $(foreach c,$(PADS),$(foreach p,$(PROCESSES),build/io/ref/$(c)/$(p).json))
-# Leave out the output pads, whose only input, c2p, is on the core supply and not measured.
-PAD_CAPS := $(foreach c,$(filter-out sg13g2_IOPadOut%,$(PADS)),$(foreach p,$(PROCESSES),build/io/cap/$(c)/$(p).json))
+PAD_CAPS := $(foreach c,$(PADS),$(foreach p,$(PROCESSES),build/io/cap/$(c)/$(p).json))
 PAD_TABLES := $(foreach p,$(PROCESSES),build/io/devices/$(p).npz)
 IO_LIBS := $(foreach k,$(IO_CORNERS),build/io/lib/culm_io_$(k).lib)
 SOURCE  ?= surrogate
@@ -73,7 +72,7 @@ build/io/devices/%.npz: decks/pad_sweeps.sp decks/pad_stacks.sp $(SRC) | $(VENV)
 build/io/ref/%.json: decks/pad_states.sp qa/points.toml qa/pad_points.toml $(SRC) | $(VENV)/.stamp
 	$(CULM) pad-reference --pad $(word 1,$(subst /, ,$*)) --process $(word 2,$(subst /, ,$*)) --corners $(IO_CORNERS)
 
-build/io/cap/%.json: decks/pad_capacitance.sp $(SRC) | $(VENV)/.stamp
+build/io/cap/%.json: decks/pad_capacitance.sp decks/pad_input_capacitance.sp $(SRC) | $(VENV)/.stamp
 	$(CULM) pad-capacitance --pad $(word 1,$(subst /, ,$*)) --process $(word 2,$(subst /, ,$*))
 
 # write every IO corner's library with every pad in one process

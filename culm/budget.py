@@ -224,6 +224,20 @@ def write_csv(budgets: list[Budget], path: Path, unit: str, scale: float) -> int
     return count
 
 
+def draw_panel(ax, supplies, temps, worst, norm):
+    """A heat map of the worst state over supply and temperature, with contours at each decade and
+    half decade inside the colour scale's range; returns the map."""
+    mesh = ax.pcolormesh(supplies, temps, worst, norm=norm, shading="nearest", cmap="viridis")
+    if len(supplies) > 1 and len(temps) > 1:
+        low, high = norm.vmin, norm.vmax
+        levels = [x for k in range(math.floor(math.log10(low)), math.ceil(math.log10(high)) + 1)
+                  for x in (10.0 ** k, 3 * 10.0 ** k) if low < x < high]
+        if levels:
+            lines = ax.contour(supplies, temps, worst, levels=levels, colors="white", linewidths=0.7)
+            ax.clabel(lines, fmt=lambda x: f"{x:g}", fontsize=7)
+    return mesh
+
+
 def plot_budgets(budgets: list[Budget], path: Path, unit: str, scale: float) -> None:
     """Per cell a row of heat maps of the worst state's leakage, one panel per process corner."""
     import matplotlib
@@ -245,17 +259,7 @@ def plot_budgets(budgets: list[Budget], path: Path, unit: str, scale: float) -> 
         norm = LogNorm(vmin=low, vmax=high if high > low else low * 1.01)
         for c, process in enumerate(processes):
             b, ax = by_key[(cell, process)], axes[r, c]
-            mesh = ax.pcolormesh(b.supplies, b.temps, worst[process], norm=norm, shading="nearest",
-                                 cmap="viridis")
-
-            # draw contours at each decade and half decade inside the row's range
-            if len(b.supplies) > 1 and len(b.temps) > 1:
-                levels = [x for k in range(math.floor(math.log10(low)), math.ceil(math.log10(high)) + 1)
-                          for x in (10.0 ** k, 3 * 10.0 ** k) if low < x < high]
-                if levels:
-                    lines = ax.contour(b.supplies, b.temps, worst[process], levels=levels, colors="white",
-                                       linewidths=0.7)
-                    ax.clabel(lines, fmt=lambda x: f"{x:g}", fontsize=7)
+            mesh = draw_panel(ax, b.supplies, b.temps, worst[process], norm)
 
             # hatch the extrapolated temperatures
             for start, stop in ((b.temps.min(), TEMP_RANGE[0]), (TEMP_RANGE[1], b.temps.max())):
@@ -570,9 +574,13 @@ def plot_pad_budgets(budgets: list[PadBudget], path: Path, unit: str, scale: flo
     import matplotlib.pyplot as plt
     from matplotlib.colors import LogNorm
 
+    # Lay the panels out by fixed margins and share no axis, since with fifty rows matplotlib's
+    # shared axes and constrained layout take most of a minute of CPU.
     panels = io_shown(budgets[0].io_supplies, nominal)
-    fig, axes = plt.subplots(len(budgets), len(panels), squeeze=False, sharex=True, sharey=True,
-                             figsize=(3.2 * len(panels) + 1.2, 2.9 * len(budgets)), constrained_layout=True)
+    width, height = 3.2 * len(panels) + 1.6, 2.9 * len(budgets) + 0.8
+    fig, axes = plt.subplots(len(budgets), len(panels), squeeze=False, figsize=(width, height))
+    fig.subplots_adjust(left=0.8 / width, right=1 - 0.6 / width, bottom=0.5 / height, top=1 - 0.7 / height,
+                        hspace=0.4, wspace=0.08)
 
     # share one log colour scale along each row
     for r, b in enumerate(budgets):
@@ -581,23 +589,17 @@ def plot_pad_budgets(budgets: list[PadBudget], path: Path, unit: str, scale: flo
         norm = LogNorm(vmin=low, vmax=high if high > low else low * 1.01)
         for c, i in enumerate(panels):
             ax = axes[r, c]
-            mesh = ax.pcolormesh(b.supplies, b.temps, worst[:, i, :], norm=norm, shading="nearest", cmap="viridis")
-
-            # draw contours at each decade and half decade inside the row's range
-            if len(b.supplies) > 1 and len(b.temps) > 1:
-                levels = [x for k in range(math.floor(math.log10(low)), math.ceil(math.log10(high)) + 1)
-                          for x in (10.0 ** k, 3 * 10.0 ** k) if low < x < high]
-                if levels:
-                    lines = ax.contour(b.supplies, b.temps, worst[:, i, :], levels=levels, colors="white",
-                                       linewidths=0.7)
-                    ax.clabel(lines, fmt=lambda x: f"{x:g}", fontsize=7)
+            mesh = draw_panel(ax, b.supplies, b.temps, worst[:, i, :], norm)
             ax.set_title(f"{b.pad} at mos_{b.process}, {b.io_supplies[i]:g} V IO", fontsize=9)
             if r == len(budgets) - 1:
                 ax.set_xlabel("core supply (V)")
             if c == 0:
                 ax.set_ylabel("temperature (degC)")
-        fig.colorbar(mesh, ax=axes[r, :].tolist(), label=f"worst-state total ({unit})")
-    fig.suptitle("Culm pad leakage budget: worst state's total per point at the lowest, nominal and highest IO supply")
+            else:
+                ax.tick_params(labelleft=False)
+        fig.colorbar(mesh, ax=axes[r, :].tolist(), label=f"worst-state total ({unit})", fraction=0.04, pad=0.02)
+    fig.suptitle("Culm pad leakage budget: worst state's total per point at the lowest, nominal and highest IO supply",
+                 y=1 - 0.25 / height)
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=110)
     plt.close(fig)

@@ -107,7 +107,7 @@ def settled(end: float, earlier: float, charge: float) -> bool:
     return abs(end - earlier) * WINDOW <= SETTLE_REL * abs(charge)
 
 
-def _round(t: float) -> float:
+def round_time(t: float) -> float:
     # Round each time to 9 digits, since a sum such as 1.39e-08 + 5e-09 prints with 16 and
     # ngspice's meas may read such an end past the run.
     return float(f"{t:.9g}")
@@ -115,8 +115,8 @@ def _round(t: float) -> float:
 
 def edge_times(sequence: Sequence) -> tuple[float, float, float]:
     """Start of the first and second measured edges, and the end of the transient, s."""
-    first = _round(sequence.end + HOLD)
-    return first, _round(first + WINDOW), _round(first + 2 * WINDOW)
+    first = round_time(sequence.end + HOLD)
+    return first, round_time(first + WINDOW), round_time(first + 2 * WINDOW)
 
 
 def pwl_points(sequence: Sequence, pin: str, measured: bool, level: int) -> list[tuple[float, int]]:
@@ -132,9 +132,24 @@ def pwl_points(sequence: Sequence, pin: str, measured: bool, level: int) -> list
     for t, v in events:
         if t <= points[-1][0]:
             raise CapacitanceError(f"{pin}: an edge at {t!r} s starts before the last one ends")
-        points += [(t, now), (_round(t + EDGE), v)]
+        points += [(t, now), (round_time(t + EDGE), v)]
         now = v
     return points
+
+
+def window_measures(source: str, tag: str, first: float, second: float, end: float) -> list[str]:
+    """Control lines that integrate a source's current over the windows from the first edge to the
+    second and from the second to the end, read it at the end of the hold and of each window and a
+    quarter of each earlier, and print the results under `tag`."""
+    lines = [f"  let pin_current = i({source})"]
+    for w, (start, stop) in enumerate(((first, second), (second, end)), 1):
+        lines += [f"  meas tran m_q integ pin_current from={start!r} to={stop!r}", f"  let qi_{w}_{tag} = m_q"]
+    for w, (stop, length) in enumerate(((first, HOLD), (second, WINDOW), (end, WINDOW))):
+        lines += [f"  meas tran m_i find pin_current at={stop!r}", f"  let ie_{w}_{tag} = m_i",
+                  f"  meas tran m_i find pin_current at={round_time(stop - length / 4)!r}", f"  let iq_{w}_{tag} = m_i"]
+    lines.append("  print " + " ".join(f"{kind}_{w}_{tag}" for kind, ws in
+                                       (("qi", (1, 2)), ("ie", (0, 1, 2)), ("iq", (0, 1, 2))) for w in ws))
+    return lines
 
 
 def result_names(cell: Cell, count: int) -> set[str]:
@@ -182,17 +197,7 @@ def render_deck(cell: Cell, ports: tuple[str, ...], process: str, points: list[t
         copies.append(f"Xc{k} {' '.join(nodes)} {cell.name}")
         saves += [f"v(c{k}_{measured})", f"i(Vc{k}_{measured})"]
 
-        # integrate the copy's pin current over both windows, and read it at each end and a quarter earlier
-        tag = f"{measured.lower()}_k{{$pi}}"
-        measures.append(f"  let pin_current = i(Vc{k}_{measured})")
-        for w, (start, stop) in enumerate(((first, second), (second, end)), 1):
-            measures += [f"  meas tran m_q integ pin_current from={start!r} to={stop!r}", f"  let qi_{w}_{tag} = m_q"]
-        for w, (stop, length) in enumerate(((first, HOLD), (second, WINDOW), (end, WINDOW))):
-            measures += [f"  meas tran m_i find pin_current at={stop!r}", f"  let ie_{w}_{tag} = m_i",
-                         f"  meas tran m_i find pin_current at={_round(stop - length / 4)!r}",
-                         f"  let iq_{w}_{tag} = m_i"]
-        measures.append("  print " + " ".join(f"{kind}_{w}_{tag}" for kind, ws in
-                                              (("qi", (1, 2)), ("ie", (0, 1, 2)), ("iq", (0, 1, 2))) for w in ws))
+        measures += window_measures(f"Vc{k}_{measured}", f"{measured.lower()}_k{{$pi}}", first, second, end)
 
     # fill the template's fields
     fields = {

@@ -429,8 +429,9 @@ def cmd_pad_capacitance(args) -> int:
     for row in kit_comparison(results):
         print(f"finding: {row.pad} {row.pin} at {row.corner}: {row.measured_pf:.5f} pF against the kit's "
               f"{row.kit_pf:.5f} pF, ratio {row.ratio:.3f}")
-    print(f"wrote {path}: {results['points']} points of {results['steps'] + 1} steps at {results['frequency_hz']:g} Hz "
-          f"in {results['session_s']:.2f} s, run {results['run']}")
+    for session in results["sessions"]:
+        print(f"{session['method']}: {results['points']} points in {session['session_s']:.2f} s, run {session['run']}")
+    print(f"wrote {path}")
     return 0
 
 

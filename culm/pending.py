@@ -16,7 +16,6 @@ CONFIG = "culm"
 # Project keys name one unbuilt part each; a built part leaves the list with its row.
 PARTS = {
     "floating-nodes": "elements valid down to 0 V at a floating node that no chain covers",
-    "pad-capacitance": "the capacitance of the pads' input pins on the core supply",
     "ageing-derate": "threshold-shift ageing derate",
     "clock-to-q": "clock-to-Q delay from the surrogate",
 }

@@ -4,7 +4,7 @@ Design review
 Each failing case found by the two reviews of the design, with its severity, the fix in this
 repository or the reason for none, and the test or run that covers it. Rows R1 to R14 are the
 first review, rows C1 to C3 the second, rows N1 to N5 the review of the next steps, rows L1 to L5
-the review of the later release, rows M1 to M3 the review after the input pad, rows P2 to P4
+the review of the later release, rows M1 to M3 the review after the input pad, rows P2 to P5
 the review of the pads and the ageing plan. A case
 whose fix is not built yet names the row of
 ``signoff/pending`` that holds it. Figures name the run that made them.
@@ -389,3 +389,11 @@ whose fix is not built yet names the row of
        a shipped 0 and a when on no or several states are findings, and a pad with no pair is
        reported as not compared.
      - ``tests/test_pads_kit.py``.
+   * - P5
+     - ``c2p`` and ``c2p_en`` had no capacitance. With the whole pad the operating point fails
+       near the level shifter's trip, and the transient stalls on the output clamps' gate diodes.
+     - medium
+     - Each core input is measured by transient edges on its input stage alone, the devices
+       that fix the operating point of the gates it reaches.
+     - ``tests/test_pads_input_capacitance.py`` (stage against the whole pad at four levels,
+       edges against the quasi-static charge).

@@ -1,7 +1,7 @@
 /* Generated file, not to be edited: written by `culm pad-write --corners typ_1p2V_3p3V_25C --pads sg13g2_IOPadIn sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA sg13g2_IOPadTriOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadTriOut30mA sg13g2_IOPadInOut4mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA` (culm.pads.run.write) */
 library (culm_io_typ_1p2V_3p3V_25C) {
   /* Culm state-dependent leakage models of IO pads at typ_1p2V_3p3V_25C.
-     leakage_power values: Culm surrogate at mos_tt, 1.2 V core, 3.3 V IO, 25 degC, pad device tables of sweep run 20261224T2004Z-424394f-dirty, 20261224T2011Z-424394f-dirty; written in run 20261224T2140Z-1f65e33-dirty.
+     leakage_power values: Culm surrogate at mos_tt, 1.2 V core, 3.3 V IO, 25 degC, pad device tables of sweep run 20261225T0500Z-29f805a-dirty, 20261225T0500Z-29f805a-dirty; written in run 20261225T0503Z-29f805a-dirty.
      Each culm_pad_source_power group holds the power a state draws from the source
      driving the pad, which no pg pin carries; tools that do not know the group
      leave it out of leakage. */
@@ -182,6 +182,7 @@ library (culm_io_typ_1p2V_3p3V_25C) {
     }
     pin (c2p) {
       direction : input;
+      capacitance : 0.040915;
       input_voltage : core;
       related_power_pin : vdd;
       related_ground_pin : vss;
@@ -308,12 +309,14 @@ library (culm_io_typ_1p2V_3p3V_25C) {
     }
     pin (c2p_en) {
       direction : input;
+      capacitance : 0.027229;
       input_voltage : core;
       related_power_pin : vdd;
       related_ground_pin : vss;
     }
     pin (c2p) {
       direction : input;
+      capacitance : 0.033200;
       input_voltage : core;
       related_power_pin : vdd;
       related_ground_pin : vss;
@@ -442,12 +445,14 @@ library (culm_io_typ_1p2V_3p3V_25C) {
     }
     pin (c2p_en) {
       direction : input;
+      capacitance : 0.027229;
       input_voltage : core;
       related_power_pin : vdd;
       related_ground_pin : vss;
     }
     pin (c2p) {
       direction : input;
+      capacitance : 0.033200;
       input_voltage : core;
       related_power_pin : vdd;
       related_ground_pin : vss;
@@ -584,12 +589,14 @@ library (culm_io_typ_1p2V_3p3V_25C) {
     }
     pin (c2p_en) {
       direction : input;
+      capacitance : 0.027229;
       input_voltage : core;
       related_power_pin : vdd;
       related_ground_pin : vss;
     }
     pin (c2p) {
       direction : input;
+      capacitance : 0.033200;
       input_voltage : core;
       related_power_pin : vdd;
       related_ground_pin : vss;
@@ -726,12 +733,14 @@ library (culm_io_typ_1p2V_3p3V_25C) {
     }
     pin (c2p_en) {
       direction : input;
+      capacitance : 0.027229;
       input_voltage : core;
       related_power_pin : vdd;
       related_ground_pin : vss;
     }
     pin (c2p) {
       direction : input;
+      capacitance : 0.033200;
       input_voltage : core;
       related_power_pin : vdd;
       related_ground_pin : vss;

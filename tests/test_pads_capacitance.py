@@ -8,9 +8,10 @@ from culm import kit
 from culm.ngspice import run_deck
 from culm.pads.capacitance import (FREQUENCY, PREFIXES, PadCapacitanceError, driver_off, failure_text,
                                    kit_comparison, measured_pins, pin_charges, pin_record, quasi_static_charge,
-                                   read_results, render_deck, results_path, run_pad_capacitance, run_session,
+                                   quasi_static_pins, read_results, render_deck, results_path, run_pad_capacitance, run_session,
                                    save_results, setup, step_levels)
-from culm.pads.netlist import FlatNetlist, load_pad, pad_netlist
+from culm.pads import input_capacitance as edges
+from culm.pads.netlist import FlatDevice, FlatNetlist, load_pad, pad_netlist
 
 POINT = (1.2, 3.3, 25.0)   # V core, V IO, degC
 TRISTATE = "sg13g2_IOPadTriOut4mA"
@@ -21,6 +22,8 @@ HAND_STEPS = 4
 # 0.825 V * (100 + 150 + 100 + 120 + 90) fF = 462 fC over 3.3 V, 140 fF.
 HAND_TABLES = {"pad": [200e-15, 150e-15, 100e-15, 120e-15, 180e-15]}
 HAND_PF = {"pad": 0.140}
+STAGE = FlatNetlist("stage", ("vss", "c2p"), (FlatDevice("xn", "mos", "sg13_lv_nmos", ("q", "c2p", "vss", "vss"),
+                                                                   1e-6, 1.3e-7),))
 
 
 @pytest.fixture(scope="module")
@@ -32,7 +35,7 @@ def made_up_values(pad, tables: dict, steps: int = HAND_STEPS, frequency: float 
     """ngspice results at point 0 for every measured pin from its table of incremental
     capacitances in F. Each level and each held input reads exactly."""
     values = {"pt_k0": POINT[2], "pv_k0": POINT[0], "pio_k0": POINT[1]}
-    for pin in measured_pins(pad):
+    for pin in quasi_static_pins(pad):
         swing = POINT[1] if pad.pin(pin).swing == "iovdd" else POINT[0]
         for si, fraction in enumerate(step_levels(steps)):
             tag = f"{pin.lower()}_s{si}_k0"
@@ -104,13 +107,15 @@ def test_failure_names_pin_point_and_step():
 
 
 def test_held_levels():
-    # hold the driver off for the pad, and leave the core inputs unmeasured
+    # hold the driver off for the pad, and the driver on for c2p
     pad = load_pad(TRISTATE)
     plans = {p: setup(pad, p) for p in measured_pins(pad)}
     for pin, plan in plans.items():
         print(f"\n{TRISTATE} {pin}: held {plan.held}, free {plan.free}", end="")
-    assert list(plans) == ["pad"] and measured_pins(load_pad("sg13g2_IOPadOut4mA")) == ()
+    assert list(plans) == ["c2p_en", "c2p", "pad"] and quasi_static_pins(pad) == ("pad",)
+    assert quasi_static_pins(load_pad("sg13g2_IOPadOut4mA")) == ()
     assert plans["pad"].held == {"c2p_en": 0, "c2p": 0}
+    assert plans["c2p"].held == {"c2p_en": 1} and plans["c2p_en"].held == {"c2p": 0, "pad": 0}
     assert setup(load_pad(INPUT), "pad").free == ("p2c",)
 
 
@@ -178,10 +183,11 @@ def results_file(tmp_path, enable_level: float) -> tuple:
     read at `enable_level` V."""
     pad = load_pad(TRISTATE)
     got = pin_charges(pad, made_up_values(pad, HAND_TABLES), 0, "hand case", steps=HAND_STEPS)
-    records = {p: pin_record(pad, p, got[p]) for p in measured_pins(pad)}
+    records = {p: edges.pin_record(pad, p, edges.EdgeCharge(40e-15, 36e-15, 1.2), STAGE) for p in ("c2p_en", "c2p")}
+    records["pad"] = pin_record(pad, "pad", got["pad"])
     records["pad"]["read"]["c2p_en"].update(low=enable_level, high=enable_level)
-    results = {"pad": TRISTATE, "process": "sf", "method": "quasi-static ac", "frequency_hz": FREQUENCY,
-               "steps": HAND_STEPS, "corners": {"sf_1p2V_3p3V_25C": {
+    results = {"pad": TRISTATE, "process": "sf", "sessions": [{"method": "quasi-static ac", "run": "hand"}],
+               "frequency_hz": FREQUENCY, "steps": HAND_STEPS, "corners": {"sf_1p2V_3p3V_25C": {
                    "vdd": 1.2, "iovdd": 3.3, "temp": 25.0, "pins": records}}}
     path = results_path(tmp_path, TRISTATE, "sf")
     save_results(results, path)
@@ -232,6 +238,23 @@ def test_missing_or_garbled_results(tmp_path):
     raw["corners"]["sf_1p2V_3p3V_25C"]["pins"]["pad"]["incremental_pf"][2] *= 2
     path.write_text(json.dumps(raw))
     with pytest.raises(PadCapacitanceError, match="not the integral of its table"):
+        read_results(path)
+
+    # refuse a core input whose capacitance is not its charge over the swing, or taken by the pad's method
+    raw = json.loads(text)
+    raw["corners"]["sf_1p2V_3p3V_25C"]["pins"]["c2p"]["fall_capacitance_pf"] *= 2
+    path.write_text(json.dumps(raw))
+    with pytest.raises(PadCapacitanceError, match="pin c2p: fall_capacitance_pf .* not its charge over the swing"):
+        read_results(path)
+    raw = json.loads(text)
+    raw["corners"]["sf_1p2V_3p3V_25C"]["pins"]["c2p_en"]["method"] = "quasi-static ac"
+    path.write_text(json.dumps(raw))
+    with pytest.raises(PadCapacitanceError, match="pin c2p_en: method 'quasi-static ac', expected 'transient edges'"):
+        read_results(path)
+    raw = json.loads(text)
+    raw["sessions"] = []
+    path.write_text(json.dumps(raw))
+    with pytest.raises(PadCapacitanceError, match="no ngspice session"):
         read_results(path)
 
 

@@ -53,10 +53,14 @@ class PinCharge:
 
 
 def measured_pins(pad: Pad) -> tuple[str, ...]:
-    """Every input on the IO supply, then every three-state or bidirectional pin, in the
-    description's order. The inputs on the core supply are left out, since their level shifter
-    has no operating point a few millivolts below its trip: at mos_tt the operating point of
-    sg13g2_IOPadTriOut4mA fails every stepping with c2p between about 0.563 and 0.570 V."""
+    """Every input, then every three-state or bidirectional pin, in the description's order."""
+    return tuple(pad.inputs) + tuple(p.name for p in pad.pins if p.three_state is not None)
+
+
+def quasi_static_pins(pad: Pad) -> tuple[str, ...]:
+    """The pins measured on the whole pad by small-signal capacitance: every input on the IO
+    supply, then every three-state or bidirectional pin. The inputs on the core supply take
+    transient edges on their stage (culm.pads.input_capacitance)."""
     return (tuple(n for n in pad.inputs if pad.rails[pad.pin(n).swing] == "io")
             + tuple(p.name for p in pad.pins if p.three_state is not None))
 
@@ -142,7 +146,7 @@ def result_names(pad: Pad, count: int, steps: int = STEPS) -> set[str]:
     names = set()
     for pi in range(count):
         names |= {f"pt_k{pi}", f"pv_k{pi}", f"pio_k{pi}"}
-        for measured in measured_pins(pad):
+        for measured in quasi_static_pins(pad):
             pin = measured.lower()
             inputs = [held.lower() for held in setup(pad, measured).held if held in pad.inputs]
             for si in range(steps + 1):
@@ -181,7 +185,7 @@ def render_deck(pad: Pad, flat, process: str, points: list[tuple[float, float, f
 
     # lay out each copy: a stepped DC source with a 1 V AC part on the measured pin, a DC level on each held pin
     copies, held_alters, loops = [], [], []
-    for k, measured in enumerate(measured_pins(pad)):
+    for k, measured in enumerate(quasi_static_pins(pad)):
         plan = setup(pad, measured)
         node, pin = f"c{k}_{measured}", measured.lower()
         sources.append(f"V{node} {node} 0 dc 0 ac 1")
@@ -223,7 +227,7 @@ def pin_charges(pad: Pad, values: dict[str, float], pi: int, where: str, frequen
     not positive raises, naming `where`."""
     supplies = {"core": values[f"pv_k{pi}"], "io": values[f"pio_k{pi}"]}
     out = {}
-    for measured in measured_pins(pad):
+    for measured in quasi_static_pins(pad):
         at, pin = f"{where}: pin {measured}", measured.lower()
         swing = supplies[swing_role(pad, measured)]
         inputs = [p for p in setup(pad, measured).held if p in pad.inputs]
@@ -274,7 +278,7 @@ def run_session(pad: Pad, flat, process: str, points: list[tuple[float, float, f
     # run the deck, naming the point and step where an analysis failed
     text, expected = render_deck(pad, flat, process, points, frequency, steps)
     progress = Progress(f"{pad.name} pin capacitance at mos_{process}", "ci_",
-                        len(points) * len(measured_pins(pad)) * (steps + 1))
+                        len(points) * len(quasi_static_pins(pad)) * (steps + 1))
     try:
         values = run_deck(text, run_dir, PREFIXES, expected, root, progress, cache)
     except NgspiceError as exc:
@@ -285,14 +289,20 @@ def run_session(pad: Pad, flat, process: str, points: list[tuple[float, float, f
         raise PadCapacitanceError(f"{pad.name} at {process}: {where or 'a step that printed its values'}: {exc}") from None
 
     # check that ngspice read every point, then take the charges
+    wheres = point_wheres(pad, process, points, values, run_dir)
+    return [pin_charges(pad, values, pi, where, frequency, steps) for pi, where in enumerate(wheres)], values
+
+
+def point_wheres(pad: Pad, process: str, points: list[tuple[float, float, float]], values: dict,
+                 run_dir: Path) -> list[str]:
+    """Each point's name for messages, once ngspice's printed supplies and temperature match it."""
     out = []
     for pi, (vc, vi, t) in enumerate(points):
         read = (values[f"pv_k{pi}"], values[f"pio_k{pi}"], values[f"pt_k{pi}"])
         if abs(read[0] - vc) > 1e-12 or abs(read[1] - vi) > 1e-12 or abs(read[2] - t) > 1e-9:
             raise PadCapacitanceError(f"{run_dir}: point {pi} ran at {read}, not {(vc, vi, t)}")
-        out.append(pin_charges(pad, values, pi, f"{pad.name} at {process}, {vc} V, {vi} V, {t} degC; "
-                                                f"run folder {run_dir}", frequency, steps))
-    return out, values
+        out.append(f"{pad.name} at {process}, {vc} V, {vi} V, {t} degC; run folder {run_dir}")
+    return out
 
 
 _PRINTED = re.compile(r"^([a-z_0-9]+) = \S+\s*$", re.MULTILINE)
@@ -305,7 +315,7 @@ def failure_text(pad: Pad, points: list[tuple[float, float, float]], steps: int,
     # its messages to stderr, apart from the values.
     printed = set(_PRINTED.findall(log.split("\n--- stderr ---\n")[0]))
     for pi, (vc, vi, t) in enumerate(points):
-        for measured in measured_pins(pad):
+        for measured in quasi_static_pins(pad):
             for si in range(steps + 1):
                 tag = f"{measured.lower()}_s{si}_k{pi}"
                 if f"vm_{tag}" not in printed or f"ci_{tag}" not in printed:
@@ -319,7 +329,7 @@ def pin_record(pad: Pad, pin: str, charge: PinCharge) -> dict:
     # Write rise = fall = the charge over the swing, since quasi-static rise and fall are equal.
     capacitance = charge.charge / charge.swing / PICOFARAD
     return {
-        "direction": pad.pin(pin).direction, "three_state": pad.pin(pin).three_state,
+        "method": METHOD, "direction": pad.pin(pin).direction, "three_state": pad.pin(pin).three_state,
         "swing_pin": pad.pin(pin).swing, "swing": charge.swing,
         "held": dict(plan.held), "free": list(plan.free), "read": charge.read,
         "step_v": charge.swing / (len(charge.levels) - 1),
@@ -339,7 +349,10 @@ def process_corners(process: str) -> list[str]:
 def run_pad_capacitance(pad_name: str, process: str, run_dir: Path, root: Path | None = None,
                         cache: Path | None = None, max_points: int = MAX_POINTS,
                         frequency: float = FREQUENCY, steps: int = STEPS) -> dict:
-    """Every measured pin's capacitance at every IO corner of the process, in one ngspice session."""
+    """Every measured pin's capacitance at every IO corner of the process: the whole pad's pins in
+    one ngspice session, the core inputs' stages in another."""
+    from . import input_capacitance as edges
+
     # read the pad and the corners of the process
     root = kit.kit_root() if root is None else root
     confirm_pads([pad_name], root)
@@ -347,21 +360,42 @@ def run_pad_capacitance(pad_name: str, process: str, run_dir: Path, root: Path |
     flat = pad_netlist(pad, root)
     corners = process_corners(process)
     points = list(dict.fromkeys((c.vdd, c.iovdd, c.temp) for c in map(parse_io_corner, corners)))
+    pins = {p: {} for p in points}
+    sessions = []
 
-    # run the session
-    print(f"{pad_name} at mos_{process}: {len(measured_pins(pad))} copies, {len(points)} points of {steps + 1} "
-          f"steps at {frequency:g} Hz in one ngspice session", flush=True)
-    charges, values = run_session(pad, flat, process, points, run_dir, root, cache, max_points, frequency, steps)
-    by_point = dict(zip(points, charges))
+    # run the whole pad's pins
+    if quasi_static_pins(pad):
+        print(f"{pad_name} at mos_{process}: {len(quasi_static_pins(pad))} copies of the pad, {len(points)} points "
+              f"of {steps + 1} steps at {frequency:g} Hz in one ngspice session", flush=True)
+        charges, values = run_session(pad, flat, process, points, run_dir, root, cache, max_points, frequency, steps)
+        for point, found in zip(points, charges):
+            pins[point] |= {p: pin_record(pad, p, charge) for p, charge in found.items()}
+        sessions.append({"method": METHOD, "run": values.run, "run_dir": str(run_dir),
+                         "session_s": values.seconds, "reused": values.reused})
+
+    # run the core inputs' stages
+    if edges.edge_pins(pad):
+        copies = edges.stages(pad, flat)
+        edge_dir = run_dir / "edges"
+        print(f"{pad_name} at mos_{process}: {len(copies)} input stages of "
+              f"{', '.join(str(len(c.devices)) for c in copies.values())} devices, {len(points)} transients "
+              "in one ngspice session", flush=True)
+        charges, values = edges.run_session(pad, copies, process, points, edge_dir, root, cache, max_points)
+        for point, found in zip(points, charges):
+            pins[point] |= {p: edges.pin_record(pad, p, charge, copies[p]) for p, charge in found.items()}
+        sessions.append({"method": edges.METHOD, "run": values.run, "run_dir": str(edge_dir),
+                         "session_s": values.seconds, "reused": values.reused})
+
+    # gather each corner's pins in the pad's order
     out = {}
     for name in corners:
         c = parse_io_corner(name)
-        pins = by_point[(c.vdd, c.iovdd, c.temp)]
+        found = pins[(c.vdd, c.iovdd, c.temp)]
         out[name] = {"vdd": c.vdd, "iovdd": c.iovdd, "temp": c.temp,
-                     "pins": {p: pin_record(pad, p, pins[p]) for p in measured_pins(pad)}}
-    return {"pad": pad_name, "process": process, "run": values.run, "run_dir": str(run_dir),
-            "session_s": values.seconds, "reused": values.reused, "method": METHOD, "frequency_hz": frequency,
-            "steps": steps, "points": len(points), "corners": out}
+                     "pins": {p: found[p] for p in measured_pins(pad)}}
+    return {"pad": pad_name, "process": process, "sessions": sessions, "frequency_hz": frequency, "steps": steps,
+            "edge_s": edges.EDGE, "hold_s": edges.HOLD, "window_s": edges.WINDOW, "points": len(points),
+            "corners": out}
 
 
 def results_path(build: Path, pad: str, process: str) -> Path:
@@ -416,6 +450,7 @@ def read_results(path: Path, pad_name: str | None = None, process: str | None = 
     """A results file checked whole: every IO corner of its process, every measured pin of its pad,
     charges that are the integrals of their tables, capacitances that are the charges over the
     swing, and every three-state pin with its driver off."""
+    from . import input_capacitance as edges
     path = Path(path)
     if not path.is_file():
         raise PadCapacitanceError(f"no pad capacitance results {path}")
@@ -427,8 +462,8 @@ def read_results(path: Path, pad_name: str | None = None, process: str | None = 
         steps = raw["steps"]
         if isinstance(steps, bool) or not isinstance(steps, int) or steps < 2:
             raise PadCapacitanceError(f"{path}: {steps!r} steps")
-        if raw["method"] != METHOD:
-            raise PadCapacitanceError(f"{path}: method {raw['method']!r}, expected {METHOD!r}")
+        if not raw["sessions"] or any(not session["run"] for session in raw["sessions"]):
+            raise PadCapacitanceError(f"{path}: no ngspice session named")
         _positive(raw["frequency_hz"], "frequency", str(path))
         for name in corners:
             c = parse_io_corner(name)
@@ -440,7 +475,14 @@ def read_results(path: Path, pad_name: str | None = None, process: str | None = 
                 raise PadCapacitanceError(f"{path}: {name} holds pins {sorted(entry['pins'])}, expected "
                                           f"{sorted(measured_pins(pad))}")
             for pin, record in entry["pins"].items():
-                _check_record(pad, pin, record, entry, steps, f"{path}: {name} pin {pin}")
+                where = f"{path}: {name} pin {pin}"
+                want = edges.METHOD if pin in edges.edge_pins(pad) else METHOD
+                if record["method"] != want:
+                    raise PadCapacitanceError(f"{where}: method {record['method']!r}, expected {want!r}")
+                if pin in edges.edge_pins(pad):
+                    edges.check_record(record, entry["vdd"], where)
+                else:
+                    _check_record(pad, pin, record, entry, steps, where)
     except (KeyError, TypeError, ValueError, AttributeError, PadError, CornerError) as exc:
         raise PadCapacitanceError(f"{path}: garbled pad capacitance results ({exc!r})") from None
     for what, want, got in (("pad", pad_name, raw["pad"]), ("process", process, raw["process"])):

@@ -447,7 +447,7 @@ def _check_pins(cell: PadLeakage, header: IoHeader) -> dict[str, PadPgPin]:
         if p.three_state and (p.direction == "input" or not _names(p.three_state, where) <= set(inputs)):
             raise LibertyError(f"{where}: three_state {p.three_state!r} on an input, or reading a name that is "
                                "no input")
-        if (p.is_pad and p.direction == "input") or p.three_state or p.capacitance_pf is not None:
+        if p.direction == "input" or p.three_state or p.capacitance_pf is not None:
             c = p.capacitance_pf
             if isinstance(c, bool) or not isinstance(c, Real) or not math.isfinite(c) or c <= 0:
                 raise LibertyError(f"{where}: capacitance {c!r} pF is not a measured positive number")

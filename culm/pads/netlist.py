@@ -468,7 +468,7 @@ def find_stacks(pad: Pad, flat: FlatNetlist, nodes: dict[str, Node], where: str)
     end at the devices' bulk level. A device in a stack is on with its gate at the far end's
     level or off with its gate at the rail end's."""
     loose = sorted(n for n in flat.nets if n not in nodes)
-    gates = {d.nodes[1] for d in flat.devices if d.kind == "mos"} | {d.nodes[3] for d in flat.devices if d.kind == "mos"}
+    gates_and_bulks = {n for d in flat.devices if d.kind == "mos" for n in (d.nodes[1], d.nodes[3])}
     touching: dict[str, list[FlatDevice]] = {n: [] for n in loose}
     for d in flat.devices:
         for n in set(d.nodes) & set(loose):
@@ -476,7 +476,7 @@ def find_stacks(pad: Pad, flat: FlatNetlist, nodes: dict[str, Node], where: str)
                 raise PadError(f"{where}: net {n} is held by no source and reaches {d.name} off its channel")
             touching[n].append(d)
     for n in loose:
-        if n in gates:
+        if n in gates_and_bulks:
             raise PadError(f"{where}: net {n} is held by no source and drives a gate or bulk")
         if len(touching[n]) != 2:
             raise PadError(f"{where}: net {n} is held by no source and joins {len(touching[n])} channels, not 2")

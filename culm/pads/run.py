@@ -184,10 +184,8 @@ def write_netlist(pad: str, build: Path, root: Path) -> Path:
 
 def corner_capacitances(build: Path, pad: str, corner: str) -> dict:
     """pin -> (pF, driver off) of each measured pin of a pad at one IO corner."""
-    from .capacitance import driver_off, measured_pins, read_results, results_path
+    from .capacitance import driver_off, read_results, results_path
     process = parse_io_corner(corner).process
-    if not measured_pins(load_pad(pad)):
-        return {}
     pins = read_results(results_path(build, pad, process), pad, process)["corners"][corner]["pins"]
     return {pin: (record["capacitance_pf"], driver_off(record) if record.get("three_state") else None)
             for pin, record in pins.items()}
@@ -353,7 +351,8 @@ def library_against_direct(corners: list[str], pads: list[str], build: Path) -> 
     for name in corners:
         corner = parse_io_corner(name)
         lib = library_path(build, name)
-        for pad in [p for p in pads if p not in left_out(name)]:
+        absent = left_out(name)
+        for pad in [p for p in pads if p not in absent]:
             results = json.loads(ref_path(build, pad, corner.process).read_text())
             written = read_io_leakage(lib, pad)
             source = read_io_source_power(lib, pad)
@@ -453,7 +452,8 @@ def pad_qa(corners: list[str], pads: list[str], build: Path, run: str, cache: Pa
     kit_lines = []
     fails = []
     for c in kit_corners:
-        held = [p for p in pads if p not in left_out(c)]
+        absent = left_out(c)
+        held = [p for p in pads if p not in absent]
         kit_lines += [f"{p} left out of {c}: listed in signoff/pending" for p in pads if p not in held]
         more, lines_of, _ = compare_io_kit([c], held, {(p, c): library_path(build, c) for p in held}, root)
         fails += more

@@ -160,7 +160,7 @@ low, XN20 bridges XN18 and XN11 bridges XN9 in this way.
 | `culm budget`, every state over supply, temperature and process corner | yes | the surrogate |
 | the design check, OpenSTA's `report_power` on a mapped shift register against ngspice | yes | ngspice on the flattened transistor netlist |
 | the input pad sg13g2_IOPadIn, per pg pin and the pad's own source, at the kit's six IO corners and two skew corners | yes | the surrogate with HV and diode elements, held against direct runs |
-| the output, three-state and bidirectional pads | yes | the surrogate, with the pad pin's capacitance (`c2p` and `c2p_en` carry none, `part:pad-capacitance`) |
+| the output, three-state and bidirectional pads | yes | the surrogate, with the capacitance of every input and of the three-state or bidirectional pad pin |
 
 In QA run 20261223T0307Z-ab8b3c0, every state of the six built cells passed the accuracy gate
 at all 28 unseen points at all five process corners (18480 items, worst -0.26 %). Every written
@@ -401,7 +401,8 @@ compares no leakage of theirs. The configuration sets `differs` for the pin capa
 signoff then prints as not compared: its ramp transient of the pad stalls like its logic
 transient, and on sg13g2_IOPadIn at typ_1p2V_3p3V_25C it had written no result after 3 minutes.
 Culm's own tests stand in: the pad capacitance against a hand integral, against linear
-capacitors and against a junction's transient charge.
+capacitors and against a junction's transient charge, and the core inputs' against linear
+capacitors, the whole pad and the quasi-static charge.
 
 ### CI
 
@@ -427,6 +428,7 @@ capacitors and against a junction's transient charge.
 | benchmark report and plot | `reports/<run>-bench.md`, `.png`; CI's short run writes `build/bench/` | yes, `make bench`'s |
 | benchmark timings | `build/bench/<run>/timings.json` | no |
 | pad device tables, reference results and flat netlists | `build/io/devices/<process>.npz`, `build/io/ref/<pad>/<process>.json`, `build/io/netlist/<pad>.sp` | no |
+| pad capacitance results, per pin and IO corner | `build/io/cap/<pad>/<process>.json` | no |
 | one IO library per IO corner | `build/io/lib/culm_io_<corner>.lib` | a sample of typ_1p2V_3p3V_25C under `liberty/` |
 | pad QA report | `build/io/qa/<run>/report.md` | its copy under `reports/<run>-io.md` |
 
@@ -887,22 +889,57 @@ about 2.5 %. This table gives every pair at typ_1p2V_3p3V_25C from pad QA run
 Culm measures the pad pin's capacitance with the driver off as charge over swing: it steps the
 pad's source from 0 to the IO supply in 72 steps, takes the small-signal capacitance at 1 MHz at
 each step, and integrates it. The leakage lies in the real part and drops out. 1 MHz and 100 kHz
-differ by 0.03 % on sg13g2_IOPadIn. The input pins on the core supply, `c2p` and `c2p_en`, are
-not measured, because their level shifter has no operating point a few millivolts below its trip
-(`part:pad-capacitance`). The output pads' pad pin is an output and carries none. The values
-below come from the capacitance runs 20261224T2139Z-1f65e33-dirty and 20261224T2140Z-1f65e33-dirty
-at typ_1p2V_3p3V_25C. Culm's values lie at 0.51 to 0.68 of the kit's. The netlist holds the
-devices only, so the pad's own metal and bond pad are not in it.
+differ by 0.03 % on sg13g2_IOPadIn. The output pads' pad pin is an output and carries none.
 
-| pad | pin | Culm (pF) | kit (pF) | ratio |
-|---|---|---|---|---|
-| sg13g2_IOPadIn | `pad` | 0.1122 | 0.2207 | 0.509 |
-| sg13g2_IOPadTriOut4mA | `pad` | 0.1101 | 0.1632 | 0.675 |
-| sg13g2_IOPadTriOut16mA | `pad` | 0.1600 | 0.2411 | 0.664 |
-| sg13g2_IOPadTriOut30mA | `pad` | 0.2181 | 0.3317 | 0.658 |
-| sg13g2_IOPadInOut4mA | `pad` | 0.1288 | 0.1886 | 0.683 |
-| sg13g2_IOPadInOut16mA | `pad` | 0.1786 | 0.2651 | 0.674 |
-| sg13g2_IOPadInOut30mA | `pad` | 0.2368 | 0.3542 | 0.668 |
+The inputs on the core supply, `c2p` and `c2p_en`, are measured by transient edges, as the
+core cells' inputs are: a 100 ps rising edge and a 100 ps falling edge 5 ns apart, each edge's
+charge over the core supply. Culm runs each on its input stage alone, the channel-connected
+devices that its gates belong to and those that drive their other gates. The devices left out
+touch the stage by their gates only, so no charge of the pin flows through them. With the whole
+pad, the operating point fails a few millivolts below the level shifter's trip and the
+transient stalls on the output clamps' gate diodes. The stages are small:
+
+| pads | pin | stage | devices |
+|---|---|---|---|
+| sg13g2_IOPadOut4mA, 16mA, 30mA | `c2p` | the two level shifters of GateLevelUpInv | 12 |
+| TriOut and InOut pads | `c2p` | the enable's inverter, the NOR and the NAND of GateDecode | 10 |
+| TriOut and InOut pads | `c2p_en` | the enable's inverter and the NAND of GateDecode | 6 |
+
+`c2p` is measured with `c2p_en` high, so that the driver follows it, and `c2p_en` with `c2p` low.
+The tests compare the stage with the whole pad by small-signal capacitance at 0, 0.3, 0.9 and
+1.2 V, within 0.1 %, and the edges of `c2p` of sg13g2_IOPadTriOut4mA with the quasi-static
+charge of the same stage, within 2 %.
+
+The values below come from the capacitance runs 20261225T0500Z-29f805a-dirty to
+20261225T0503Z-29f805a-dirty (the working tree of commit 29f805a) at typ_1p2V_3p3V_25C. At the
+kit's six IO corners, Culm's pad pins lie at 0.49 to 0.71 of the kit's and its core inputs at
+0.99 to 1.24. The netlist holds the devices only, so the pad's own metal and bond pad are not in
+it. The written library gives each pin's mean capacitance.
+
+| pad | pin | Culm (pF) | rise (pF) | fall (pF) | kit (pF) | ratio |
+|---|---|---|---|---|---|---|
+| sg13g2_IOPadIn | `pad` | 0.1122 | 0.1122 | 0.1122 | 0.2207 | 0.509 |
+| sg13g2_IOPadOut4mA | `c2p` | 0.0409 | 0.0412 | 0.0406 | 0.0392 | 1.043 |
+| sg13g2_IOPadOut16mA | `c2p` | 0.0409 | 0.0412 | 0.0406 | 0.0392 | 1.043 |
+| sg13g2_IOPadOut30mA | `c2p` | 0.0409 | 0.0412 | 0.0406 | 0.0392 | 1.043 |
+| sg13g2_IOPadTriOut4mA | `c2p_en` | 0.0272 | 0.0267 | 0.0277 | 0.0259 | 1.049 |
+| sg13g2_IOPadTriOut4mA | `c2p` | 0.0332 | 0.0336 | 0.0328 | 0.0274 | 1.210 |
+| sg13g2_IOPadTriOut4mA | `pad` | 0.1101 | 0.1101 | 0.1101 | 0.1632 | 0.675 |
+| sg13g2_IOPadTriOut16mA | `c2p_en` | 0.0272 | 0.0267 | 0.0277 | 0.0259 | 1.050 |
+| sg13g2_IOPadTriOut16mA | `c2p` | 0.0332 | 0.0336 | 0.0328 | 0.0274 | 1.210 |
+| sg13g2_IOPadTriOut16mA | `pad` | 0.1600 | 0.1600 | 0.1600 | 0.2411 | 0.664 |
+| sg13g2_IOPadTriOut30mA | `c2p_en` | 0.0272 | 0.0267 | 0.0277 | 0.0259 | 1.050 |
+| sg13g2_IOPadTriOut30mA | `c2p` | 0.0332 | 0.0336 | 0.0328 | 0.0274 | 1.210 |
+| sg13g2_IOPadTriOut30mA | `pad` | 0.2181 | 0.2181 | 0.2181 | 0.3317 | 0.658 |
+| sg13g2_IOPadInOut4mA | `c2p_en` | 0.0272 | 0.0267 | 0.0277 | 0.0253 | 1.077 |
+| sg13g2_IOPadInOut4mA | `c2p` | 0.0332 | 0.0336 | 0.0328 | 0.0276 | 1.204 |
+| sg13g2_IOPadInOut4mA | `pad` | 0.1288 | 0.1288 | 0.1288 | 0.1886 | 0.683 |
+| sg13g2_IOPadInOut16mA | `c2p_en` | 0.0272 | 0.0267 | 0.0277 | 0.0253 | 1.077 |
+| sg13g2_IOPadInOut16mA | `c2p` | 0.0332 | 0.0336 | 0.0328 | 0.0276 | 1.204 |
+| sg13g2_IOPadInOut16mA | `pad` | 0.1786 | 0.1786 | 0.1786 | 0.2651 | 0.674 |
+| sg13g2_IOPadInOut30mA | `c2p_en` | 0.0272 | 0.0267 | 0.0277 | 0.0253 | 1.077 |
+| sg13g2_IOPadInOut30mA | `c2p` | 0.0332 | 0.0336 | 0.0328 | 0.0276 | 1.204 |
+| sg13g2_IOPadInOut30mA | `pad` | 0.2368 | 0.2368 | 0.2368 | 0.3542 | 0.668 |
 
 ## The design check
 
@@ -1235,7 +1272,7 @@ fails on an unknown key and on any gate key (`gate:unseen-points`, `gate:kit-med
 | `cornerMOShv.lib`, `diodes.lib`, `cornerRES.lib` | `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/` |
 | a pad's pins, rails and ties | `cells/io/<pad>.toml`, written from the kit's Verilog model |
 | unseen IO supplies of the pads | `qa/pad_points.toml` |
-| deck templates of the pads' sweeps and reference runs | `decks/pad_sweeps.sp`, `decks/pad_states.sp` |
+| deck templates of the pads' sweeps, reference runs and capacitance runs | `decks/pad_sweeps.sp`, `decks/pad_stacks.sp`, `decks/pad_states.sp`, `decks/pad_capacitance.sp`, `decks/pad_input_capacitance.sp` |
 | deck template of the reference runs | `decks/cell_states.sp` |
 | deck template of the pin capacitance runs | `decks/pin_capacitance.sp` |
 | the design, its vectors and its mapping | `designs/shift_register.v`, `designs/vectors.toml`, `synth/map.ys`, `synth/map_tied.ys` |
