@@ -406,8 +406,8 @@ capacitors, the whole pad and the quasi-static charge.
 
 ### CI
 
-`.ci/run` builds afresh and must end within 60 minutes on 2 cores. Its last measured total was
-2278 s, in the CI run of commit c013a88. `doc/developer.md` gives the time of each step and part.
+`.ci/run` builds afresh and must end within 50 minutes on 2 cores. Its last measured total was
+2890 s, in the CI run of commit 18082ab. `doc/developer.md` gives the time of each step and part.
 
 ### Outputs
 
