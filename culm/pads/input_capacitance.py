@@ -10,7 +10,7 @@ from ..capacitance import (EDGE, HOLD, TMAX, TSTEP, WINDOW, edge_capacitances, r
 from ..corners import PROCESS_CORNERS
 from ..ngspice import NgspiceError, Progress, fill_template, run_deck
 from ..reference import compose_values
-from .capacitance import PICOFARAD, PadCapacitanceError, point_wheres, setup, swing_role
+from .capacitance import PICOFARAD, PadCapacitanceError, _positive, point_wheres, setup, swing_role
 from .netlist import FlatDevice, FlatNetlist, Pad
 from .reference import netlist_lines
 from .tables import GMIN
@@ -165,8 +165,9 @@ def render_deck(pad: Pad, copies: dict[str, FlatNetlist], process: str, points: 
         held_alters += ["  let pw = t_edges + vc * l_edges", f"  alter @V{node}[pwl] = [ $&pw ]"]
         for held, level in setup(pad, measured).held.items():
             if held in flat.ports:
+                supply = "$&vi" if swing_role(pad, held) == "io" else "$&vc"
                 sources.append(f"Vc{k}_{held} c{k}_{held} 0 dc 0")
-                held_alters.append(f"  alter Vc{k}_{held} dc = " + ("$&vc" if level else "0"))
+                held_alters.append(f"  alter Vc{k}_{held} dc = " + (supply if level else "0"))
         instances.append(f"Xc{k} {' '.join(p if p in pad.rails else f'c{k}_{p}' for p in flat.ports)} culm_stage_{k}")
         saves += [f"v({node})", f"i(V{node})"]
 
@@ -254,19 +255,15 @@ def pin_record(pad: Pad, pin: str, charge: EdgeCharge, stage: FlatNetlist) -> di
 
 def check_record(record: dict, supply: float, where: str) -> None:
     """A core input's record: its swing the core supply, and each capacitance its charge over the swing."""
-    def positive(x, what: str) -> float:
-        if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x) or x <= 0:
-            raise PadCapacitanceError(f"{where}: {what} {x!r} is not a finite positive number")
-        return float(x)
-
-    swing = positive(record["swing"], "swing")
+    swing = _positive(record["swing"], "swing", where)
     if abs(swing - supply) > 1e-12:
         raise PadCapacitanceError(f"{where}: swing {swing!r} V is not the core supply {supply!r} V")
-    rise, fall = positive(record["rise_charge"], "rise charge"), positive(record["fall_charge"], "fall charge")
+    rise = _positive(record["rise_charge"], "rise charge", where)
+    fall = _positive(record["fall_charge"], "fall charge", where)
     for key, want in (("rise_capacitance_pf", rise / swing), ("fall_capacitance_pf", fall / swing),
                       ("capacitance_pf", (rise + fall) / 2 / swing)):
-        got = positive(record[key], key)
+        got = _positive(record[key], key, where)
         if abs(got - want / PICOFARAD) > 1e-9 * got:
             raise PadCapacitanceError(f"{where}: {key} {got!r} pF is not its charge over the swing")
-    positive(record["stage_devices"], "stage devices")
+    _positive(record["stage_devices"], "stage devices", where)
 
