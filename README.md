@@ -407,7 +407,7 @@ capacitors, the whole pad and the quasi-static charge.
 ### CI
 
 `.ci/run` builds afresh and must end within 50 minutes on 2 cores. Its last measured total was
-2890 s, in the CI run of commit 18082ab. `doc/developer.md` gives the time of each step and part.
+2410 s, in the CI run of commit 46054b2. `doc/developer.md` gives the time of each step and part.
 
 ### Outputs
 
