@@ -1,7 +1,7 @@
 /* Generated file, not to be edited: written by `culm pad-write --corners typ_1p2V_3p3V_25C --pads sg13g2_IOPadIn sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA sg13g2_IOPadTriOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadTriOut30mA sg13g2_IOPadInOut4mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA` (culm.pads.run.write) */
 library (culm_io_typ_1p2V_3p3V_25C) {
   /* Culm state-dependent leakage models of IO pads at typ_1p2V_3p3V_25C.
-     leakage_power values: Culm surrogate at mos_tt, 1.2 V core, 3.3 V IO, 25 degC, pad device tables of sweep run 20261225T0500Z-29f805a-dirty, 20261225T0500Z-29f805a-dirty; written in run 20261225T0503Z-29f805a-dirty.
+     leakage_power values: Culm surrogate at mos_tt, 1.2 V core, 3.3 V IO, 25 degC, pad device tables of sweep run 20261225T0500Z-29f805a-dirty, 20261225T0500Z-29f805a-dirty; written in run 20261225T0742Z-cccf39b-dirty.
      Each culm_pad_source_power group holds the power a state draws from the source
      driving the pad, which no pg pin carries; tools that do not know the group
      leave it out of leakage. */
@@ -113,6 +113,8 @@ library (culm_io_typ_1p2V_3p3V_25C) {
       direction : input;
       is_pad : true;
       capacitance : 0.112211;
+      rise_capacitance : 0.112211;
+      fall_capacitance : 0.112211;
       input_voltage : pad;
       related_power_pin : iovdd;
       related_ground_pin : iovss;
@@ -183,6 +185,8 @@ library (culm_io_typ_1p2V_3p3V_25C) {
     pin (c2p) {
       direction : input;
       capacitance : 0.040915;
+      rise_capacitance : 0.041224;
+      fall_capacitance : 0.040605;
       input_voltage : core;
       related_power_pin : vdd;
       related_ground_pin : vss;
@@ -310,6 +314,8 @@ library (culm_io_typ_1p2V_3p3V_25C) {
     pin (c2p_en) {
       direction : input;
       capacitance : 0.027229;
+      rise_capacitance : 0.026717;
+      fall_capacitance : 0.027741;
       input_voltage : core;
       related_power_pin : vdd;
       related_ground_pin : vss;
@@ -317,6 +323,8 @@ library (culm_io_typ_1p2V_3p3V_25C) {
     pin (c2p) {
       direction : input;
       capacitance : 0.033200;
+      rise_capacitance : 0.033608;
+      fall_capacitance : 0.032791;
       input_voltage : core;
       related_power_pin : vdd;
       related_ground_pin : vss;
@@ -327,6 +335,8 @@ library (culm_io_typ_1p2V_3p3V_25C) {
       three_state : "!c2p_en";
       is_pad : true;
       capacitance : 0.218084;
+      rise_capacitance : 0.218084;
+      fall_capacitance : 0.218084;
       output_voltage : pad;
       related_power_pin : iovdd;
       related_ground_pin : iovss;
@@ -446,6 +456,8 @@ library (culm_io_typ_1p2V_3p3V_25C) {
     pin (c2p_en) {
       direction : input;
       capacitance : 0.027229;
+      rise_capacitance : 0.026717;
+      fall_capacitance : 0.027741;
       input_voltage : core;
       related_power_pin : vdd;
       related_ground_pin : vss;
@@ -453,6 +465,8 @@ library (culm_io_typ_1p2V_3p3V_25C) {
     pin (c2p) {
       direction : input;
       capacitance : 0.033200;
+      rise_capacitance : 0.033608;
+      fall_capacitance : 0.032791;
       input_voltage : core;
       related_power_pin : vdd;
       related_ground_pin : vss;
@@ -463,6 +477,8 @@ library (culm_io_typ_1p2V_3p3V_25C) {
       three_state : "!c2p_en";
       is_pad : true;
       capacitance : 0.128819;
+      rise_capacitance : 0.128819;
+      fall_capacitance : 0.128819;
       input_voltage : pad;
       output_voltage : pad;
       related_power_pin : iovdd;
@@ -590,6 +606,8 @@ library (culm_io_typ_1p2V_3p3V_25C) {
     pin (c2p_en) {
       direction : input;
       capacitance : 0.027229;
+      rise_capacitance : 0.026717;
+      fall_capacitance : 0.027741;
       input_voltage : core;
       related_power_pin : vdd;
       related_ground_pin : vss;
@@ -597,6 +615,8 @@ library (culm_io_typ_1p2V_3p3V_25C) {
     pin (c2p) {
       direction : input;
       capacitance : 0.033200;
+      rise_capacitance : 0.033608;
+      fall_capacitance : 0.032791;
       input_voltage : core;
       related_power_pin : vdd;
       related_ground_pin : vss;
@@ -607,6 +627,8 @@ library (culm_io_typ_1p2V_3p3V_25C) {
       three_state : "!c2p_en";
       is_pad : true;
       capacitance : 0.178645;
+      rise_capacitance : 0.178645;
+      fall_capacitance : 0.178645;
       input_voltage : pad;
       output_voltage : pad;
       related_power_pin : iovdd;
@@ -734,6 +756,8 @@ library (culm_io_typ_1p2V_3p3V_25C) {
     pin (c2p_en) {
       direction : input;
       capacitance : 0.027229;
+      rise_capacitance : 0.026717;
+      fall_capacitance : 0.027741;
       input_voltage : core;
       related_power_pin : vdd;
       related_ground_pin : vss;
@@ -741,6 +765,8 @@ library (culm_io_typ_1p2V_3p3V_25C) {
     pin (c2p) {
       direction : input;
       capacitance : 0.033200;
+      rise_capacitance : 0.033608;
+      fall_capacitance : 0.032791;
       input_voltage : core;
       related_power_pin : vdd;
       related_ground_pin : vss;
@@ -751,6 +777,8 @@ library (culm_io_typ_1p2V_3p3V_25C) {
       three_state : "!c2p_en";
       is_pad : true;
       capacitance : 0.236774;
+      rise_capacitance : 0.236774;
+      fall_capacitance : 0.236774;
       input_voltage : pad;
       output_voltage : pad;
       related_power_pin : iovdd;

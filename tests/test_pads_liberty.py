@@ -257,16 +257,18 @@ TRI_HEADER = IoHeader(path=CASES / "io_header_built_in_test", library=f"case_io_
                       default_cell_leakage_power=0.0, leakage_form="pg_pin", leakage_rule="mean")
 
 
-def inout_pad(driver_off=True, capacitance=0.15) -> PadLeakage:
-    """sg13g2_IOPadInOut4mA's pins and states with made-up values."""
+def inout_pad(driver_off=True, capacitance=0.15, c2p=(0.004, None, None)) -> PadLeakage:
+    """sg13g2_IOPadInOut4mA's pins and states with made-up values, c2p's capacitance, rise and fall
+    as given."""
     from culm.pads.netlist import load_pad, pad_states, pad_when
     description = load_pad("sg13g2_IOPadInOut4mA")
     pins = []
     for p in description.pins:
         io = description.rails[p.swing] == "io"
         cap = capacitance if p.three_state else (0.004 if p.direction == "input" else None)
-        pins.append(PadPin(p.name, p.direction, p.function, io, p.voltage, p.swing, p.ground, p.three_state, cap,
-                           driver_off if p.three_state else None))
+        edges = c2p[1:] if p.name == "c2p" else (None, None)
+        pins.append(PadPin(p.name, p.direction, p.function, io, p.voltage, p.swing, p.ground, p.three_state,
+                           c2p[0] if p.name == "c2p" else cap, driver_off if p.three_state else None, *edges))
     states = tuple(PadState(pad_when(description, s), {"vdd": 1e-9 + 1e-11 * s.index, "iovdd": 2e-11}, 0.0)
                    for s in pad_states(description))
     return PadLeakage(description.name, AREA, tuple(pins), PG_PINS, states)
@@ -323,3 +325,28 @@ def test_when_with_the_enable_inverted_is_refused(tmp_path):
     with pytest.raises(LibertyError, match="names pin pad"):
         write_io_library(tmp_path / "named.lib", TRI_HEADER, parse_io_corner(CORNER),
                          [dataclasses.replace(cell, states=one)], COMMENT)
+
+
+def test_rise_and_fall_capacitance(tmp_path):
+    from culm.pads.liberty import read_io_pin_attributes
+    print("\nc2p with unequal rise and fall, in both orders, then a mean just inside and just past its limit")
+    for rise, fall in ((0.0042, 0.0038), (0.0038, 0.0042)):
+        path = write_io_library(tmp_path / "edges.lib", TRI_HEADER, parse_io_corner(CORNER),
+                                [inout_pad(c2p=(0.004, rise, fall))], COMMENT)
+        pin = read_io_pin_attributes(path, "sg13g2_IOPadInOut4mA")["c2p"]
+        print(f"written c2p: {pin}")
+        assert float(pin["rise_capacitance"]) == pytest.approx(rise) and float(pin["fall_capacitance"]) == pytest.approx(fall)
+        assert float(pin["capacitance"]) == pytest.approx(0.004)
+    write_io_library(tmp_path / "inside.lib", TRI_HEADER, parse_io_corner(CORNER),
+                     [inout_pad(c2p=(0.004 * (1 + 0.5e-9), 0.0042, 0.0038))], COMMENT)
+    with pytest.raises(LibertyError, match="is not the mean of rise and fall"):
+        write_io_library(tmp_path / "past.lib", TRI_HEADER, parse_io_corner(CORNER),
+                         [inout_pad(c2p=(0.004 * (1 + 2e-9), 0.0042, 0.0038))], COMMENT)
+
+    # refuse a rise without its fall, and a fall that is not a number
+    with pytest.raises(LibertyError, match="are not both measured positive numbers"):
+        write_io_library(tmp_path / "rise.lib", TRI_HEADER, parse_io_corner(CORNER),
+                         [inout_pad(c2p=(0.004, 0.0042, None))], COMMENT)
+    with pytest.raises(LibertyError, match="are not both measured positive numbers"):
+        write_io_library(tmp_path / "nan.lib", TRI_HEADER, parse_io_corner(CORNER),
+                         [inout_pad(c2p=(0.004, 0.0042, float("nan")))], COMMENT)

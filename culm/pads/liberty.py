@@ -87,6 +87,8 @@ class PadPin:
     three_state: str | None = None      # where true, the driver is off
     capacitance_pf: float | None = None
     driver_off: bool | None = None      # whether a three-state pin's capacitance was taken with its driver off
+    rise_capacitance_pf: float | None = None
+    fall_capacitance_pf: float | None = None
 
 
 @dataclass(frozen=True)
@@ -451,6 +453,13 @@ def _check_pins(cell: PadLeakage, header: IoHeader) -> dict[str, PadPgPin]:
             c = p.capacitance_pf
             if isinstance(c, bool) or not isinstance(c, Real) or not math.isfinite(c) or c <= 0:
                 raise LibertyError(f"{where}: capacitance {c!r} pF is not a measured positive number")
+            edges = (p.rise_capacitance_pf, p.fall_capacitance_pf)
+            if edges != (None, None):
+                if any(isinstance(e, bool) or not isinstance(e, Real) or not math.isfinite(e) or e <= 0 for e in edges):
+                    raise LibertyError(f"{where}: rise and fall capacitance {edges!r} pF are not both measured "
+                                       "positive numbers")
+                if abs((edges[0] + edges[1]) / 2 - c) > 1e-9 * c:
+                    raise LibertyError(f"{where}: capacitance {c!r} pF is not the mean of rise and fall {edges!r} pF")
         if p.three_state and p.driver_off is not True:
             raise LibertyError(f"{where}: a three-state pin whose capacitance was not measured with its driver "
                                "off is not written")
@@ -679,6 +688,9 @@ def io_cell_group(cell: PadLeakage, header: IoHeader) -> str:
             lines.append("      is_pad : true;")
         if p.capacitance_pf is not None:
             lines.append(f"      capacitance : {p.capacitance_pf * 1e-12 / cap_unit:.6f};")
+        if p.rise_capacitance_pf is not None:
+            lines += [f"      rise_capacitance : {p.rise_capacitance_pf * 1e-12 / cap_unit:.6f};",
+                      f"      fall_capacitance : {p.fall_capacitance_pf * 1e-12 / cap_unit:.6f};"]
         lines += [f"      {kind} : {p.voltage};" for kind in voltage_kinds(p)]
         lines += [f"      related_power_pin : {p.related_power_pin};",
                   f"      related_ground_pin : {p.related_ground_pin};",

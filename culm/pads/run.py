@@ -122,7 +122,7 @@ def pad_leakage(model: PadModel, tables: PadTables, vdd: float, iovdd: float, te
                 capacitances: dict) -> PadLeakage:
     """A pad's states at one point, as the IO writer takes them. A pin on the core supply draws
     its power from a core cell's vdd, so it is added to vdd; a pin on the IO supply is the pad's
-    own source. capacitances maps each input and three-state pin to (pF, driver off)."""
+    own source. capacitances maps each input and three-state pin to (pF, driver off, rise pF, fall pF)."""
     pad = model.pad
     solved = evaluate_pad(model, tables, [vdd], [iovdd], [temp])
     rails = [r for r, role in pad.rails.items() if role != "ground"]
@@ -140,9 +140,9 @@ def pad_leakage(model: PadModel, tables: PadTables, vdd: float, iovdd: float, te
         states.append(PadState(state_label(model, index), power, source))
     pins = []
     for p in pad.pins:
-        cap, off = capacitances.get(p.name, (None, None))
+        cap, off, rise, fall = capacitances.get(p.name, (None, None, None, None))
         pins.append(PadPin(p.name, p.direction, p.function, pad.rails[p.swing] == "io", p.voltage, p.swing, p.ground,
-                           p.three_state, cap, off if p.three_state else None))
+                           p.three_state, cap, off if p.three_state else None, rise, fall))
     pg = tuple(PadPgPin(r, "primary_ground" if role == "ground" else "primary_power", r)
                for r, role in pad.rails.items())
     return PadLeakage(pad.name, area, tuple(pins), pg, tuple(states))
@@ -183,11 +183,12 @@ def write_netlist(pad: str, build: Path, root: Path) -> Path:
 
 
 def corner_capacitances(build: Path, pad: str, corner: str) -> dict:
-    """pin -> (pF, driver off) of each measured pin of a pad at one IO corner."""
+    """pin -> (pF, driver off, rise pF, fall pF) of each measured pin of a pad at one IO corner."""
     from .capacitance import driver_off, read_results, results_path
     process = parse_io_corner(corner).process
     pins = read_results(results_path(build, pad, process), pad, process)["corners"][corner]["pins"]
-    return {pin: (record["capacitance_pf"], driver_off(record) if record.get("three_state") else None)
+    return {pin: (record["capacitance_pf"], driver_off(record) if record.get("three_state") else None,
+                  record["rise_capacitance_pf"], record["fall_capacitance_pf"])
             for pin, record in pins.items()}
 
 

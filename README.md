@@ -914,7 +914,8 @@ The values below come from the capacitance runs 20261225T0500Z-29f805a-dirty to
 20261225T0503Z-29f805a-dirty (the working tree of commit 29f805a) at typ_1p2V_3p3V_25C. At the
 kit's six IO corners, Culm's pad pins lie at 0.49 to 0.71 of the kit's and its core inputs at
 0.99 to 1.24. The netlist holds the devices only, so the pad's own metal and bond pad are not in
-it. The written library gives each pin's mean capacitance.
+it. The written library gives each pin's `capacitance`, the mean, with its `rise_capacitance` and
+`fall_capacitance`, which are equal on the pad pin.
 
 | pad | pin | Culm (pF) | rise (pF) | fall (pF) | kit (pF) | ratio |
 |---|---|---|---|---|---|---|
