@@ -406,8 +406,8 @@ capacitors, the whole pad and the quasi-static charge.
 
 ### CI
 
-`.ci/run` builds afresh and must end within 50 minutes on 2 cores. Its last measured total was
-2410 s, in the CI run of commit 46054b2. `doc/developer.md` gives the time of each step and part.
+`.ci/run` builds afresh and must end within 50 minutes on 2 cores. In the CI run of commit
+46054b2 it took 2410 s. `doc/developer.md` gives the time of each step and part of that run.
 
 ### Outputs
 
