@@ -213,6 +213,30 @@ def render_deck(cell: Cell, ports: tuple[str, ...], process: str, points: list[t
     return text, result_names(cell, len(points))
 
 
+def settled_charges(values: dict[str, float], tag: str, edges: tuple[str, str], where: str,
+                    error: type[Exception] = CapacitanceError) -> list[float]:
+    """The charges of a pin's two windows, `edges` in window order, from ngspice's values under
+    `tag`. A charge that is not positive, or a window or the hold before it that is not settled,
+    raises `error`."""
+    # take each window's charge, which must be positive and settled at the window's end
+    charges = []
+    for w, edge in enumerate(edges, 1):
+        charge = window_charge(edge, values[f"qi_{w}_{tag}"], values[f"ie_{w}_{tag}"])
+        if not (math.isfinite(charge) and charge > 0):
+            raise error(f"{where} draws {charge!r} C over its {edge} edge")
+        if not settled(values[f"ie_{w}_{tag}"], values[f"iq_{w}_{tag}"], charge):
+            raise error(f"{where} not settled at the end of its {edge} window "
+                        f"({values[f'ie_{w}_{tag}']!r} A against {values[f'iq_{w}_{tag}']!r} A a quarter "
+                        f"window earlier, charge {charge!r} C)")
+        charges.append(charge)
+
+    # check the hold before the first edge by the same rule
+    if not settled(values[f"ie_0_{tag}"], values[f"iq_0_{tag}"], min(charges)):
+        raise error(f"{where} not settled at the end of the hold ({values[f'ie_0_{tag}']!r} A "
+                    f"against {values[f'iq_0_{tag}']!r} A a quarter hold earlier)")
+    return charges
+
+
 def pin_charges(cell: Cell, values: dict[str, float], pi: int, where: str) -> dict[str, PinCharge]:
     """Each input pin's charges at point `pi`, with the settle check of every window."""
     state = held_state(cell)
@@ -222,25 +246,7 @@ def pin_charges(cell: Cell, values: dict[str, float], pi: int, where: str) -> di
         tag = f"{pin.lower()}_k{pi}"
         level = state.level(pin)
 
-        # take each window's charge, which must be positive and settled at the window's end
-        charges = []
-        for w, edge in enumerate(edge_order(level), 1):
-            charge = window_charge(edge, values[f"qi_{w}_{tag}"], values[f"ie_{w}_{tag}"])
-            if not (math.isfinite(charge) and charge > 0):
-                raise CapacitanceError(f"{where}: pin {pin} draws {charge!r} C over its {edge} edge")
-            if not settled(values[f"ie_{w}_{tag}"], values[f"iq_{w}_{tag}"], charge):
-                raise CapacitanceError(
-                    f"{where}: pin {pin} not settled at the end of its {edge} window "
-                    f"({values[f'ie_{w}_{tag}']!r} A against {values[f'iq_{w}_{tag}']!r} A a quarter "
-                    f"window earlier, charge {charge!r} C)")
-            charges.append(charge)
-
-        # check the hold before the first edge by the same rule
-        if not settled(values[f"ie_0_{tag}"], values[f"iq_0_{tag}"], min(charges)):
-            raise CapacitanceError(
-                f"{where}: pin {pin} not settled at the end of the hold ({values[f'ie_0_{tag}']!r} A "
-                f"against {values[f'iq_0_{tag}']!r} A a quarter hold earlier)")
-        rise, fall = label_charges(level, *charges)
+        rise, fall = label_charges(level, *settled_charges(values, tag, edge_order(level), f"{where}: pin {pin}"))
         out[pin] = PinCharge(rise, fall, swing)
     return out
 

@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..capacitance import (EDGE, HOLD, TMAX, TSTEP, WINDOW, edge_capacitances, round_time, settled, window_charge,
+from ..capacitance import (EDGE, HOLD, TMAX, TSTEP, WINDOW, edge_capacitances, round_time, settled_charges,
                            window_measures)
 from ..corners import PROCESS_CORNERS
 from ..ngspice import NgspiceError, Progress, fill_template, run_deck
@@ -196,23 +196,8 @@ def pin_charges(pad: Pad, values: dict[str, float], pi: int, where: str) -> dict
             if name not in values or not math.isfinite(values[name]):
                 raise PadCapacitanceError(f"{where}: pin {pin}: {name} = {values.get(name)!r}")
 
-        # take each window's charge, which must be positive and settled at the window's end
-        charges = []
-        for w, edge in enumerate(("rise", "fall"), 1):
-            charge = window_charge(edge, values[f"qi_{w}_{tag}"], values[f"ie_{w}_{tag}"])
-            if not charge > 0:
-                raise PadCapacitanceError(f"{where}: pin {pin} draws {charge!r} C over its {edge} edge")
-            if not settled(values[f"ie_{w}_{tag}"], values[f"iq_{w}_{tag}"], charge):
-                raise PadCapacitanceError(
-                    f"{where}: pin {pin} not settled at the end of its {edge} window "
-                    f"({values[f'ie_{w}_{tag}']!r} A against {values[f'iq_{w}_{tag}']!r} A a quarter window "
-                    f"earlier, charge {charge!r} C)")
-            charges.append(charge)
-
-        # check the hold before the rising edge by the same rule
-        if not settled(values[f"ie_0_{tag}"], values[f"iq_0_{tag}"], min(charges)):
-            raise PadCapacitanceError(f"{where}: pin {pin} not settled at the end of the hold "
-                                      f"({values[f'ie_0_{tag}']!r} A against {values[f'iq_0_{tag}']!r} A)")
+        # take the settled charges of the rising and the falling window
+        charges = settled_charges(values, tag, ("rise", "fall"), f"{where}: pin {pin}", PadCapacitanceError)
         out[pin] = EdgeCharge(charges[0], charges[1], values[f"pv_k{pi}"])
     return out
 
